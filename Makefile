@@ -1,0 +1,54 @@
+# rampcell build, tests and sign-off
+
+PYTHON ?= python3.11
+VENV := build/venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+CELLS := test_switch_hv_nmos test_switch_hv_pmos test_switch_lv_nmos test_switch_lv_pmos \
+	test_tap_ring_p test_tap_ring_n
+BENCHES := ron_hv_nmos ron_hv_pmos ron_lv_nmos ron_lv_pmos
+
+GDS := $(CELLS:%=build/gds/%.gds)
+DECKS := $(BENCHES:%=build/benches/%.sp)
+
+.PHONY: all venv cells benches test pytest signoff bench lock clean
+
+all: cells benches
+
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+cells: $(GDS)
+
+# one run draws every test cell
+$(GDS) &: $(STAMP) cells/draw_cells.py $(wildcard rampcell/*.py)
+	$(PY) cells/draw_cells.py --out build/gds
+
+benches: $(DECKS)
+
+$(DECKS) &: $(STAMP) benches/ron.py
+	$(PY) benches/ron.py --out build/benches
+
+test: pytest signoff
+
+pytest: all
+	$(PY) -m pytest -q
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+bench: $(STAMP)
+	$(PY) cells/benchmark.py
+
+# copy the locked files with the command that signoff gives for it
+lock:
+	$(SHELL) -c "$$(signoff help project | grep -o 'rsync [^)]*')"
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+"""Test cells of the primitives"""
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from rampcell import KitError, switch, tap_ring
+
+TEST_CELLS = {
+    "test_switch_hv_nmos": lambda name: switch("hv_nmos", 60, 0.6, 10, name=name),
+    "test_switch_hv_pmos": lambda name: switch("hv_pmos", 20, 0.5, 10, name=name),
+    "test_switch_lv_nmos": lambda name: switch("lv_nmos", 20, 0.13, 10, name=name),
+    "test_switch_lv_pmos": lambda name: switch("lv_pmos", 40, 0.13, 20, name=name),
+    "test_tap_ring_p": lambda name: tap_ring("ptap", (0, 0, 10, 10), name=name),
+    "test_tap_ring_n": lambda name: tap_ring("ntap", (0, 0, 10, 10), name=name),
+}
+
+
+def write(cell, path):
+    """Write a cell's layout to GDS through a temporary file, so a failed write leaves the old file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, scratch = tempfile.mkstemp(suffix=".gds", dir=path.parent)
+    os.close(handle)
+    try:
+        cell.layout().write(scratch)
+        os.replace(scratch, path)
+    finally:
+        if os.path.exists(scratch):
+            os.unlink(scratch)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the primitives' test cells into GDS files.")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
+    parser.add_argument("--out", default="build/gds", help="folder of the GDS files")
+    options = parser.parse_args(argv)
+
+    # check every name before anything is drawn
+    unknown = [name for name in options.cells if name not in TEST_CELLS]
+    if unknown:
+        parser.error(f"no test cell {', '.join(unknown)}; the test cells are {', '.join(TEST_CELLS)}")
+    if Path(options.out).exists() and not Path(options.out).is_dir():
+        parser.error(f"--out {options.out} is a file, not a folder")
+
+    # draw each cell into its own layout and file
+    for name in options.cells or TEST_CELLS:
+        path = Path(options.out) / f"{name}.gds"
+        try:
+            cell = TEST_CELLS[name](name)
+        except (KitError, ValueError) as error:
+            print(f"error: {name}: {error}", file=sys.stderr)
+            return 1
+        write(cell, path)
+        print(f"drew {name} ({cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um) into {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

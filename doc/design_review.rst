@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of the doubler was reviewed before any design work, and every finding was taken into the plan. This table follows each finding to the test or signoff run that covers it. Where that part of the design does not exist yet, the row says "not built yet" and the item stands in ``signoff/pending``. The figures in the failing cases are those of the review, from the feasibility decks at tt, 100 uA and 20 MHz unless another corner is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With plate parasitics and real bottom-plate drivers, efficiency is 69.3% at tt and 65.9% at ss 125 C, under the 72% row.
+     - high
+     - The sizing script counts every loss with real drivers, sizes at ss 125 C and picks the output switch from a sweep.
+     - not built yet (sizing comparison, efficiency study)
+   * - L2
+     - With one flying capacitor open, VOUT falls to -0.69 V, the t90 measure finds no crossing and the run is void, so the fault is not caught.
+     - high
+     - Every bench prints every figure, a missing event is printed past its limit, and the fault targets ``spec:vout``.
+     - not built yet (benches, fault entries)
+   * - L3
+     - The level shifter takes about 4 ns at ss 125 C against a 2 ns nest, so the output switch is still on when its bottom plate falls.
+     - medium-high
+     - The nest is set from the level shifter's worst delay, and the pump bench prints the turn-off lead.
+     - not built yet (``pump.turnoff_lead_ns``)
+   * - L4
+     - The feasibility output switch is so wide that its tenfold cut fails VOUT only at ss 125 C, by 24 mV.
+     - medium
+     - The output switch is sized from the sweep (15 to 20 um), and the fault targets ``spec:vout`` at every corner.
+     - not built yet (fault entry)
+   * - L5
+     - With the wells at VOUT, start-up forward-biases the output switch's drain junction by 1.6 to 1.7 V and the parasitic PNP injects into the substrate.
+     - medium
+     - The wells follow the higher of pump node and VOUT, and every PMOS well has a ptap guard ring at VSS.
+     - in part: ``switch`` draws the ptap guard ring around every PMOS (``tests/test_switch.py``, test cell ``test_switch_hv_pmos`` clean in DRC and LVS). Not built yet: the ring check and ``stress.well_forward_v``.
+   * - B1
+     - After extraction the design spends 85.6 uW beside the ideal 240 uW at ss 125 C, where 60.4 uW is allowed, and sizing alone does not close it.
+     - high
+     - Every loss is budgeted at ss 125 C, with the output switch sized from the sweep, bottom-plate recycling, and three recorded attempts.
+     - not built yet (efficiency study, efficiency rows)
+   * - B2
+     - The planned runs take about 92 core-minutes, or 46 minutes on two cores before DRC, LVS and pytest.
+     - high
+     - Large MIM units, a precharged pump bench of at most 3 us, a stress bench of at most 4 us, and faults aimed at rows without samples.
+     - in part: the primitives' signoff run time is recorded in each closing note. Not built yet: the doubler's benches.
+   * - B3
+     - The charge switch's body effect doubles its on-resistance at pump bias, so a model with its source grounded misses droop by more than 10%.
+     - medium
+     - Each switch is biased with its body where it sits in the pump, and droop uses the root of the sum of squares.
+     - in part: the on-resistance benches bias each switch as in the pump (``ron_hv_nmos`` with its source at VDD and body at VSS). Not built yet: the sizing comparison.
+   * - B4
+     - The level shifter's delay is 2.53 ns at tt and 4.42 ns at ss 125 C with VDD 1.08 V, longer than the nest at every slow corner.
+     - medium
+     - The nest is set from the delay at ss 125 C and VDD 1.08 V, and the turn-off lead row holds it.
+     - not built yet (``pump.turnoff_lead_ns``, crossings run)
+   * - B5
+     - A 40 um output switch cut to 4 um gives 1.909 V at ss 125 C only.
+     - medium
+     - As L4.
+     - not built yet (fault entry)
+   * - O1
+     - The layout faults run the pump bench on an extraction whose inner nets are not labelled, so the run is void.
+     - high
+     - The top cell labels B1, B2, G1, G2, N1 and N2 from one probe list shared by the layout script and the benches.
+     - not built yet (probe list and its test)
+   * - O2
+     - A 20/0.5 um hv PMOS with its body at VSS reads about 33 ohm through its forward-biased source junction, against 545 ohm with the body at its source.
+     - medium
+     - Each body is biased where it sits in the pump.
+     - in part: ``ron_hv_pmos`` biases the well at 2 VDD, with its source (``signoff run signoff/primitives.toml``). Not built yet: the sizing test within 5%.
+   * - O3
+     - Cutting a 20 um switch of 10 fingers to 2 um gives fingers of 0.2 um, under ``pmosHV_minW``, so the fault's build crashes.
+     - medium
+     - The fault cuts the finger count and keeps the finger width, and the schematic takes its sizes from ``sizing.toml``.
+     - in part: ``switch`` refuses a finger under ``pmosHV_minW`` and builds the faulted 2/0.5 um single-finger switch (``tests/test_switch.py``). Not built yet: the fault entry and the netlisted sizes.
+   * - O4
+     - The sizing script counts plate losses that no schematic can hold, so it misses a 3-point efficiency window by construction.
+     - medium
+     - The script is compared without plate terms against the schematic, and whole against the extracted netlist.
+     - not built yet (sizing comparison)
+   * - O5
+     - At ss -40 C and VDD 1.08 V the feasibility level shifter turns on in 17.4 ns, and the pump reaches 1.739 V.
+     - medium
+     - The level shifter is sized at the worse of ss 125 C and ss -40 C over VDD 1.08 to 1.32 V, with both delays bounded.
+     - not built yet (level shifter bench, crossings run)

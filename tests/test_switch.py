@@ -1,0 +1,115 @@
+"""Switch generator"""
+
+import klayout.db as db
+import pytest
+
+from conftest import labels, region
+from rampcell import kit, switch
+from rampcell.switch import KINDS, PINS
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", [
+    ("hv_nmos", 60, 0.6, 10), ("hv_pmos", 20, 0.5, 10), ("lv_nmos", 20, 0.13, 10), ("lv_pmos", 40, 0.13, 20)])
+def test_switch_draws_its_device_pins_and_rings(kind, w, l, fingers):
+    print(f"drawing {kind} {w}/{l} um in {fingers} fingers")
+    cell = switch(kind, w, l, fingers, name=f"probe_{kind}")
+    gates = region(cell, "GatPoly") & region(cell, "Activ")
+    assert gates.count() == fingers
+    assert sum(box.bbox().height() for box in gates.each()) == round(w * 1000)
+
+    # pins on metal in the switch's own cell
+    found = labels(cell, "Metal1") | labels(cell, "Metal2")
+    assert set(found) == set(PINS)
+    assert set(labels(cell, "Metal2")) == {"D", "S"}
+
+    # two closed rings of Activ around the device's own
+    active = region(cell, "Activ")
+    holes = sorted(polygon.holes() for polygon in active.each())
+    assert holes == [0, 1, 1]
+
+    # thick oxide on hv devices only
+    assert region(cell, "ThickGateOx").is_empty() != KINDS[kind].hv
+
+
+def rings(cell):
+    """The body tap ring and the guard ring, inner first, as Activ regions."""
+    closed = [polygon for polygon in region(cell, "Activ").each() if polygon.holes() == 1]
+    inner, outer = sorted(closed, key=lambda polygon: polygon.area())
+    return region_of(inner), region_of(outer)
+
+
+def region_of(polygon):
+    return db.Region(polygon)
+
+
+@pytest.mark.parametrize("kind", ["hv_pmos", "lv_pmos"])
+def test_pmos_has_ntap_body_in_its_well_and_ptap_guard_outside(kind):
+    cell = switch(kind, 20, 0.5 if kind == "hv_pmos" else 0.13, 10)
+    well, implant = region(cell, "NWell"), region(cell, "pSD")
+    body, guard = rings(cell)
+    assert well.count() == 1
+    assert (region(cell, "GatPoly") & region(cell, "Activ")).inside(well).count() == 10
+    assert (body - well).is_empty() and (body & implant).is_empty()
+    assert (guard & well).is_empty() and (guard - implant).is_empty()
+
+
+@pytest.mark.parametrize("kind", ["hv_nmos", "lv_nmos"])
+def test_nmos_has_ptap_body_and_ntap_guard_in_its_own_well(kind):
+    cell = switch(kind, 20, 0.6 if kind == "hv_nmos" else 0.13, 10)
+    well, implant = region(cell, "NWell"), region(cell, "pSD")
+    body, guard = rings(cell)
+    assert well.count() == 1 and next(well.each()).holes() == 1
+    assert (region(cell, "GatPoly") & region(cell, "Activ")).interacting(well).is_empty()
+    assert (body & well).is_empty() and (body - implant).is_empty()
+    assert (guard - well).is_empty() and (guard & implant).is_empty()
+
+
+def test_faulted_output_switch_keeps_its_finger_width():
+    # The tenfold cut of the output switch keeps 2 um fingers, which the kit allows.
+    cell = switch("hv_pmos", 2, 0.5, 1)
+    assert (region(cell, "GatPoly") & region(cell, "Activ")).count() == 1
+
+
+@pytest.mark.parametrize("kind, w, l, fingers, rule", [
+    ("hv_nfet", 60, 0.6, 10, "device kind 'hv_nfet'"),
+    ("", 60, 0.6, 10, "device kind"),
+    ("hv_nmos", 60, 0.6, 0, "fingers 0"),
+    ("hv_nmos", 60, 0.6, -2, "fingers -2"),
+    ("hv_nmos", 60, 0.6, 2.5, "fingers 2.5"),
+    ("hv_nmos", 60, 0.6, True, "fingers True"),
+    ("hv_nmos", 60, 0.6012, 10, "grid: length 0.6012"),
+    ("hv_nmos", 60, 0.595, 10, "section HV-NMOS"),
+    ("hv_pmos", 20, 0.495, 10, "section HV-PMOS"),
+    ("hv_nmos", 60, 0.445, 10, "nmosHV_minL"),
+    ("lv_nmos", 20, 0.125, 10, "nmos_minL"),
+    ("lv_pmos", 40, 0.125, 20, "pmos_minL"),
+    ("hv_pmos", 2.95, 0.5, 10, "pmosHV_minW"),
+    ("hv_nmos", 2.95, 0.6, 10, "nmosHV_minW"),
+    ("lv_nmos", 1.45, 0.13, 10, "nmos_minW"),
+    ("lv_nmos", 1.75, 0.13, 10, "multiple of 10 nm"),
+    ("lv_nmos", 20.002, 0.13, 10, "grid: width 20.002"),
+    ("lv_nmos", 20, 0.13, 3, "does not divide into 3 fingers"),
+    ("lv_nmos", 0, 0.13, 3, "width 0"),
+    ("lv_nmos", 20, -0.13, 10, "length -0.13"),
+    ("lv_nmos", "20", 0.13, 10, "width '20'"),
+    ("lv_nmos", None, 0.13, 10, "width None"),
+    ("lv_nmos", float("nan"), 0.13, 10, "width nan"),
+])
+def test_wrong_input_names_the_broken_rule(kind, w, l, fingers, rule):
+    layout = kit.new_layout()
+    with pytest.raises(ValueError, match=rule.replace(".", r"\.").replace("(", r"\(")):
+        switch(kind, w, l, fingers, layout=layout)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", [
+    ("hv_nmos", 60, 0.6, 10), ("hv_pmos", 20, 0.5, 10), ("hv_pmos", 3, 0.5, 10),
+    ("lv_nmos", 1.5, 0.13, 10), ("lv_nmos", 1.8, 0.13, 10)])
+def test_inputs_at_each_limit_are_drawn(kind, w, l, fingers):
+    assert switch(kind, w, l, fingers).bbox().width() > 0
+
+
+@pytest.mark.parametrize("option, value, rule", [("strap", 0.5012, "grid: strap"), ("gap", 0, "gap 0")])
+def test_wrong_layout_options(option, value, rule):
+    with pytest.raises(ValueError, match=rule):
+        switch("lv_nmos", 20, 0.13, 10, **{option: value})

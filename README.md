@@ -1,0 +1,44 @@
+# rampcell
+
+rampcell is a Python library of layout primitives for the IHP SG13G2 process. Each primitive is a `klayout.db` generator that places the kit's SG13_dev PCells and wires them, so you can draw a wide switch inside its tap and guard rings in one call and reuse a cell that has passed DRC and LVS. The first block built from the primitives is a cross-coupled charge-pump voltage doubler beside a 1.2 V core.
+
+## Getting started
+
+On a fresh machine, from a clone of this repository:
+
+    make
+    make test
+
+`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/` and writes every bench deck into `build/benches/`. `make test` runs the pytest suite and then the sign-off of the primitives.
+
+The build needs these tools on the machine:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners |
+| ngspice, Magic, netgen, KLayout | simulation, extraction and the kit's DRC deck, called by `signoff` |
+| Python 3.11 | the package and its tests |
+| the IHP SG13G2 kit | found through `PDK_ROOT`, which must hold `ihp-sg13g2` |
+
+`signoff` is a tool that the project needs and does not ship. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, so the run passes CI but is not signed off.
+
+## Contents
+
+| Path | Holds |
+|---|---|
+| `rampcell/` | the library and its kit access |
+| `cells/` | the script that draws the test cells, and their SPICE schematics |
+| `benches/` | the script that writes the bench decks |
+| `signoff/` | sign-off configurations, the locked limits files and the pending list |
+| `tests/` | pytest tests |
+| `doc/` | the user guide and the design review table |
+
+The limits files in `signoff/` are copies of the locked specification. `make lock` copies them again with the command that `signoff help project` gives. They are never edited here.
+
+## Other targets
+
+| Target | Does |
+|---|---|
+| `make signoff` | runs `signoff run signoff/primitives.toml` |
+| `make bench` | times the generators and counts their shapes; gates nothing |
+| `make clean` | removes `build/` |
