@@ -38,7 +38,7 @@ $(DECKS) &: $(STAMP) benches/ron.py
 test: pytest signoff
 
 pytest: all
-	$(PY) -m pytest -q
+	$(PY) -m pytest -v
 
 signoff: all
 	signoff run signoff/primitives.toml

@@ -90,3 +90,31 @@ First review
      - medium
      - The level shifter is sized at the worse of ss 125 C and ss -40 C over VDD 1.08 to 1.32 V, with both delays bounded.
      - not built yet (level shifter bench, crossings run)
+
+Second review
+-------------
+
+Three more cases were raised by reading the plan, without simulation. Each was run on the feasibility decks, with ideal phase sources, as the shortest simulation that could show it, since the doubler itself is not built yet. The runs were 240 clock periods at 20 MHz with 100 uA, one thread each, and the figures below are the mean and least VOUT over the last 20 periods. All three cases hold, and each stands in ``signoff/pending`` until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Case
+     - Failing case
+     - Shown by
+     - Rule taken into the part
+   * - S1
+     - The startup row takes t90 against the end of its own run, so a pump that sticks near 1.8 V passes it.
+     - The two-phase deck from 0 V at tt settles at 1.829 V (least 1.746 V) and reaches 90% of that in 0.33 us, inside the 10 us row. Against the four-phase deck's settled 2.227 V it never reaches 90%.
+     - t90 is taken against the settled VOUT of a precharged pump run at the same corner, and a project row ``startup_vout`` holds VOUT at the end of the startup run to at least 1.95 V (``doubler:spec:startup_vout``).
+   * - S2
+     - Start-up from 0 V is never run at VDD 1.08 V. A precharged run starts above 90% of its settled value and cannot show a stall.
+     - The four-phase deck at ss, cap bcs and VDD 1.08 V starts from 0 V and settles at 1.693 V at -40 C and 1.810 V at 125 C, the same as from a 2.0 V precharge. It does not stall, but its level shifters have ideal phases, so the shifters' own start-up is only partly present.
+     - The startup bench runs at every crossing, and a project row ``startup_low_supply`` at ss -40 C, VDD 1.08 V and 100 uA must reach the precharged settled VOUT of that corner (``doubler:spec:startup_low_supply``).
+   * - S3
+     - The ring check accepts a guard ring that is closed and labelled, and ``switch`` labels every ring GR, so a guard ring left unrouted in a block passes while DRC, LVS and simulation see nothing.
+     - Reading the plan. The only planted ring fault deletes a segment, which never tests the tie.
+     - In a block the ring check traces each guard ring to its top-level net (VDD for NMOS, VSS for PMOS), and a planted fault leaves one unbroken n-well ring unrouted (``primitives:*:ring_check``, ``doubler:faults:guard_ring_untied``).
+
+Note that the feasibility decks have no initial condition on VOUT. Their operating point puts VOUT at -1.60 V (two-phase) and -1.13 V (four-phase), because the load is a current source with no DC path, so the t90 figures of 0.51 and 0.61 us in their notes start below 0 V. With VOUT, N1 and N2 held at 0 V the same decks give 0.33 and 0.48 us at tt.
