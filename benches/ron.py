@@ -1,10 +1,10 @@
 """On-resistance benches of the switch test cells"""
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
+
+from rampcell.output import replace
 
 # Each switch is biased as it sits in the pump, with 10 mV across its channel
 # from drain to source. Voltages are ngspice expressions of the corner's vdd.
@@ -65,11 +65,7 @@ def main(argv=None):
         parser.error(f"--out {folder} is a file, not a folder")
     folder.mkdir(parents=True, exist_ok=True)
     for name in BENCHES:
-        # write through a temporary file, so a failed write keeps the old deck
-        handle, scratch = tempfile.mkstemp(suffix=".sp", dir=folder)
-        with os.fdopen(handle, "w") as stream:
-            stream.write(deck(name))
-        os.replace(scratch, folder / f"{name}.sp")
+        replace(folder / f"{name}.sp", lambda scratch: Path(scratch).write_text(deck(name)))
         print(f"wrote {folder / name}.sp")
     return 0
 

@@ -1,12 +1,11 @@
 """Test cells of the primitives"""
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 from rampcell import KitError, switch, tap_ring
+from rampcell.output import replace
 
 TEST_CELLS = {
     "test_switch_hv_nmos": lambda name: switch("hv_nmos", 60, 0.6, 10, name=name),
@@ -16,19 +15,6 @@ TEST_CELLS = {
     "test_tap_ring_p": lambda name: tap_ring("ptap", (0, 0, 10, 10), name=name),
     "test_tap_ring_n": lambda name: tap_ring("ntap", (0, 0, 10, 10), name=name),
 }
-
-
-def write(cell, path):
-    """Write a cell's layout to GDS through a temporary file, so a failed write leaves the old file."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, scratch = tempfile.mkstemp(suffix=".gds", dir=path.parent)
-    os.close(handle)
-    try:
-        cell.layout().write(scratch)
-        os.replace(scratch, path)
-    finally:
-        if os.path.exists(scratch):
-            os.unlink(scratch)
 
 
 def main(argv=None):
@@ -52,7 +38,7 @@ def main(argv=None):
         except (KitError, ValueError) as error:
             print(f"error: {name}: {error}", file=sys.stderr)
             return 1
-        write(cell, path)
+        replace(path, cell.layout().write)
         print(f"drew {name} ({cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um) into {path}")
     return 0
 

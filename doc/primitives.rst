@@ -36,7 +36,7 @@ lv_pmos    pmos      ntap in the device's well   ptap around the well
 
 In a block, an NMOS guard ring is tied to the positive supply and a PMOS guard ring to VSS. An hv device is covered by ThickGateOx over its gates and gate strips, and its length may not be shorter than its rated least length (0.6 um for hv_nmos and 0.5 um for hv_pmos, from the SG13G2 Process Specification, sections HV-NMOS and HV-PMOS), although the PCell accepts shorter gates.
 
-The keyword arguments are ``layout`` (a layout to draw into, otherwise a new one), ``name`` (the cell's name), ``strap`` (the width of the source and drain buses, 1.0 um), ``gap`` (the space from the device to the body ring and between the rings, 0.5 um) and ``ring_width`` (0.5 um).
+The keyword arguments are ``layout`` (a layout to draw into, otherwise a new one), ``name`` (the cell's name), ``strap`` (the width of the source and drain buses, 1.0 um, at least 0.2 um by Mn.a), ``gap`` (the space from the device to the body ring and between the rings, 0.5 um, at least 0.3 um by TGO.b with the ring's pSD) and ``ring_width`` (0.5 um, at least 0.3 um by Cnt.c). A switch of every kind drawn with all three at their least was clean in the kit's KLayout DRC deck, run on its own outside signoff.
 
 A wrong input raises ``ValueError`` with the rule that it breaks, before any shape is drawn:
 

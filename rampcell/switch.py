@@ -9,7 +9,7 @@ import klayout.db as db
 
 from . import draw, kit, rules
 from .tap_ring import DEFAULT_WIDTH as RING_WIDTH
-from .tap_ring import draw_ring, well_margin
+from .tap_ring import check_width, draw_ring, well_margin
 
 
 @dataclasses.dataclass(frozen=True)
@@ -92,9 +92,16 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
     (S) and above (D) the device; the gate is contacted at both ends. The body
     tap ring is of the device's own kind and the guard ring of the other."""
     device = check(kind, w, l, fingers)
+    check_width(ring_width)
+
+    # buses no narrower than Metal2 allows, rings clear of thick oxide and implants
+    least = {"strap": ("Mn.a", kit.rule("Mn_a")), "gap": ("TGO.b", kit.rule("TGO_b") + kit.rule("pSD_c1"))}
     for label, value in (("strap", strap), ("gap", gap)):
         if not rules.on_grid(_number(label, value)):
             raise ValueError(f"grid: {label} {value:g} um is not on the {rules.grid() * 1000:g} nm grid")
+        rule, smallest = least[label]
+        if value < smallest - 1e-9:
+            raise ValueError(f"{rule}: {label} {value:g} um is under {smallest:g} um")
     cell = kit.new_cell(name or _cell_name(kind, w, l, fingers), layout)
     layout = cell.layout()
     library = kit.library()
@@ -137,7 +144,7 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
         for gate in gates:
             reach = db.Box(gate.left, y1, gate.right, gate.bottom) if y1 <= gate.bottom else \
                 db.Box(gate.left, gate.top, gate.right, y0)
-            if not reach.empty() and reach.height() > 0:
+            if reach.height() > 0:
                 draw.rect(cell, "GatPoly", reach)
         draw.cut_array(cell, "Cont", bar, nm["Cnt_a"], nm["Cnt_b"], nm["Cnt_d"])
         gate_metal.insert(db.Box(side[0], y0, side[1], y1))

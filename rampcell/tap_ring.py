@@ -25,24 +25,27 @@ def check(kind, box, width=DEFAULT_WIDTH):
     if kind not in KINDS:
         raise ValueError(f"tap ring kind {kind!r} is not one of {', '.join(KINDS)}")
     inner = _as_box(box)
-    for value in (inner.left, inner.bottom, inner.right, inner.top, width):
+    for value in (inner.left, inner.bottom, inner.right, inner.top):
         if not rules.on_grid(value):
             raise ValueError(f"grid: {value:g} um is not on the {rules.grid() * 1000:g} nm grid")
+    check_width(width)
+    return db.Box(*(kit.to_nm(value) for value in (inner.left, inner.bottom, inner.right, inner.top)))
+
+
+def check_width(width):
+    """ValueError naming the broken rule where a ring width can't be drawn."""
+    if isinstance(width, bool) or not isinstance(width, (int, float)):
+        raise ValueError(f"ring width {width!r} is not a length in um")
+    if not rules.on_grid(width):
+        raise ValueError(f"grid: ring width {width:g} um is not on the {rules.grid() * 1000:g} nm grid")
     least = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
     if width < least - 1e-9:
         raise ValueError(f"Cnt.c: ring width {width:g} um is under {least:g} um, a contact with its Activ enclosure")
-    return db.Box(*(kit.to_nm(value) for value in (inner.left, inner.bottom, inner.right, inner.top)))
 
 
 def well_margin(kind):
     """How far the ring's implant or well reaches past its Activ, in nm."""
     return kit.to_nm(kit.rule("NW_e") if kind == "ntap" else kit.rule("pSD_c1"))
-
-
-def outer_box(kind, box, width=DEFAULT_WIDTH):
-    """The outline of everything that the ring draws, in nm."""
-    inner = check(kind, box, width)
-    return inner.enlarged(kit.to_nm(width) + well_margin(kind))
 
 
 def draw_ring(cell, kind, inner, width, pin):

@@ -35,11 +35,10 @@ def rings(cell):
     """The body tap ring and the guard ring, inner first, as Activ regions."""
     closed = [polygon for polygon in region(cell, "Activ").each() if polygon.holes() == 1]
     inner, outer = sorted(closed, key=lambda polygon: polygon.area())
-    return region_of(inner), region_of(outer)
+    return db.Region(inner), db.Region(outer)
 
 
-def region_of(polygon):
-    return db.Region(polygon)
+
 
 
 @pytest.mark.parametrize("kind", ["hv_pmos", "lv_pmos"])
@@ -109,7 +108,18 @@ def test_inputs_at_each_limit_are_drawn(kind, w, l, fingers):
     assert switch(kind, w, l, fingers).bbox().width() > 0
 
 
-@pytest.mark.parametrize("option, value, rule", [("strap", 0.5012, "grid: strap"), ("gap", 0, "gap 0")])
-def test_wrong_layout_options(option, value, rule):
+@pytest.mark.parametrize("option, value, rule", [
+    ("strap", 0.5012, "grid: strap"), ("strap", 0.195, "Mn.a: strap 0.195"),
+    ("gap", 0, "gap 0"), ("gap", 0.295, "TGO.b: gap 0.295"),
+    ("ring_width", 0.295, "Cnt.c: ring width 0.295"), ("ring_width", 0.502, "grid: ring width 0.502"),
+    ("ring_width", "wide", "ring width 'wide'")])
+def test_wrong_layout_options_draw_nothing(option, value, rule):
+    layout = kit.new_layout()
     with pytest.raises(ValueError, match=rule):
-        switch("lv_nmos", 20, 0.13, 10, **{option: value})
+        switch("lv_nmos", 20, 0.13, 10, layout=layout, **{option: value})
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("kind, l", [("hv_nmos", 0.6), ("hv_pmos", 0.5), ("lv_nmos", 0.13), ("lv_pmos", 0.13)])
+def test_least_options_are_drawn(kind, l):
+    assert switch(kind, 4, l, 2, strap=0.2, gap=0.3, ring_width=0.3).bbox().width() > 0

@@ -88,7 +88,7 @@ def test_labels_another_pin_into_a_given_cell():
     ("ptapp", (0, 0, 10, 10), 0.5, "kind 'ptapp'"),
     ("ptap", (0, 0, 10, 10), 0.295, "Cnt.c: ring width 0.295"),
     ("ntap", (0, 0, 10.002, 10), 0.5, "grid: 10.002"),
-    ("ntap", (0, 0, 10, 10), 0.502, "grid: 0.502"),
+    ("ntap", (0, 0, 10, 10), 0.502, "grid: ring width 0.502"),
     ("ptap", (0, 0, 0, 10), 0.5, "no area"),
     ("ptap", (5, 5, 0, 0), 0.5, "no area"),
     ("ptap", "abc", 0.5, "not \\(left, bottom, right, top\\)"),
