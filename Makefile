@@ -5,14 +5,20 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
+# Import the package from this tree, not from where the venv was installed.
+# signoff builds its faults in a copy of the project, whose venv still points here.
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
 CELLS := test_switch_hv_nmos test_switch_hv_pmos test_switch_lv_nmos test_switch_lv_pmos \
-	test_tap_ring_p test_tap_ring_n
-BENCHES := ron_hv_nmos ron_hv_pmos ron_lv_nmos ron_lv_pmos
+	test_tap_ring_p test_tap_ring_n test_cap_array
+BENCHES := ron_hv_nmos ron_hv_pmos ron_lv_nmos ron_lv_pmos cap_array
+
+RING_CELLS := $(filter test_switch_%,$(CELLS))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all venv cells benches test pytest signoff bench lock clean
+.PHONY: all venv cells benches test pytest rings signoff bench lock clean
 
 all: cells benches
 
@@ -32,13 +38,20 @@ $(GDS) &: $(STAMP) cells/draw_cells.py $(wildcard rampcell/*.py)
 
 benches: $(DECKS)
 
-$(DECKS) &: $(STAMP) benches/ron.py
+$(DECKS) &: $(STAMP) benches/ron.py benches/cap_array.py
 	$(PY) benches/ron.py --out build/benches
+	$(PY) benches/cap_array.py --out build/benches
 
-test: pytest signoff
+test: pytest rings signoff
 
 pytest: all
 	$(PY) -m pytest -v
+
+# ring check on every test cell that holds a MOS device
+rings: cells
+	@status=0; for cell in $(RING_CELLS); do \
+	  $(PY) -m rampcell.check.rings build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 signoff: all
 	signoff run signoff/primitives.toml
@@ -52,3 +65,7 @@ lock:
 
 clean:
 	rm -rf build
+
+# print a variable, for tests
+print-%:
+	@echo $($*)

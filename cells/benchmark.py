@@ -7,10 +7,11 @@ import time
 import klayout.db as db
 
 from draw_cells import TEST_CELLS
-from rampcell import kit, switch
+from rampcell import cap_array, kit, switch
 
 CASES = dict(TEST_CELLS)
 CASES["switch_hv_nmos_200_fingers"] = lambda name: switch("hv_nmos", 1200, 0.6, 200, name=name)
+CASES["cap_array_8x8_75um"] = lambda name: cap_array(8, 8, 75, 75, name=name)
 
 
 def shape_count(cell):

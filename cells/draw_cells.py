@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from rampcell import KitError, switch, tap_ring
+from rampcell import KitError, cap_array, switch, tap_ring
 from rampcell.output import replace
 
 TEST_CELLS = {
@@ -14,7 +14,17 @@ TEST_CELLS = {
     "test_switch_lv_pmos": lambda name: switch("lv_pmos", 40, 0.13, 20, name=name),
     "test_tap_ring_p": lambda name: tap_ring("ptap", (0, 0, 10, 10), name=name),
     "test_tap_ring_n": lambda name: tap_ring("ntap", (0, 0, 10, 10), name=name),
+    "test_cap_array": lambda name: ringed_array(name),
 }
+RING_GAP = 1.0  # um from the array's Metal5 to its ptap ring
+
+
+def ringed_array(name):
+    """A 2 x 2 array of 50 x 50 um units inside a ptap ring labelled VSS."""
+    cell = cap_array(2, 2, 50, 50, name=name)
+    outline = cell.dbbox().enlarged(RING_GAP, RING_GAP)
+    tap_ring("ptap", (outline.left, outline.bottom, outline.right, outline.top), cell=cell, pin="VSS")
+    return cell
 
 
 def main(argv=None):

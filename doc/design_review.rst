@@ -39,7 +39,7 @@ First review
      - With the wells at VOUT, start-up forward-biases the output switch's drain junction by 1.6 to 1.7 V and the parasitic PNP injects into the substrate.
      - medium
      - The wells follow the higher of pump node and VOUT, and every PMOS well has a ptap guard ring at VSS.
-     - in part: ``switch`` draws the ptap guard ring around every PMOS (``tests/test_switch.py``, test cell ``test_switch_hv_pmos`` clean in DRC and LVS). Not built yet: the ring check and ``stress.well_forward_v``.
+     - in part: ``switch`` draws the ptap guard ring around every PMOS (``tests/test_switch.py``, test cell ``test_switch_hv_pmos`` clean in DRC and LVS), and the ring check (``python -m rampcell.check.rings``) holds every switch test cell to a closed body ring and guard ring in ``make test``, with its two faults in ``signoff run signoff/primitives.toml``. Not built yet: ``stress.well_forward_v``.
    * - B1
      - After extraction the design spends 85.6 uW beside the ideal 240 uW at ss 125 C, where 60.4 uW is allowed, and sizing alone does not close it.
      - high
@@ -115,6 +115,6 @@ Three more cases were raised by reading the plan, without simulation. Each was r
    * - S3
      - The ring check accepts a guard ring that is closed and labelled, and ``switch`` labels every ring GR, so a guard ring left unrouted in a block passes while DRC, LVS and simulation see nothing.
      - Reading the plan. The only planted ring fault deletes a segment, which never tests the tie.
-     - In a block the ring check traces each guard ring to its top-level net (VDD for NMOS, VSS for PMOS), and a planted fault leaves one unbroken n-well ring unrouted (``primitives:*:ring_check``, ``doubler:faults:guard_ring_untied``).
+     - In a block the ring check traces each guard ring to its top-level net (VDD for NMOS, VSS for PMOS), and a planted fault leaves one unbroken n-well ring unrouted (``primitives:*:ring_check_trace``, ``doubler:faults:guard_ring_untied``). The ring check exists, and counts only labels of the checked cell itself, so a ring labelled in its subcell and left unrouted fails as unlabelled (the case ``unlabelled`` of ``tests/test_rings.py``). The trace by supply name is not built yet.
 
 Note that the feasibility decks have no initial condition on VOUT. Their operating point puts VOUT at -1.60 V (two-phase) and -1.13 V (four-phase), because the load is a current source with no DC path, so the t90 figures of 0.51 and 0.61 us in their notes start below 0 V. With VOUT, N1 and N2 held at 0 V the same decks give 0.33 and 0.48 us at tt.

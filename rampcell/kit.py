@@ -84,6 +84,22 @@ def rule(name):
     return float(value)
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def quantity(name):
+    """A device value of the kit's tech file in SI units ('cmim_caspec' of '1.5m' is 1.5e-3 F/m2)."""
+    try:
+        text = str(_tech_params()[name]).strip()
+    except KeyError:
+        raise KitError(f"the kit's tech file has no value {name}") from None
+    scale = SUFFIXES.get(text[-1:], 1.0)
+    try:
+        return float(text[:-1] if text[-1:] in SUFFIXES else text) * scale
+    except ValueError:
+        raise KitError(f"the kit's value {name} = {text!r} is not a number") from None
+
+
 @functools.cache
 def library():
     """The kit's SG13_dev PCell library, registered once."""

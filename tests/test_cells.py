@@ -8,6 +8,7 @@ import pytest
 from conftest import ROOT, labels, load
 
 draw_cells = load("cells/draw_cells.py")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 def ports(name):
@@ -25,7 +26,9 @@ def test_every_test_cell_is_its_own_top_cell_with_its_ports_labelled(tmp_path):
         layout.read(str(tmp_path / f"{name}.gds"))
         assert [cell.name for cell in layout.top_cells()] == [name]
         top = layout.top_cell()
-        found = labels(top, "Metal1") | labels(top, "Metal2")
+        found = {}
+        for metal in METALS:
+            found |= labels(top, metal)
         assert sorted(found) == sorted(ports(name))
 
 

@@ -9,7 +9,7 @@ On a fresh machine, from a clone of this repository:
     make
     make test
 
-`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/` and writes every bench deck into `build/benches/`. `make test` runs the pytest suite and then the sign-off of the primitives.
+`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/` and writes every bench deck into `build/benches/`. `make test` runs the pytest suite, the ring check on every test cell that holds a MOS device, and then the sign-off of the primitives.
 
 The build needs these tools on the machine:
 
@@ -26,11 +26,11 @@ The build needs these tools on the machine:
 
 | Path | Holds |
 |---|---|
-| `rampcell/` | the library and its kit access |
+| `rampcell/` | the library, its kit access and the ring check (`rampcell/check/`) |
 | `cells/` | the script that draws the test cells, and their SPICE schematics |
-| `benches/` | the script that writes the bench decks |
+| `benches/` | the scripts that write the bench decks |
 | `signoff/` | sign-off configurations, the locked limits files and the pending list |
-| `tests/` | pytest tests |
+| `tests/` | pytest tests, with the scripts that draw their layouts in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the user guide and the design review table |
 
 The limits files in `signoff/` are copies of the locked specification. `make lock` copies them again with the command that `signoff help project` gives. They are never edited here.
@@ -40,5 +40,6 @@ The limits files in `signoff/` are copies of the locked specification. `make loc
 | Target | Does |
 |---|---|
 | `make signoff` | runs `signoff run signoff/primitives.toml` |
+| `make rings` | runs the ring check on the switch test cells |
 | `make bench` | times the generators and counts their shapes; gates nothing |
 | `make clean` | removes `build/` |
