@@ -2,9 +2,8 @@
 
 import argparse
 import sys
-from pathlib import Path
 
-from rampcell.output import replace
+from rampcell import output
 
 CELL = "test_cap_array"
 FREQUENCY = 1e6  # Hz
@@ -54,13 +53,10 @@ print top_parasitic_pct
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the cap array bench deck.")
-    parser.add_argument("--out", default="build/benches", help="folder of the decks")
+    parser.add_argument("--out", type=output.folder, default="build/benches", help="folder of the decks")
     options = parser.parse_args(argv)
-    folder = Path(options.out)
-    if folder.exists() and not folder.is_dir():
-        parser.error(f"--out {folder} is a file, not a folder")
-    path = folder / "cap_array.sp"
-    replace(path, lambda scratch: Path(scratch).write_text(DECK))
+    path = options.out / "cap_array.sp"
+    output.write_text(path, DECK)
     print(f"wrote {path}")
     return 0
 

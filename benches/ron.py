@@ -2,9 +2,8 @@
 
 import argparse
 import sys
-from pathlib import Path
 
-from rampcell.output import replace
+from rampcell import output
 
 # Each switch is biased as it sits in the pump, with 10 mV across its channel
 # from drain to source. Voltages are ngspice expressions of the corner's vdd.
@@ -58,15 +57,12 @@ def deck(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the on-resistance bench decks.")
-    parser.add_argument("--out", default="build/benches", help="folder of the decks")
+    parser.add_argument("--out", type=output.folder, default="build/benches", help="folder of the decks")
     options = parser.parse_args(argv)
-    folder = Path(options.out)
-    if folder.exists() and not folder.is_dir():
-        parser.error(f"--out {folder} is a file, not a folder")
-    folder.mkdir(parents=True, exist_ok=True)
     for name in BENCHES:
-        replace(folder / f"{name}.sp", lambda scratch: Path(scratch).write_text(deck(name)))
-        print(f"wrote {folder / name}.sp")
+        path = options.out / f"{name}.sp"
+        output.write_text(path, deck(name))
+        print(f"wrote {path}")
     return 0
 
 

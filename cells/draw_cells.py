@@ -2,10 +2,9 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 from rampcell import KitError, cap_array, switch, tap_ring
-from rampcell.output import replace
+from rampcell.output import folder, replace
 
 TEST_CELLS = {
     "test_switch_hv_nmos": lambda name: switch("hv_nmos", 60, 0.6, 10, name=name),
@@ -30,19 +29,17 @@ def ringed_array(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the primitives' test cells into GDS files.")
     parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
-    parser.add_argument("--out", default="build/gds", help="folder of the GDS files")
+    parser.add_argument("--out", type=folder, default="build/gds", help="folder of the GDS files")
     options = parser.parse_args(argv)
 
     # check every name before anything is drawn
     unknown = [name for name in options.cells if name not in TEST_CELLS]
     if unknown:
         parser.error(f"no test cell {', '.join(unknown)}; the test cells are {', '.join(TEST_CELLS)}")
-    if Path(options.out).exists() and not Path(options.out).is_dir():
-        parser.error(f"--out {options.out} is a file, not a folder")
 
     # draw each cell into its own layout and file
     for name in options.cells or TEST_CELLS:
-        path = Path(options.out) / f"{name}.gds"
+        path = options.out / f"{name}.gds"
         try:
             cell = TEST_CELLS[name](name)
         except (KitError, ValueError) as error:

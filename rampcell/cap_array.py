@@ -62,7 +62,7 @@ def cap_array(rows, columns, unit_w, unit_l, *, layout=None, name=None):
 
     The units are spaced so that their Metal5 bottom plates abut, and one
     Metal5 sheet under the array ties them (MINUS). One TopMetal1 sheet over the
-    array ties the top plates (PLUS) and stays inside the outer MIM edges."""
+    array ties the top plates (PLUS) and lies over the Metal5 sheet."""
     rows, columns, unit_w, unit_l = check(rows, columns, unit_w, unit_l)
     cell = kit.new_cell(name or f"cap_array_{rows}x{columns}_{unit_w:g}x{unit_l:g}".replace(".", "p"), layout)
     layout = cell.layout()

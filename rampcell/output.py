@@ -1,5 +1,6 @@
 """Output files written whole or not at all"""
 
+import argparse
 import os
 import tempfile
 from pathlib import Path
@@ -19,3 +20,15 @@ def replace(path, write):
     finally:
         if os.path.exists(scratch):
             os.unlink(scratch)
+
+
+def write_text(path, text):
+    replace(path, lambda scratch: Path(scratch).write_text(text))
+
+
+def folder(text):
+    """An output folder given on a command line; a file in its place is refused."""
+    path = Path(text)
+    if path.exists() and not path.is_dir():
+        raise argparse.ArgumentTypeError(f"{path} is a file, not a folder")
+    return path

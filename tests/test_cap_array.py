@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT, labels, load, region
 from rampcell import cap_array, kit
-from rampcell.cap_array import nominal_pf
+from rampcell.cap_array import PINS, nominal_pf
 
 bench = load("benches/cap_array.py")
 
@@ -32,8 +32,8 @@ def test_units_share_one_bottom_sheet_and_one_top_sheet():
     assert vias.count() > 0 and (vias - top).is_empty()
 
     # pins on their plates
+    assert set(labels(cell, "TopMetal1")) | set(labels(cell, "Metal5")) == set(PINS)
     assert set(labels(cell, "TopMetal1")) == {"PLUS"}
-    assert set(labels(cell, "Metal5")) == {"MINUS"}
     for metal, pin in (("TopMetal1", top), ("Metal5", bottom)):
         assert (region(cell, f"{metal}.pin") - pin).is_empty()
 
