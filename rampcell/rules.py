@@ -18,6 +18,7 @@ def on_grid(microns):
     step = kit.to_nm(grid())
     return abs(microns / kit.DBU - round(microns / kit.DBU)) < 1e-6 and round(microns / kit.DBU) % step == 0
 
+
 # Space between the TopVia1 cuts that the SG13_dev cmim PCell draws, in um.
 # It is fixed in the PCell's code, not taken from the tech file.
 CMIM_VIA_SPACE = 0.84

@@ -9,6 +9,7 @@ import pytest
 from conftest import ROOT, load
 
 ron = load("benches/ron.py")
+cap_array = load("benches/cap_array.py")
 
 
 def subckt_ports(cell):
@@ -49,9 +50,11 @@ def test_bench_reads_a_known_resistor(tmp_path, name, drain):
     assert float(values["v(d)"]) == pytest.approx(drain, abs=1e-6)
 
 
-def test_output_that_is_a_file_is_refused(tmp_path, capsys):
+@pytest.mark.parametrize("script", [ron, cap_array], ids=["ron", "cap_array"])
+def test_output_that_is_a_file_is_refused(script, tmp_path, capsys):
     blocker = tmp_path / "benches"
     blocker.write_text("not a folder")
     with pytest.raises(SystemExit):
-        ron.main(["--out", str(blocker)])
+        script.main(["--out", str(blocker)])
     assert "is a file" in capsys.readouterr().err
+    assert blocker.read_text() == "not a folder"

@@ -120,12 +120,3 @@ def test_bench_deck_has_a_title_and_the_test_cells_ports():
     assert ports == ["PLUS", "MINUS", "VSS"]
     instances = [line.split() for line in lines if line.startswith("X")]
     assert len(instances) == 2 and all(len(words) == 5 and words[-1] == "test_cap_array" for words in instances)
-
-
-def test_output_that_is_a_file_is_refused(tmp_path, capsys):
-    blocker = tmp_path / "benches"
-    blocker.write_text("not a folder")
-    with pytest.raises(SystemExit):
-        bench.main(["--out", str(blocker)])
-    assert "is a file" in capsys.readouterr().err
-    assert blocker.read_text() == "not a folder"
