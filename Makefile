@@ -14,11 +14,12 @@ CELLS := test_switch_hv_nmos test_switch_hv_pmos test_switch_lv_nmos test_switch
 BENCHES := ron_hv_nmos ron_hv_pmos ron_lv_nmos ron_lv_pmos cap_array
 
 RING_CELLS := $(filter test_switch_%,$(CELLS))
+JOBS ?= $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all venv cells benches test pytest rings signoff bench lock clean
+.PHONY: all venv cells benches sizing test pytest rings signoff bench lock clean
 
 all: cells benches
 
@@ -41,6 +42,10 @@ benches: $(DECKS)
 $(DECKS) &: $(STAMP) benches/ron.py benches/cap_array.py
 	$(PY) benches/ron.py --out build/benches
 	$(PY) benches/cap_array.py --out build/benches
+
+# doubler sizing; its outputs are committed, so it runs only when asked
+sizing: $(STAMP)
+	$(PY) design/doubler/sizing.py --jobs $(JOBS)
 
 test: pytest rings signoff
 

@@ -19,7 +19,7 @@ First review
      - With plate parasitics and real bottom-plate drivers, efficiency is 69.3% at tt and 65.9% at ss 125 C, under the 72% row.
      - high
      - The sizing script counts every loss with real drivers, sizes at ss 125 C and picks the output switch from a sweep.
-     - not built yet (sizing comparison, efficiency study)
+     - in part: the sizing script (``make sizing``, see Doubler sizing) counts every loss with the real drive side, sizes at the worse of tt and ss 125 C, and picks the output switch from a sweep. Not built yet: the sizing comparison and the efficiency study.
    * - L2
      - With one flying capacitor open, VOUT falls to -0.69 V, the t90 measure finds no crossing and the run is void, so the fault is not caught.
      - high
@@ -54,12 +54,12 @@ First review
      - The charge switch's body effect doubles its on-resistance at pump bias, so a model with its source grounded misses droop by more than 10%.
      - medium
      - Each switch is biased with its body where it sits in the pump, and droop uses the root of the sum of squares.
-     - in part: the on-resistance benches bias each switch as in the pump (``ron_hv_nmos`` with its source at VDD and body at VSS). Not built yet: the sizing comparison.
+     - in part: the on-resistance benches bias each switch as in the pump (``ron_hv_nmos`` with its source at VDD and body at VSS), and the sizing script does the same and takes droop from the root of the sum of squares (see Doubler sizing). Not built yet: the sizing comparison.
    * - B4
      - The level shifter's delay is 2.53 ns at tt and 4.42 ns at ss 125 C with VDD 1.08 V, longer than the nest at every slow corner.
      - medium
      - The nest is set from the delay at ss 125 C and VDD 1.08 V, and the turn-off lead row holds it.
-     - not built yet (``pump.turnoff_lead_ns``, crossings run)
+     - in part: the sizing script sets the delay line before each bottom plate from the level shifter's longer delay at each corner and supply, and runs the whole drive side until every turn-off lead is at least 0.5 ns at every corner and at VDD 1.08 and 1.32 V (see Doubler sizing). Not built yet: ``pump.turnoff_lead_ns`` and the crossings run.
    * - B5
      - A 40 um output switch cut to 4 um gives 1.909 V at ss 125 C only.
      - medium
@@ -74,12 +74,12 @@ First review
      - A 20/0.5 um hv PMOS with its body at VSS reads about 33 ohm through its forward-biased source junction, against 545 ohm with the body at its source.
      - medium
      - Each body is biased where it sits in the pump.
-     - in part: ``ron_hv_pmos`` biases the well at 2 VDD, with its source (``signoff run signoff/primitives.toml``). Not built yet: the sizing test within 5%.
+     - ``ron_hv_pmos`` biases the well at 2 VDD, with its source (``signoff run signoff/primitives.toml``), and ``tests/test_sizing.py`` holds the sizing script's on-resistance of that device at ss 125 C within 5% of a direct operating point.
    * - O3
      - Cutting a 20 um switch of 10 fingers to 2 um gives fingers of 0.2 um, under ``pmosHV_minW``, so the fault's build crashes.
      - medium
      - The fault cuts the finger count and keeps the finger width, and the schematic takes its sizes from ``sizing.toml``.
-     - in part: ``switch`` refuses a finger under ``pmosHV_minW`` and builds the faulted 2/0.5 um single-finger switch (``tests/test_switch.py``). Not built yet: the fault entry and the netlisted sizes.
+     - in part: ``switch`` refuses a finger under ``pmosHV_minW`` and builds the faulted 2/0.5 um single-finger switch (``tests/test_switch.py``), and every output switch of ``sizing.toml`` has ten fingers, whose tenfold cut ``tests/test_sizing.py`` builds. Not built yet: the fault entry and the netlisted sizes.
    * - O4
      - The sizing script counts plate losses that no schematic can hold, so it misses a 3-point efficiency window by construction.
      - medium
@@ -89,7 +89,7 @@ First review
      - At ss -40 C and VDD 1.08 V the feasibility level shifter turns on in 17.4 ns, and the pump reaches 1.739 V.
      - medium
      - The level shifter is sized at the worse of ss 125 C and ss -40 C over VDD 1.08 to 1.32 V, with both delays bounded.
-     - not built yet (level shifter bench, crossings run)
+     - in part: the sizing script sizes the level shifter at ss 125 C and ss -40 C at VDD 1.08 and 1.32 V, with both delays within an eighth of the period less the lead (see Doubler sizing). Not built yet: the level shifter bench and the crossings run.
 
 Second review
 -------------

@@ -1,0 +1,1393 @@
+"""Doubler sizing"""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import functools
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from rampcell import output
+from rampcell.cap_array import check as check_array
+from rampcell.switch import KINDS
+from rampcell.switch import check as check_switch
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "doubler.limits.toml"
+PRIMITIVE_LIMITS = ROOT / "signoff" / "primitives.limits.toml"
+SIZING = ROOT / "design" / "doubler" / "sizing.toml"
+TABLES = ROOT / "doc" / "sizing_tables.rst"
+RUNS = ROOT / "build" / "sizing"
+
+SIZING_CORNERS = ("tt", "ss_hot")
+SHIFTER_CORNERS = ("ss_hot", "ss_cold")
+
+# design margins over the specification's rows
+VOUT_MARGIN = 0.10  # V over the vout row, for mismatch, extraction and the load step
+RIPPLE_SHARE = 0.75  # of the ripple row
+LEAD = 0.5e-9  # s, least turn-off lead of an output switch before its bottom plate falls
+DEAD = 0.5e-9  # s, least time with both bottom plates low, so the charge switches never conduct back into VDD
+DROP = 0.1  # V across a conducting switch in the on-resistance runs
+START, EDGE = 5e-9, 0.2e-9  # first clock edge and edge time of the runs' sources
+DRIVE_STEP = "50p"  # largest time step of the drive-side runs
+PLATE_FALL = 0.05  # share of VDD below its peak at which a bottom plate is taken to start falling
+# Share of VDD that a bottom plate reaches before its output switch may turn on.
+# By then the plate has lifted its pump node to about the VOUT that the sizing aims at.
+PLATE_UP = 0.8
+
+# output switch sweep, um; ten fingers, so a tenfold cut keeps the finger width
+OUTPUT_WIDTHS = tuple(range(5, 45, 5))
+OUTPUT_FINGERS = 10
+LATCH_WIDTHS = tuple(range(5, 205, 5))
+
+# square capacitor units, um; 2 x 2 arrays for the flying capacitors
+UNIT_SIDES = tuple(side / 2 for side in range(80, 152, 5))
+OUTPUT_ARRAYS = ((2, 2), (2, 3), (3, 3))
+
+# charge switches and bottom-plate drivers, um; the reference sizes, for the
+# device runs and the sweep, are the primitives' on-resistance test cells
+CHARGE_WIDTHS = tuple(range(20, 90, 10))
+CHARGE_FINGERS = 10
+DRIVER_WIDTHS = (5.0, 10.0, 15.0, 20.0)  # final pull-down; the pull-up is twice as wide
+CHARGE = ("hv_nmos", 60.0, 0.6, CHARGE_FINGERS)
+PULL_DOWN = ("lv_nmos", 20.0, 0.13, 10)
+PULL_UP = ("lv_pmos", 40.0, 0.13, 20)
+TAPER = 4
+GATE_N = ("lv_nmos", 0.5, 0.13, 1)
+GATE_P = ("lv_pmos", 1.0, 0.13, 1)
+DELAY_N = ("lv_nmos", 0.15, 2.0, 1)
+DELAY_P = ("lv_pmos", 0.3, 2.0, 1)
+DEAD_N = ("lv_nmos", 0.15, 1.5, 1)
+DEAD_P = ("lv_pmos", 0.3, 1.5, 1)
+SENSE_N = ("lv_nmos", 0.15, 2.0, 1)  # weak pull-down, so the plate is seen high late in its rise
+SENSE_P = ("lv_pmos", 2.0, 0.13, 1)
+STEP_N = ("lv_nmos", 0.15, 0.5, 1)
+STEP_P = ("lv_pmos", 0.3, 0.5, 1)
+SHIFTER_CORES = ((1.0, 0.3), (2.0, 0.5), (4.0, 1.0))  # input NMOS, load PMOS, um
+BUFFER_SHARES = (20, 10, 5)  # output switch width over the buffer PMOS width
+SHIFTER_NMOS_L, SHIFTER_PMOS_L = 0.6, 0.5
+WELL_SHARE = 10  # output switch width over the well switch width
+MORE_CELLS = 6  # delay cells that may be added to the first estimate of the nest
+PLATE_TAU_SHARE = 0.1  # longest time constant of a bottom plate's rise, as a share of the half period
+
+
+class SizingError(RuntimeError):
+    """Bad input, a failed simulation or a size that a primitive refuses."""
+
+
+class MissingValue(SizingError):
+    """A run that finished but never printed a figure, as when an edge never comes."""
+
+
+# specification
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    cap: str = "typ"
+
+
+@dataclasses.dataclass(frozen=True)
+class Spec:
+    corners: dict
+    vdd: float
+    vdd_low: float
+    vdd_high: float
+    load: float  # A
+    clock: float  # Hz
+    vout_min: float  # V
+    ripple_max: float  # V
+    efficiency_min: float  # %
+    bottom_share: float  # plate parasitic over C
+    top_share: float
+
+    @property
+    def period(self):
+        return 1 / self.clock
+
+
+def _number(where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
+def _read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"limits file {path} is missing")
+    try:
+        return path.read_text(), tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+
+def _row(table, path, name, bound, units):
+    rows = [row for row in table.get("spec", []) if row.get("name") == name]
+    if len(rows) != 1:
+        raise SizingError(f"{path}: needs exactly one [[spec]] row named {name!r}, found {len(rows)}")
+    row = rows[0]
+    if bound not in row:
+        raise SizingError(f"{path}: row {name!r} has no key {bound!r}")
+    unit = row.get("unit")
+    if unit not in units:
+        raise SizingError(f"{path}: row {name!r} has unit {unit!r}, not one of {', '.join(units)}")
+    return _number(f"{path}: row {name!r} key {bound!r}", row[bound]) * units[unit]
+
+
+def read_spec(path=LIMITS, primitive_path=PRIMITIVE_LIMITS):
+    """The operating point, targets and corners of the specification's tables."""
+    text, table = _read_toml(path)
+    corners = {}
+    for entry in table.get("corner", []):
+        for key in ("name", "process", "temp", "vdd"):
+            if key not in entry:
+                raise SizingError(f"{path}: a [[corner]] has no key {key!r}")
+        name = entry["name"]
+        corners[name] = Corner(name, str(entry["process"]), _number(f"{path}: corner {name} temp", entry["temp"]),
+                               _number(f"{path}: corner {name} vdd", entry["vdd"]), str(entry.get("cap", "typ")))
+    for name in SIZING_CORNERS + SHIFTER_CORNERS:
+        if name not in corners:
+            raise SizingError(f"{path}: no [[corner]] named {name!r}")
+    supplies = {corner.vdd for corner in corners.values()}
+    if len(supplies) != 1:
+        raise SizingError(f"{path}: the corners name more than one VDD ({sorted(supplies)})")
+    vdd = supplies.pop()
+
+    # supply range from every vdd that a row is held at
+    held = [vdd]
+    for row in table.get("spec", []):
+        at = row.get("at", {}).get("vdd", [])
+        for value in at if isinstance(at, list) else [at]:
+            held.append(_number(f"{path}: row {row.get('name')!r} at vdd", value))
+
+    # the load and clock are stated only in the table's opening sentence
+    found = re.search(r"a (\d+(?:\.\d+)?) uA load and a (\d+(?:\.\d+)?) MHz clock", text)
+    if not found:
+        raise SizingError(f"{path}: no 'a N uA load and a N MHz clock' in the table's header")
+
+    _, primitives = _read_toml(primitive_path)
+    return Spec(
+        corners=corners, vdd=vdd, vdd_low=min(held), vdd_high=max(held),
+        load=float(found.group(1)) / 1e6, clock=float(found.group(2)) * 1e6,
+        vout_min=_row(table, path, "vout", "min", {"V": 1.0}),
+        ripple_max=_row(table, path, "ripple", "max", {"mV": 1e-3, "V": 1.0}),
+        efficiency_min=_row(table, path, "efficiency", "min", {"%": 1.0}),
+        bottom_share=_row(primitives, primitive_path, "cap_array_bottom_parasitic", "max", {"%": 0.01}),
+        top_share=_row(primitives, primitive_path, "cap_array_top_parasitic", "max", {"%": 0.01}),
+    )
+
+
+def corner(spec, name):
+    try:
+        return spec.corners[name]
+    except KeyError:
+        raise SizingError(f"corner {name!r} is not in the specification's table "
+                          f"({', '.join(spec.corners)})") from None
+
+
+# ngspice runs
+
+def header(corner_, vdd=None):
+    lines = [f".lib cornerMOShv.lib mos_{corner_.process}", f".lib cornerMOSlv.lib mos_{corner_.process}",
+             f".lib cornerCAP.lib cap_{corner_.cap}", f".temp {corner_.temp:g}"]
+    return "\n".join(lines) + f"\n.param vdd={vdd if vdd is not None else corner_.vdd:g}\n"
+
+
+def ngspice(tag, deck, names):
+    """Run one deck in its own folder under build/sizing and return {name: value} of what it prints."""
+    folder = RUNS / tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise SizingError(f"no ngspice set-up at {kit}: PDK_ROOT must hold ihp-sg13g2")
+    shutil.copy(kit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise SizingError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"ngspice run {tag} did not finish") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    return parse(tag, log, names, done.returncode)
+
+
+def parse(tag, log, names, code=0):
+    """The values that a run printed as 'name = number'; a missing or garbled one fails."""
+    if code:
+        raise SizingError(f"ngspice run {tag} exited with {code}")
+    faults = [line.strip() for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    # a failed measure leaves its figure and every figure made from it unprinted
+    missed = [line for line in faults if line.lower().startswith("error: measure")]
+    if missed:
+        raise MissingValue(f"ngspice run {tag}: {missed[0]}")
+    if faults:
+        raise SizingError(f"ngspice run {tag}: {faults[0]}")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        if not found:
+            raise MissingValue(f"ngspice run {tag} printed no {name}")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise SizingError(f"ngspice run {tag}: {name} = {found[-1]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SizingError(f"ngspice run {tag}: {name} is {value}")
+        values[name] = value
+    return values
+
+
+def run_all(jobs, workers):
+    """Run (tag, deck, names) jobs side by side, one thread each; results in the jobs' order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: ngspice(*job), jobs))
+
+
+def device(name, kind, w, l, fingers, d, g, s, b):
+    model = KINDS[kind].model
+    return f"X{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u ng={fingers}"
+
+
+# device data: on-resistance per um at pump bias, pump node charge per um, capacitor values
+
+BIASES = {
+    # position: (kind, w, l, fingers, drain, gate, source, body), voltages as expressions of vdd
+    "charge": CHARGE + ("vdd", "2*vdd-drop", "vdd-drop", "0"),
+    "output": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "2*vdd-drop", "0", "2*vdd", "2*vdd"),
+    "latch": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "2*vdd-drop", "vdd", "2*vdd", "2*vdd"),
+    "pull_up": PULL_UP + ("vdd-drop", "0", "vdd", "vdd"),
+    "pull_down": PULL_DOWN + ("drop", "vdd", "0", "0"),
+}
+
+# charge drawn by a pump node's devices as it moves from VDD to 2 VDD: (kind, w, l, fingers, terminal, d, g, s, b)
+NODE_LOADS = {
+    "charge_drain": CHARGE + ("d", "ramp", "vdd", "vdd", "0"),
+    "charge_gate": CHARGE + ("g", "vdd", "ramp", "vdd", "0"),
+    "output_drain": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "d", "ramp", "2*vdd", "2*vdd", "2*vdd"),
+    "output_gate": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "g", "2*vdd", "ramp", "2*vdd", "2*vdd"),
+}
+CAP_SIDES = (50.0, 25.0)
+
+
+def device_deck(corner_):
+    lines = [f"* device data at {corner_.name}", header(corner_).rstrip(), f".param drop={DROP:g}"]
+    for position, (kind, w, l, fingers, d, g, s, b) in BIASES.items():
+        nodes = {}
+        for terminal, value in (("d", d), ("g", g), ("s", s), ("b", b)):
+            if value == "0":
+                nodes[terminal] = "0"
+            else:
+                nodes[terminal] = f"{position}_{terminal}"
+                lines.append(f"V{position}_{terminal} {position}_{terminal} 0 {{{value}}}")
+        lines.append(device(position, kind, w, l, fingers, nodes["d"], nodes["g"], nodes["s"], nodes["b"]))
+    for load, (kind, w, l, fingers, terminal, d, g, s, b) in NODE_LOADS.items():
+        nodes = {}
+        for pin, value in (("d", d), ("g", g), ("s", s), ("b", b)):
+            if value == "ramp":
+                nodes[pin] = f"{load}_ramp"
+                lines.append(f"V{load} {load}_ramp 0 pwl(0 {{vdd}} 1n {{vdd}} 2n {{2*vdd}})")
+            elif value == "0":
+                nodes[pin] = "0"
+            else:
+                nodes[pin] = f"{load}_{pin}"
+                lines.append(f"V{load}_{pin} {load}_{pin} 0 {{{value}}}")
+        lines.append(device(load, kind, w, l, fingers, nodes["d"], nodes["g"], nodes["s"], nodes["b"]))
+    for index, side in enumerate(CAP_SIDES):
+        lines.append(f"Vcap{index} cap{index} 0 pwl(0 0 1n 0 2n 1)")
+        lines.append(f"Xcap{index} cap{index} 0 cap_cmim w={side:g}u l={side:g}u")
+    lines += [".control", "set num_threads=1", "op"]
+    for position in BIASES:
+        lines.append(f"let ron_{position} = {DROP:g} / abs(i(V{position}_d))")
+        lines.append(f"print ron_{position}")
+    lines.append("tran 10p 4n")
+    for load in NODE_LOADS:
+        lines.append(f"meas tran q_{load} integ i(V{load}) from=0 to=4n")
+    for index in range(len(CAP_SIDES)):
+        lines.append(f"meas tran q_cap{index} integ i(Vcap{index}) from=0 to=4n")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclasses.dataclass
+class DeviceData:
+    ron: dict  # ohm um, at pump bias
+    node: dict  # F per um of the device's width, charge over a VDD swing
+    cap_area: float  # F per um2
+    cap_perimeter: float  # F per um
+
+
+def device_names():
+    return ([f"ron_{position}" for position in BIASES] + [f"q_{load}" for load in NODE_LOADS]
+            + [f"q_cap{index}" for index in range(len(CAP_SIDES))])
+
+
+def device_data(values, corner_):
+    ron, node = {}, {}
+    for position, (_, w, *_rest) in BIASES.items():
+        value = values[f"ron_{position}"]
+        if value <= 0:
+            raise SizingError(f"on-resistance of the {position} switch at {corner_.name} is {value:g} ohm")
+        ron[position] = value * w
+    for load, (_, w, *_rest) in NODE_LOADS.items():
+        node[load] = abs(values[f"q_{load}"]) / corner_.vdd / w
+    big, small = (abs(values[f"q_cap{index}"]) for index in range(2))
+    (a1, p1), (a2, p2) = ((side * side, 4 * side) for side in CAP_SIDES)
+    perimeter = (big * a2 - small * a1) / (p1 * a2 - p2 * a1)
+    area = (big - perimeter * p1) / a1
+    if area <= 0:
+        raise SizingError(f"cap_cmim at {corner_.name} reads {area:g} F/um2")
+    return DeviceData(ron, node, area, perimeter)
+
+
+def on_resistance(data, position, width):
+    """On-resistance in ohm of a switch of the given width in um at its pump bias."""
+    return data.ron[position] / width
+
+
+# level shifter
+
+@dataclasses.dataclass(frozen=True)
+class Shifter:
+    input_n: float
+    load_p: float
+    buffer_n: float
+    buffer_p: float
+
+    def devices(self, index):
+        prefix = f"LS{index}"
+        p, pb, h, hb, g = f"p{index}", f"pb{index}", f"h{index}", f"hb{index}", f"g{index}"
+        return [
+            (f"{prefix}_N", "hv_nmos", self.input_n, SHIFTER_NMOS_L, 1, hb, p, "0", "0"),
+            (f"{prefix}_NB", "hv_nmos", self.input_n, SHIFTER_NMOS_L, 1, h, pb, "0", "0"),
+            (f"{prefix}_P", "hv_pmos", self.load_p, SHIFTER_PMOS_L, 1, hb, h, "vls", "vls"),
+            (f"{prefix}_PB", "hv_pmos", self.load_p, SHIFTER_PMOS_L, 1, h, hb, "vls", "vls"),
+            (f"{prefix}_BN", "hv_nmos", self.buffer_n, SHIFTER_NMOS_L, 1, g, h, "0", "0"),
+            (f"{prefix}_BP", "hv_pmos", self.buffer_p, SHIFTER_PMOS_L, 1, g, h, "vls", "vls"),
+        ]
+
+
+def snap(value, least):
+    return max(least, round(value * 200) / 200)
+
+
+def shifters(width):
+    found = []
+    for input_n, load_p in SHIFTER_CORES:
+        for share in BUFFER_SHARES:
+            buffer_p = snap(width / share, 0.3)
+            found.append(Shifter(input_n, load_p, snap(buffer_p / 2, 0.3), buffer_p))
+    return found
+
+
+def threshold_deck(corner_, vout, tag):
+    lines = [f"* output switch threshold {tag}", header(corner_).rstrip()] + threshold_lines(vout)
+    lines += [".control", "set num_threads=1"] + threshold_control(vout) + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def threshold_lines(vout):
+    """A deck's lines that print the output switch's threshold at one VOUT, as |Vgs| at 100 nA per square."""
+    return [
+        f"Vth_s th_s 0 {vout:g}", f"Vth_d th_d 0 {vout - DROP:g}", f"Vth_g th_g 0 {vout:g}",
+        device("TH", "hv_pmos", 1.0, 0.5, 1, "th_d", "th_g", "th_s", "th_s"),
+    ]
+
+
+def threshold_control(vout):
+    return [f"dc Vth_g 0 {vout:g} 0.002", "let th_id = abs(i(Vth_d))", "meas dc th_vg when th_id=2e-7",
+            f"let vth = {vout:g} - th_vg", "print vth"]
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.6g}n"
+
+
+def shifter_deck(shifter, output_width, corner_, vdd, vout, tag, period):
+    lines = [f"* level shifter {tag}", header(corner_, vdd).rstrip(), f".param vout={vout:g}",
+             "Vout vout 0 {vout}", "Vls vout vls 0",
+             f"Vp p1 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})",
+             f"Vpb pb1 0 pulse({{vdd}} 0 {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})"]
+    lines += [device(*entry) for entry in shifter.devices(1)]
+    lines += ["Vgate g1 gm 0", device("MP", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, "vout", "gm", "vout", "vout")]
+    lines += threshold_lines(vout)
+    lines += [".control", "set num_threads=1"]
+    lines += threshold_control(vout) + [f"let off_level = {vout:g} - vth", 'set off_level = "$&off_level"']
+    lines += [
+        f"tran 10p {ns(START + 2 * period)}",
+        f"meas tran p_on when v(p1)={vdd / 2:g} rise=2",
+        f"meas tran g_on when v(g1)={vout / 2:g} fall=2",
+        f"meas tran p_off when v(p1)={vdd / 2:g} fall=2",
+        "meas tran g_off when v(g1)=$off_level rise=2",
+        "let ton_ns = (g_on - p_on) * 1e9", "let toff_ns = (g_off - p_off) * 1e9", "print ton_ns toff_ns",
+        f"meas tran q_vout integ i(Vls) from={ns(START + period)} to={ns(START + 2 * period)}",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# drive side: clock driver, bottom-plate chains and level shifters
+
+def fingers_for(width, finger=2.0):
+    return max(1, math.ceil(width / finger - 1e-9))
+
+
+def sized(kind, width, length, finger=2.0):
+    """(kind, w, l, fingers) with the width on the grid of its finger count."""
+    count = fingers_for(width, finger)
+    each = max(0.15, round(width / count * 200) / 200)
+    return (kind, round(each * count, 3), length, count)
+
+
+def inverter(name, node_in, node_out, supply, n=GATE_N, p=GATE_P):
+    return [(f"{name}_N",) + n + (node_out, node_in, "0", "0"),
+            (f"{name}_P",) + p + (node_out, node_in, supply, supply)]
+
+
+def nor2(name, a, b, node_out, supply):
+    pull_up = GATE_P[:1] + (2 * GATE_P[1],) + GATE_P[2:]
+    return [(f"{name}_NA",) + GATE_N + (node_out, a, "0", "0"),
+            (f"{name}_NB",) + GATE_N + (node_out, b, "0", "0"),
+            (f"{name}_PA",) + pull_up + (f"{name.lower()}_x", a, supply, supply),
+            (f"{name}_PB",) + pull_up + (node_out, b, f"{name.lower()}_x", supply)]
+
+
+def chain_stages(stages, driver_w):
+    """Bottom-plate driver stages from a gate-sized input to the final pull-down and pull-up."""
+    ratio = (driver_w / GATE_N[1]) ** (1 / (stages - 1))
+    found = []
+    for index in range(stages):
+        width = GATE_N[1] * ratio ** index if index < stages - 1 else driver_w
+        found.append((sized("lv_nmos", width, 0.13), sized("lv_pmos", 2 * width, 0.13)))
+    return found
+
+
+def chain_length(delay_cells, driver_w):
+    """Stage count, with one more where needed so each bottom plate follows its phase."""
+    least = max(2, math.ceil(math.log(driver_w / GATE_N[1]) / math.log(TAPER) - 1e-9) + 1)
+    return least + (least + delay_cells) % 2
+
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """Delay cells of the gate phases: before each bottom plate, for the turn-off
+    lead, and after the plate's rise is seen, for the turn-on."""
+    fall: int
+    rise: int = 0
+
+    def later_fall(self):
+        return dataclasses.replace(self, fall=self.fall + 1)
+
+    def later_rise(self):
+        # in pairs, so the detector's sense is kept
+        return dataclasses.replace(self, rise=self.rise + 2)
+
+
+def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
+    """Devices of the clock driver, bottom-plate chains and level shifters, as
+    (name, kind, w, l, fingers, d, g, s, b, part)."""
+    clock, drive = supplies
+    found = []
+
+    def add(part, entries):
+        found.extend(entry + (part,) for entry in entries)
+
+    # input inverter and non-overlapping phases f1 and f2
+    add("clock driver", inverter("CK", "clk", "clkb", clock))
+    add("clock driver", nor2("NO1", "clk", "f2d", "f1", clock))
+    add("clock driver", nor2("NO2", "clkb", "f1d", "f2", clock))
+
+    # two delay cells in each feedback set the dead time between the bottom-plate phases
+    for index in (1, 2):
+        add("clock driver", inverter(f"DT{index}A", f"f{index}", f"f{index}x", clock, DEAD_N, DEAD_P))
+        add("clock driver", inverter(f"DT{index}B", f"f{index}x", f"f{index}d", clock, DEAD_N, DEAD_P))
+
+    taps = 0 if latch else timing.fall
+    for index in (1, 2):
+        # delay line from the phase to its bottom-plate chain
+        line = [f"f{index}"] + [f"d{index}_{cell}" for cell in range(1, taps + 1)]
+        for cell in range(1, taps + 1):
+            add("clock driver", inverter(f"DL{index}_{cell:02d}", line[cell - 1], line[cell], clock, DELAY_N, DELAY_P))
+
+        # bottom-plate chain
+        stages = chain_stages(chain_length(taps, driver_w), driver_w)
+        nodes = [line[-1]] + [f"b{index}_{stage}" for stage in range(1, len(stages))] + [f"b{index}"]
+        for stage, (n, p) in enumerate(stages, start=1):
+            add("bottom-plate driver", inverter(f"DRV{index}_{stage}", nodes[stage - 1], nodes[stage], drive, n, p))
+        if latch:
+            continue
+
+        # gate phase: from the plate seen high until the phase falls, ahead of the plate
+        seen = [f"s{index}_0"] + [f"s{index}_{cell}" for cell in range(1, timing.rise + 1)]
+        add("clock driver", inverter(f"SE{index}", f"b{index}", seen[0], clock, SENSE_N, SENSE_P))
+        for cell in range(1, timing.rise + 1):
+            add("clock driver", inverter(f"SD{index}_{cell:02d}", seen[cell - 1], seen[cell], clock, STEP_N, STEP_P))
+        add("clock driver", inverter(f"PI{index}", f"f{index}", f"f{index}b", clock))
+        add("clock driver", nor2(f"PN{index}", f"f{index}b", seen[-1], f"p{index}", clock))
+        add("clock driver", inverter(f"PB{index}", f"p{index}", f"pb{index}", clock))
+        add("level shifter", shifter.devices(index))
+    return found
+
+
+def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_level, latch=False):
+    lines = [f"* drive side {tag}", header(corner_, vdd).rstrip(), f".param vout={vout:g}",
+             "Vck vck 0 {vdd}", "Vdr vdr 0 {vdd}", "Vout vout 0 {vout}", "Vls vout vls 0",
+             f"Vclk clk 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})"]
+    lines += [device(*entry[:9]) for entry in devices]
+    for index in (1, 2):
+        lines.append(f"Cfly{index} b{index} 0 {fly:.6g}")
+        if not latch:
+            lines.append(f"Vgate{index} g{index} gm{index} 0")
+            lines.append(device(f"MP{index}", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS,
+                                "vout", f"gm{index}", "vout", "vout"))
+    # start from zero, because the operating point of the latch and long chains may not converge
+    lines += [".control", "set num_threads=1", f'set off_level = "{off_level:.6g}"',
+              f"tran {DRIVE_STEP} {ns(START + 3.1 * period)} uic"]
+    fall = PLATE_FALL * vdd
+    names = ["q_clock", "q_drive"]
+    for index, other in ((1, 2), (2, 1)):
+        # events of one whole bottom-plate phase after the first period
+        lines += [f"meas tran b{index}_rise when v(b{index})={vdd / 2:g} rise=1 td={ns(START + period)}",
+                  f'set start = "$&b{index}_rise"',
+                  f"meas tran b{index}_down when v(b{index})={vdd / 2:g} fall=1 td=$start",
+                  f'set down = "$&b{index}_down"',
+                  f"meas tran b{index}_top max v(b{index}) from=$start to=$down",
+                  f"let fall_level = b{index}_top - {fall:g}", 'set fall_level = "$&fall_level"',
+                  f"meas tran b{index}_fall when v(b{index})=$fall_level fall=1 td=$start",
+                  f"meas tran b{index}_up when v(b{index})={PLATE_UP * vdd:g} rise=1 td=$start",
+                  f"let early = b{index}_rise - {period / 4:g}", 'set early = "$&early"',
+                  f"meas tran b{index}_next when v(b{other})={vdd / 2:g} rise=1 td=$down",
+                  f"let high{index}_ns = (b{index}_down - b{index}_rise) * 1e9",
+                  f"let dead{index}_ns = (b{index}_next - b{index}_down) * 1e9",
+                  f"print high{index}_ns dead{index}_ns"]
+        names += [f"high{index}_ns", f"dead{index}_ns"]
+        if not latch:
+            lines += [f"meas tran p{index}_on when v(p{index})={vdd / 2:g} rise=1 td=$start",
+                      f"meas tran p{index}_off when v(p{index})={vdd / 2:g} fall=1 td=$start",
+                      f"meas tran g{index}_on when v(g{index})={vout / 2:g} fall=1 td=$start",
+                      f"meas tran g{index}_start when v(g{index})=$off_level fall=1 td=$early",
+                      f"meas tran g{index}_off when v(g{index})=$off_level rise=1 td=$start",
+                      f"let lead{index}_ns = (b{index}_fall - g{index}_off) * 1e9",
+                      f"let onset{index}_ns = (g{index}_start - b{index}_up) * 1e9",
+                      f"let ton{index}_ns = (g{index}_on - p{index}_on) * 1e9",
+                      f"let toff{index}_ns = (g{index}_off - p{index}_off) * 1e9",
+                      f"let conduct{index}_ns = (g{index}_off - g{index}_start) * 1e9",
+                      f"print lead{index}_ns onset{index}_ns ton{index}_ns toff{index}_ns conduct{index}_ns",
+                      f"let edge_from = p{index}_off - 1e-9", f"let edge_to = g{index}_off + 2e-9",
+                      'set edge_from = "$&edge_from"', 'set edge_to = "$&edge_to"',
+                      f"meas tran q_gate{index} integ i(Vgate{index}) from=$edge_from to=$edge_to"]
+            names += [f"lead{index}_ns", f"onset{index}_ns", f"ton{index}_ns", f"toff{index}_ns",
+                      f"conduct{index}_ns", f"q_gate{index}"]
+    window = f"from={ns(START + 2 * period)} to={ns(START + 3 * period)}"
+    lines += [f"meas tran q_clock integ i(Vck) {window}", f"meas tran q_drive integ i(Vdr) {window}"]
+    if not latch:
+        lines += [f"meas tran q_vout integ i(Vls) {window}"]
+        names.append("q_vout")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def delay_deck(corner_, vdd, tag, period, cells=6):
+    lines = [f"* delay cells {tag}", header(corner_, vdd).rstrip(), "Vck vck 0 {vdd}",
+             f"Vin in 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})"]
+    nodes = ["in", "a0"] + [f"a{cell}" for cell in range(1, cells + 1)]
+    lines += [device(*entry[:9]) for entry in inverter("IN", "in", "a0", "vck")]
+    for cell in range(1, cells + 1):
+        lines += [device(*entry[:9]) for entry in inverter(f"DL{cell}", nodes[cell], nodes[cell + 1], "vck",
+                                                             DELAY_N, DELAY_P)]
+    lines += [".control", "set num_threads=1", f"tran 20p {ns(START + 2 * period)}",
+              f"meas tran rise_from when v(a2)={vdd / 2:g} rise=2",
+              f"meas tran rise_to when v(a{cells})={vdd / 2:g} rise=2",
+              f"meas tran fall_from when v(a2)={vdd / 2:g} fall=2",
+              f"meas tran fall_to when v(a{cells})={vdd / 2:g} fall=2",
+              f"let cell_ns = (rise_to - rise_from + fall_to - fall_from) / {2 * (cells - 2)} * 1e9",
+              "print cell_ns", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# pump models
+
+@dataclasses.dataclass(frozen=True)
+class Array:
+    rows: int
+    columns: int
+    side: float  # um, square units
+
+    def capacitance(self, data):
+        unit = data.cap_area * self.side ** 2 + data.cap_perimeter * 4 * self.side
+        return self.rows * self.columns * unit
+
+    @property
+    def area(self):
+        return self.rows * self.columns * self.side ** 2
+
+
+def slow_resistance(clock, fly):
+    """Slow-switching output resistance of two flying capacitors in opposite phase."""
+    return 1 / (2 * clock * fly)
+
+
+def output_resistance(slow, fast):
+    return math.hypot(slow, fast)
+
+
+def no_load(vdd, fly, top):
+    return vdd + vdd * fly / (fly + top)
+
+
+def plate_loss(share, fly, vdd, clock):
+    """Power lost charging one plate's parasitic, a share of the capacitance, once per cycle."""
+    return share * fly * vdd ** 2 * clock
+
+
+def ripple_wave(load, half, conduct, path, fly, out, points=400):
+    """(time, VOUT less its value at turn-on) over one half period from turn-on, in s and V.
+
+    The conducting flying capacitor replaces, through the path resistance and
+    within the conduction time, the charge that the load takes over the whole
+    half period; CO alone carries the load in the gap. With no resistance this
+    is the dead-time drop I t_gap / CO plus the step I t_c / (C_fly + CO)."""
+    if not 0 < conduct <= half:
+        raise SizingError(f"conduction time {conduct * 1e9:.3g} ns is not within the half period "
+                          f"of {half * 1e9:.3g} ns")
+    if path < 0:
+        raise SizingError(f"path resistance {path:g} ohm is negative")
+    share = fly / (fly + out)
+    series = out * share
+    times = [half * step / points for step in range(points + 1)]
+
+    # charge that the switch has passed by time t, and the peak where its current falls to the load's
+    if path == 0:
+        jump = load * half - load * conduct * share
+        passed = lambda time: (jump + load * time * share) if time > 0 else 0.0
+        peak = half * 1e-9
+    else:
+        tau = path * series
+        settle = load * path * share
+        start = settle + (load * half * path - settle * conduct) / (tau * (1 - math.exp(-conduct / tau)))
+        passed = lambda time: (settle * time + (start - settle) * tau * (1 - math.exp(-time / tau))) / path
+        peak = tau * math.log((start - settle) / (load * path - settle)) if start > load * path else 0.0
+    times = sorted(set(times + [min(peak, conduct)]))
+
+    return [(time, (passed(min(time, conduct)) - load * time) / out) for time in times]
+
+
+@functools.lru_cache(maxsize=None)
+def ripple(load, half, conduct, path, fly, out):
+    """Peak-to-peak ripple and the mean over the trough, both in V."""
+    wave = ripple_wave(load, half, conduct, path, fly, out)
+    levels = [level for _, level in wave]
+    area = sum((later - time) * (level + next_level) / 2
+               for (time, level), (later, next_level) in zip(wave, wave[1:]))
+    low = min(levels)
+    return max(levels) - low, area / half - low
+
+
+@dataclasses.dataclass(frozen=True)
+class Pump:
+    latch: bool
+    fly: Array
+    out: Array
+    charge_w: float
+    output_w: float
+    driver_w: float  # final pull-down; its pull-up is twice as wide
+
+    @property
+    def well_w(self):
+        return snap(self.output_w / WELL_SHARE, 0.3)
+
+
+@dataclasses.dataclass(frozen=True)
+class Drive:
+    """What the drive-side run gives at one corner, for its own driver width."""
+    conduct: float  # s, each output switch's conduction time per period
+    clock_energy: float  # J per period
+    driver_energy: float  # J per period beyond charging the flying capacitors, both chains
+    driver_w: float
+    vout_charge: float  # C per period drawn from VOUT by both level shifters
+    gate_charge: float  # C per period of both output gates
+    onset: float = math.inf  # s from a bottom plate's rise to PLATE_UP of VDD to its output switch's turn-on
+    lead: float = math.inf  # s from the output switch's turn-off to its bottom plate's fall
+
+    @property
+    def usable(self):
+        return self.onset > 0 and self.lead >= LEAD and self.conduct > 0
+
+
+LOSSES = ("conduction", "bottom plates", "top plates", "pump node devices", "output gates",
+          "level shifters", "bottom-plate drivers", "clock driver")
+
+
+@dataclasses.dataclass
+class Prediction:
+    vout_avg: float
+    vout_min: float
+    ripple: float
+    efficiency: float  # %
+    losses: dict  # W
+
+
+def node_capacitance(pump, data):
+    """Device capacitance on one pump node, F."""
+    node = data.node
+    found = (node["charge_drain"] + node["charge_gate"]) * pump.charge_w
+    found += node["output_drain"] * (pump.output_w + pump.well_w) + node["output_gate"] * pump.well_w
+    if pump.latch:
+        found += node["output_gate"] * pump.output_w
+    return found
+
+
+def fast_resistance(pump, data):
+    """Plain sum of one conduction path: charge switch, output switch and the driver's two devices."""
+    return (on_resistance(data, "charge", pump.charge_w)
+            + on_resistance(data, "latch" if pump.latch else "output", pump.output_w)
+            + on_resistance(data, "pull_up", 2 * pump.driver_w) + on_resistance(data, "pull_down", pump.driver_w))
+
+
+def predict(pump, data, drive, spec, corner_, plates=True):
+    vdd, clock, load = corner_.vdd, spec.clock, spec.load
+    fly = pump.fly.capacitance(data)
+    out = pump.out.capacitance(data)
+    bottom = spec.bottom_share if plates else 0.0
+    top = spec.top_share if plates else 0.0
+    node = node_capacitance(pump, data)
+
+    # VOUT, with the level shifters' current on top of the load
+    drawn = load + drive.vout_charge * clock
+    resistance = output_resistance(slow_resistance(clock, fly), fast_resistance(pump, data))
+    vout_avg = no_load(vdd, fly, top * fly + node) - drawn * resistance
+    path = (on_resistance(data, "latch" if pump.latch else "output", pump.output_w)
+            + on_resistance(data, "pull_up", 2 * pump.driver_w))
+    swing, above = ripple(load, spec.period / 2, drive.conduct, path, fly, out)
+
+    losses = {
+        "conduction": (2 * vdd - vout_avg) * load,
+        "bottom plates": 2 * plate_loss(bottom, fly, vdd, clock),
+        "top plates": 2 * plate_loss(top, fly, vdd, clock),
+        "pump node devices": 2 * node * vdd ** 2 * clock,
+        "output gates": 2 * vdd * drive.gate_charge * clock,
+        "level shifters": 2 * vdd * (drive.vout_charge - drive.gate_charge) * clock,
+        "bottom-plate drivers": drive.driver_energy * pump.driver_w / drive.driver_w * clock,
+        "clock driver": drive.clock_energy * clock,
+    }
+    delivered = vout_avg * load
+    efficiency = 100 * delivered / (delivered + sum(losses.values())) if delivered > 0 else 0.0
+    return Prediction(vout_avg, vout_avg - above, swing, efficiency, losses)
+
+
+def verdicts(prediction, spec):
+    """{target: met} against the specification's rows."""
+    return {
+        "vout": prediction.vout_min >= spec.vout_min,
+        "ripple": prediction.ripple <= spec.ripple_max,
+        "efficiency": prediction.efficiency >= spec.efficiency_min,
+    }
+
+
+def worse(values, sense="min"):
+    """Name of the worse entry of {name: value}: the least for 'min', the greatest for 'max'.
+
+    A tie goes to the first name in sorted order, so the pick never follows the input's order."""
+    if not values:
+        raise SizingError("no values to pick the worse from")
+    if sense not in ("min", "max"):
+        raise SizingError(f"sense {sense!r} is not min or max")
+    names = sorted(values)
+    pick = min if sense == "min" else max
+    return pick(names, key=lambda name: values[name])
+
+
+def best_width(scores):
+    """Width of the highest score in {width: score}, None for a width that misses a target.
+
+    A tie goes to the narrower switch."""
+    usable = {width: score for width, score in scores.items() if score is not None}
+    if not usable:
+        raise SizingError("no width of the sweep meets the VOUT and ripple targets")
+    return max(sorted(usable), key=lambda width: usable[width])
+
+
+# the sizing run
+
+@dataclasses.dataclass(frozen=True)
+class Condition:
+    corner: Corner
+    vdd: float
+    vout: float
+
+    @property
+    def tag(self):
+        return f"{self.corner.name}_{self.vdd:g}V_{self.vout:.3f}V"
+
+
+class Sizer:
+    def __init__(self, spec, workers, say=print):
+        self.spec = spec
+        self.workers = workers
+        self.say = say
+        self.data = {}
+        self.vout_guess = {}
+        self.levels = {}
+
+    def run(self, jobs):
+        return run_all(jobs, self.workers)
+
+    def off_levels(self, pairs):
+        """{(corner name, vout): gate voltage at which an output switch is off, VOUT less one threshold}."""
+        pairs = sorted(set(pairs) - set(self.levels))
+        jobs = [(f"threshold_{name}_{vout:.3f}V", threshold_deck(corner(self.spec, name), vout, name), ["vth"])
+                for name, vout in pairs]
+        for pair, values in zip(pairs, self.run(jobs)):
+            self.levels[pair] = pair[1] - values["vth"]
+        return self.levels
+
+    # device data and a first VOUT for the shifter runs
+    def characterise(self):
+        names = SIZING_CORNERS
+        results = self.run([(f"device_{name}", device_deck(corner(self.spec, name)), device_names()) for name in names])
+        for name, values in zip(names, results):
+            self.data[name] = device_data(values, corner(self.spec, name))
+            self.say(f"device data at {name}: " + ", ".join(
+                f"{position} {value:.0f} ohm um" for position, value in self.data[name].ron.items()))
+        guess = Pump(False, Array(2, 2, 57.5), Array(2, 2, 75.0), 60.0, 20.0, 20.0)
+        for name in names:
+            drive = Drive(0.6 * self.spec.period / 2, 0.0, 0.0, 20.0, 0.0, 0.0)
+            self.vout_guess[name] = predict(guess, self.data[name], drive, self.spec, corner(self.spec, name)).vout_avg
+
+    def shifter_conditions(self):
+        spec = self.spec
+        below = 2 * spec.vdd - spec.vout_min
+        found = []
+        for name in SHIFTER_CORNERS:
+            for vdd in (spec.vdd_low, spec.vdd_high):
+                for vout in (2 * vdd - below, 2 * vdd):
+                    found.append(Condition(corner(spec, name), vdd, round(vout, 3)))
+        return found
+
+    def lead_conditions(self):
+        nominal = [Condition(corner_, self.spec.vdd, round(self.vout_guess.get(name, self.vout_guess["tt"]), 3))
+                   for name, corner_ in self.spec.corners.items()]
+        return self.shifter_conditions() + nominal
+
+    @property
+    def delay_bound(self):
+        """Longest level shifter delay, s, that leaves the output switch on for half its phase."""
+        return self.spec.period / 8 - LEAD
+
+    # level shifter for each output switch width
+    def size_shifters(self, widths):
+        spec = self.spec
+        nominal = {}
+        jobs, keys = [], []
+        for width in widths:
+            for index, candidate in enumerate(shifters(width)):
+                for name in SIZING_CORNERS:
+                    corner_ = corner(spec, name)
+                    tag = f"shifter_w{width}_c{index}_{name}"
+                    jobs.append((tag, shifter_deck(candidate, width, corner_, spec.vdd, self.vout_guess[name], tag,
+                                                       spec.period),
+                                 ["q_vout"]))
+                    keys.append((width, index))
+        for key, values in zip(keys, self.run(jobs)):
+            nominal[key] = nominal.get(key, 0.0) + abs(values["q_vout"])
+        order = {width: sorted(range(len(shifters(width))), key=lambda index: (nominal[(width, index)], index))
+                 for width in widths}
+
+        # try candidates from the least charge up until one meets the bounds everywhere
+        chosen, tried = {}, {width: 0 for width in widths}
+        conditions = self.shifter_conditions()
+        while len(chosen) < len(widths):
+            batch = [width for width in widths if width not in chosen]
+            jobs, keys = [], []
+            for width in batch:
+                if tried[width] >= len(order[width]):
+                    raise SizingError(f"no level shifter meets the {self.delay_bound * 1e9:.2f} ns delay bound "
+                                      f"for a {width} um output switch")
+                index = order[width][tried[width]]
+                candidate = shifters(width)[index]
+                for condition in conditions:
+                    tag = f"shifter_w{width}_c{index}_{condition.tag}"
+                    jobs.append((tag, shifter_deck(candidate, width, condition.corner, condition.vdd, condition.vout,
+                                                   tag, spec.period), ["ton_ns", "toff_ns"]))
+                    keys.append(width)
+            results = run_all_tolerant(jobs, self.workers)
+            for width in batch:
+                index = order[width][tried[width]]
+                delays = [values for key, values in zip(keys, results) if key == width]
+                if all(values is not None for values in delays):
+                    worst_on = max(values["ton_ns"] for values in delays) * 1e-9
+                    worst_off = max(values["toff_ns"] for values in delays) * 1e-9
+                    each = {(condition.corner.name, condition.vdd): 0.0 for condition in conditions}
+                    for condition, values in zip(conditions, delays):
+                        key = (condition.corner.name, condition.vdd)
+                        each[key] = max(each[key], values["ton_ns"] * 1e-9, values["toff_ns"] * 1e-9)
+                    if max(worst_on, worst_off) <= self.delay_bound:
+                        chosen[width] = (shifters(width)[index], worst_on, worst_off, each)
+                        continue
+                tried[width] += 1
+        for width in widths:
+            shifter, worst_on, worst_off, _ = chosen[width]
+            self.say(f"level shifter for {width} um: input {shifter.input_n:g} um, load {shifter.load_p:g} um, "
+                     f"buffer {shifter.buffer_n:g}/{shifter.buffer_p:g} um; worst turn-on {worst_on * 1e9:.2f} ns, "
+                     f"turn-off {worst_off * 1e9:.2f} ns")
+        return chosen
+
+    def delay_cells(self):
+        pairs = sorted({(condition.corner.name, condition.vdd) for condition in self.lead_conditions()})
+        jobs = [(f"delay_{name}_{vdd:g}V", delay_deck(corner(self.spec, name), vdd, name, self.spec.period), ["cell_ns"])
+                for name, vdd in pairs]
+        return {pair: values["cell_ns"] * 1e-9 for pair, values in zip(pairs, self.run(jobs))}
+
+    def drives(self, setups, latch=False):
+        """{key: {corner name: Drive}} of the drive-side run at each sizing corner.
+
+        setups is {key: (Timing, shifter, driver width, output width, flying capacitance)}."""
+        jobs, keys = [], []
+        levels = self.off_levels((name, self.vout_guess[name]) for name in SIZING_CORNERS)
+        for key, (timing, shifter, driver_w, output_w, fly) in setups.items():
+            devices = drive_side(timing, shifter, driver_w, latch)
+            for name in SIZING_CORNERS:
+                tag = f"drive_{'latch_' if latch else ''}{key}_{name}"
+                deck, names = drive_deck(devices, corner(self.spec, name), self.spec.vdd, self.vout_guess[name],
+                                         fly, output_w, tag, self.spec.period, levels[(name, self.vout_guess[name])],
+                                         latch)
+                jobs.append((tag, deck, names))
+                keys.append((key, name))
+        found = {}
+        for (key, name), values in zip(keys, run_all_tolerant(jobs, self.workers)):
+            timing, shifter, driver_w, output_w, fly = setups[key]
+            vdd = self.spec.vdd
+            if values is None:
+                # an edge that never came: the gate phase has vanished or a switch never turns on
+                found.setdefault(key, {})[name] = Drive(0.0, 0.0, 0.0, driver_w, 0.0, 0.0, -math.inf, -math.inf)
+                continue
+            conduct = (min(values["conduct1_ns"], values["conduct2_ns"]) if not latch
+                       else min(values["high1_ns"], values["high2_ns"])) * 1e-9
+            found.setdefault(key, {})[name] = Drive(
+                conduct=conduct,
+                clock_energy=abs(values["q_clock"]) * vdd,
+                driver_energy=abs(values["q_drive"]) * vdd - 2 * fly * vdd ** 2,
+                driver_w=driver_w,
+                vout_charge=0.0 if latch else abs(values["q_vout"]),
+                gate_charge=0.0 if latch else abs(values["q_gate1"]) + abs(values["q_gate2"]),
+                onset=math.inf if latch else min(values["onset1_ns"], values["onset2_ns"]) * 1e-9,
+                lead=math.inf if latch else min(values["lead1_ns"], values["lead2_ns"]) * 1e-9,
+            )
+        return found
+
+    def settled_drives(self, setups):
+        """As drives, with delay cells added to each setup until both sizing corners keep the nest."""
+        setups = dict(setups)
+        found = {}
+        for attempt in range(MORE_CELLS + 1):
+            waiting = {key: setup for key, setup in setups.items() if key not in found}
+            if not waiting:
+                return found, setups
+            for key, drive in self.drives(waiting).items():
+                broken = any(value.onset == -math.inf for value in drive.values())
+                if broken or all(value.usable for value in drive.values()):
+                    found[key] = drive
+                elif attempt < MORE_CELLS:
+                    timing, *rest = setups[key]
+                    if any(value.lead < LEAD for value in drive.values()):
+                        timing = timing.later_fall()
+                    if any(value.onset < 0 for value in drive.values()):
+                        timing = timing.later_rise()
+                    setups[key] = (timing, *rest)
+                else:
+                    found[key] = drive
+        return found, setups
+
+    def leads(self, timing, shifter, driver_w, output_w, fly):
+        """{condition tag: (least turn-off lead, least onset, least dead time)} in s, over the lead conditions."""
+        devices = drive_side(timing, shifter, driver_w)
+        jobs = []
+        levels = self.off_levels((condition.corner.name, condition.vout) for condition in self.lead_conditions())
+        for condition in self.lead_conditions():
+            tag = f"lead_f{timing.fall}_r{timing.rise}_{condition.tag}"
+            deck, names = drive_deck(devices, condition.corner, condition.vdd, condition.vout, fly, output_w, tag,
+                                     self.spec.period, levels[(condition.corner.name, condition.vout)])
+            jobs.append((tag, deck, names))
+        found = {}
+        for condition, values in zip(self.lead_conditions(), run_all_tolerant(jobs, self.workers)):
+            if values is None:
+                raise SizingError(f"with {timing} an output switch never turns on or off at "
+                                  f"{condition.tag}: the gate phase is too short there")
+            found[condition.tag] = (min(values["lead1_ns"], values["lead2_ns"]) * 1e-9,
+                                    min(values["onset1_ns"], values["onset2_ns"]) * 1e-9,
+                                    min(values["dead1_ns"], values["dead2_ns"]) * 1e-9)
+        return found
+
+
+def run_all_tolerant(jobs, workers):
+    """As run_all, with None for a run that never printed a figure."""
+    def one(job):
+        try:
+            return ngspice(*job)
+        except MissingValue:
+            return None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))
+
+
+# choices
+
+def fly_arrays():
+    return [Array(2, 2, side) for side in UNIT_SIDES]
+
+
+def out_arrays():
+    return sorted((Array(rows, columns, side) for rows, columns in OUTPUT_ARRAYS for side in UNIT_SIDES),
+                  key=lambda array: (array.area, array.rows, array.columns))
+
+
+def optimise(spec, data, drives, output_w):
+    """Best pump for one output switch width: (Pump, {corner: Prediction}), or None where no
+    choice meets the VOUT and ripple targets with their margins at every sizing corner.
+
+    drives is {driver width: {corner: Drive}}."""
+    best = None
+    for charge_w in CHARGE_WIDTHS:
+        for driver_w in sorted(drives):
+            # a driver too slow for the nest turns its output switch on before the plate rises
+            if not all(drive.usable for drive in drives[driver_w].values()):
+                continue
+            for fly in fly_arrays():
+                # each plate settles well within its phase
+                slow = max(on_resistance(data[name], "pull_up", 2 * driver_w) * fly.capacitance(data[name])
+                           for name in SIZING_CORNERS)
+                if slow > PLATE_TAU_SHARE * spec.period / 2:
+                    continue
+                for out in out_arrays():
+                    pump = Pump(False, fly, out, float(charge_w), float(output_w), driver_w)
+                    found = {name: predict(pump, data[name], drives[driver_w][name], spec, corner(spec, name))
+                             for name in SIZING_CORNERS}
+                    if all(found[name].ripple <= RIPPLE_SHARE * spec.ripple_max for name in found):
+                        break
+                else:
+                    continue
+                if any(found[name].vout_min < spec.vout_min + VOUT_MARGIN for name in found):
+                    continue
+                score = found[worse({name: found[name].efficiency for name in found})].efficiency
+                key = (-score, fly.area, out.area, charge_w, driver_w)
+                if best is None or key < best[0]:
+                    best = (key, pump, found)
+    return None if best is None else (best[1], best[2])
+
+
+def size_latch(spec, data, drives, pump, target):
+    """Narrowest latch output switch whose worse-corner VOUT minimum reaches the target."""
+    for width in LATCH_WIDTHS:
+        latch = dataclasses.replace(pump, latch=True, output_w=float(width))
+        found = {name: predict(latch, data[name], drives[name], spec, corner(spec, name)) for name in SIZING_CORNERS}
+        if found[worse({name: found[name].vout_min for name in found})].vout_min >= target:
+            return latch, found
+    raise SizingError(f"no latch output switch up to {LATCH_WIDTHS[-1]} um reaches a VOUT of {target:.3f} V")
+
+
+# the devices of each block
+
+def block_devices(pump, timing, shifter):
+    entries = []
+    for name, array in (("C1", pump.fly), ("C2", pump.fly), ("CO", pump.out)):
+        entries.append({"name": name, "part": "pump core", "kind": "cap_cmim", "rows": array.rows,
+                        "columns": array.columns, "unit_w_um": array.side, "unit_l_um": array.side})
+    switches = [("MN1", "hv_nmos", pump.charge_w, 0.6, CHARGE_FINGERS), ("MN2", "hv_nmos", pump.charge_w, 0.6, CHARGE_FINGERS),
+                ("MP1", "hv_pmos", pump.output_w, 0.5, OUTPUT_FINGERS), ("MP2", "hv_pmos", pump.output_w, 0.5, OUTPUT_FINGERS)]
+    for name, kind, w, l, fingers in switches:
+        entries.append({"name": name, "part": "pump core", "kind": kind, "w_um": w, "l_um": l, "fingers": fingers})
+    for name in ("MW1A", "MW1B", "MW2A", "MW2B"):
+        entries.append({"name": name, "part": "well bias", "kind": "hv_pmos", "w_um": pump.well_w, "l_um": 0.5,
+                        "fingers": 1})
+    for name, kind, w, l, fingers, *_nodes, part in drive_side(timing, shifter, pump.driver_w, pump.latch):
+        entries.append({"name": name, "part": part, "kind": kind, "w_um": w, "l_um": l, "fingers": fingers})
+    return entries
+
+
+def validate(block, entries):
+    """Each device checked by the primitive that will draw it; the first refusal fails the run."""
+    for entry in entries:
+        try:
+            if entry["kind"] == "cap_cmim":
+                check_array(entry["rows"], entry["columns"], entry["unit_w_um"], entry["unit_l_um"])
+            else:
+                check_switch(entry["kind"], entry["w_um"], entry["l_um"], entry["fingers"])
+        except ValueError as error:
+            raise SizingError(f"{block} device {entry['name']}: {error}") from None
+
+
+@dataclasses.dataclass
+class Result:
+    spec: Spec
+    pump: Pump
+    latch: Pump
+    timing: Timing
+    shifter: Shifter
+    nest: float  # s
+    worst_on: float
+    worst_off: float
+    leads: dict
+    sweep: dict  # width: (shifter, nest, pump, predictions) or None
+    predictions: dict  # (block, plates): {corner: Prediction}
+
+
+def size(spec, workers, say=functools.partial(print, flush=True)):
+    sizer = Sizer(spec, workers, say)
+    say(f"sizing at {', '.join(SIZING_CORNERS)}: VDD {spec.vdd:g} V, {spec.load * 1e6:g} uA, "
+        f"{spec.clock / 1e6:g} MHz; targets VOUT >= {spec.vout_min:g} V, ripple <= {spec.ripple_max * 1e3:g} mV, "
+        f"efficiency >= {spec.efficiency_min:g} %")
+    sizer.characterise()
+
+    # level shifter and nest for every output switch width
+    shifters_ = sizer.size_shifters(OUTPUT_WIDTHS)
+    cell_delay = sizer.delay_cells()
+    shortest = min(cell_delay.values())
+    say(f"delay cell: {shortest * 1e9:.2f} to {max(cell_delay.values()) * 1e9:.2f} ns over the lead conditions")
+    setups, nests = {}, {}
+    reference = Array(2, 2, 57.5).capacitance(sizer.data["tt"])
+    for width in OUTPUT_WIDTHS:
+        shifter, worst_on, worst_off, each = shifters_[width]
+        nests[width] = math.ceil((max(worst_on, worst_off) + LEAD) * 1e10 - 1e-6) / 1e10
+        # cells for the nest at each supply and corner of the shifter's runs
+        cells = max(math.ceil((delay + LEAD) / cell_delay[key] - 1e-9) for key, delay in each.items())
+        setups[f"w{width}"] = (Timing(cells), shifter, PULL_DOWN[1], float(width), reference)
+    drives, setups = sizer.settled_drives(setups)
+
+    # the sweep
+    sweep = {}
+    for width in OUTPUT_WIDTHS:
+        best = optimise(spec, sizer.data, {PULL_DOWN[1]: drives[f"w{width}"]}, width)
+        sweep[width] = None if best is None else (shifters_[width][0], nests[width], setups[f"w{width}"][0]) + best
+        if best is None:
+            say(f"output switch {width} um: no sizes meet the VOUT and ripple targets")
+        else:
+            pump, found = best
+            say(f"output switch {width} um: efficiency " + ", ".join(
+                f"{name} {found[name].efficiency:.2f} %" for name in SIZING_CORNERS))
+    scores = {}
+    for key, value in sweep.items():
+        if value is not None:
+            found = value[4]
+            scores[key] = found[worse({name: found[name].efficiency for name in found})].efficiency
+        else:
+            scores[key] = None
+    width = best_width(scores)
+    shifter, nest, timing, pump, _ = sweep[width]
+    _, worst_on, worst_off, _ = shifters_[width]
+    say(f"chosen output switch: {width} um")
+
+    # bottom-plate driver and the rest for that width, each driver with its own timing
+    setups = {f"d{driver_w:g}": (timing, shifter, driver_w, float(width), reference) for driver_w in DRIVER_WIDTHS}
+    by_driver, setups = sizer.settled_drives(setups)
+    cells_for = {float(key[1:]): setup[0] for key, setup in setups.items()}
+    by_driver = {float(key[1:]): value for key, value in by_driver.items()}
+    pump, _ = optimise(spec, sizer.data, by_driver, width) or (None, None)
+    if pump is None:
+        raise SizingError(f"no bottom-plate driver meets the VOUT and ripple targets with a {width} um output switch")
+    say(f"bottom-plate driver {pump.driver_w:g}/{2 * pump.driver_w:g} um, charge switches {pump.charge_w:g} um, "
+        f"flying capacitors {pump.fly.rows} x {pump.fly.columns} of {pump.fly.side:g} um, "
+        f"output capacitor {pump.out.rows} x {pump.out.columns} of {pump.out.side:g} um")
+    timing = cells_for[pump.driver_w]
+
+    # delay cells until every lead condition keeps the lead and the late turn-on
+    for attempt in range(MORE_CELLS + 1):
+        leads = sizer.leads(timing, shifter, pump.driver_w, pump.output_w, reference)
+        least = min(lead for lead, _, _ in leads.values())
+        onset = min(value for _, value, _ in leads.values())
+        say(f"{timing.fall} delay cells before the plates, {timing.rise} after: least turn-off lead "
+            f"{least * 1e9:.2f} ns, least turn-on after the plate {onset * 1e9:.2f} ns")
+        if min(dead for _, _, dead in leads.values()) < DEAD:
+            raise SizingError(f"the bottom-plate phases are less than {DEAD * 1e9:g} ns apart at a lead condition")
+        if least >= LEAD and onset >= 0:
+            break
+        timing = timing.later_fall() if least < LEAD else timing
+        timing = timing.later_rise() if onset < 0 else timing
+    else:
+        raise SizingError(f"no delay line up to {timing} keeps a {LEAD * 1e9:g} ns turn-off lead and a late turn-on")
+
+    # final figures with the chosen driver, and the latch-type rival
+    final = sizer.drives({"final": (timing, shifter, pump.driver_w, pump.output_w, reference)})["final"]
+    latch_drive = sizer.drives({"final": (Timing(0), shifter, pump.driver_w, pump.output_w, reference)},
+                               latch=True)["final"]
+    for block, drive in (("cp_doubler", final), ("cp_latch_doubler", latch_drive)):
+        if not all(value.usable for value in drive.values()):
+            raise SizingError(f"{block}: the drive side of the chosen sizes misses its timing at a sizing corner")
+    predictions = {}
+    for plates in (True, False):
+        predictions[("cp_doubler", plates)] = {
+            name: predict(pump, sizer.data[name], final[name], spec, corner(spec, name), plates)
+            for name in SIZING_CORNERS}
+    whole = predictions[("cp_doubler", True)]
+    target = whole[worse({name: whole[name].vout_min for name in whole})].vout_min
+    latch, _ = size_latch(spec, sizer.data, latch_drive, pump, target)
+    for plates in (True, False):
+        predictions[("cp_latch_doubler", plates)] = {
+            name: predict(latch, sizer.data[name], latch_drive[name], spec, corner(spec, name), plates)
+            for name in SIZING_CORNERS}
+    nest = max(nest, (max(worst_on, worst_off) + LEAD))
+    return Result(spec, pump, latch, timing, shifter, nest, worst_on, worst_off, leads, sweep, predictions)
+
+
+# reports
+
+def number(value, digits=4):
+    """A TOML number with a fixed count of significant digits."""
+    if isinstance(value, bool):
+        raise SizingError(f"{value!r} is not a number")
+    if isinstance(value, int):
+        return str(value)
+    text = f"{value:.{digits}g}"
+    return text if any(mark in text for mark in ".en") else text + ".0"
+
+
+def figures(prediction):
+    return {"vout_min_v": prediction.vout_min, "vout_avg_v": prediction.vout_avg,
+            "ripple_mv": prediction.ripple * 1e3, "efficiency_pct": prediction.efficiency}
+
+
+def write_toml(result):
+    spec = result.spec
+    lines = ["# Generated by design/doubler/sizing.py from signoff/doubler.limits.toml; run make sizing, never edit.",
+             "", "[operating_point]", f"vdd_v = {number(spec.vdd)}", f"vdd_range_v = [{number(spec.vdd_low)}, "
+             f"{number(spec.vdd_high)}]", f"load_ua = {number(spec.load * 1e6)}", f"clock_mhz = {number(spec.clock / 1e6)}",
+             f"sizing_corners = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in SIZING_CORNERS)}]",
+             f"plate_bottom_pct = {number(spec.bottom_share * 100)}", f"plate_top_pct = {number(spec.top_share * 100)}"]
+
+    for block, pump in (("cp_doubler", result.pump), ("cp_latch_doubler", result.latch)):
+        lines += ["", f"[{block}.sizes]", f"output_switch_w_um = {number(pump.output_w)}",
+                  f"charge_switch_w_um = {number(pump.charge_w)}", f"driver_pull_down_w_um = {number(pump.driver_w)}",
+                  f"well_switch_w_um = {number(pump.well_w)}",
+                  f"flying_capacitor_um2 = {number(pump.fly.area)}", f"output_capacitor_um2 = {number(pump.out.area)}"]
+    lines += ["", "[cp_doubler.timing]",
+              f"nest_ns = {number(result.nest * 1e9, 3)}", f"delay_cells = {result.timing.fall}",
+              f"sense_delay_cells = {result.timing.rise}",
+              f"turnoff_lead_min_ns = {number(LEAD * 1e9)}",
+              f"ton_worst_ns = {number(result.worst_on * 1e9, 3)}", f"toff_worst_ns = {number(result.worst_off * 1e9, 3)}",
+              f"ton_max_ns = {number((result.nest - LEAD) * 1e9, 3)}", f"toff_max_ns = {number((result.nest - LEAD) * 1e9, 3)}",
+              f"turnoff_lead_ns = {number(min(lead for lead, _, _ in result.leads.values()) * 1e9, 3)}"]
+    for block in ("cp_doubler", "cp_latch_doubler"):
+        for plates, label in ((True, "predicted"), (False, "predicted_without_plates")):
+            for name, prediction in result.predictions[(block, plates)].items():
+                lines += ["", f"[{block}.{label}.{name}]"]
+                lines += [f"{key} = {number(value)}" for key, value in figures(prediction).items()]
+                lines += [f"met = {{{', '.join(f'{key} = {str(met).lower()}' for key, met in verdicts(prediction, spec).items())}}}"]
+                lines += ["[" + f"{block}.{label}.{name}.losses_uw]"]
+                lines += [f"{key.replace(' ', '_').replace('-', '_')} = {number(value * 1e6)}"
+                          for key, value in prediction.losses.items()]
+    for block, pump in (("cp_doubler", result.pump), ("cp_latch_doubler", result.latch)):
+        for entry in block_devices(pump, result.timing, result.shifter):
+            lines += ["", f"[[{block}.device]]"]
+            for key, value in entry.items():
+                lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {number(value, 6)}")
+    return "\n".join(lines) + "\n"
+
+
+def table(headers, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([line(headers), line(["-" * width for width in widths])] + [line(row) for row in rows])
+
+
+def rst_table(title, headers, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [headers] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def report_rows(result, block, plates):
+    found = result.predictions[(block, plates)]
+    rows = [["VOUT minimum (V)"] + [f"{found[name].vout_min:.3f}" for name in SIZING_CORNERS],
+            ["VOUT mean (V)"] + [f"{found[name].vout_avg:.3f}" for name in SIZING_CORNERS],
+            ["ripple (mV)"] + [f"{found[name].ripple * 1e3:.1f}" for name in SIZING_CORNERS],
+            ["efficiency (%)"] + [f"{found[name].efficiency:.2f}" for name in SIZING_CORNERS]]
+    rows += [[f"{loss} (uW)"] + [f"{found[name].losses[loss] * 1e6:.2f}" for name in SIZING_CORNERS] for loss in LOSSES]
+    rows += [["targets met"] + [", ".join(key for key, met in verdicts(found[name], result.spec).items() if met) or "none"
+                                for name in SIZING_CORNERS]]
+    return rows
+
+
+def sweep_rows(result):
+    rows = []
+    for width, entry in sorted(result.sweep.items()):
+        if entry is None:
+            rows.append([f"{width}"] + ["misses VOUT or ripple"] + [""] * 6)
+            continue
+        shifter, nest, timing, pump, found = entry
+        rows.append([f"{width}", f"{shifter.input_n:g}/{shifter.load_p:g}, {shifter.buffer_n:g}/{shifter.buffer_p:g}",
+                     f"{nest * 1e9:.1f}", f"{timing.fall}, {timing.rise}", f"{pump.charge_w:g}", f"{pump.fly.side:g}",
+                     " / ".join(f"{found[name].vout_min:.3f}" for name in SIZING_CORNERS),
+                     " / ".join(f"{found[name].efficiency:.2f}" for name in SIZING_CORNERS)])
+    return rows
+
+
+SWEEP_HEADERS = ["output switch (um)", "shifter input/load, buffer n/p (um)", "nest (ns)", "delay cells (fall, rise)",
+                 "charge switch (um)", "flying unit side (um)", "VOUT min tt / ss_hot (V)", "efficiency tt / ss_hot (%)"]
+
+
+def reports(result):
+    """The printed tables and the generated reStructuredText, from the same rows."""
+    text, rst = [], [".. Generated by design/doubler/sizing.py (make sizing); never edit.", ""]
+    for block in ("cp_doubler", "cp_latch_doubler"):
+        for plates, label in ((True, "with plate parasitics"), (False, "without plate parasitics")):
+            headers = ["figure"] + list(SIZING_CORNERS)
+            rows = report_rows(result, block, plates)
+            text += [f"{block}, {label}", table(headers, rows), ""]
+            rst += [rst_table(f"{block}, {label}", headers, rows), ""]
+    text += ["output switch sweep (driver 20/40 um)", table(SWEEP_HEADERS, sweep_rows(result)), ""]
+    rst += [rst_table("Output switch sweep", SWEEP_HEADERS, sweep_rows(result)), ""]
+    leads = [[tag, f"{lead * 1e9:.2f}", f"{onset * 1e9:.2f}", f"{dead * 1e9:.2f}"]
+             for tag, (lead, onset, dead) in result.leads.items()]
+    lead_headers = ["condition", "turn-off lead (ns)", f"turn-on after plate at {PLATE_UP:.0%} (ns)", "dead time (ns)"]
+    text += ["drive timing of the chosen sizes", table(lead_headers, leads), ""]
+    rst += [rst_table("Drive timing of the chosen sizes", lead_headers, leads), ""]
+    return "\n".join(text), "\n".join(rst)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size cp_doubler and cp_latch_doubler and write sizing.toml.")
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="the doubler's specification table")
+    parser.add_argument("--primitive-limits", type=Path, default=PRIMITIVE_LIMITS, help="the primitives' table")
+    parser.add_argument("--out", type=Path, default=SIZING, help="sizing file to write")
+    parser.add_argument("--tables", type=Path, default=TABLES, help="reStructuredText tables to write")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
+    options = parser.parse_args(argv)
+    if options.jobs < 1:
+        parser.error(f"--jobs {options.jobs}: at least one run is needed")
+    for path in (options.out, options.tables):
+        if path.is_dir():
+            parser.error(f"{path} is a folder, not a file")
+    try:
+        spec = read_spec(options.limits, options.primitive_limits)
+        result = size(spec, options.jobs)
+        for block, pump in (("cp_doubler", result.pump), ("cp_latch_doubler", result.latch)):
+            validate(block, block_devices(pump, result.timing, result.shifter))
+        sizing_text = write_toml(result)
+        printed, rst = reports(result)
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    print(printed)
+    output.write_text(options.out, sizing_text)
+    output.write_text(options.tables, rst + "\n")
+    print(f"wrote {options.out} and {options.tables}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

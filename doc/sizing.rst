@@ -1,0 +1,89 @@
+Doubler sizing
+==============
+
+Both doublers are sized by ``design/doubler/sizing.py`` before any schematic is drawn. The script reads the operating point and the targets from the specification's table (``signoff/doubler.limits.toml``) and the plate parasitics from the primitives' table, simulates each part of the block that sets a loss or a delay in small ngspice runs, and writes every device of ``cp_doubler`` and ``cp_latch_doubler`` to ``design/doubler/sizing.toml``. The schematics and the layout take their sizes from that file, so you change a size by changing the script and running it again, never by editing the file.
+
+Run it with::
+
+    make sizing
+
+It runs about 400 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). On 8 cores it takes about a minute and a half. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
+
+Operating point and targets
+---------------------------
+
+The script takes VDD (1.2 V) and the corners from the table's ``[[corner]]`` entries, the supply range (1.08 to 1.32 V) from every VDD that a row is held at, and the load (100 uA) and clock (20 MHz) from the table's opening sentence, where alone they are stated. The targets are the ``vout``, ``ripple`` and ``efficiency`` rows. Sizes are chosen at the worse of tt and ss_hot, with 100 mV of margin over the VOUT row and the ripple held to three quarters of its row, so that mismatch, extraction and the load step have room.
+
+The plate parasitics are the limits of the ``cap_array_bottom_parasitic`` and ``cap_array_top_parasitic`` rows (2.0% and 1.5% of C), the worst that the primitives' signoff lets through. The figures are printed once with them and once with the plate terms set to zero. The second set is the one to compare with a schematic simulation, because the kit's cap_cmim model has no plate parasitics.
+
+Models
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Model
+   * - slow-switching resistance
+     - R_SSL = 1 / (2 f C_fly)
+   * - fast-switching resistance
+     - R_FSL = R_MN + R_MP + R_up + R_down, one conduction path
+   * - VOUT mean
+     - VDD + VDD C_fly / (C_fly + C_top) less (I + I_shifters) sqrt(R_SSL^2 + R_FSL^2)
+   * - ripple and VOUT minimum
+     - the flying capacitor refills CO through R_MP + R_up within the output switch's conduction time, and CO alone carries the load in the gap
+   * - efficiency
+     - VOUT I over VOUT I plus every loss below
+
+On-resistance per um of width comes from an operating point of each device at its bias in the pump, with 100 mV across it. The charge switch has its body at VSS, and the output switch has its body at its source, the higher of pump node and VOUT. With the body at VSS a PMOS forward-biases its source junction and reads many times too low.
+
+C_top is the top-plate parasitic plus the device capacitance on the pump node, which the script takes from the charge that each device draws as its node moves from VDD to 2 VDD. The capacitors' values at each corner come from two cap_cmim units of different size, so both the area and the perimeter term are the kit's.
+
+The ripple model solves the charge balance of one half period. The output switch conducts for t_c, and in that time the flying capacitor must replace through the path resistance the charge that the load takes over the whole half period. The peak-to-peak ripple is the rise of VOUT from turn-on to the point where the switch current has fallen to the load current. With no path resistance this becomes I t_gap / CO + I t_c / (C_fly + CO), the drop in the gap and the step spread over CO and the conducting flying capacitor. The VOUT minimum is the mean less the mean's height over the trough in the same waveform.
+
+.. list-table:: Losses
+   :header-rows: 1
+
+   * - Loss
+     - Counted as
+   * - conduction
+     - (2 VDD less VOUT) I
+   * - bottom and top plates
+     - C_plate VDD^2 f for each plate of each flying capacitor
+   * - pump node devices
+     - the device capacitance on each pump node, charged by VDD once per period
+   * - output gates and level shifters
+     - 2 VDD times the current that the level shifters draw from VOUT, split into the output gates' own charge and the rest
+   * - bottom-plate drivers
+     - the chains' energy per period less the flying capacitors' own charge
+   * - clock driver
+     - the clock driver's energy per period
+
+A current drawn from VOUT costs 2 VDD times itself at the input, because the pump draws twice its output current from VDD. The driver, level shifter and clock driver figures are not estimates from gate counts. They come from transient runs of the whole drive side (clock driver, both bottom-plate chains, both level shifters driving the real output switch gates), with VOUT held by a source and each supply measured on its own.
+
+Level shifter and gate phases
+-----------------------------
+
+Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate. The buffer keeps the pair small, so little current flows while the pair fights its inputs. For each output switch width the script tries nine sizes, from the least charge drawn at tt and ss_hot upwards, and keeps the first whose turn-on delay (gate phase up to the output gate at half VOUT) and turn-off delay (gate phase down to the output gate at VOUT less one threshold) are both within an eighth of the period less the 0.5 ns lead. Each size is run at ss_hot and ss_cold at VDD 1.08 and 1.32 V, each with VOUT at 2 VDD and at 2 VDD less 0.45 V, the distance of the VOUT row below 2 VDD at 1.2 V.
+
+The clock driver makes two non-overlapping phases from CLK with two NOR gates. Two long-channel inverters in each feedback set the dead time between the bottom-plate phases. Each phase reaches its bottom-plate chain through a line of long-channel delay cells, and its gate phase is the NOR of the inverted phase and the inverted bottom plate. A gate phase therefore falls as soon as its phase falls, a line's delay before the plate. It rises only once the plate is seen high by an inverter with a weak pull-down, followed by a few short delay cells.
+
+The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, and adds cells before the plates until every turn-off lead is at least 0.5 ns, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires 0.5 ns between the bottom-plate phases at every condition.
+
+Choices
+-------
+
+The output switch is swept from 5 to 40 um in steps of 5 um, always with ten fingers, so that a tenfold cut of its finger count keeps the finger width. For each width the script picks the charge switch (20 to 80 um, ten fingers), the flying capacitors (2 x 2 square units of 40 to 75 um) and the output capacitor (the smallest array that meets the ripple target) that give the highest efficiency at the worse corner while VOUT and ripple keep their margins. In the sweep every width has a bottom-plate driver of 20/40 um. The width with the highest efficiency at the worse corner is chosen. Its bottom-plate driver is then chosen from 5/10 to 20/40 um in the same way, among drivers whose plate time constant is at most a tenth of the half period, each with the drive-side runs of its own timing.
+
+At the plate parasitics' limits a larger flying capacitor costs more in plate loss than it gains in VOUT, so the flying capacitors come out as small as the VOUT margin allows. With the parasitics that the primitives' runs measure (about 0.6% and 0.1%) the balance goes the other way.
+
+The latch-type doubler keeps the flying and output capacitors, charge switches and bottom-plate drivers, and gets the narrowest output switch (in steps of 5 um, ten fingers) whose VOUT minimum at the worse corner reaches that of ``cp_doubler``. Its drive side is the same clock driver without the delay lines, gate phases and level shifters.
+
+Note that the latch model leaves out the current that flows back from VOUT through an output switch while both pump nodes are low in the dead time and while they cross. Its efficiency is therefore an upper bound. In the Feasibility runs (the table of decks) the latch-type deck reached 75.0% against 77.3% for the four-phase deck, although only the second pays for level shifters.
+
+Results
+-------
+
+The tables below were written by the run of ``make sizing`` that wrote ``design/doubler/sizing.toml``. A fresh run reproduces both files exactly, which ``tests/test_sizing.py`` checks.
+
+.. include:: sizing_tables.rst

@@ -1,0 +1,323 @@
+"""Doubler sizing script"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from conftest import ROOT, load
+from rampcell.switch import check as check_switch
+
+sizing = load("design/doubler/sizing.py")
+LIMITS = ROOT / "signoff" / "doubler.limits.toml"
+PRIMITIVES = ROOT / "signoff" / "primitives.limits.toml"
+SIZING = ROOT / "design" / "doubler" / "sizing.toml"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return sizing.read_spec()
+
+
+@pytest.fixture(scope="module")
+def ss_hot_data(spec, tmp_path_factory):
+    corner = sizing.corner(spec, "ss_hot")
+    values = sizing.ngspice("test_device_ss_hot", sizing.device_deck(corner), sizing.device_names())
+    return sizing.device_data(values, corner)
+
+
+def direct_operating_point(folder, body):
+    """|I| through a 20/0.5 um hv PMOS at ss 125 C, source 2.4 V, drain 2.3 V, gate 0 V."""
+    folder.mkdir()
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    (folder / "op.sp").write_text("\n".join([
+        "* direct operating point", ".lib cornerMOShv.lib mos_ss", ".temp 125",
+        "Vs s 0 2.4", "Vd d 0 2.3", "Vg g 0 0", f"Vb b 0 {body}",
+        "Xm d g s b sg13_hv_pmos w=20u l=0.5u ng=10",
+        ".control", "set num_threads=1", "op", "print abs(i(Vd))", ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PDK": "ihp-sg13g2"})
+    current = float(done.stdout.split("abs(i(vd)) = ")[1].split()[0])
+    return 0.1 / current
+
+
+# on-resistance at pump bias
+
+def test_output_switch_resistance_matches_its_operating_point(ss_hot_data, tmp_path):
+    script = sizing.on_resistance(ss_hot_data, "output", 20)
+    direct = direct_operating_point(tmp_path / "well", 2.4)
+    print(f"20/0.5 um hv PMOS at ss 125 C: script {script:.1f} ohm, operating point {direct:.1f} ohm")
+    assert abs(script / direct - 1) < 0.05
+    assert 450 < direct < 650
+
+
+def test_body_at_vss_reads_far_too_low(tmp_path):
+    # both junctions of a PMOS with its body at VSS are forward-biased, so the drain's current is no channel current
+    assert direct_operating_point(tmp_path / "vss", 0) < direct_operating_point(tmp_path / "well", 2.4) / 2
+
+
+# hand calculations
+
+def test_slow_switching_resistance_and_droop():
+    slow = sizing.slow_resistance(20e6, 19.8e-12)
+    assert slow == pytest.approx(1262.6, rel=1e-3)
+    assert sizing.output_resistance(slow, 0.0) * 100e-6 == pytest.approx(0.1263, rel=1e-3)
+
+
+def test_droop_through_the_prediction_with_ideal_switches(spec):
+    ideal = sizing.DeviceData(ron={position: 1e-9 for position in sizing.BIASES}, node={load: 0.0 for load in sizing.NODE_LOADS},
+                              cap_area=19.8e-12 / (2 * 2 * 100.0 ** 2), cap_perimeter=0.0)
+    pump = sizing.Pump(False, sizing.Array(2, 2, 100.0), sizing.Array(2, 2, 100.0), 50.0, 10.0, 10.0)
+    drive = sizing.Drive(20e-9, 0.0, 0.0, 10.0, 0.0, 0.0)
+    found = sizing.predict(pump, ideal, drive, spec, sizing.corner(spec, "tt"), plates=False)
+    assert 2 * 1.2 - found.vout_avg == pytest.approx(0.1263, rel=1e-3)
+    assert found.losses["conduction"] == pytest.approx(0.1263 * 100e-6, rel=1e-3)
+
+
+def test_plate_loss():
+    assert sizing.plate_loss(0.01, 19.8e-12, 1.2, 20e6) == pytest.approx(5.70e-6, rel=1e-3)
+
+
+def test_ripple_with_ideal_switches_is_gap_drop_and_step():
+    load, half, conduct, fly, out = 100e-6, 25e-9, 18.7e-9, 19.8e-12, 38.4e-12
+    hand = load * (half - conduct) / out + load * conduct / (fly + out)
+    swing, _ = sizing.ripple(load, half, conduct, 0.0, fly, out)
+    assert swing == pytest.approx(hand, rel=1e-3)
+    assert sizing.ripple(load, half, conduct, 1e-3, fly, out)[0] == pytest.approx(hand, rel=1e-3)
+
+
+def test_ripple_falls_with_path_resistance():
+    # the switch spreads the step over its time constant, so the peak is lower
+    ideal = sizing.ripple(100e-6, 25e-9, 18.7e-9, 0.0, 19.8e-12, 38.4e-12)[0]
+    real = sizing.ripple(100e-6, 25e-9, 18.7e-9, 230.0, 19.8e-12, 38.4e-12)[0]
+    assert 0.5 * ideal < real < ideal
+
+
+def test_ripple_refuses_a_conduction_time_outside_the_half_period():
+    for conduct in (0.0, -1e-9, 26e-9):
+        with pytest.raises(sizing.SizingError, match="conduction time"):
+            sizing.ripple_wave(100e-6, 25e-9, conduct, 100.0, 20e-12, 40e-12)
+
+
+# targets
+
+def prediction(vout_min=2.1, ripple=0.05, efficiency=75.0):
+    return sizing.Prediction(vout_min + 0.02, vout_min, ripple, efficiency, {})
+
+
+@pytest.mark.parametrize("target, inside, outside", [
+    ("vout", {"vout_min": 1.95 + 1e-4}, {"vout_min": 1.95 - 1e-4}),
+    ("ripple", {"ripple": 0.080 - 1e-5}, {"ripple": 0.080 + 1e-5}),
+    ("efficiency", {"efficiency": 72.0 + 1e-3}, {"efficiency": 72.0 - 1e-3}),
+])
+def test_targets_just_inside_and_just_past(spec, target, inside, outside):
+    assert sizing.verdicts(prediction(**inside), spec)[target]
+    assert not sizing.verdicts(prediction(**outside), spec)[target]
+
+
+# picks
+
+def test_worse_corner_in_both_orders():
+    assert sizing.worse({"tt": 72.3, "ss_hot": 71.4}) == "ss_hot"
+    assert sizing.worse({"ss_hot": 71.4, "tt": 72.3}) == "ss_hot"
+    assert sizing.worse({"tt": 0.046, "ss_hot": 0.063}, "max") == "ss_hot"
+    assert sizing.worse({"ss_hot": 0.063, "tt": 0.046}, "max") == "ss_hot"
+
+
+def test_worse_corner_of_a_tie_does_not_follow_the_order():
+    assert sizing.worse({"tt": 1.0, "ss_hot": 1.0}) == sizing.worse({"ss_hot": 1.0, "tt": 1.0})
+
+
+def test_worse_refuses_nothing_and_an_unknown_sense():
+    with pytest.raises(sizing.SizingError):
+        sizing.worse({})
+    with pytest.raises(sizing.SizingError, match="sense"):
+        sizing.worse({"tt": 1.0}, "mean")
+
+
+def test_best_width_in_both_orders():
+    assert sizing.best_width({10: 70.3, 15: 69.8}) == 10
+    assert sizing.best_width({15: 69.8, 10: 70.3}) == 10
+    assert sizing.best_width({10: 69.8, 15: 70.3}) == 15
+    assert sizing.best_width({15: 70.3, 10: 69.8}) == 15
+
+
+def test_best_width_skips_misses_and_takes_the_narrower_of_a_tie():
+    assert sizing.best_width({5: None, 20: 70.0, 10: 70.0}) == 10
+    with pytest.raises(sizing.SizingError, match="no width"):
+        sizing.best_width({5: None, 10: None})
+
+
+# bad input
+
+def limits_copy(tmp_path, old, new):
+    text = LIMITS.read_text()
+    assert old in text
+    path = tmp_path / "doubler.limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_reads_the_operating_point(spec):
+    assert (spec.vdd, spec.vdd_low, spec.vdd_high) == (1.2, 1.08, 1.32)
+    assert spec.load == pytest.approx(100e-6) and spec.clock == pytest.approx(20e6)
+    assert (spec.vout_min, spec.ripple_max, spec.efficiency_min) == (1.95, pytest.approx(0.080), 72)
+    assert (spec.bottom_share, spec.top_share) == (pytest.approx(0.02), pytest.approx(0.015))
+
+
+def test_missing_limits_file(tmp_path):
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.read_spec(tmp_path / "nothing.toml", PRIMITIVES)
+
+
+def test_missing_key(tmp_path):
+    path = limits_copy(tmp_path, 'figure = "pump.ripple_mv"\nmax = 80', 'figure = "pump.ripple_mv"')
+    with pytest.raises(sizing.SizingError, match="'ripple' has no key 'max'"):
+        sizing.read_spec(path, PRIMITIVES)
+
+
+def test_non_numeric_value(tmp_path):
+    path = limits_copy(tmp_path, 'figure = "pump.efficiency_pct"\nmin = 72', 'figure = "pump.efficiency_pct"\nmin = "72"')
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.read_spec(path, PRIMITIVES)
+
+
+def test_garbled_file(tmp_path):
+    path = limits_copy(tmp_path, 'kind = "analog"', 'kind = ')
+    with pytest.raises(sizing.SizingError, match="doubler.limits.toml"):
+        sizing.read_spec(path, PRIMITIVES)
+
+
+def test_missing_sizing_corner(tmp_path):
+    path = limits_copy(tmp_path, 'name = "ss_cold"', 'name = "ss_frozen"')
+    with pytest.raises(sizing.SizingError, match="no \\[\\[corner\\]\\] named 'ss_cold'"):
+        sizing.read_spec(path, PRIMITIVES)
+
+
+def test_unknown_corner(spec):
+    with pytest.raises(sizing.SizingError, match="corner 'nokit_hot' is not in the specification's table"):
+        sizing.corner(spec, "nokit_hot")
+
+
+def test_missing_load_and_clock(tmp_path):
+    path = limits_copy(tmp_path, "a 100 uA load and a 20 MHz clock", "the nominal load and clock")
+    with pytest.raises(sizing.SizingError, match="uA load"):
+        sizing.read_spec(path, PRIMITIVES)
+
+
+# failed runs
+
+def test_a_failed_run_fails():
+    with pytest.raises(sizing.SizingError, match="exited with 1"):
+        sizing.parse("case", "ron_output = 531.0\n", ["ron_output"], code=1)
+    with pytest.raises(sizing.SizingError, match="Error: unknown subckt"):
+        sizing.parse("case", "Error: unknown subckt: sg13_nokit\nron_output = 531.0\n", ["ron_output"])
+
+
+def test_a_missing_or_garbled_figure_fails():
+    with pytest.raises(sizing.MissingValue, match="printed no ron_output"):
+        sizing.parse("case", "ron_charge = 400\n", ["ron_output"])
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.parse("case", "ron_output = nan(x)\n", ["ron_output"])
+    with pytest.raises(sizing.MissingValue, match="measure"):
+        sizing.parse("case", "Error: measure  g_on  when(WHEN) : out of interval\n", ["ton_ns"])
+
+
+def test_a_broken_deck_never_gives_a_resistance(spec):
+    deck = sizing.device_deck(sizing.corner(spec, "tt")).replace("sg13_hv_pmos", "sg13_nokit_pmos", 1)
+    with pytest.raises(sizing.SizingError):
+        sizing.ngspice("test_broken_device_deck", deck, sizing.device_names())
+
+
+def test_a_zero_resistance_is_refused(spec):
+    values = {name: 1.0 for name in sizing.device_names()}
+    values["ron_output"] = 0.0
+    with pytest.raises(sizing.SizingError, match="on-resistance of the output switch"):
+        sizing.device_data(values, sizing.corner(spec, "tt"))
+
+
+# sizes that a primitive refuses
+
+def test_validate_names_the_broken_rule():
+    with pytest.raises(sizing.SizingError, match="MP1: grid"):
+        sizing.validate("cp_doubler", [{"name": "MP1", "kind": "hv_pmos", "w_um": 10.003, "l_um": 0.5, "fingers": 10}])
+    with pytest.raises(sizing.SizingError, match="MN1: .*rated"):
+        sizing.validate("cp_doubler", [{"name": "MN1", "kind": "hv_nmos", "w_um": 50.0, "l_um": 0.5, "fingers": 10}])
+    with pytest.raises(sizing.SizingError, match="C1: MIM.g"):
+        sizing.validate("cp_doubler", [{"name": "C1", "kind": "cap_cmim", "rows": 2, "columns": 2,
+                                        "unit_w_um": 80.0, "unit_l_um": 80.0}])
+
+
+# the committed sizing
+
+@pytest.fixture(scope="module")
+def committed():
+    text = SIZING.read_text()
+    assert text.startswith("# Generated by design/doubler/sizing.py")
+    return tomllib.loads(text)
+
+
+def test_every_device_is_drawable(committed):
+    for block in ("cp_doubler", "cp_latch_doubler"):
+        devices = committed[block]["device"]
+        assert len({device["name"] for device in devices}) == len(devices)
+        sizing.validate(block, devices)
+
+
+def test_output_switch_cut_tenfold_keeps_its_finger_width(committed):
+    for block in ("cp_doubler", "cp_latch_doubler"):
+        for device in committed[block]["device"]:
+            if device["name"] in ("MP1", "MP2"):
+                assert device["fingers"] % 10 == 0
+                check_switch("hv_pmos", device["w_um"] / 10, device["l_um"], device["fingers"] // 10)
+
+
+def test_both_doublers_share_capacitors_charge_switches_and_drivers(committed):
+    def shared(block):
+        return {device["name"]: device for device in committed[block]["device"]
+                if device["name"][:2] in ("C1", "C2", "CO", "MN") or device["name"].startswith("DRV")}
+    assert shared("cp_doubler") == shared("cp_latch_doubler")
+    names = {device["name"] for device in committed["cp_latch_doubler"]["device"]}
+    assert not any(name.startswith(("LS", "DL", "PN")) for name in names)
+
+
+def test_nest_leaves_the_least_turn_off_lead(committed):
+    timing = committed["cp_doubler"]["timing"]
+    assert timing["turnoff_lead_ns"] >= timing["turnoff_lead_min_ns"] == 0.5
+    assert timing["toff_max_ns"] >= timing["toff_worst_ns"]
+
+
+# the script as a command
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "design" / "doubler" / "sizing.py"), *arguments],
+                          capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+
+
+def test_bad_input_keeps_the_earlier_output(tmp_path):
+    out = tmp_path / "sizing.toml"
+    out.write_text("earlier\n")
+    done = run_script("--limits", str(tmp_path / "nothing.toml"), "--out", str(out),
+                      "--tables", str(tmp_path / "tables.rst"))
+    assert done.returncode == 1
+    assert "limits file" in done.stderr and "missing" in done.stderr
+    assert out.read_text() == "earlier\n"
+    assert not (tmp_path / "tables.rst").exists()
+
+
+def test_bad_options_are_refused(tmp_path):
+    assert "at least one run" in run_script("--jobs", "0").stderr
+    assert "is a folder" in run_script("--out", str(tmp_path)).stderr
+
+
+def test_a_fresh_run_reproduces_the_committed_files(tmp_path):
+    out, tables = tmp_path / "sizing.toml", tmp_path / "sizing_tables.rst"
+    done = run_script("--out", str(out), "--tables", str(tables))
+    print(done.stdout[-3000:])
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == SIZING.read_text()
+    assert tables.read_text() == (ROOT / "doc" / "sizing_tables.rst").read_text()

@@ -29,9 +29,10 @@ The build needs these tools on the machine:
 | `rampcell/` | the library, its kit access and the ring check (`rampcell/check/`) |
 | `cells/` | the script that draws the test cells, and their SPICE schematics |
 | `benches/` | the scripts that write the bench decks |
+| `design/doubler/` | the doubler's sizing script and the `sizing.toml` that it writes |
 | `signoff/` | sign-off configurations, the locked limits files and the pending list |
 | `tests/` | pytest tests, with the scripts that draw their layouts in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the user guide and the design review table |
+| `doc/` | the user guide, the doubler's sizing and the design review table |
 
 The limits files in `signoff/` are copies of the locked specification. `make lock` copies them again with the command that `signoff help project` gives. They are never edited here.
 
@@ -41,5 +42,6 @@ The limits files in `signoff/` are copies of the locked specification. `make loc
 |---|---|
 | `make signoff` | runs `signoff run signoff/primitives.toml` |
 | `make rings` | runs the ring check on the switch test cells |
+| `make sizing` | sizes both doublers with ngspice and rewrites `design/doubler/sizing.toml` and `doc/sizing_tables.rst` (`JOBS=N` runs N simulations side by side) |
 | `make bench` | times the generators and counts their shapes; gates nothing |
 | `make clean` | removes `build/` |
