@@ -275,39 +275,37 @@ BIASES = {
     "pull_down": PULL_DOWN + ("drop", "vdd", "0", "0"),
 }
 
-# charge drawn by a pump node's devices as it moves from VDD to 2 VDD: (kind, w, l, fingers, terminal, d, g, s, b)
+# charge drawn by a pump node's devices as it moves from VDD to 2 VDD: (kind, w, l, fingers, d, g, s, b)
 NODE_LOADS = {
-    "charge_drain": CHARGE + ("d", "ramp", "vdd", "vdd", "0"),
-    "charge_gate": CHARGE + ("g", "vdd", "ramp", "vdd", "0"),
-    "output_drain": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "d", "ramp", "2*vdd", "2*vdd", "2*vdd"),
-    "output_gate": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "g", "2*vdd", "ramp", "2*vdd", "2*vdd"),
+    "charge_drain": CHARGE + ("ramp", "vdd", "vdd", "0"),
+    "charge_gate": CHARGE + ("vdd", "ramp", "vdd", "0"),
+    "output_drain": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "ramp", "2*vdd", "2*vdd", "2*vdd"),
+    "output_gate": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "2*vdd", "ramp", "2*vdd", "2*vdd"),
 }
 CAP_SIDES = (50.0, 25.0)
 
 
+def fixture(name, kind, w, l, fingers, voltages):
+    """One device with a source on each terminal: '0' is ground and 'ramp' moves from VDD to 2 VDD."""
+    lines, nodes = [], []
+    for pin, value in zip("dgsb", voltages):
+        if value == "0":
+            nodes.append("0")
+            continue
+        nodes.append(f"{name}_{pin}")
+        if value == "ramp":
+            lines.append(f"V{name} {name}_{pin} 0 pwl(0 {{vdd}} 1n {{vdd}} 2n {{2*vdd}})")
+        else:
+            lines.append(f"V{name}_{pin} {name}_{pin} 0 {{{value}}}")
+    return lines + [device(name, kind, w, l, fingers, *nodes)]
+
+
 def device_deck(corner_):
     lines = [f"* device data at {corner_.name}", header(corner_).rstrip(), f".param drop={DROP:g}"]
-    for position, (kind, w, l, fingers, d, g, s, b) in BIASES.items():
-        nodes = {}
-        for terminal, value in (("d", d), ("g", g), ("s", s), ("b", b)):
-            if value == "0":
-                nodes[terminal] = "0"
-            else:
-                nodes[terminal] = f"{position}_{terminal}"
-                lines.append(f"V{position}_{terminal} {position}_{terminal} 0 {{{value}}}")
-        lines.append(device(position, kind, w, l, fingers, nodes["d"], nodes["g"], nodes["s"], nodes["b"]))
-    for load, (kind, w, l, fingers, terminal, d, g, s, b) in NODE_LOADS.items():
-        nodes = {}
-        for pin, value in (("d", d), ("g", g), ("s", s), ("b", b)):
-            if value == "ramp":
-                nodes[pin] = f"{load}_ramp"
-                lines.append(f"V{load} {load}_ramp 0 pwl(0 {{vdd}} 1n {{vdd}} 2n {{2*vdd}})")
-            elif value == "0":
-                nodes[pin] = "0"
-            else:
-                nodes[pin] = f"{load}_{pin}"
-                lines.append(f"V{load}_{pin} {load}_{pin} 0 {{{value}}}")
-        lines.append(device(load, kind, w, l, fingers, nodes["d"], nodes["g"], nodes["s"], nodes["b"]))
+    for position, (kind, w, l, fingers, *voltages) in BIASES.items():
+        lines += fixture(position, kind, w, l, fingers, voltages)
+    for load, (kind, w, l, fingers, *voltages) in NODE_LOADS.items():
+        lines += fixture(load, kind, w, l, fingers, voltages)
     for index, side in enumerate(CAP_SIDES):
         lines.append(f"Vcap{index} cap{index} 0 pwl(0 0 1n 0 2n 1)")
         lines.append(f"Xcap{index} cap{index} 0 cap_cmim w={side:g}u l={side:g}u")
