@@ -77,6 +77,8 @@ The output switch is swept from 5 to 40 um in steps of 5 um, always with ten fin
 
 At the plate parasitics' limits a larger flying capacitor costs more in plate loss than it gains in VOUT, so the flying capacitors come out as small as the VOUT margin allows. With the parasitics that the primitives' runs measure (about 0.6% and 0.1%) the balance goes the other way.
 
+Each output switch's well is held by a pair of 2/0.5 um sg13_hv PMOS well switches, the same in both doublers, because they carry only the well's own charge.
+
 The latch-type doubler keeps the flying and output capacitors, charge switches and bottom-plate drivers, and gets the narrowest output switch (in steps of 5 um, ten fingers) whose VOUT minimum at the worse corner reaches that of ``cp_doubler``. Its drive side is the same clock driver without the delay lines, gate phases and level shifters.
 
 Note that the latch model leaves out the current that flows back from VOUT through an output switch while both pump nodes are low in the dead time and while they cross. Its efficiency is therefore an upper bound. In the Feasibility runs (the table of decks) the latch-type deck reached 75.0% against 77.3% for the four-phase deck, although only the second pays for level shifters.

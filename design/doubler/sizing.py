@@ -72,7 +72,7 @@ STEP_P = ("lv_pmos", 0.3, 0.5, 1)
 SHIFTER_CORES = ((1.0, 0.3), (2.0, 0.5), (4.0, 1.0))  # input NMOS, load PMOS, um
 BUFFER_SHARES = (20, 10, 5)  # output switch width over the buffer PMOS width
 SHIFTER_NMOS_L, SHIFTER_PMOS_L = 0.6, 0.5
-WELL_SHARE = 10  # output switch width over the well switch width
+WELL_W = 2.0  # um, each well switch, the same in both doublers; it carries only its well's charge
 MORE_CELLS = 6  # delay cells that may be added to the first estimate of the nest
 PLATE_TAU_SHARE = 0.1  # longest time constant of a bottom plate's rise, as a share of the half period
 
@@ -706,7 +706,7 @@ class Pump:
 
     @property
     def well_w(self):
-        return snap(self.output_w / WELL_SHARE, 0.3)
+        return WELL_W
 
 
 @dataclasses.dataclass(frozen=True)
