@@ -19,9 +19,14 @@ JOBS ?= $(shell nproc)
 GDS := $(CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all venv cells benches sizing test pytest rings signoff bench lock clean
+BLOCKS := cp_doubler cp_latch_doubler
+XSCHEM_DIR := design/doubler/xschem
+SCHEMATICS := $(wildcard $(XSCHEM_DIR)/*.sch $(XSCHEM_DIR)/*.sym)
+NETLISTS := $(BLOCKS:%=build/netlists/%.spice)
 
-all: cells benches
+.PHONY: all venv cells benches sizing schematics netlists test pytest rings signoff bench lock clean
+
+all: cells benches netlists
 
 venv: $(STAMP)
 
@@ -46,6 +51,27 @@ $(DECKS) &: $(STAMP) benches/ron.py benches/cap_array.py
 # doubler sizing; its outputs are committed, so it runs only when asked
 sizing: $(STAMP)
 	$(PY) design/doubler/sizing.py --jobs $(JOBS)
+
+# redraw the schematics where the sizing changed a count of cells, stages or units
+schematics: $(STAMP)
+	$(PY) $(XSCHEM_DIR)/schematics.py draw
+
+netlists: $(NETLISTS)
+
+.SECONDARY: $(BLOCKS:%=build/xschem/%_sizes.tcl)
+
+build/xschem/%_sizes.tcl: design/doubler/sizing.toml $(XSCHEM_DIR)/schematics.py $(STAMP)
+	$(PY) $(XSCHEM_DIR)/schematics.py sizes $* $@
+
+# xschem in batch with the kit's set-up; its own HOME, since it needs a .xschem folder there
+build/netlists/%.spice: build/xschem/%_sizes.tcl $(SCHEMATICS)
+	mkdir -p build/xschem/home/.xschem build/netlists
+	rm -f $@
+	cd $(XSCHEM_DIR) && HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x \
+	  --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1; source $(CURDIR)/$<' \
+	  -o $(CURDIR)/build/netlists $*.sch > $(CURDIR)/build/xschem/$*.out 2>&1
+	! grep -i "error\|not found" build/xschem/$*.out
+	$(PY) $(XSCHEM_DIR)/schematics.py check $* $@
 
 test: pytest rings signoff
 

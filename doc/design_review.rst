@@ -69,7 +69,7 @@ First review
      - The layout faults run the pump bench on an extraction whose inner nets are not labelled, so the run is void.
      - high
      - The top cell labels B1, B2, G1, G2, N1 and N2 from one probe list shared by the layout script and the benches.
-     - not built yet (probe list and its test)
+     - in part: the probe list ``design/doubler/probes.txt``, whose nets ``tests/test_schematics.py`` finds at the top of the netlist. Not built yet: the layout's labels and their test.
    * - O2
      - A 20/0.5 um hv PMOS with its body at VSS reads about 33 ohm through its forward-biased source junction, against 545 ohm with the body at its source.
      - medium
@@ -79,7 +79,7 @@ First review
      - Cutting a 20 um switch of 10 fingers to 2 um gives fingers of 0.2 um, under ``pmosHV_minW``, so the fault's build crashes.
      - medium
      - The fault cuts the finger count and keeps the finger width, and the schematic takes its sizes from ``sizing.toml``.
-     - in part: ``switch`` refuses a finger under ``pmosHV_minW`` and builds the faulted 2/0.5 um single-finger switch (``tests/test_switch.py``), and every output switch of ``sizing.toml`` has ten fingers, whose tenfold cut ``tests/test_sizing.py`` builds. Not built yet: the fault entry and the netlisted sizes.
+     - in part: ``switch`` refuses a finger under ``pmosHV_minW`` and builds the faulted 2/0.5 um single-finger switch (``tests/test_switch.py``), and every output switch of ``sizing.toml`` has ten fingers, whose tenfold cut ``tests/test_sizing.py`` builds. The schematics take their sizes from ``sizing.toml`` at netlisting, and ``tests/test_schematics.py`` netlists a copy with the finger count cut tenfold and builds that switch. Not built yet: the fault entry.
    * - O4
      - The sizing script counts plate losses that no schematic can hold, so it misses a 3-point efficiency window by construction.
      - medium

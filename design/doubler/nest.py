@@ -1,0 +1,122 @@
+"""Nest of the output switches' gate phases in the bottom-plate phases"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+# share of VDD below its peak at which a bottom plate is taken to start falling, as in the sizing
+PLATE_FALL = 0.05
+
+
+class NestError(RuntimeError):
+    """Waveforms that cannot be read or judged."""
+
+
+def crossings(times, values, level, rising):
+    """Times at which values cross level in one sense, by straight lines between samples."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def switch_nest(times, plate, gate, vout, vdd, vth):
+    """[(rise, onset, lead)] in s for each whole bottom-plate phase of one output switch.
+
+    onset runs from the plate's rise through half VDD to the gate's fall through
+    VOUT less one threshold, lead from the gate's rise back through that level to
+    the plate's start of fall; a negative value is an edge the wrong way round.
+    Either is None where the gate never crosses near the phase."""
+    found = []
+    rises = crossings(times, plate, vdd / 2, True)
+    falls = crossings(times, plate, vdd / 2, False)
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            break
+        fall = later[0]
+        half = (fall - rise) / 2
+
+        # the plate starts to fall where it leaves its peak of this phase
+        inside = [index for index, time in enumerate(times) if rise <= time <= fall]
+        if not inside:
+            raise NestError(f"no sample between {rise:g} and {fall:g} s")
+        peak = max(plate[index] for index in inside)
+        starts = [time for time in crossings(times, plate, peak - PLATE_FALL * vdd, False) if rise < time <= fall]
+        start = starts[0] if starts else fall
+
+        # the gate's own edges, up to half a phase on either side
+        window = [(time, gate[index] - vout[index] + vth) for index, time in enumerate(times)
+                  if rise - half <= time <= fall + half]
+        stamps, margins = [time for time, _ in window], [margin for _, margin in window]
+        on = crossings(stamps, margins, 0.0, False)[:1]
+        off = [time for time in crossings(stamps, margins, 0.0, True) if on and time > on[0]][:1]
+        found.append((rise, on[0] - rise if on else None, start - off[0] if off else None))
+    return found
+
+
+def verdict(phases):
+    """(nested, least onset, least lead): nested only where every phase has both edges the right way round."""
+    onsets = [onset for _, onset, _ in phases]
+    leads = [lead for _, _, lead in phases]
+    if not phases or any(value is None for value in onsets + leads):
+        return False, None, None
+    return min(onsets) > 0 and min(leads) > 0, min(onsets), min(leads)
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file: time and value pairs of time, B1, G1, B2, G2, VOUT."""
+    path = Path(path)
+    if not path.is_file():
+        raise NestError(f"waveform file {path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise NestError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != 10 or not all(math.isfinite(value) for value in values):
+            raise NestError(f"{path}:{number}: {len(values)} numbers, not the 10 of five time and value pairs")
+        rows.append(values)
+    if len(rows) < 3:
+        raise NestError(f"{path}: {len(rows)} rows, too few to judge")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise NestError(f"{path}: times do not rise")
+    return times, {name: [row[index] for row in rows] for name, index in
+                   (("B1", 1), ("G1", 3), ("B2", 5), ("G2", 7), ("VOUT", 9))}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Judge the nest of both output switches' gate phases.")
+    parser.add_argument("table", type=Path, help="wrdata of B1 G1 B2 G2 VOUT")
+    parser.add_argument("--vdd", type=float, required=True, help="VDD in V")
+    parser.add_argument("--vth", type=float, required=True, help="threshold of the output switches in V")
+    parser.add_argument("--from", dest="start", type=float, default=0.0, help="judge phases from this time, s")
+    options = parser.parse_args(argv)
+    try:
+        times, columns = read_table(options.table)
+    except NestError as error:
+        print(f"nest: {error}", file=sys.stderr)
+        return 2
+    nested = True
+    for index in (1, 2):
+        phases = [phase for phase in switch_nest(times, columns[f"B{index}"], columns[f"G{index}"], columns["VOUT"],
+                                                 options.vdd, options.vth) if phase[0] >= options.start]
+        ok, onset, lead = verdict(phases)
+        nested = nested and ok
+        if onset is None:
+            print(f"MP{index}: {len(phases)} phases, and in one the gate never crossed VOUT less one threshold")
+        else:
+            print(f"MP{index}: {len(phases)} phases, least turn-on after the plate {onset * 1e9:.2f} ns, "
+                  f"least turn-off lead {lead * 1e9:.2f} ns")
+    print("nested" if nested else "not nested")
+    return 0 if nested else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+Cross-coupled doubler
+=====================
+
+``cp_doubler`` pumps the 1.2 V core supply to about 2.1 V at 100 uA. It follows the cross-coupled scheme of the LTPS cross-coupled DC-DC converter paper, section 3, in which the output PMOS gates swing from 0 to VOUT rather than from VDD to 2 VDD. Its rival ``cp_latch_doubler`` is the latch-type doubler of the same paper, section 2, with the same capacitors, charge switches and bottom-plate drivers.
+
+Two flying capacitors C1 and C2 carry the pump nodes N1 and N2 on their top plates. Their bottom plates B1 and B2 are driven between VSS and VDD in opposite phase, so each pump node moves between VDD and 2 VDD. The cross-coupled sg13_hv NMOS charge switches MN1 and MN2 recharge each node from VDD while the other node is high. The sg13_hv PMOS output switches MP1 and MP2 pass each node to VOUT while it is high, and the output capacitor CO holds VOUT. Each output gate (G1, G2) is driven from 0 to VOUT by a level shifter supplied from VOUT. The well of each output switch is held at the higher of its pump node and VOUT by two cross-connected sg13_hv PMOS well switches.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - VDD
+     - supply
+     - 1.2 V core supply, 1.08 to 1.32 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - CLK
+     - input
+     - 20 MHz clock, 0 to VDD
+   * - VOUT
+     - output
+     - pumped rail
+
+Both blocks have these ports in this order, in their symbols and their netlists. The inner nets B1, B2, G1, G2, N1 and N2 keep their names at the top of ``cp_doubler``, because the benches probe them and the layout labels them. Their list is ``design/doubler/probes.txt``. ``cp_latch_doubler`` has no G1 and G2, since its output gates are the opposite pump nodes.
+
+Parts
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Schematic
+     - Contents
+   * - clock driver
+     - ``clock_driver``, with ``phases`` and two ``gate_phase``
+     - the non-overlapping phases F1 and F2 from CLK, a delay line from each phase to its bottom-plate driver, and the gate phases P1 and P2 with their complements
+   * - bottom-plate driver
+     - ``bottom_driver``, one for each of B1 and B2
+     - a tapered chain of sg13_lv inverters on VDD
+   * - level shifter
+     - ``level_shifter``, one for each output switch
+     - a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate
+   * - well bias
+     - ``well_bias``, one for each output switch
+     - the two cross-connected well switches
+   * - pump core
+     - ``pump_core`` (``latch_pump_core`` in the rival)
+     - C1, C2 and CO as arrays of cap_cmim units, MN1, MN2, MP1 and MP2
+
+``cp_latch_doubler`` uses ``phases`` directly, so its bottom plates follow F1 and F2 with no delay line, and its output switches' gates are tied to the opposite pump nodes inside ``latch_pump_core``.
+
+Phases
+------
+
+Each gate phase must sit inside its bottom-plate phase on both edges. An output switch then turns on only once its pump node has risen, and turns off before the node falls, so no charge flows back from VOUT. The gate phase falls as soon as its clock phase falls, a delay line ahead of the bottom plate, and rises only after the bottom plate has been seen high. The table gives the edges of one clock period in their order. The second half of the period is the same with 1 and 2 exchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Follows
+   * - CLK rises
+     - the external clock
+   * - F1 falls
+     - CLK, through the NOR gate NO1
+   * - P1 falls
+     - F1, through PI1 and the NOR gate PN1
+   * - G1 rises to VOUT, MP1 turns off
+     - P1, through the level shifter
+   * - B1 starts to fall
+     - F1, through the delay line and the bottom-plate chain, at least 0.5 ns after G1 is one threshold below VOUT
+   * - F2 rises
+     - F1, through the two dead-time cells and the NOR gate NO2
+   * - B2 rises
+     - F2, through the delay line and the bottom-plate chain
+   * - P2 rises
+     - B2, seen high by the inverter SE2 and the short cells after it, through PN2
+   * - G2 falls, MP2 turns on
+     - P2, through the level shifter
+
+In the quick transient of ``tests/test_schematics.py`` (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on 1.90 ns after its bottom plate has risen through VDD/2 and turns off at least 1.25 ns before its bottom plate starts to fall. VOUT averages 2.1435 V over the 40th period.
+
+Sizes
+-----
+
+The sizes come from ``design/doubler/sizing.toml``, which the sizing script writes (see Doubler sizing). The schematics in ``design/doubler/xschem/`` read them through ``tcleval()`` attributes when they are netlisted, from a Tcl file that ``make netlists`` writes from ``sizing.toml``. A changed width, length or finger count therefore reaches the netlist without redrawing. A changed count of delay cells, chain stages or capacitor units needs ``make schematics``, which draws the schematics again from ``sizing.toml``. ``make netlists`` then writes ``build/netlists/cp_doubler.spice`` and ``cp_latch_doubler.spice`` with xschem and holds each to ``sizing.toml``, device for device, and to the port list.
+
+.. include:: doubler_sizes.rst

@@ -1,0 +1,193 @@
+"""Doubler schematics and their netlists"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from cases import nest_cases
+from conftest import ROOT, load
+from rampcell.switch import switch
+
+schematics = load("design/doubler/xschem/schematics.py")
+nest = load("design/doubler/nest.py")
+sizing = load("design/doubler/sizing.py")
+
+CASES = ROOT / "tests" / "cases" / "netlists"
+XSCHEM = ROOT / "design" / "doubler" / "xschem"
+NETLISTS = ROOT / "build" / "netlists"
+
+
+def netlist(block):
+    path = NETLISTS / f"{block}.spice"
+    assert path.is_file(), f"{path} is missing: make netlists writes it"
+    return path.read_text()
+
+
+def write_netlist(sizing_path, block, folder):
+    """The block's netlist from another sizing file, with xschem as make netlists runs it."""
+    sizes = folder / f"{block}_sizes.tcl"
+    assert schematics.main(["--sizing", str(sizing_path), "sizes", block, str(sizes)]) == 0
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    done = subprocess.run(
+        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschemrc", "--tcl",
+         f"set undo_type memory; set top_is_subckt 1; source {sizes}", "-o", str(folder), f"{block}.sch"],
+        cwd=XSCHEM, capture_output=True, text=True, env={**os.environ, "HOME": str(home), "PDK": "ihp-sg13g2"})
+    assert "error" not in (done.stdout + done.stderr).lower()
+    return (folder / f"{block}.spice").read_text()
+
+
+# drawing
+
+def test_committed_schematics_are_those_of_the_sizing():
+    table = schematics.read_sizing()
+    for name, text in schematics.drawn(table).items():
+        assert (XSCHEM / name).read_text() == text, f"{name} differs: run make schematics"
+    assert schematics.SIZES_DOC.read_text() == schematics.size_tables(table)
+
+
+def test_probe_nets_are_named_in_both_blocks():
+    names = schematics.probes()
+    assert names == ["B1", "B2", "G1", "G2", "N1", "N2"]
+    for block in schematics.BLOCKS:
+        top = " ".join(" ".join(words) for words in schematics.subcircuits(netlist(block))[block][1])
+        missing = [name for name in names if not re.search(rf"\b{name}\b", top)]
+        expected = [] if block == "cp_doubler" else ["G1", "G2"]
+        assert missing == expected, f"{block} does not name {missing} at its top"
+
+
+# netlists against the sizing
+
+@pytest.mark.parametrize("block", schematics.BLOCKS)
+def test_netlist_holds_exactly_the_sized_devices(block):
+    assert schematics.compare(netlist(block), schematics.read_sizing(), block) == []
+
+
+@pytest.mark.parametrize("block", schematics.BLOCKS)
+def test_ports_of_symbol_and_netlist(block):
+    pins = re.findall(r"^B 5 .*\{name=(\w+) ", (XSCHEM / f"{block}.sym").read_text(), re.MULTILINE)
+    assert tuple(pins) == schematics.PORTS == ("VDD", "VSS", "CLK", "VOUT")
+    assert schematics.ports(netlist(block), block) == schematics.PORTS
+
+
+def test_case_that_matches():
+    table = schematics.read_sizing(CASES / "sizing.toml")
+    assert schematics.compare((CASES / "match.spice").read_text(), table, "cp_doubler") == []
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("size", ["sg13_hv_pmos w=10u l=0.5u ng=1: 1 in the netlist, 0 in the sizing file",
+              "sg13_hv_pmos w=10u l=0.5u ng=10: 0 in the netlist, 1 in the sizing file"]),
+    ("missing", ["sg13_hv_nmos w=50u l=0.6u ng=10: 0 in the netlist, 1 in the sizing file"]),
+    ("extra", ["sg13_hv_pmos w=10u l=0.5u ng=10: 2 in the netlist, 1 in the sizing file"]),
+])
+def test_cases_that_differ(case, expected):
+    table = schematics.read_sizing(CASES / "sizing.toml")
+    assert schematics.compare((CASES / f"{case}.spice").read_text(), table, "cp_doubler") == expected
+
+
+def test_case_with_m_on_an_own_subcircuit():
+    table = schematics.read_sizing(CASES / "sizing.toml")
+    with pytest.raises(schematics.SchematicError, match="m= on the project's own subcircuit half"):
+        schematics.compare((CASES / "multiplied.spice").read_text(), table, "cp_doubler")
+
+
+def test_check_command_fails_on_ports_and_sizes():
+    def check(case):
+        return subprocess.run([sys.executable, str(XSCHEM / "schematics.py"), "--sizing", str(CASES / "sizing.toml"),
+                               "check", "cp_doubler", str(CASES / f"{case}.spice")],
+                              capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert check("match").returncode == 0
+    assert "ports VDD CLK VSS VOUT, not VDD VSS CLK VOUT" in check("ports").stderr
+    assert check("size").returncode == 1
+    missing = check("nothing")
+    assert missing.returncode == 1 and "is missing" in missing.stderr
+
+
+def test_bad_sizing_file(tmp_path):
+    assert schematics.main(["--sizing", str(tmp_path / "nothing.toml"), "draw", "--out", str(tmp_path)]) == 1
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text((CASES / "sizing.toml").read_text().replace("w_um = 50.0", 'w_um = "wide"'))
+    with pytest.raises(schematics.SchematicError, match="MN1: missing or garbled size"):
+        schematics.tcl(schematics.read_sizing(garbled), "cp_doubler")
+
+
+def test_twin_devices_must_agree(tmp_path):
+    table = schematics.read_sizing()
+    twins = [device for device in table["cp_doubler"]["device"] if device["name"] == "MN2"]
+    twins[0]["w_um"] += 5
+    with pytest.raises(schematics.SchematicError, match="MN2 differs from its twin"):
+        schematics.sizes(table, "cp_doubler")
+
+
+# a planted cut of the output switch reaches the netlist
+
+def test_output_switch_cut_tenfold_reaches_the_netlist(tmp_path):
+    text = (ROOT / "design" / "doubler" / "sizing.toml").read_text()
+    cut, count = re.subn(r'(name = "MP[12]"\npart = "pump core"\nkind = "hv_pmos"\n)w_um = 10\.0\nl_um = 0\.5\n'
+                         r'fingers = 10', r"\1w_um = 1.0\nl_um = 0.5\nfingers = 1", text)
+    assert count == 2
+    copy = tmp_path / "sizing.toml"
+    copy.write_text(cut)
+    switches = [line for line in write_netlist(copy, "cp_doubler", tmp_path).splitlines() if line.startswith("XMP")]
+    assert len(switches) == 2
+    assert all("w=1u l=0.5u ng=1 " in line for line in switches)
+    assert switch("hv_pmos", 1.0, 0.5, 1).name
+
+
+# the nest in a quick transient
+
+def test_nest_check_on_its_cases(tmp_path):
+    for name, text, nested in (("nested", nest_cases.NESTED, 0), ("reversed", nest_cases.REVERSED, 1)):
+        path = tmp_path / f"{name}.dat"
+        path.write_text(text)
+        arguments = [str(path), "--vdd", str(nest_cases.VDD), "--vth", str(nest_cases.VTH)]
+        assert nest.main(arguments) == nested, name
+
+
+def test_nest_check_refuses_a_garbled_table(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("0 1 2\n")
+    assert nest.main([str(path), "--vdd", "1.2", "--vth", "0.6"]) == 2
+    assert nest.main([str(tmp_path / "nothing.dat"), "--vdd", "1.2", "--vth", "0.6"]) == 2
+
+
+def test_gate_phases_nest_in_a_quick_transient(tmp_path):
+    spec = sizing.read_spec()
+    corner = sizing.corner(spec, "tt")
+    vth = sizing.ngspice("test_threshold_tt", sizing.threshold_deck(corner, 2.1, "tt"), ["vth"])["vth"]
+    period = spec.period
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), tmp_path)
+    end = 40 * period + 5e-9
+    (tmp_path / "quick.sp").write_text("\n".join([
+        "* quick transient of cp_doubler at tt, VOUT precharged to 2.1 V",
+        sizing.header(corner).rstrip(),
+        f".include {NETLISTS / 'cp_doubler.spice'}",
+        f"Vdd vdd 0 {corner.vdd:g}",
+        f"Vclk clk 0 pulse(0 {corner.vdd:g} 5n 0.2n 0.2n {period / 2 * 1e9 - 0.2:g}n {period * 1e9:g}n)",
+        "Xdut vdd 0 clk vout cp_doubler",
+        f"Iload vout 0 {spec.load:g}",
+        ".ic v(vout)=2.1",
+        ".control", "set num_threads=1", f"tran 50p {end * 1e9:g}n",
+        "wrdata waves.dat v(xdut.b1) v(xdut.g1) v(xdut.b2) v(xdut.g2) v(vout)",
+        f"meas tran vout_end avg v(vout) from={(end - period) * 1e9:g}n to={end * 1e9:g}n",
+        ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "quick.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={**os.environ, "PDK": "ihp-sg13g2"})
+    vout = float(re.search(r"vout_end\s*=\s*(\S+)", done.stdout).group(1))
+    times, columns = nest.read_table(tmp_path / "waves.dat")
+    report = []
+    for index in (1, 2):
+        # the first period starts from the operating point before any clock edge, so it is not judged
+        phases = [phase for phase in nest.switch_nest(times, columns[f"B{index}"], columns[f"G{index}"],
+                                                      columns["VOUT"], corner.vdd, vth) if phase[0] > period]
+        nested, onset, lead = nest.verdict(phases)
+        report.append((index, nested, onset, lead))
+        print(f"MP{index}: {len(phases)} phases, least turn-on after the plate "
+              f"{(onset or 0) * 1e9:.2f} ns, least turn-off lead {(lead or 0) * 1e9:.2f} ns")
+    print(f"VOUT mean over the 40th period: {vout:.4f} V, threshold {vth:.3f} V")
+    assert all(nested for _, nested, _, _ in report)

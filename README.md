@@ -9,7 +9,7 @@ On a fresh machine, from a clone of this repository:
     make
     make test
 
-`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/` and writes every bench deck into `build/benches/`. `make test` runs the pytest suite, the ring check on every test cell that holds a MOS device, and then the sign-off of the primitives.
+`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/`, writes every bench deck into `build/benches/` and netlists both doublers into `build/netlists/`. `make test` runs the pytest suite, the ring check on every test cell that holds a MOS device, and then the sign-off of the primitives.
 
 The build needs these tools on the machine:
 
@@ -17,6 +17,7 @@ The build needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners |
 | ngspice, Magic, netgen, KLayout | simulation, extraction and the kit's DRC deck, called by `signoff` |
+| xschem | the doublers' schematics, netlisted in batch with the kit's set-up |
 | Python 3.11 | the package and its tests |
 | the IHP SG13G2 kit | found through `PDK_ROOT`, which must hold `ihp-sg13g2` |
 
@@ -29,10 +30,10 @@ The build needs these tools on the machine:
 | `rampcell/` | the library, its kit access and the ring check (`rampcell/check/`) |
 | `cells/` | the script that draws the test cells, and their SPICE schematics |
 | `benches/` | the scripts that write the bench decks |
-| `design/doubler/` | the doubler's sizing script and the `sizing.toml` that it writes |
+| `design/doubler/` | the doubler's sizing script, the `sizing.toml` that it writes, the probe list and the xschem schematics (`xschem/`) |
 | `signoff/` | sign-off configurations, the locked limits files and the pending list |
 | `tests/` | pytest tests, with the scripts that draw their layouts in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the user guide, the doubler's sizing and the design review table |
+| `doc/` | the user guide of the primitives and the doubler, the doubler's sizing and the design review table |
 
 The limits files in `signoff/` are copies of the locked specification. `make lock` copies them again with the command that `signoff help project` gives. They are never edited here.
 
@@ -42,6 +43,8 @@ The limits files in `signoff/` are copies of the locked specification. `make loc
 |---|---|
 | `make signoff` | runs `signoff run signoff/primitives.toml` |
 | `make rings` | runs the ring check on the switch test cells |
+| `make netlists` | netlists both doublers with xschem and holds each netlist to `sizing.toml` |
+| `make schematics` | draws the doublers' schematics again from `sizing.toml`, where a count of cells, stages or units changed |
 | `make sizing` | sizes both doublers with ngspice and rewrites `design/doubler/sizing.toml` and `doc/sizing_tables.rst` (`JOBS=N` runs N simulations side by side) |
 | `make bench` | times the generators and counts their shapes; gates nothing |
 | `make clean` | removes `build/` |
