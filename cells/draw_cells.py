@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from rampcell import KitError, cap_array, switch, tap_ring
+from rampcell import KitError, cap_array, kit, switch, tap_ring
+from rampcell.tap_ring import well_margin
 from rampcell.output import folder, replace
 
 TEST_CELLS = {
@@ -11,11 +12,25 @@ TEST_CELLS = {
     "test_switch_hv_pmos": lambda name: switch("hv_pmos", 20, 0.5, 10, name=name),
     "test_switch_lv_nmos": lambda name: switch("lv_nmos", 20, 0.13, 10, name=name),
     "test_switch_lv_pmos": lambda name: switch("lv_pmos", 40, 0.13, 20, name=name),
-    "test_tap_ring_p": lambda name: tap_ring("ptap", (0, 0, 10, 10), name=name),
-    "test_tap_ring_n": lambda name: tap_ring("ntap", (0, 0, 10, 10), name=name),
+    "test_tap_ring_p": lambda name: ringed_device("lv_nmos", "ptap", name),
+    "test_tap_ring_n": lambda name: ringed_device("lv_pmos", "ntap", name),
     "test_cap_array": lambda name: ringed_array(name),
 }
 RING_GAP = 1.0  # um from the array's Metal5 to its ptap ring
+DEVICE_GAP = 0.5  # um from a small device's metal to its tap ring, as switch leaves it
+
+
+def ringed_device(kind, ring, name):
+    """One small lv device with pins D G S inside a tap ring labelled B, which is its body."""
+    cell = switch(kind, 1.0, 0.13, 1, name=name, rings=False)
+    outline = cell.dbbox().enlarged(DEVICE_GAP, DEVICE_GAP)
+    tap_ring(ring, (outline.left, outline.bottom, outline.right, outline.top), cell=cell, pin="B")
+
+    # one n-well under the PMOS and its ntap ring
+    if ring == "ntap":
+        well = cell.bbox().enlarged(well_margin("ntap"))
+        cell.shapes(cell.layout().layer(*kit.layer("NWell"))).insert(well)
+    return cell
 
 
 def ringed_array(name):

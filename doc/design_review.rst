@@ -118,3 +118,19 @@ Three more cases were raised by reading the plan, without simulation. Each was r
      - In a block the ring check traces each guard ring to its top-level net (VDD for NMOS, VSS for PMOS), and a planted fault leaves one unbroken n-well ring unrouted (``primitives:*:ring_check_trace``, ``doubler:faults:guard_ring_untied``). The ring check exists, and counts only labels of the checked cell itself, so a ring labelled in its subcell and left unrouted fails as unlabelled (the case ``unlabelled`` of ``tests/test_rings.py``). The trace by supply name is not built yet.
 
 Note that the feasibility decks have no initial condition on VOUT. Their operating point puts VOUT at -1.60 V (two-phase) and -1.13 V (four-phase), because the load is a current source with no DC path, so the t90 figures of 0.51 and 0.61 us in their notes start below 0 V. With VOUT, N1 and N2 held at 0 V the same decks give 0.33 and 0.48 us at tt.
+
+Test cells
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The tap ring test cells held no device, so LVS had nothing to compare, and a test of shapes cannot show that a ring reaches a device's body.
+     - Each tap ring test cell encloses one small lv device of its kind, with its body on B.
+     - ``signoff run signoff/primitives.toml --only drc,lvs``: ``test_tap_ring_p`` and ``test_tap_ring_n`` clean in DRC and matched in LVS with the ports D G S B.

@@ -98,19 +98,19 @@ Test cells
 
 ``cells/draw_cells.py`` draws the test cells into ``build/gds/``. Each is its own top cell and has a SPICE schematic in ``cells/``, written apart from the layout.
 
-=======================  ================================================  =======================
-Cell                     Contents                                          Row
-=======================  ================================================  =======================
-test_switch_hv_nmos      hv NMOS 60/0.6 um in 10 fingers (charge switch)   ``ron_hv_nmos``
-test_switch_hv_pmos      hv PMOS 20/0.5 um in 10 fingers (output switch)   ``ron_hv_pmos``
-test_switch_lv_nmos      lv NMOS 20/0.13 um in 10 fingers                  ``ron_lv_nmos``
-test_switch_lv_pmos      lv PMOS 40/0.13 um in 20 fingers                  ``ron_lv_pmos``
-test_tap_ring_p          ptap ring around an empty 10 x 10 um box
-test_tap_ring_n          ntap ring around an empty 10 x 10 um box
-test_cap_array           2 x 2 units of 50 x 50 um in a ptap ring (VSS)    ``cap_array_c``,
-                                                                           ``cap_array_bottom_parasitic``,
-                                                                           ``cap_array_top_parasitic``
-=======================  ================================================  =======================
+=======================  ================================================  ================  =======================
+Cell                     Contents                                          Pins              Row
+=======================  ================================================  ================  =======================
+test_switch_hv_nmos      hv NMOS 60/0.6 um in 10 fingers (charge switch)   D G S B GR        ``ron_hv_nmos``
+test_switch_hv_pmos      hv PMOS 20/0.5 um in 10 fingers (output switch)   D G S B GR        ``ron_hv_pmos``
+test_switch_lv_nmos      lv NMOS 20/0.13 um in 10 fingers                  D G S B GR        ``ron_lv_nmos``
+test_switch_lv_pmos      lv PMOS 40/0.13 um in 20 fingers                  D G S B GR        ``ron_lv_pmos``
+test_tap_ring_p          lv NMOS 1/0.13 um in a ptap ring, its body        D G S B
+test_tap_ring_n          lv PMOS 1/0.13 um in an ntap ring, its well       D G S B
+test_cap_array           2 x 2 units of 50 x 50 um in a ptap ring (VSS)    PLUS MINUS VSS    ``cap_array_c``,
+                                                                                             ``cap_array_bottom_parasitic``,
+                                                                                             ``cap_array_top_parasitic``
+=======================  ================================================  ================  =======================
 
 Each on-resistance bench biases its switch as it sits in the pump and reads the resistance with 10 mV across the channel. The table gives the figures on the extracted netlist with resistance (``parasitics = "rc"``) from ``signoff run signoff/primitives.toml``, and the schematic's figure at ss 125 C from ``signoff sim signoff/primitives.toml BENCH --schematic``, both run on this revision. The straps add 1 to 2 ohm. Note that the hv PMOS row's text gives 533 ohm for the schematic, where this run reads 516.8 ohm.
 
@@ -123,7 +123,7 @@ ron_lv_nmos   ohm     35.35        44.49        42.42               49
 ron_lv_pmos   ohm     50.65        64.15        62.98               73
 ============  ======  ===========  ===========  ==================  =======
 
-The tap ring cells hold no device, and signoff's LVS refuses an analog cell whose schematic has none. Their connectivity is checked instead by ``tests/test_tap_ring.py``, which holds each built ring to one closed loop of Activ and Metal1 with contacts on every side, one net, and the label B.
+Each tap ring cell holds one small lv device, drawn by ``switch`` without its own rings (``rings=False``), with its gate on Metal1 (G) and its drain and source on Metal2 (D, S). The ring around it is its body, labelled B, and around the PMOS one n-well covers the device and the ring. The kit's LVS treats ptap and ntap as wires, so only a device gives it a circuit to compare. In ``signoff run signoff/primitives.toml --only drc,lvs`` on this revision both cells are clean in DRC and match their schematics in LVS, with the body on B. ``tests/test_tap_ring.py`` also holds each built ring to one closed loop of Activ and Metal1 with contacts on every side, around the device.
 
 The ``cap_array`` bench holds two copies of ``test_cap_array`` with the bottom plate at VDD and the top plate at 2 VDD, as in the pump. In each copy one plate is driven with 1 V of AC at 1 MHz and every other port is held by its own source, so the current in each source gives the capacitance to that port. VSS reaches the substrate through the ptap ring. A netlist with no capacitance from a plate to the substrate, such as the schematic, prints that plate's share as 100% with a line that says why, because a zero would pass its row.
 

@@ -85,12 +85,14 @@ def _cell_name(kind, w, l, fingers):
     return re.sub(r"\W", "p", f"switch_{kind}_w{w:g}_l{l:g}_nf{fingers}")
 
 
-def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, ring_width=RING_WIDTH):
+def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, ring_width=RING_WIDTH, rings=True):
     """A wide switch of one SG13_dev PCell, w and l in um, with pins D G S B GR on metal.
 
     Source and drain fingers are strapped on Metal1 and Metal2 to buses below
     (S) and above (D) the device; the gate is contacted at both ends. The body
-    tap ring is of the device's own kind and the guard ring of the other."""
+    tap ring is of the device's own kind and the guard ring of the other. With
+    rings=False the device is drawn with its pins D G S alone, for a cell that
+    places its own ring around it."""
     device = check(kind, w, l, fingers)
     check_width(ring_width)
 
@@ -138,8 +140,13 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
     top_bottom = max(active.top + nm["Gat_c"], high + nm["M1_b"])
     side = straps[0].left - nm["M1_b"] - strip, straps[-1].right + nm["M1_b"] + strip
     gate_metal = db.Region()
+    # a strip at least one contact wide, where a single short gate is narrower
+    left, right = gates[0].left, gates[-1].right
+    if right - left < strip:
+        left = draw.snap((left + right - strip) // 2)
+        right = left + strip
     for y0, y1 in ((bottom_top - strip, bottom_top), (top_bottom, top_bottom + strip)):
-        bar = db.Box(gates[0].left, y0, gates[-1].right, y1)
+        bar = db.Box(left, y0, right, y1)
         draw.rect(cell, "GatPoly", bar)
         for gate in gates:
             reach = db.Box(gate.left, y1, gate.right, gate.bottom) if y1 <= gate.bottom else \
@@ -180,6 +187,8 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
     draw.pin(cell, "Metal2", source_bus, "S")
     draw.pin(cell, "Metal2", drain_bus, "D")
     draw.pin(cell, "Metal1", db.Box(side[0], bottom_top - strip, side[0] + strip, top_bottom + strip), "G")
+    if not rings:
+        return cell
 
     # body tap ring, then the guard ring of the other kind
     core = cell.bbox()

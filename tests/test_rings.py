@@ -132,4 +132,6 @@ def test_make_checks_every_built_cell_that_holds_a_device():
         layout, cell = rings.read(path, path.stem)
         layers = rings.Layers(cell)
         print(f"{path.stem}: {layers.devices.count()} devices")
-        assert (path.stem in listed) == (layers.devices.count() > 0), path.stem
+        # a tap ring's test cell holds its device in the body ring alone, with no guard ring
+        checked = layers.devices.count() > 0 and not path.stem.startswith("test_tap_ring")
+        assert (path.stem in listed) == checked, path.stem

@@ -123,3 +123,13 @@ def test_wrong_layout_options_draw_nothing(option, value, rule):
 @pytest.mark.parametrize("kind, l", [("hv_nmos", 0.6), ("hv_pmos", 0.5), ("lv_nmos", 0.13), ("lv_pmos", 0.13)])
 def test_least_options_are_drawn(kind, l):
     assert switch(kind, 4, l, 2, strap=0.2, gap=0.3, ring_width=0.3).bbox().width() > 0
+
+
+@pytest.mark.parametrize("kind", ["lv_nmos", "lv_pmos"])
+def test_single_short_finger_has_its_gate_contacted(kind):
+    # the gate strips are as long as the gate itself, which at 0.13 um holds no contact
+    cell = switch(kind, 1.0, 0.13, 1, rings=False)
+    contacts = region(cell, "Cont") & region(cell, "GatPoly")
+    assert contacts.count() == 2
+    assert sorted(labels(cell, "Metal1")) == ["G"] and sorted(labels(cell, "Metal2")) == ["D", "S"]
+    assert region(cell, "Activ").count() == 1

@@ -42,27 +42,35 @@ def built(name):
 @pytest.mark.parametrize("name, well, implant", [
     ("test_tap_ring_p", "pSD", "NWell"), ("test_tap_ring_n", "NWell", "pSD")])
 def test_built_tap_ring_is_one_closed_net_named_b(name, well, implant):
-    # Stands in for signoff's lvs, which refuses a schematic without devices.
     print(f"reading {name}")
     cell = built(name)
-    assert list(nets(cell)) == ["B"]
+    assert "B" in nets(cell)
+    # the outermost closed shape is the ring; the gate's Metal1 also closes round the device
+    outer = {}
     for layer in ("Activ", "Metal1"):
-        shapes = region(cell, layer)
-        assert shapes.count() == 1 and next(shapes.each()).holes() == 1, f"{layer} is not one closed ring"
+        closed = [polygon for polygon in region(cell, layer).each() if polygon.holes()]
+        assert closed, f"{layer} has no closed ring"
+        outer[layer] = max(closed, key=lambda polygon: polygon.bbox().area())
+        assert outer[layer].holes() == 1 and outer[layer].bbox() == region(cell, layer).bbox()
 
-    # contacts on every side, implant or well over the whole ring, nothing of the other kind
-    ring = region(cell, "Activ")
+    # the device lies inside the ring's hole
+    ring = db.Region(outer["Activ"])
+    hole = db.Region(db.Polygon(list(next(ring.each()).each_point_hole(0))))
+    device = region(cell, "Activ") - ring
+    assert device.count() == 1 and (device - hole).is_empty()
+
+    # contacts on every side, implant or well over the whole ring, nothing of the other kind on it
     frame = ring.bbox()
-    contacts = region(cell, "Cont")
-    assert contacts.inside(ring).count() == contacts.count() > 0
+    contacts = region(cell, "Cont") & ring
+    assert contacts.count() > 0
     for side in (db.Box(frame.left, frame.bottom, frame.right, frame.bottom + 500),
                  db.Box(frame.left, frame.top - 500, frame.right, frame.top),
                  db.Box(frame.left, frame.bottom + 500, frame.left + 500, frame.top - 500),
                  db.Box(frame.right - 500, frame.bottom + 500, frame.right, frame.top - 500)):
-        assert contacts.inside(db.Region(side)).count() >= 20
+        assert contacts.inside(db.Region(side)).count() >= 4
     assert (ring - region(cell, well)).is_empty()
-    assert region(cell, implant).is_empty()
-    assert list(labels(cell, "Metal1")) == ["B"]
+    assert (ring & region(cell, implant)).is_empty()
+    assert sorted(labels(cell, "Metal1")) == ["B", "G"] and sorted(labels(cell, "Metal2")) == ["D", "S"]
 
 
 def test_tap_ring_encloses_its_box():
