@@ -19,6 +19,9 @@ JOBS ?= $(shell nproc)
 GDS := $(CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.sp)
 
+XBENCHES := pump startup
+XBENCH_DECKS := $(XBENCHES:%=build/benches/%.sp)
+
 BLOCKS := cp_doubler cp_latch_doubler
 XSCHEM_DIR := design/doubler/xschem
 SCHEMATICS := $(wildcard $(XSCHEM_DIR)/*.sch $(XSCHEM_DIR)/*.sym)
@@ -42,7 +45,7 @@ cells: $(GDS)
 $(GDS) &: $(STAMP) cells/draw_cells.py $(wildcard rampcell/*.py)
 	$(PY) cells/draw_cells.py --out build/gds
 
-benches: $(DECKS)
+benches: $(DECKS) $(XBENCH_DECKS)
 
 $(DECKS) &: $(STAMP) benches/ron.py benches/cap_array.py
 	$(PY) benches/ron.py --out build/benches
@@ -73,6 +76,19 @@ build/netlists/%.spice: build/xschem/%_sizes.tcl $(SCHEMATICS)
 	! grep -i "error\|not found" build/xschem/$*.out
 	$(PY) $(XSCHEM_DIR)/schematics.py check $* $@
 
+build/xschem/bench.tcl: design/doubler/sizing.toml $(XSCHEM_DIR)/schematics.py $(STAMP)
+	$(PY) $(XSCHEM_DIR)/schematics.py bench $@
+
+# the doubler's testbenches, netlisted with the sizes' own set-up
+build/benches/%.sp: benches/xschem/%.sch build/xschem/bench.tcl $(SCHEMATICS)
+	mkdir -p build/xschem/home/.xschem build/benches
+	rm -f $@
+	cd benches/xschem && HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x \
+	  --rcfile xschemrc --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/bench.tcl' \
+	  -o $(CURDIR)/build/benches -N $*.sp $*.sch > $(CURDIR)/build/xschem/$*.out 2>&1
+	! grep -i "error\|not found" build/xschem/$*.out
+	test -s $@
+
 test: pytest rings signoff
 
 pytest: all
@@ -86,6 +102,7 @@ rings: cells
 
 signoff: all
 	signoff run signoff/primitives.toml
+	signoff run signoff/doubler.toml
 
 bench: $(STAMP)
 	$(PY) cells/benchmark.py

@@ -24,12 +24,12 @@ First review
      - With one flying capacitor open, VOUT falls to -0.69 V, the t90 measure finds no crossing and the run is void, so the fault is not caught.
      - high
      - Every bench prints every figure, a missing event is printed past its limit, and the fault targets ``spec:vout``.
-     - not built yet (benches, fault entries)
+     - in part: the pump and startup benches print every figure in every run, a missing lead or t90 past its limit with a line that says why (``tests/test_doubler_benches.py``, a stand-in whose gates never switch and a ramp that stalls). Not built yet: the fault entries.
    * - L3
      - The level shifter takes about 4 ns at ss 125 C against a 2 ns nest, so the output switch is still on when its bottom plate falls.
      - medium-high
      - The nest is set from the level shifter's worst delay, and the pump bench prints the turn-off lead.
-     - not built yet (``pump.turnoff_lead_ns``)
+     - ``pump.turnoff_lead_ns`` at every corner in ``signoff run signoff/doubler.toml``, on the schematic until the layout exists (least 0.98 ns, at ff -40 C).
    * - L4
      - The feasibility output switch is so wide that its tenfold cut fails VOUT only at ss 125 C, by 24 mV.
      - medium
@@ -49,7 +49,7 @@ First review
      - The planned runs take about 92 core-minutes, or 46 minutes on two cores before DRC, LVS and pytest.
      - high
      - Large MIM units, a precharged pump bench of at most 3 us, a stress bench of at most 4 us, and faults aimed at rows without samples.
-     - in part: the primitives' signoff run time is recorded in each closing note. Not built yet: the doubler's benches.
+     - in part: the pump bench runs 50 periods (2.5 us) from a precharge and the startup bench 30 precharged periods and 45 from 0 V, and each closing note that changes a bench records the doubler's run time on 8 cores and on 2. Not built yet: the stress and load step benches.
    * - B3
      - The charge switch's body effect doubles its on-resistance at pump bias, so a model with its source grounded misses droop by more than 10%.
      - medium
@@ -118,6 +118,30 @@ Three more cases were raised by reading the plan, without simulation. Each was r
      - In a block the ring check traces each guard ring to its top-level net (VDD for NMOS, VSS for PMOS), and a planted fault leaves one unbroken n-well ring unrouted (``primitives:*:ring_check_trace``, ``doubler:faults:guard_ring_untied``). The ring check exists, and counts only labels of the checked cell itself, so a ring labelled in its subcell and left unrouted fails as unlabelled (the case ``unlabelled`` of ``tests/test_rings.py``). The trace by supply name is not built yet.
 
 Note that the feasibility decks have no initial condition on VOUT. Their operating point puts VOUT at -1.60 V (two-phase) and -1.13 V (four-phase), because the load is a current source with no DC path, so the t90 figures of 0.51 and 0.61 us in their notes start below 0 V. With VOUT, N1 and N2 held at 0 V the same decks give 0.33 and 0.48 us at tt.
+
+Bench plan review
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - A well-settled pump prints a drift of about 0.001 mV, which signoff reads as a figure without its unit's prefix, so the settled row fails a healthy pump.
+     - ``drift_mv`` is the size of the change of the window means, and the pump bench lists it in ``as_printed``.
+     - ``signoff/doubler.toml``, and the rising and falling cases of ``tests/test_doubler_benches.py``.
+   * - R3
+     - A startup run that ends 5 periods after t90 reads a mean VOUT of 1.58 V at tt, so a healthy pump fails a 1.95 V end row.
+     - The start from 0 V runs 45 periods, at least 25 after the slowest t90 (0.70 us, 14 periods, at ss -40 C on the schematic), and ``vout_end_v`` is the least VOUT of its last 5 periods.
+     - ``startup.vout_end_v`` and its row ``startup_vout`` in ``signoff run signoff/doubler.toml``.
+   * - R4
+     - The only VOUT figure in signoff's value table was the minimum, which holds the ripple trough, so droop read 22% off.
+     - The pump bench prints ``vout_avg_v``, with a project row ``vout_avg`` at 1.95 V.
+     - ``signoff run signoff/doubler.toml``, row ``vout_avg``.
 
 Test cells
 ----------

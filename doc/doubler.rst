@@ -87,6 +87,37 @@ Each gate phase must sit inside its bottom-plate phase on both edges. An output 
 
 In the quick transient of ``tests/test_schematics.py`` (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on 1.90 ns after its bottom plate has risen through VDD/2 and turns off at least 1.25 ns before its bottom plate starts to fall. VOUT averages 2.1435 V over the 40th period.
 
+Benches
+-------
+
+The doubler's testbenches are drawn in xschem (``benches/xschem/pump.sch`` and ``startup.sch``), and ``make benches`` netlists them into ``build/benches/pump.sp`` and ``startup.sp``. Each places the ``cp_doubler`` symbol with VDD at ``{vdd}``, a CLK pulse from 0 to VDD at 20 MHz with edges of 0.2 ns, and the load as an ideal current source ``{iload}`` (100 uA) in the bench, through a 0 V source that measures it. Nothing else is added to VOUT. The clock period, the load and the precharge of VOUT come from ``sizing.toml``. Each deck includes its measurement file (``benches/pump.control``, ``benches/startup.control``), so the tests of ``tests/test_doubler_benches.py`` run the same lines on stand-ins whose answers are known.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Prints
+   * - pump
+     - VOUT precharged to the sizing's mean VOUT at tt, 10 settling periods, then windows A and B of 20 periods each (2.5 us in all)
+     - ``vout_min_v``, ``vout_avg_v``, ``ripple_mv``, ``efficiency_pct``, ``drift_mv``, ``turnoff_lead_ns``
+   * - startup
+     - 30 precharged periods, whose last 5 give the settled VOUT, then 45 periods from every node at 0 V
+     - ``t90_us``, ``vout_end_v``
+
+The pump figures are taken over window B. ``vout_avg_v`` is the mean VOUT, ``vout_min_v`` the least, and ``ripple_mv`` the peak to peak. ``drift_mv`` is the size of the change of the mean between windows A and B. ``efficiency_pct`` is the power into the load over the power drawn from VDD and from the CLK source. ``turnoff_lead_ns`` is read by ``benches/pump_post.py`` from the waveforms of B1, G1, B2 and G2: for every phase of each output switch in window B, the time from the gate's rise through VOUT less one threshold to the start of its bottom plate's fall, where the plate leaves its peak by 5% of VDD. The threshold is that of a 1/0.5 um hv PMOS at 100 nA per square, taken from the operating point of a fixture in the bench. ``t90_us`` is the first time at 0.9 of the settled VOUT of the same corner, and ``vout_end_v`` the least VOUT over the last 5 periods of the start from 0 V.
+
+Every figure is printed in every run. Where a lead has no gate edge, or VOUT never reaches 0.9 of its settled value, the figure is printed past its limit (-1000 ns, 1e6 us) with a line that says why, so a broken block fails its rows and the run is never void.
+
+``signoff/doubler.toml`` lists both blocks, the two benches and two project rows, ``vout_avg`` (``pump.vout_avg_v`` at least 1.95 V) and ``startup_vout`` (``startup.vout_end_v`` at least 1.95 V). Until the layouts exist, signoff holds every row to the schematic, and the rows stand in ``signoff/pending`` because there is no extraction to hold them to.
+
+Figures
+-------
+
+The table gives the figures on the schematic from ``signoff run signoff/doubler.toml`` on this revision, beside the sizing's prediction without plate parasitics.
+
+.. include:: doubler_figures.rst
+
 Sizes
 -----
 

@@ -39,13 +39,14 @@ def switch_nest(times, plate, gate, vout, vdd, vth):
         fall = later[0]
         half = (fall - rise) / 2
 
-        # the plate starts to fall where it leaves its peak of this phase
+        # the plate starts to fall where it last leaves its peak of this phase; an
+        # overshoot at the rise may dip below that level earlier, so take the last crossing
         inside = [index for index, time in enumerate(times) if rise <= time <= fall]
         if not inside:
             raise NestError(f"no sample between {rise:g} and {fall:g} s")
         peak = max(plate[index] for index in inside)
         starts = [time for time in crossings(times, plate, peak - PLATE_FALL * vdd, False) if rise < time <= fall]
-        start = starts[0] if starts else fall
+        start = starts[-1] if starts else fall
 
         # the gate's own edges, up to half a phase on either side
         window = [(time, gate[index] - vout[index] + vth) for index, time in enumerate(times)

@@ -80,6 +80,21 @@ def tcl(table, block):
     return "\n".join(lines) + "\n"
 
 
+def bench(table):
+    """The Tcl array of the testbenches: clock period, load and the precharge of VOUT."""
+    try:
+        point = table["operating_point"]
+        precharge = table["cp_doubler"]["predicted"]["tt"]["vout_avg_v"]
+        period, load = 1e3 / point["clock_mhz"], point["load_ua"]
+    except (KeyError, TypeError, ZeroDivisionError) as error:
+        raise SchematicError(f"the sizing file has no operating point or tt prediction ({error})") from None
+    lines = [f"# {MARK}", "array unset bench", f"set bench(period) {period:g}n", f"set bench(load) {load:g}u",
+             f"set bench(precharge) {precharge:g}",
+             "# signoff and the tests put the project's folder in place of $ROOT",
+             "set bench(root) {$ROOT}"]
+    return "\n".join(lines) + "\n"
+
+
 def counts(table):
     """Structure that a change of sizing redraws: cells of each delay line, chain stages, capacitor units."""
     names = [device["name"] for device in table["cp_doubler"]["device"]]
@@ -465,6 +480,8 @@ def main(argv=None):
     size = commands.add_parser("sizes", help="write the Tcl sizes of one block")
     size.add_argument("block", choices=BLOCKS)
     size.add_argument("out", type=Path, help="Tcl file to write")
+    benches = commands.add_parser("bench", help="write the Tcl settings of the testbenches")
+    benches.add_argument("out", type=Path, help="Tcl file to write")
     check = commands.add_parser("check", help="hold a block's netlist to the sizing file and the port list")
     check.add_argument("block", choices=BLOCKS)
     check.add_argument("netlist", type=Path, help="the block's SPICE netlist")
@@ -475,6 +492,8 @@ def main(argv=None):
             files = drawn(table)
         elif options.command == "sizes":
             text = tcl(table, options.block)
+        elif options.command == "bench":
+            text = bench(table)
         else:
             if not options.netlist.is_file():
                 raise SchematicError(f"netlist {options.netlist} is missing")

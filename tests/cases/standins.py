@@ -1,0 +1,47 @@
+"""Stand-ins for cp_doubler: its ports and probe nets, driven by sources whose answers are known"""
+
+PERIOD = 50e-9
+WINDOW_A, WINDOW_B, WINDOW_END = 500e-9, 1500e-9, 2500e-9  # 10 settling periods, two windows of 20
+
+
+def repeated(points, periods=52):
+    """A PWL source of one period's (time, value) points, repeated from time 0."""
+    found = []
+    for period in range(periods):
+        found += [f"{period * PERIOD + time:.6e} {value:g}" for time, value in points]
+    return "pwl(" + " ".join(found) + ")"
+
+
+def phases(gate_rise):
+    """B1 high from 10 to 30 ns of each period, falling over 1 ns, so it leaves 1.14 V at 30.05 ns;
+    G1 low from 12 ns, back at 2.0 V after a 10 ps edge at gate_rise. B2 and G2 run half a period later."""
+    plate = [(0, 0), (10e-9, 0), (10.5e-9, 1.2), (30e-9, 1.2), (31e-9, 0), (PERIOD - 1e-12, 0)]
+    gate = [(0, 2.0), (12e-9, 2.0), (12.2e-9, 0), (gate_rise, 0), (gate_rise + 10e-12, 2.0), (PERIOD - 1e-12, 2.0)]
+    late = lambda points: sorted(((time + PERIOD / 2) % PERIOD, value) for time, value in points)
+    return {"b1": plate, "g1": gate, "b2": late(plate), "g2": late(gate)}
+
+
+def standin(vout, gate_rise=29.05e-9, vdd_ohm=6e3, clock_ohm=36e3, switching=True):
+    """A cp_doubler of sources: VOUT from a SPICE source value (or, after 'B:', a behavioural
+    expression), VDD loaded by a resistor and CLK by another."""
+    element = f"Bvout VOUT VSS V={vout[2:]}" if vout.startswith("B:") else f"Vvout VOUT VSS {vout}"
+    lines = [".subckt cp_doubler VDD VSS CLK VOUT", f"Rvdd VDD VSS {vdd_ohm:g}", f"Rclk CLK VSS {clock_ohm:g}", element]
+    for net, points in phases(gate_rise).items():
+        if not switching:
+            points = [(0, 2.0 if net.startswith("g") else 1.2), (PERIOD, 2.0 if net.startswith("g") else 1.2)]
+            lines.append(f"V{net} {net} VSS {repeated(points, 1)}")
+        else:
+            lines.append(f"V{net} {net} VSS {repeated(points)}")
+    return "\n".join(lines + [".ends"])
+
+
+# VOUT sources
+STEADY = "2.0"
+SQUARE = repeated([(0, 2.025), (25e-9, 2.025), (25.01e-9, 1.975), (50e-9 - 0.01e-9, 1.975)])
+RISING = f"pwl(0 2.0 {WINDOW_B:.6e} 2.0 {WINDOW_B + 1e-12:.6e} 2.005 {WINDOW_END + 1e-9:.6e} 2.005)"
+FALLING = f"pwl(0 2.0 {WINDOW_B:.6e} 2.0 {WINDOW_B + 1e-12:.6e} 1.995 {WINDOW_END + 1e-9:.6e} 1.995)"
+COLLAPSING = f"pwl(0 1.5 {WINDOW_END + 1e-9:.6e} 0.5)"
+
+# VOUT of the startup bench: settled at 2.0 V while precharged, else a ramp from 0 V
+REACHING = "B:{vic} > 1 ? 2.0 : min(2.0 * time / 1u, 2.0)"
+STALLING = "B:{vic} > 1 ? 2.0 : min(2.0 * time / 1u, 1.7)"

@@ -9,7 +9,7 @@ On a fresh machine, from a clone of this repository:
     make
     make test
 
-`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/`, writes every bench deck into `build/benches/` and netlists both doublers into `build/netlists/`. `make test` runs the pytest suite, the ring check on every test cell that holds a MOS device, and then the sign-off of the primitives.
+`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/`, writes every bench deck into `build/benches/` and netlists both doublers into `build/netlists/`. `make test` runs the pytest suite, the ring check on every switch test cell, and then the sign-off of the primitives and of the doubler.
 
 The build needs these tools on the machine:
 
@@ -29,7 +29,7 @@ The build needs these tools on the machine:
 |---|---|
 | `rampcell/` | the library, its kit access and the ring check (`rampcell/check/`) |
 | `cells/` | the script that draws the test cells, and their SPICE schematics |
-| `benches/` | the scripts that write the bench decks |
+| `benches/` | the scripts that write the primitives' bench decks, the doubler's xschem testbenches (`xschem/`) and their measurement files |
 | `design/doubler/` | the doubler's sizing script, the `sizing.toml` that it writes, the probe list and the xschem schematics (`xschem/`) |
 | `signoff/` | sign-off configurations, the locked limits files and the pending list |
 | `tests/` | pytest tests, with the scripts that draw their layouts in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -41,7 +41,7 @@ The limits files in `signoff/` are copies of the locked specification. `make loc
 
 | Target | Does |
 |---|---|
-| `make signoff` | runs `signoff run signoff/primitives.toml` |
+| `make signoff` | runs `signoff run signoff/primitives.toml` and then `signoff run signoff/doubler.toml` |
 | `make rings` | runs the ring check on the switch test cells |
 | `make netlists` | netlists both doublers with xschem and holds each netlist to `sizing.toml` |
 | `make schematics` | draws the doublers' schematics again from `sizing.toml`, where a count of cells, stages or units changed |
