@@ -19,7 +19,7 @@ JOBS ?= $(shell nproc)
 GDS := $(CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.sp)
 
-XBENCHES := pump startup
+XBENCHES := pump startup levelshift
 XBENCH_DECKS := $(XBENCHES:%=build/benches/%.sp)
 
 BLOCKS := cp_doubler cp_latch_doubler
@@ -27,7 +27,7 @@ XSCHEM_DIR := design/doubler/xschem
 SCHEMATICS := $(wildcard $(XSCHEM_DIR)/*.sch $(XSCHEM_DIR)/*.sym)
 NETLISTS := $(BLOCKS:%=build/netlists/%.spice)
 
-.PHONY: all venv cells benches sizing schematics netlists test pytest rings signoff bench lock clean
+.PHONY: all venv cells benches sizing schematics netlists compare test pytest rings signoff bench lock clean
 
 all: cells benches netlists
 
@@ -54,6 +54,10 @@ $(DECKS) &: $(STAMP) benches/ron.py benches/cap_array.py
 # doubler sizing; its outputs are committed, so it runs only when asked
 sizing: $(STAMP)
 	$(PY) design/doubler/sizing.py --jobs $(JOBS)
+
+# the sizing's figures without plate terms against the schematic at tt and ss_hot
+compare: all
+	$(PY) design/doubler/compare.py
 
 # redraw the schematics where the sizing changed a count of cells, stages or units
 schematics: $(STAMP)

@@ -134,6 +134,10 @@ Bench plan review
      - A well-settled pump prints a drift of about 0.001 mV, which signoff reads as a figure without its unit's prefix, so the settled row fails a healthy pump.
      - ``drift_mv`` is the size of the change of the window means, and the pump bench lists it in ``as_printed``.
      - ``signoff/doubler.toml``, and the rising and falling cases of ``tests/test_doubler_benches.py``.
+   * - R2
+     - A level shifter bench on its own instantiates no listed cell, so signoff stops on it and the whole run fails.
+     - The levelshift bench runs the whole ``cp_doubler`` with VOUT held by a source, and the top of the block names P1 and P2.
+     - ``levelshift.ton_ns`` and ``levelshift.toff_ns`` at every corner at VDD 1.08 V in ``signoff run signoff/doubler.toml``, and P1 and P2 in the probe list (``tests/test_schematics.py``).
    * - R3
      - A startup run that ends 5 periods after t90 reads a mean VOUT of 1.58 V at tt, so a healthy pump fails a 1.95 V end row.
      - The start from 0 V runs 45 periods, at least 25 after the slowest t90 (0.70 us, 14 periods, at ss -40 C on the schematic), and ``vout_end_v`` is the least VOUT of its last 5 periods.
@@ -142,6 +146,10 @@ Bench plan review
      - The only VOUT figure in signoff's value table was the minimum, which holds the ripple trough, so droop read 22% off.
      - The pump bench prints ``vout_avg_v``, with a project row ``vout_avg`` at 1.95 V.
      - ``signoff run signoff/doubler.toml``, row ``vout_avg``.
+   * - R5
+     - Once the layout exists ``signoff run`` simulates only the extraction, so the comparison without plate terms would read extracted figures, about 6 points under its prediction.
+     - The comparison runs ``signoff sim signoff/doubler.toml pump --schematic`` at tt and ss 125 C and refuses a value table whose netlist column says layout.
+     - ``design/doubler/compare.py`` (``make compare``), and the layout case of ``tests/test_compare.py``.
 
 Test cells
 ----------

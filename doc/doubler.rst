@@ -27,7 +27,7 @@ Ports
      - output
      - pumped rail
 
-Both blocks have these ports in this order, in their symbols and their netlists. The inner nets B1, B2, G1, G2, N1 and N2 keep their names at the top of ``cp_doubler``, because the benches probe them and the layout labels them. Their list is ``design/doubler/probes.txt``. ``cp_latch_doubler`` has no G1 and G2, since its output gates are the opposite pump nodes.
+Both blocks have these ports in this order, in their symbols and their netlists. The inner nets B1, B2, G1, G2, N1, N2, P1 and P2 keep their names at the top of ``cp_doubler``, because the benches probe them and the layout labels them. Their list is ``design/doubler/probes.txt``. ``cp_latch_doubler`` has no G1, G2, P1 and P2, since its output gates are the opposite pump nodes.
 
 Parts
 -----
@@ -104,12 +104,17 @@ The doubler's testbenches are drawn in xschem (``benches/xschem/pump.sch`` and `
    * - startup
      - 30 precharged periods, whose last 5 give the settled VOUT, then 45 periods from every node at 0 V
      - ``t90_us``, ``vout_end_v``
+   * - levelshift
+     - VOUT held by a source at the sizing's mean VOUT at tt, 6 periods; delays on the last whole period
+     - ``ton_ns``, ``toff_ns``
 
 The pump figures are taken over window B. ``vout_avg_v`` is the mean VOUT, ``vout_min_v`` the least, and ``ripple_mv`` the peak to peak. ``drift_mv`` is the size of the change of the mean between windows A and B. ``efficiency_pct`` is the power into the load over the power drawn from VDD and from the CLK source. ``turnoff_lead_ns`` is read by ``benches/pump_post.py`` from the waveforms of B1, G1, B2 and G2: for every phase of each output switch in window B, the time from the gate's rise through VOUT less one threshold to the start of its bottom plate's fall, where the plate leaves its peak by 5% of VDD. The threshold is that of a 1/0.5 um hv PMOS at 100 nA per square, taken from the operating point of a fixture in the bench. ``t90_us`` is the first time at 0.9 of the settled VOUT of the same corner, and ``vout_end_v`` the least VOUT over the last 5 periods of the start from 0 V.
 
 Every figure is printed in every run. Where a lead has no gate edge, or VOUT never reaches 0.9 of its settled value, the figure is printed past its limit (-1000 ns, 1e6 us) with a line that says why, so a broken block fails its rows and the run is never void.
 
-``signoff/doubler.toml`` lists both blocks, the two benches and two project rows, ``vout_avg`` (``pump.vout_avg_v`` at least 1.95 V) and ``startup_vout`` (``startup.vout_end_v`` at least 1.95 V). Until the layouts exist, signoff holds every row to the schematic, and the rows stand in ``signoff/pending`` because there is no extraction to hold them to.
+``ton_ns`` runs from P1 rising through VDD/2 to G1 falling through VOUT/2, and ``toff_ns`` from P1 falling through VDD/2 to G1 rising through VOUT less one threshold. A delay whose edges never come is printed as 1000 ns with a line that says why. The level shifter has no layout of its own, so its bench runs the whole block, as every bench must hold a listed cell.
+
+``signoff/doubler.toml`` lists both blocks, the three benches and four project rows: ``vout_avg`` (``pump.vout_avg_v`` at least 1.95 V), ``startup_vout`` (``startup.vout_end_v`` at least 1.95 V), and ``levelshift_ton`` and ``levelshift_toff``, each at most 2.8 ns at every corner at VDD 1.08 V. That bound is the nest of ``sizing.toml`` (3.3 ns) less the 0.5 ns lead. Until the layouts exist, signoff holds every row to the schematic, and the rows stand in ``signoff/pending`` because there is no extraction to hold them to.
 
 Figures
 -------

@@ -39,7 +39,9 @@ def run(tmp_path, bench, standin):
                           env={**os.environ, "PDK": "ihp-sg13g2"})
     log = done.stdout + done.stderr
     (tmp_path / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    # only the level shifter bench lists measures that may fail, in signoff/doubler.toml
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)
+              and not (bench == "levelshift" and line.lower().startswith("error: measure"))]
     assert done.returncode == 0 and not errors, errors
     if bench == "pump":
         post = subprocess.run([sys.executable, str(ROOT / "benches" / "pump_post.py")], capture_output=True, text=True,
@@ -111,3 +113,27 @@ def test_ramp_that_stalls_prints_t90_past_its_limit(tmp_path):
     assert figures["t90_us"] > 10
     assert "never reached 0.9 of the settled" in log
     assert figures["vout_end_v"] == pytest.approx(1.7, abs=0.001)
+
+
+def test_level_shifter_delays_of_known_edges(tmp_path):
+    figures, _ = run(tmp_path, "levelshift", standins.standin(None))
+
+    # VOUT is held at the sizing's VOUT; G1 falls from 2.0 V in 0.2 ns from 12 ns and rises in 10 ps at 29.05 ns
+    vout, vth = _held(), figures["threshold_v"]
+    ton = 12e-9 + 0.2e-9 * (2.0 - vout / 2) / 2.0 - 11.1e-9
+    toff = 29.05e-9 + 10e-12 * (vout - vth) / 2.0 - 28.1e-9
+    print(f"hand delays: on {ton * 1e9:.3f} ns, off {toff * 1e9:.3f} ns")
+    assert figures["ton_ns"] == pytest.approx(ton * 1e9, abs=0.05)
+    assert figures["toff_ns"] == pytest.approx(toff * 1e9, abs=0.05)
+
+
+def test_level_shifter_without_edges_prints_past_its_limit(tmp_path):
+    figures, log = run(tmp_path, "levelshift", standins.standin(None, switching=False))
+    assert figures["ton_ns"] >= 1000 and figures["toff_ns"] >= 1000
+    assert "ton_ns: P1 or G1 never switched" in log and "toff_ns: P1 or G1 never switched back" in log
+
+
+def _held():
+    """The VOUT at which the level shifter bench holds the block."""
+    text = (BENCHES / "levelshift.sp").read_text()
+    return float(re.search(r"vhold=(\S+)", text).group(1))

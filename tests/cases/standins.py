@@ -17,18 +17,21 @@ def phases(gate_rise):
     G1 low from 12 ns, back at 2.0 V after a 10 ps edge at gate_rise. B2 and G2 run half a period later."""
     plate = [(0, 0), (10e-9, 0), (10.5e-9, 1.2), (30e-9, 1.2), (31e-9, 0), (PERIOD - 1e-12, 0)]
     gate = [(0, 2.0), (12e-9, 2.0), (12.2e-9, 0), (gate_rise, 0), (gate_rise + 10e-12, 2.0), (PERIOD - 1e-12, 2.0)]
+    phase = [(0, 0), (11e-9, 0), (11.2e-9, 1.2), (28e-9, 1.2), (28.2e-9, 0), (PERIOD - 1e-12, 0)]
     late = lambda points: sorted(((time + PERIOD / 2) % PERIOD, value) for time, value in points)
-    return {"b1": plate, "g1": gate, "b2": late(plate), "g2": late(gate)}
+    return {"b1": plate, "g1": gate, "p1": phase, "b2": late(plate), "g2": late(gate), "p2": late(phase)}
 
 
 def standin(vout, gate_rise=29.05e-9, vdd_ohm=6e3, clock_ohm=36e3, switching=True):
+    # P1 rises through 0.6 V at 11.1 ns and falls through it at 28.1 ns of each period
     """A cp_doubler of sources: VOUT from a SPICE source value (or, after 'B:', a behavioural
-    expression), VDD loaded by a resistor and CLK by another."""
-    element = f"Bvout VOUT VSS V={vout[2:]}" if vout.startswith("B:") else f"Vvout VOUT VSS {vout}"
-    lines = [".subckt cp_doubler VDD VSS CLK VOUT", f"Rvdd VDD VSS {vdd_ohm:g}", f"Rclk CLK VSS {clock_ohm:g}", element]
+    expression; None leaves VOUT to the bench), VDD loaded by a resistor and CLK by another."""
+    lines = [".subckt cp_doubler VDD VSS CLK VOUT", f"Rvdd VDD VSS {vdd_ohm:g}", f"Rclk CLK VSS {clock_ohm:g}"]
+    if vout is not None:
+        lines.append(f"Bvout VOUT VSS V={vout[2:]}" if vout.startswith("B:") else f"Vvout VOUT VSS {vout}")
     for net, points in phases(gate_rise).items():
         if not switching:
-            points = [(0, 2.0 if net.startswith("g") else 1.2), (PERIOD, 2.0 if net.startswith("g") else 1.2)]
+            points = [(0, {"g": 2.0, "b": 1.2, "p": 0}[net[0]]), (PERIOD, {"g": 2.0, "b": 1.2, "p": 0}[net[0]])]
             lines.append(f"V{net} {net} VSS {repeated(points, 1)}")
         else:
             lines.append(f"V{net} {net} VSS {repeated(points)}")

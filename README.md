@@ -44,6 +44,7 @@ The limits files in `signoff/` are copies of the locked specification. `make loc
 | `make signoff` | runs `signoff run signoff/primitives.toml` and then `signoff run signoff/doubler.toml` |
 | `make rings` | runs the ring check on the switch test cells |
 | `make netlists` | netlists both doublers with xschem and holds each netlist to `sizing.toml` |
+| `make compare` | runs the pump bench on the schematic at tt and ss_hot and holds the sizing's figures without plate terms to it |
 | `make schematics` | draws the doublers' schematics again from `sizing.toml`, where a count of cells, stages or units changed |
 | `make sizing` | sizes both doublers with ngspice and rewrites `design/doubler/sizing.toml` and `doc/sizing_tables.rst` (`JOBS=N` runs N simulations side by side) |
 | `make bench` | times the generators and counts their shapes; gates nothing |
