@@ -140,7 +140,7 @@ Bench plan review
      - ``levelshift.ton_ns`` and ``levelshift.toff_ns`` at every corner at VDD 1.08 V in ``signoff run signoff/doubler.toml``, and P1 and P2 in the probe list (``tests/test_schematics.py``).
    * - R3
      - A startup run that ends 5 periods after t90 reads a mean VOUT of 1.58 V at tt, so a healthy pump fails a 1.95 V end row.
-     - The start from 0 V runs 45 periods, at least 25 after the slowest t90 (0.70 us, 14 periods, at ss -40 C on the schematic), and ``vout_end_v`` is the least VOUT of its last 5 periods.
+     - The start from 0 V runs 45 periods, at least 25 after the slowest t90 (0.52 us, 11 periods, at ss -40 C on the schematic), and ``vout_end_v`` is the least VOUT of its last 5 periods.
      - ``startup.vout_end_v`` and its row ``startup_vout`` in ``signoff run signoff/doubler.toml``.
    * - R4
      - The only VOUT figure in signoff's value table was the minimum, which holds the ripple trough, so droop read 22% off.

@@ -85,7 +85,7 @@ Each gate phase must sit inside its bottom-plate phase on both edges. An output 
    * - G2 falls, MP2 turns on
      - P2, through the level shifter
 
-In the quick transient of ``tests/test_schematics.py`` (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on 1.90 ns after its bottom plate has risen through VDD/2 and turns off at least 1.25 ns before its bottom plate starts to fall. VOUT averages 2.1435 V over the 40th period.
+In the quick transient of ``tests/test_schematics.py`` (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on 1.88 ns after its bottom plate has risen through VDD/2 and turns off at least 1.26 ns before its bottom plate starts to fall. VOUT averages 2.1740 V over the 40th period.
 
 Benches
 -------

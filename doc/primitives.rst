@@ -15,43 +15,79 @@ switch
    cell = switch("hv_nmos", 60, 0.6, 10, name="charge_switch")
    cell.layout().write("charge_switch.gds")
 
-=====  =====  ==========================================================
-Pin    Layer  Net
-=====  =====  ==========================================================
-D      Metal2 drain bus, above the device
-S      Metal2 source bus, below the device
-G      Metal1 gate strips and their side joins
-B      Metal1 body tap ring
-GR     Metal1 guard ring
-=====  =====  ==========================================================
+.. list-table::
+   :header-rows: 1
 
-=========  ========  ==========================  ==============================
-Kind       PCell     Body tap ring (B)           Guard ring (GR)
-=========  ========  ==========================  ==============================
-hv_nmos    nmosHV    ptap in the substrate       ntap in its own n-well ring
-lv_nmos    nmos      ptap in the substrate       ntap in its own n-well ring
-hv_pmos    pmosHV    ntap in the device's well   ptap around the well
-lv_pmos    pmos      ntap in the device's well   ptap around the well
-=========  ========  ==========================  ==============================
+   * - Pin
+     - Layer
+     - Net
+   * - D
+     - Metal2
+     - drain bus, above the device
+   * - S
+     - Metal2
+     - source bus, below the device
+   * - G
+     - Metal1
+     - gate strips and their side joins
+   * - B
+     - Metal1
+     - body tap ring
+   * - GR
+     - Metal1
+     - guard ring
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - PCell
+     - Body tap ring (B)
+     - Guard ring (GR)
+   * - hv_nmos
+     - nmosHV
+     - ptap in the substrate
+     - ntap in its own n-well ring
+   * - lv_nmos
+     - nmos
+     - ptap in the substrate
+     - ntap in its own n-well ring
+   * - hv_pmos
+     - pmosHV
+     - ntap in the device's well
+     - ptap around the well
+   * - lv_pmos
+     - pmos
+     - ntap in the device's well
+     - ptap around the well
 
 In a block, an NMOS guard ring is tied to the positive supply and a PMOS guard ring to VSS. An hv device is covered by ThickGateOx over its gates and gate strips, and its length may not be shorter than its rated least length (0.6 um for hv_nmos and 0.5 um for hv_pmos, from the SG13G2 Process Specification, sections HV-NMOS and HV-PMOS), although the PCell accepts shorter gates.
 
-The keyword arguments are ``layout`` (a layout to draw into, otherwise a new one), ``name`` (the cell's name), ``strap`` (the width of the source and drain buses, 1.0 um, at least 0.2 um by Mn.a), ``gap`` (the space from the device to the body ring and between the rings, 0.5 um, at least 0.3 um by TGO.b with the ring's pSD) and ``ring_width`` (0.5 um, at least 0.3 um by Cnt.c). A switch of every kind drawn with all three at their least was clean in the kit's KLayout DRC deck, run on its own outside signoff.
+The keyword arguments are ``layout`` (a layout to draw into, otherwise a new one), ``name`` (the cell's name), ``strap`` (the width of the source and drain buses, 1.0 um, at least 0.2 um by Mn.a), ``gap`` (the space from the device to the body ring and between the rings, 0.5 um, at least 0.3 um by TGO.b with the ring's pSD), ``ring_width`` (0.5 um, at least 0.3 um by Cnt.c) and ``rings`` (True; with False the device is drawn with its pins D G S alone, for a cell that places its own ring around it, as the tap ring test cells do). A switch of every kind drawn with all three at their least was clean in the kit's KLayout DRC deck, run on its own outside signoff.
 
 A wrong input raises ``ValueError`` with the rule that it breaks, before any shape is drawn:
 
-==========================================  ===========================================
-Input                                       Rule named in the error
-==========================================  ===========================================
-unknown kind                                device kind
-fingers not a whole number of at least 1    fingers
-length or width off the 5 nm grid           grid
-length under the kit's least                ``nmos_minL``, ``pmosHV_minL`` and so on
-hv length under its rated least             SG13G2 Process Specification, section HV-NMOS or HV-PMOS
-width not divisible into the fingers        grid
-finger width under the kit's least          ``nmos_minW``, ``pmosHV_minW`` and so on
-finger under 0.30 um, not a multiple of 10 nm  SG13_dev PCell, which would draw it without contacts
-==========================================  ===========================================
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Rule named in the error
+   * - unknown kind
+     - device kind
+   * - fingers not a whole number of at least 1
+     - fingers
+   * - length or width off the 5 nm grid
+     - grid
+   * - length under the kit's least
+     - ``nmos_minL``, ``pmosHV_minL`` and so on
+   * - hv length under its rated least
+     - SG13G2 Process Specification, section HV-NMOS or HV-PMOS
+   * - width not divisible into the fingers
+     - grid
+   * - finger width under the kit's least
+     - ``nmos_minW``, ``pmosHV_minW`` and so on
+   * - finger under 0.30 um, not a multiple of 10 nm
+     - SG13_dev PCell, which would draw it without contacts
 
 Without a kit, every generator stops with ``rampcell.KitError`` and a one-line message that says what is missing: ``PDK_ROOT`` unset, a ``PDK_ROOT`` that holds no ``ihp-sg13g2``, or a kit other than ``ihp-sg13g2`` asked for.
 
@@ -71,25 +107,36 @@ cap_array
 
    cell = cap_array(2, 2, 50, 50, name="flying_cap")
 
-=====  =========  ==========================================================
-Pin    Layer      Net
-=====  =========  ==========================================================
-PLUS   TopMetal1  top plates, labelled on the first unit's plate
-MINUS  Metal5     bottom plates, labelled on the sheet's lower margin
-=====  =========  ==========================================================
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - PLUS
+     - TopMetal1
+     - top plates, labelled on the first unit's plate
+   * - MINUS
+     - Metal5
+     - bottom plates, labelled on the sheet's lower margin
 
 Fewer, larger units have less perimeter per farad and extract faster, so use the largest unit that fits. ``rampcell.cap_array.nominal_pf`` gives the array's capacitance from the kit's 1.5 fF/um2 and 40 aF/um of perimeter, without wiring. Note that a unit of more than about 5330 um2 is over the 8 pF that the kit's PCell lists as its largest value, although MIM.g allows 5625 um2 and the model has no such bound.
 
 A wrong input raises ``ValueError`` with the rule that it breaks, before any shape is drawn:
 
-==========================================  ===========================================
-Input                                       Rule named in the error
-==========================================  ===========================================
-rows or columns not a whole number of 1+    rows, columns
-unit side off the 5 nm grid                 grid
-unit side under 2.40 um                     TM1.a
-unit area over 5625 um2                     MIM.g
-==========================================  ===========================================
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Rule named in the error
+   * - rows or columns not a whole number of 1+
+     - rows, columns
+   * - unit side off the 5 nm grid
+     - grid
+   * - unit side under 2.40 um
+     - TM1.a
+   * - unit area over 5625 um2
+     - MIM.g
 
 The least side is set by TM1.a rather than the kit's 1.14 um (MIM.a). Below 2.40 um the PCell fits one TopVia1 per row, and its top plate is then 1.26 um wide, under the 1.64 um that TM1.a allows. The kit's KLayout DRC deck (``run_drc.py --no_density``, outside signoff) found a 1.14 um unit in violation of TM1.a, and found nothing in arrays of 1 x 1 units of 2.40 um, 2 x 3 of 2.40 x 7.30 um, 2 x 5 of 20 x 40 um, 1 x 2 of 100 x 56.25 um and 3 x 3 of 75 x 75 um.
 
@@ -98,30 +145,77 @@ Test cells
 
 ``cells/draw_cells.py`` draws the test cells into ``build/gds/``. Each is its own top cell and has a SPICE schematic in ``cells/``, written apart from the layout.
 
-=======================  ================================================  ================  =======================
-Cell                     Contents                                          Pins              Row
-=======================  ================================================  ================  =======================
-test_switch_hv_nmos      hv NMOS 60/0.6 um in 10 fingers (charge switch)   D G S B GR        ``ron_hv_nmos``
-test_switch_hv_pmos      hv PMOS 20/0.5 um in 10 fingers (output switch)   D G S B GR        ``ron_hv_pmos``
-test_switch_lv_nmos      lv NMOS 20/0.13 um in 10 fingers                  D G S B GR        ``ron_lv_nmos``
-test_switch_lv_pmos      lv PMOS 40/0.13 um in 20 fingers                  D G S B GR        ``ron_lv_pmos``
-test_tap_ring_p          lv NMOS 1/0.13 um in a ptap ring, its body        D G S B
-test_tap_ring_n          lv PMOS 1/0.13 um in an ntap ring, its well       D G S B
-test_cap_array           2 x 2 units of 50 x 50 um in a ptap ring (VSS)    PLUS MINUS VSS    ``cap_array_c``,
-                                                                                             ``cap_array_bottom_parasitic``,
-                                                                                             ``cap_array_top_parasitic``
-=======================  ================================================  ================  =======================
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Pins
+     - Row
+   * - test_switch_hv_nmos
+     - hv NMOS 60/0.6 um in 10 fingers (charge switch)
+     - D G S B GR
+     - ``ron_hv_nmos``
+   * - test_switch_hv_pmos
+     - hv PMOS 20/0.5 um in 10 fingers (output switch)
+     - D G S B GR
+     - ``ron_hv_pmos``
+   * - test_switch_lv_nmos
+     - lv NMOS 20/0.13 um in 10 fingers
+     - D G S B GR
+     - ``ron_lv_nmos``
+   * - test_switch_lv_pmos
+     - lv PMOS 40/0.13 um in 20 fingers
+     - D G S B GR
+     - ``ron_lv_pmos``
+   * - test_tap_ring_p
+     - lv NMOS 1/0.13 um in a ptap ring, its body
+     - D G S B
+     -
+   * - test_tap_ring_n
+     - lv PMOS 1/0.13 um in an ntap ring, its well
+     - D G S B
+     -
+   * - test_cap_array
+     - 2 x 2 units of 50 x 50 um in a ptap ring (VSS)
+     - PLUS MINUS VSS
+     - ``cap_array_c``, ``cap_array_bottom_parasitic``, ``cap_array_top_parasitic``
 
 Each on-resistance bench biases its switch as it sits in the pump and reads the resistance with 10 mV across the channel. The table gives the figures on the extracted netlist with resistance (``parasitics = "rc"``) from ``signoff run signoff/primitives.toml``, and the schematic's figure at ss 125 C from ``signoff sim signoff/primitives.toml BENCH --schematic``, both run on this revision. The straps add 1 to 2 ohm. Note that the hv PMOS row's text gives 533 ohm for the schematic, where this run reads 516.8 ohm.
 
-============  ======  ===========  ===========  ==================  =======
-Row           Unit    tt, 27 C     ss, 125 C    schematic, ss 125 C  Limit
-============  ======  ===========  ===========  ==================  =======
-ron_hv_nmos   ohm     239.4        371.8        370.5               425
-ron_hv_pmos   ohm     361.0        518.9        516.8               615
-ron_lv_nmos   ohm     35.35        44.49        42.42               49
-ron_lv_pmos   ohm     50.65        64.15        62.98               73
-============  ======  ===========  ===========  ==================  =======
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - tt, 27 C
+     - ss, 125 C
+     - schematic, ss 125 C
+     - Limit
+   * - ron_hv_nmos
+     - ohm
+     - 239.4
+     - 371.8
+     - 370.5
+     - 425
+   * - ron_hv_pmos
+     - ohm
+     - 361.0
+     - 518.9
+     - 516.8
+     - 615
+   * - ron_lv_nmos
+     - ohm
+     - 35.35
+     - 44.49
+     - 42.42
+     - 49
+   * - ron_lv_pmos
+     - ohm
+     - 50.65
+     - 64.15
+     - 62.98
+     - 73
 
 Each tap ring cell holds one small lv device, drawn by ``switch`` without its own rings (``rings=False``), with its gate on Metal1 (G) and its drain and source on Metal2 (D, S). The ring around it is its body, labelled B, and around the PMOS one n-well covers the device and the ring. The kit's LVS treats ptap and ntap as wires, so only a device gives it a circuit to compare. In ``signoff run signoff/primitives.toml --only drc,lvs`` on this revision both cells are clean in DRC and match their schematics in LVS, with the body on B. ``tests/test_tap_ring.py`` also holds each built ring to one closed loop of Activ and Metal1 with contacts on every side, around the device.
 
@@ -129,13 +223,37 @@ The ``cap_array`` bench holds two copies of ``test_cap_array`` with the bottom p
 
 The table gives the figures of ``signoff run signoff/primitives.toml`` on the extracted netlist of this revision (parasitics ``"c"``). The schematic gives 15.032 pF at tt, which is the kit's value of four 50 x 50 um units (``nominal_pf``), and 13.537 pF at ss 125 C with cap bcs. The extraction adds 16.5 fF between the plates, 88.4 fF from MINUS to VSS and 14.5 fF from PLUS to VSS. Each extraction of the array took about 1.2 s (``signoff extract signoff/primitives.toml test_cap_array``).
 
-==========================  ====  ========  =========  =========  =========  ============
-Row                         Unit  tt, 27 C  ss, 125 C  ss, -40 C  ff, 125 C  Limit
-==========================  ====  ========  =========  =========  =========  ============
-cap_array_c                 pF    15.049    13.554     13.545     16.555     13.2 to 17.3
-cap_array_bottom_parasitic  %     0.587     0.652      0.653      0.534      2.0
-cap_array_top_parasitic     %     0.096     0.107      0.107      0.088      1.5
-==========================  ====  ========  =========  =========  =========  ============
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - tt, 27 C
+     - ss, 125 C
+     - ss, -40 C
+     - ff, 125 C
+     - Limit
+   * - cap_array_c
+     - pF
+     - 15.049
+     - 13.554
+     - 13.545
+     - 16.555
+     - 13.2 to 17.3
+   * - cap_array_bottom_parasitic
+     - %
+     - 0.587
+     - 0.652
+     - 0.653
+     - 0.534
+     - 2.0
+   * - cap_array_top_parasitic
+     - %
+     - 0.096
+     - 0.107
+     - 0.107
+     - 0.088
+     - 1.5
 
 Ring check
 ----------
@@ -150,13 +268,17 @@ The check flattens the cell and finds each device as an Activ polygon under gate
 
 The check prints a line for each device and each ring, then a summary.
 
-===========  ============================================================================
-Exit code    Meaning
-===========  ============================================================================
-0            every device lies in a closed, contacted and labelled body ring and guard ring
-1            a ring is open, missing, of the wrong kind, uncontacted or unlabelled; a device straddles an n-well or ThickGateOx edge; or the cell holds no MOS device
-2            the file is missing or is no readable layout, or it holds no cell of that name
-===========  ============================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - Exit code
+     - Meaning
+   * - 0
+     - every device lies in a closed, contacted and labelled body ring and guard ring
+   * - 1
+     - a ring is open, missing, of the wrong kind, uncontacted or unlabelled; a device straddles an n-well or ThickGateOx edge; or the cell holds no MOS device
+   * - 2
+     - the file is missing or is no readable layout, or it holds no cell of that name
 
 ``make test`` runs the check on every test cell that holds a MOS device, which are the four switch cells. The test layouts of ``tests/test_rings.py`` are drawn by ``tests/cases/ring_cases.py``, and include a segment left out of each ring of each switch kind, a gap of one 5 nm grid step in diffusion, implant and well, a ptap guard ring around an NMOS, and two devices of which one lacks its guard ring, drawn in either order.
 

@@ -35,7 +35,7 @@ Models
    * - efficiency
      - VOUT I over VOUT I plus every loss below
 
-On-resistance per um of width comes from an operating point of each device at its bias in the pump, with 100 mV across it. The charge switch has its body at VSS, and the output switch has its body at its source, the higher of pump node and VOUT. With the body at VSS a PMOS forward-biases its source junction and reads many times too low.
+On-resistance per um of width comes from an operating point of each device at its bias in the pump, with 100 mV across it. The charge switch has its body at VSS, and the output switch has its body at its source, the higher of pump node and VOUT. With the body at VSS a PMOS forward-biases its source junction and reads many times too low. A high pump node sits at about VOUT, not at 2 VDD, and it is both the other charge switch's gate and the output switch's source. Both switches are therefore biased with that node at the VOUT that the sizing aims at (the VOUT row plus its margin) plus the 100 mV. At ss_hot a 50 um charge switch reads 1233 ohm so against 366 ohm with its gate at 2 VDD, and the droop follows the first.
 
 C_top is the top-plate parasitic plus the device capacitance on the pump node, which the script takes from the charge that each device draws as its node moves from VDD to 2 VDD. The capacitors' values at each corner come from two cap_cmim units of different size, so both the area and the perimeter term are the kit's.
 
@@ -73,7 +73,7 @@ The delay line is set from the longer of the two level shifter delays plus the 0
 Choices
 -------
 
-The output switch is swept from 5 to 40 um in steps of 5 um, always with ten fingers, so that a tenfold cut of its finger count keeps the finger width. For each width the script picks the charge switch (20 to 80 um, ten fingers), the flying capacitors (2 x 2 square units of 40 to 75 um) and the output capacitor (the smallest array that meets the ripple target) that give the highest efficiency at the worse corner while VOUT and ripple keep their margins. In the sweep every width has a bottom-plate driver of 20/40 um. The width with the highest efficiency at the worse corner is chosen. Its bottom-plate driver is then chosen from 5/10 to 20/40 um in the same way, among drivers whose plate time constant is at most a tenth of the half period, each with the drive-side runs of its own timing.
+The output switch is swept from 5 to 40 um in steps of 5 um, always with ten fingers, so that a tenfold cut of its finger count keeps the finger width. For each width the script picks the charge switch (20 to 160 um, ten fingers), the flying capacitors (2 x 2 square units of 40 to 75 um) and the output capacitor (the smallest array that meets the ripple target) that give the highest efficiency at the worse corner while VOUT and ripple keep their margins. In the sweep every width has a bottom-plate driver of 20/40 um. The width with the highest efficiency at the worse corner is chosen. Its bottom-plate driver is then chosen from 5/10 to 20/40 um in the same way, among drivers whose plate time constant is at most a tenth of the half period, each with the drive-side runs of its own timing.
 
 At the plate parasitics' limits a larger flying capacitor costs more in plate loss than it gains in VOUT, so the flying capacitors come out as small as the VOUT margin allows. With the parasitics that the primitives' runs measure (about 0.6% and 0.1%) the balance goes the other way.
 

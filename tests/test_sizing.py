@@ -26,7 +26,8 @@ def spec():
 @pytest.fixture(scope="module")
 def ss_hot_data(spec, tmp_path_factory):
     corner = sizing.corner(spec, "ss_hot")
-    values = sizing.ngspice("test_device_ss_hot", sizing.device_deck(corner), sizing.device_names())
+    # the high pump node at 2 VDD, so the output switch sits at the bias of the direct operating point
+    values = sizing.ngspice("test_device_ss_hot", sizing.device_deck(corner, 2 * corner.vdd), sizing.device_names())
     return sizing.device_data(values, corner)
 
 
@@ -228,7 +229,7 @@ def test_a_missing_or_garbled_figure_fails():
 
 
 def test_a_broken_deck_never_gives_a_resistance(spec):
-    deck = sizing.device_deck(sizing.corner(spec, "tt")).replace("sg13_hv_pmos", "sg13_nokit_pmos", 1)
+    deck = sizing.device_deck(sizing.corner(spec, "tt"), 2.15).replace("sg13_hv_pmos", "sg13_nokit_pmos", 1)
     with pytest.raises(sizing.SizingError):
         sizing.ngspice("test_broken_device_deck", deck, sizing.device_names())
 
@@ -321,3 +322,15 @@ def test_a_fresh_run_reproduces_the_committed_files(tmp_path):
     assert done.returncode == 0, done.stderr
     assert out.read_text() == SIZING.read_text()
     assert tables.read_text() == (ROOT / "doc" / "sizing_tables.rst").read_text()
+
+
+def test_charge_switch_is_read_with_its_gate_at_the_high_pump_node(spec, ss_hot_data):
+    # at ss 125 C the charge switch more than doubles its resistance when its gate sits at
+    # about VOUT rather than 2 VDD, which the sizing must see to predict the droop there
+    corner = sizing.corner(spec, "ss_hot")
+    aimed = spec.vout_min + sizing.VOUT_MARGIN + sizing.DROP
+    values = sizing.ngspice("test_device_ss_hot_aimed", sizing.device_deck(corner, aimed), sizing.device_names())
+    low = sizing.device_data(values, corner)
+    print(f"charge switch, 50 um: {sizing.on_resistance(ss_hot_data, 'charge', 50):.0f} ohm with the node at 2 VDD, "
+          f"{sizing.on_resistance(low, 'charge', 50):.0f} ohm at {aimed:g} V")
+    assert low.ron["charge"] > 1.5 * ss_hot_data.ron["charge"]

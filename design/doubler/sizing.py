@@ -52,7 +52,7 @@ OUTPUT_ARRAYS = ((2, 2), (2, 3), (3, 3))
 
 # charge switches and bottom-plate drivers, um; the reference sizes, for the
 # device runs and the sweep, are the primitives' on-resistance test cells
-CHARGE_WIDTHS = tuple(range(20, 90, 10))
+CHARGE_WIDTHS = tuple(range(20, 170, 10))
 CHARGE_FINGERS = 10
 DRIVER_WIDTHS = (5.0, 10.0, 15.0, 20.0)  # final pull-down; the pull-up is twice as wide
 CHARGE = ("hv_nmos", 60.0, 0.6, CHARGE_FINGERS)
@@ -266,11 +266,14 @@ def device(name, kind, w, l, fingers, d, g, s, b):
 
 # device data: on-resistance per um at pump bias, pump node charge per um, capacitor values
 
+# A high pump node sits at about VOUT, not at 2 VDD: it gates the other charge switch and
+# is the output switch's source, and at ss_hot the charge switch's resistance more than
+# doubles between the two. So the switches are biased at vpump, the high node.
 BIASES = {
-    # position: (kind, w, l, fingers, drain, gate, source, body), voltages as expressions of vdd
-    "charge": CHARGE + ("vdd", "2*vdd-drop", "vdd-drop", "0"),
-    "output": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "2*vdd-drop", "0", "2*vdd", "2*vdd"),
-    "latch": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "2*vdd-drop", "vdd", "2*vdd", "2*vdd"),
+    # position: (kind, w, l, fingers, drain, gate, source, body), voltages as expressions of vdd and vpump
+    "charge": CHARGE + ("vdd", "vpump", "vdd-drop", "0"),
+    "output": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "vpump-drop", "0", "vpump", "vpump"),
+    "latch": ("hv_pmos", 20.0, 0.5, OUTPUT_FINGERS, "vpump-drop", "vdd", "vpump", "vpump"),
     "pull_up": PULL_UP + ("vdd-drop", "0", "vdd", "vdd"),
     "pull_down": PULL_DOWN + ("drop", "vdd", "0", "0"),
 }
@@ -300,8 +303,9 @@ def fixture(name, kind, w, l, fingers, voltages):
     return lines + [device(name, kind, w, l, fingers, *nodes)]
 
 
-def device_deck(corner_):
-    lines = [f"* device data at {corner_.name}", header(corner_).rstrip(), f".param drop={DROP:g}"]
+def device_deck(corner_, vpump):
+    """On-resistance and node charge runs at one corner, with the high pump node at vpump."""
+    lines = [f"* device data at {corner_.name}", header(corner_).rstrip(), f".param drop={DROP:g} vpump={vpump:g}"]
     for position, (kind, w, l, fingers, *voltages) in BIASES.items():
         lines += fixture(position, kind, w, l, fingers, voltages)
     for load, (kind, w, l, fingers, *voltages) in NODE_LOADS.items():
@@ -856,7 +860,10 @@ class Sizer:
     # device data and a first VOUT for the shifter runs
     def characterise(self):
         names = SIZING_CORNERS
-        results = self.run([(f"device_{name}", device_deck(corner(self.spec, name)), device_names()) for name in names])
+        vpump = self.spec.vout_min + VOUT_MARGIN + DROP
+        self.say(f"switches biased with the high pump node at {vpump:g} V, the VOUT aimed at plus the drop")
+        results = self.run([(f"device_{name}", device_deck(corner(self.spec, name), vpump), device_names())
+                            for name in names])
         for name, values in zip(names, results):
             self.data[name] = device_data(values, corner(self.spec, name))
             self.say(f"device data at {name}: " + ", ".join(

@@ -33,7 +33,7 @@ The build needs these tools on the machine:
 | `design/doubler/` | the doubler's sizing script, the `sizing.toml` that it writes, the probe list and the xschem schematics (`xschem/`) |
 | `signoff/` | sign-off configurations, the locked limits files and the pending list |
 | `tests/` | pytest tests, with the scripts that draw their layouts in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the user guide of the primitives and the doubler, the doubler's sizing and the design review table |
+| `doc/` | the user guide of the primitives and the doubler, the doubler's sizing, the efficiency study and the design review table |
 
 The limits files in `signoff/` are copies of the locked specification. `make lock` copies them again with the command that `signoff help project` gives. They are never edited here.
 
