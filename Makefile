@@ -27,6 +27,9 @@ XSCHEM_DIR := design/doubler/xschem
 SCHEMATICS := $(wildcard $(XSCHEM_DIR)/*.sch $(XSCHEM_DIR)/*.sym)
 NETLISTS := $(BLOCKS:%=build/netlists/%.spice)
 
+# xschem in batch with the kit's set-up; its own HOME, since it needs a .xschem folder there
+XSCHEM_BATCH = HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc
+
 .PHONY: all venv cells benches sizing schematics netlists compare test pytest rings signoff bench lock clean
 
 all: cells benches netlists
@@ -70,12 +73,10 @@ netlists: $(NETLISTS)
 build/xschem/%_sizes.tcl: design/doubler/sizing.toml $(XSCHEM_DIR)/schematics.py $(STAMP)
 	$(PY) $(XSCHEM_DIR)/schematics.py sizes $* $@
 
-# xschem in batch with the kit's set-up; its own HOME, since it needs a .xschem folder there
 build/netlists/%.spice: build/xschem/%_sizes.tcl $(SCHEMATICS)
 	mkdir -p build/xschem/home/.xschem build/netlists
 	rm -f $@
-	cd $(XSCHEM_DIR) && HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x \
-	  --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1; source $(CURDIR)/$<' \
+	cd $(XSCHEM_DIR) && $(XSCHEM_BATCH) --tcl 'set undo_type memory; set top_is_subckt 1; source $(CURDIR)/$<' \
 	  -o $(CURDIR)/build/netlists $*.sch > $(CURDIR)/build/xschem/$*.out 2>&1
 	! grep -i "error\|not found" build/xschem/$*.out
 	$(PY) $(XSCHEM_DIR)/schematics.py check $* $@
@@ -87,8 +88,7 @@ build/xschem/bench.tcl: design/doubler/sizing.toml $(XSCHEM_DIR)/schematics.py $
 build/benches/%.sp: benches/xschem/%.sch build/xschem/bench.tcl $(SCHEMATICS)
 	mkdir -p build/xschem/home/.xschem build/benches
 	rm -f $@
-	cd benches/xschem && HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x \
-	  --rcfile xschemrc --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/bench.tcl' \
+	cd benches/xschem && $(XSCHEM_BATCH) --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/bench.tcl' \
 	  -o $(CURDIR)/build/benches -N $*.sp $*.sch > $(CURDIR)/build/xschem/$*.out 2>&1
 	! grep -i "error\|not found" build/xschem/$*.out
 	test -s $@
@@ -98,7 +98,7 @@ test: pytest rings signoff
 pytest: all
 	$(PY) -m pytest -v
 
-# ring check on every test cell that holds a MOS device
+# ring check on every switch test cell; a tap ring's cell has no guard ring by design
 rings: cells
 	@status=0; for cell in $(RING_CELLS); do \
 	  $(PY) -m rampcell.check.rings build/gds/$$cell.gds $$cell || status=1; \

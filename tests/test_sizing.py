@@ -175,39 +175,21 @@ def test_missing_limits_file(tmp_path):
         sizing.read_spec(tmp_path / "nothing.toml", PRIMITIVES)
 
 
-def test_missing_key(tmp_path):
-    path = limits_copy(tmp_path, 'figure = "pump.ripple_mv"\nmax = 80', 'figure = "pump.ripple_mv"')
-    with pytest.raises(sizing.SizingError, match="'ripple' has no key 'max'"):
-        sizing.read_spec(path, PRIMITIVES)
-
-
-def test_non_numeric_value(tmp_path):
-    path = limits_copy(tmp_path, 'figure = "pump.efficiency_pct"\nmin = 72', 'figure = "pump.efficiency_pct"\nmin = "72"')
-    with pytest.raises(sizing.SizingError, match="not a number"):
-        sizing.read_spec(path, PRIMITIVES)
-
-
-def test_garbled_file(tmp_path):
-    path = limits_copy(tmp_path, 'kind = "analog"', 'kind = ')
-    with pytest.raises(sizing.SizingError, match="doubler.limits.toml"):
-        sizing.read_spec(path, PRIMITIVES)
-
-
-def test_missing_sizing_corner(tmp_path):
-    path = limits_copy(tmp_path, 'name = "ss_cold"', 'name = "ss_frozen"')
-    with pytest.raises(sizing.SizingError, match="no \\[\\[corner\\]\\] named 'ss_cold'"):
-        sizing.read_spec(path, PRIMITIVES)
+@pytest.mark.parametrize("old, new, message", [
+    ('figure = "pump.ripple_mv"\nmax = 80', 'figure = "pump.ripple_mv"', "'ripple' has no key 'max'"),
+    ('figure = "pump.efficiency_pct"\nmin = 72', 'figure = "pump.efficiency_pct"\nmin = "72"', "not a number"),
+    ('kind = "analog"', "kind = ", "doubler.limits.toml"),
+    ('name = "ss_cold"', 'name = "ss_frozen"', "no \\[\\[corner\\]\\] named 'ss_cold'"),
+    ("a 100 uA load and a 20 MHz clock", "the nominal load and clock", "uA load"),
+], ids=["missing key", "non-numeric value", "garbled file", "missing corner", "missing load and clock"])
+def test_bad_limits_file(tmp_path, old, new, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_spec(limits_copy(tmp_path, old, new), PRIMITIVES)
 
 
 def test_unknown_corner(spec):
     with pytest.raises(sizing.SizingError, match="corner 'nokit_hot' is not in the specification's table"):
         sizing.corner(spec, "nokit_hot")
-
-
-def test_missing_load_and_clock(tmp_path):
-    path = limits_copy(tmp_path, "a 100 uA load and a 20 MHz clock", "the nominal load and clock")
-    with pytest.raises(sizing.SizingError, match="uA load"):
-        sizing.read_spec(path, PRIMITIVES)
 
 
 # failed runs
