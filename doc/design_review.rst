@@ -111,13 +111,93 @@ Three more cases were raised by reading the plan, without simulation. Each was r
    * - S2
      - Start-up from 0 V is never run at VDD 1.08 V. A precharged run starts above 90% of its settled value and cannot show a stall.
      - The four-phase deck at ss, cap bcs and VDD 1.08 V starts from 0 V and settles at 1.693 V at -40 C and 1.810 V at 125 C, the same as from a 2.0 V precharge. It does not stall, but its level shifters have ideal phases, so the shifters' own start-up is only partly present.
-     - The startup bench runs at every crossing, and a project row ``startup_low_supply`` at ss -40 C, VDD 1.08 V and 100 uA must reach the precharged settled VOUT of that corner (``doubler:spec:startup_low_supply``).
+     - The startup bench runs at every corner at VDD 1.08 V, where the project row ``startup_low_supply`` holds the start from 0 V to at least 98% of the precharged mean of the same corner (``doubler:spec:startup_low_supply``, least 99.72% at ss -40 C on the schematic). The start at every corner at 1.08, 1.2 and 1.32 V, at 100 and 20 uA, is recorded under Start-up in the doubler's guide.
    * - S3
      - The ring check accepts a guard ring that is closed and labelled, and ``switch`` labels every ring GR, so a guard ring left unrouted in a block passes while DRC, LVS and simulation see nothing.
      - Reading the plan. The only planted ring fault deletes a segment, which never tests the tie.
      - In a block the ring check traces each guard ring to its top-level net (VDD for NMOS, VSS for PMOS), and a planted fault leaves one unbroken n-well ring unrouted (``primitives:*:ring_check_trace``, ``doubler:faults:guard_ring_untied``). The ring check exists, and counts only labels of the checked cell itself, so a ring labelled in its subcell and left unrouted fails as unlabelled (the case ``unlabelled`` of ``tests/test_rings.py``). The trace by supply name is not built yet.
 
 Note that the feasibility decks have no initial condition on VOUT. Their operating point puts VOUT at -1.60 V (two-phase) and -1.13 V (four-phase), because the load is a current source with no DC path, so the t90 figures of 0.51 and 0.61 us in their notes start below 0 V. With VOUT, N1 and N2 held at 0 V the same decks give 0.33 and 0.48 us at tt.
+
+Crossings of the schematic
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - From 0 V at ss -40 C, VDD 1.08 V and 100 uA, VOUT stalls at 0.624 V against 1.667 V precharged. The level shifters cannot switch, the output gate floats and follows its pump node, and the output switch acts as a diode.
+     - An sg13_hv NMOS in each level shifter pulls the output gate to VSS whenever the gate phase is high, sized in ``sizing.toml`` like every device (see Start-up in the doubler's guide).
+     - ``startup_low_supply`` at every corner at VDD 1.08 V in ``signoff run signoff/doubler.toml``, on the schematic until the layout exists (least 99.72%, at ss -40 C). Without the pull-down the block starts from 1.12 V at ss -40 C, with it from 1.04 V within the bench and from 1.02 V in a longer run.
+
+Layout plan review
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - With fingers split, plate parasitics as measured and wire on the nets between parts, efficiency is 71.35% at ss 125 C.
+     - The last delay cell or a sized buffer sits in ``bottom_driver``, every net between parts has a capacitance budget, and the sizing predicts with the measured plate parasitics.
+     - not built yet (wiring budget)
+   * - D2
+     - 20 fF on P1, PB1, P2 and PB2 and 5 fF on G1 and G2 cut the turn-off lead at ff -40 C from 0.98 to 0.64 ns.
+     - The gates that drive P and PB sit beside their level shifter, and the delay line keeps its margin with the wiring budget.
+     - not built yet (wiring budget)
+   * - D3
+     - The planned runs take about 57 minutes of simulation on two cores.
+     - Each bench has a CPU budget measured on the extraction, and its counts are the least that the rows need.
+     - not built yet (CPU budget)
+   * - D4
+     - The ring check accepts a body ring only on a labelled net, and the bodies on W1 and W2 are not labelled.
+     - W1 and W2 join the probe list and the top cell's labels.
+     - not built yet (probe list)
+   * - D5
+     - ``startup_low_supply`` compared the start with the same corner's precharged value, so a pump that collapses in both runs passes it.
+     - The row holds the ratio of the two means at every corner at VDD 1.08 V, and the stretch row ``vout_low_supply`` prints the level.
+     - ``startup_low_supply`` and ``vout_low_supply`` in ``signoff run signoff/doubler.toml`` (the level is 1.638 V at ss -40 C, under the 1.8 V stretch). A precharged run that settles at 0 V or below prints a start ratio of 0 and t90 past its limit (the collapsed stand-in of ``tests/test_doubler_benches.py``).
+
+Review of the third turn's issues
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - I1
+     - The trough of a settled start over the precharged mean reads 98.45 to 98.77% at VDD 1.08 V, half a point from the row.
+     - ``start_ratio_pct`` divides mean by mean.
+     - the rippling stand-in of ``tests/test_doubler_benches.py``, which reads 100% with its trough 25 mV low
+   * - I2
+     - signoff fails every spec row of a cell with no layout, so dropping a met row from the pending list turns CI red.
+     - Each new or met row keeps its pending row with its schematic figure.
+     - ``doubler:spec:startup_low_supply`` and the other ``doubler:spec`` rows in ``signoff/pending``
+   * - I3
+     - pytest reruns the sizing before signoff runs, and ``build/`` is empty then, so the sizing cannot read the primitives' report.
+     - The measured plate parasitics live in a committed file that names their run.
+     - not built yet (measured plate parasitics)
+   * - I4
+     - One pair of rings cannot enclose a row of CMOS gates.
+     - The NMOS of a row share one pair of rings and the PMOS another.
+     - not built yet (inverter and nor2)
+   * - I5
+     - A delay row bounded only from above, at fan-out four, fails a correct delay cell and passes a fast one.
+     - Each gate is timed into its real load inside a window from the sizing's least to greatest delay.
+     - not built yet (inverter and nor2 rows)
 
 Bench plan review
 -----------------

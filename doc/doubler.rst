@@ -46,7 +46,7 @@ Parts
      - a tapered chain of sg13_lv inverters on VDD
    * - level shifter
      - ``level_shifter``, one for each output switch
-     - a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate
+     - a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, an sg13_hv inverter on VOUT that drives the output gate, and an sg13_hv NMOS (``LS_NS``) from the output gate to VSS driven by the gate phase
    * - well bias
      - ``well_bias``, one for each output switch
      - the two cross-connected well switches
@@ -87,10 +87,71 @@ Each gate phase must sit inside its bottom-plate phase on both edges. An output 
 
 In the quick transient of ``tests/test_schematics.py`` (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on 1.88 ns after its bottom plate has risen through VDD/2 and turns off at least 1.26 ns before its bottom plate starts to fall. VOUT averages 2.1740 V over the 40th period.
 
+Start-up
+--------
+
+From 0 V the first bottom-plate edges lift N1 and N2, the charge switches start to conduct, and VOUT is charged through the output switches until the level shifters, which VOUT supplies, can switch. Until then a level shifter cannot drive its output gate either way. The pull-down ``LS_NS`` gives the gate phase a direct path: whenever P is high it pulls the output gate to VSS, so the output switch conducts while its pump node is high, whatever VOUT is. In steady state it sits beside the buffer's NMOS, which pulls the same gate low in the same phase, and its 0.3/0.6 um adds little load to P and G.
+
+Without it the block stalls at ss -40 C and VDD 1.08 V with 100 uA. The output gate then floats and follows its pump node through the output switch's gate capacitance, and sits near VOUT while the node is high. The output switch acts as a diode from the pump node to VOUT, which needs about 1.25 V across it for 100 uA at ss -40 C. VOUT stays at 0.62 V, below the level shifters' threshold, while the precharged pump settles at 1.67 V there.
+
+The table gives the start from 0 V with the pull-down, from ``signoff sim signoff/doubler.toml startup --schematic --at vdd=1.08,1.2,1.32``, and the same with ``--at iload=20u``, on this revision. The start ratio is the mean VOUT over the last 5 periods of the start as a share of the precharged mean at the same corner and supply.
+
+.. list-table:: Start from 0 V at 100 uA and at 20 uA: t90 (us) and start ratio (%)
+   :header-rows: 1
+
+   * - Corner
+     - 1.08 V, 100 uA
+     - 1.2 V, 100 uA
+     - 1.32 V, 100 uA
+     - 1.08 V, 20 uA
+     - 1.2 V, 20 uA
+     - 1.32 V, 20 uA
+   * - tt
+     - 0.54, 100.00
+     - 0.34, 100.00
+     - 0.26, 100.00
+     - 0.36, 100.00
+     - 0.27, 100.00
+     - 0.22, 100.00
+   * - ss_hot
+     - 0.67, 100.00
+     - 0.42, 100.00
+     - 0.32, 100.00
+     - 0.40, 100.00
+     - 0.30, 100.00
+     - 0.25, 100.00
+   * - ss_cold
+     - 0.77, 99.72
+     - 0.47, 100.00
+     - 0.32, 100.00
+     - 0.49, 100.00
+     - 0.34, 100.00
+     - 0.26, 100.00
+   * - ff_hot
+     - 0.37, 100.00
+     - 0.29, 100.00
+     - 0.24, 100.00
+     - 0.29, 100.00
+     - 0.24, 100.00
+     - 0.21, 100.00
+   * - ff_cold
+     - 0.41, 100.00
+     - 0.29, 100.00
+     - 0.24, 100.00
+     - 0.31, 100.00
+     - 0.24, 100.00
+     - 0.21, 100.00
+
+At ss -40 C and 100 uA the supply was stepped by 20 mV in the same bench (``--corner ss_cold --at vdd=...``). With the pull-down the block starts, at a start ratio of at least 98%, down to 1.04 V (99.41%). At 1.02 V it reads 95.07% after the bench's 45 periods, and a run of 160 periods from 0 V ends at the precharged 1.316 V, so it starts there too, more slowly. At 1.00 V it stalls at 0.60 V. Without the pull-down, on the previous revision, it stalls at 1.08 V (0.62 V, 37.7%) and 1.10 V (0.74 V, 41.5%) and starts from 1.12 V (99.66%).
+
+The pull-down costs 0.11 points of efficiency at tt (80.71% before, 80.60% after) and 0.05 points at ss 125 C (77.92% and 77.87%), from the pump bench on the schematic before and after.
+
+``cp_latch_doubler`` has no level shifters, and its output gates are the opposite pump nodes, so they swing only by VDD. In a run of its netlist from 0 V at ss -40 C and VDD 1.08 V with 100 uA, outside the benches, it does not start: the load draws VOUT down to -2.55 V after 80 periods. Precharged to 1.8 V it settles at 1.58 V. It starts from 0 V at the same corner at VDD 1.2 V with 100 uA (2.13 V) and at VDD 1.08 V with 20 uA (2.06 V).
+
 Benches
 -------
 
-The doubler's testbenches are drawn in xschem (``benches/xschem/pump.sch`` and ``startup.sch``), and ``make benches`` netlists them into ``build/benches/pump.sp`` and ``startup.sp``. Each places the ``cp_doubler`` symbol with VDD at ``{vdd}``, a CLK pulse from 0 to VDD at 20 MHz with edges of 0.2 ns, and the load as an ideal current source ``{iload}`` (100 uA) in the bench, through a 0 V source that measures it. Nothing else is added to VOUT. The clock period, the load and the precharge of VOUT come from ``sizing.toml``. Each deck includes its measurement file (``benches/pump.control``, ``benches/startup.control``), so the tests of ``tests/test_doubler_benches.py`` run the same lines on stand-ins whose answers are known.
+The doubler's testbenches are drawn in xschem (``benches/xschem/pump.sch`` and ``startup.sch``), and ``make benches`` netlists them into ``build/benches/pump.sp`` and ``startup.sp``. Each places the ``cp_doubler`` symbol with VDD at ``{vdd}``, a CLK pulse from 0 to VDD at 20 MHz with edges of 0.2 ns, and the load as an ideal current source ``{iload}`` (100 uA) in the bench, through a 0 V source that measures it. Nothing else is added to VOUT. The clock period, the load and the precharge of VOUT come from ``sizing.toml``. The precharge follows the supply: it is the straight line in ``{vdd}`` through the sizing's mean VOUT at tt at 1.08, 1.2 and 1.32 V (``[cp_doubler.supply]``), so a bench at VDD 1.08 V starts near where the pump settles there. Each deck includes its measurement file (``benches/pump.control``, ``benches/startup.control``), so the tests of ``tests/test_doubler_benches.py`` run the same lines on stand-ins whose answers are known.
 
 .. list-table::
    :header-rows: 1
@@ -103,18 +164,18 @@ The doubler's testbenches are drawn in xschem (``benches/xschem/pump.sch`` and `
      - ``vout_min_v``, ``vout_avg_v``, ``ripple_mv``, ``efficiency_pct``, ``drift_mv``, ``turnoff_lead_ns``
    * - startup
      - 30 precharged periods, whose last 5 give the settled VOUT, then 45 periods from every node at 0 V
-     - ``t90_us``, ``vout_end_v``
+     - ``t90_us``, ``vout_end_v``, ``start_ratio_pct``
    * - levelshift
-     - VOUT held by a source at the sizing's mean VOUT at tt, 6 periods; delays on the last whole period
+     - VOUT held by a source at the precharge of the other benches, 6 periods; delays on the last whole period
      - ``ton_ns``, ``toff_ns``
 
-The pump figures are taken over window B. ``vout_avg_v`` is the mean VOUT, ``vout_min_v`` the least, and ``ripple_mv`` the peak to peak. ``drift_mv`` is the size of the change of the mean between windows A and B. ``efficiency_pct`` is the power into the load over the power drawn from VDD and from the CLK source. ``turnoff_lead_ns`` is read by ``benches/pump_post.py`` from the waveforms of B1, G1, B2 and G2: for every phase of each output switch in window B, the time from the gate's rise through VOUT less one threshold to the start of its bottom plate's fall, where the plate leaves its peak by 5% of VDD. The threshold is that of a 1/0.5 um hv PMOS at 100 nA per square, taken from the operating point of a fixture in the bench. ``t90_us`` is the first time at 0.9 of the settled VOUT of the same corner, and ``vout_end_v`` the least VOUT over the last 5 periods of the start from 0 V.
+The pump figures are taken over window B. ``vout_avg_v`` is the mean VOUT, ``vout_min_v`` the least, and ``ripple_mv`` the peak to peak. ``drift_mv`` is the size of the change of the mean between windows A and B. ``efficiency_pct`` is the power into the load over the power drawn from VDD and from the CLK source. ``turnoff_lead_ns`` is read by ``benches/pump_post.py`` from the waveforms of B1, G1, B2 and G2: for every phase of each output switch in window B, the time from the gate's rise through VOUT less one threshold to the start of its bottom plate's fall, where the plate leaves its peak by 5% of VDD. The threshold is that of a 1/0.5 um hv PMOS at 100 nA per square, taken from the operating point of a fixture in the bench. ``t90_us`` is the first time at 0.9 of the settled VOUT of the same corner, and ``vout_end_v`` the least VOUT over the last 5 periods of the start from 0 V. ``start_ratio_pct`` is the mean VOUT over those 5 periods as a share of the settled VOUT. Both are means, because a trough over a mean reads about half the ripple under 100% on a start that has settled.
 
-Every figure is printed in every run. Where a lead has no gate edge, or VOUT never reaches 0.9 of its settled value, the figure is printed past its limit (-1000 ns, 1e6 us) with a line that says why, so a broken block fails its rows and the run is never void.
+Every figure is printed in every run. Where a lead has no gate edge, or VOUT never reaches 0.9 of its settled value, the figure is printed past its limit (-1000 ns, 1e6 us) with a line that says why, so a broken block fails its rows and the run is never void. A precharged run that settles at 0 V or below gives a t90 of 1e6 us and a start ratio of 0, because every VOUT lies above 0.9 of a negative value.
 
 ``ton_ns`` runs from P1 rising through VDD/2 to G1 falling through VOUT/2, and ``toff_ns`` from P1 falling through VDD/2 to G1 rising through VOUT less one threshold. A delay whose edges never come is printed as 1000 ns with a line that says why. The level shifter has no layout of its own, so its bench runs the whole block, as every bench must hold a listed cell.
 
-``signoff/doubler.toml`` lists both blocks, the three benches and four project rows: ``vout_avg`` (``pump.vout_avg_v`` at least 1.95 V), ``startup_vout`` (``startup.vout_end_v`` at least 1.95 V), and ``levelshift_ton`` and ``levelshift_toff``, each at most 2.8 ns at every corner at VDD 1.08 V. That bound is the nest of ``sizing.toml`` (3.3 ns) less the 0.5 ns lead. Until the layouts exist, signoff holds every row to the schematic, and the rows stand in ``signoff/pending`` because there is no extraction to hold them to.
+``signoff/doubler.toml`` lists both blocks, the three benches and five project rows: ``vout_avg`` (``pump.vout_avg_v`` at least 1.95 V), ``startup_vout`` (``startup.vout_end_v`` at least 1.95 V), ``startup_low_supply`` (``startup.start_ratio_pct`` at least 98% at every corner at VDD 1.08 V), and ``levelshift_ton`` and ``levelshift_toff``, each at most 2.8 ns at every corner at VDD 1.08 V. That bound leaves the 0.5 ns lead in a nest of 3.3 ns. The sizing's nest is now 3.4 ns, because the pull-down's drain on the output gate slows the worst turn-off by 0.01 ns, and the rows keep the tighter bound. Until the layouts exist, signoff holds every row to the schematic, and the rows stand in ``signoff/pending`` because there is no extraction to hold them to.
 
 Figures
 -------

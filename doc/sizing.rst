@@ -7,7 +7,7 @@ Run it with::
 
     make sizing
 
-It runs about 400 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). On 8 cores it takes about a minute and a half. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
+It runs about 400 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). On 8 cores it takes about two minutes. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
 
 Operating point and targets
 ---------------------------
@@ -64,11 +64,16 @@ A current drawn from VOUT costs 2 VDD times itself at the input, because the pum
 Level shifter and gate phases
 -----------------------------
 
-Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate. The buffer keeps the pair small, so little current flows while the pair fights its inputs. For each output switch width the script tries nine sizes, from the least charge drawn at tt and ss_hot upwards, and keeps the first whose turn-on delay (gate phase up to the output gate at half VOUT) and turn-off delay (gate phase down to the output gate at VOUT less one threshold) are both within an eighth of the period less the 0.5 ns lead. Each size is run at ss_hot and ss_cold at VDD 1.08 and 1.32 V, each with VOUT at 2 VDD and at 2 VDD less 0.45 V, the distance of the VOUT row below 2 VDD at 1.2 V.
+Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate. The buffer keeps the pair small, so little current flows while the pair fights its inputs. A 0.3/0.6 um sg13_hv NMOS from the output gate to VSS, driven by the gate phase itself, lets the block start from 0 V (see Start-up in the doubler's guide). It is part of every level shifter run below, so its load on the output gate is in the delays. For each output switch width the script tries nine sizes, from the least charge drawn at tt and ss_hot upwards, and keeps the first whose turn-on delay (gate phase up to the output gate at half VOUT) and turn-off delay (gate phase down to the output gate at VOUT less one threshold) are both within an eighth of the period less the 0.5 ns lead. Each size is run at ss_hot and ss_cold at VDD 1.08 and 1.32 V, each with VOUT at 2 VDD and at 2 VDD less 0.45 V, the distance of the VOUT row below 2 VDD at 1.2 V.
 
 The clock driver makes two non-overlapping phases from CLK with two NOR gates. Two long-channel inverters in each feedback set the dead time between the bottom-plate phases. Each phase reaches its bottom-plate chain through a line of long-channel delay cells, and its gate phase is the NOR of the inverted phase and the inverted bottom plate. A gate phase therefore falls as soon as its phase falls, a line's delay before the plate. It rises only once the plate is seen high by an inverter with a weak pull-down, followed by a few short delay cells.
 
 The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, and adds cells before the plates until every turn-off lead is at least 0.5 ns, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires 0.5 ns between the bottom-plate phases at every condition.
+
+Supply range
+------------
+
+The benches precharge VOUT near where it settles, and at VDD 1.08 V that is about 0.3 V under the value at 1.2 V. The script therefore predicts the mean VOUT at tt at 1.08, 1.2 and 1.32 V with the chosen sizes, from device runs and drive-side runs repeated at each supply (the high pump node and the held VOUT scaled with VDD), and writes them to ``[cp_doubler.supply]`` in ``sizing.toml``. The benches' precharge is the straight line through those points in the bench's ``vdd`` (see Benches in the doubler's guide). At 1.08 V the prediction is 1.851 V, against 1.901 V that the precharged part of the startup bench settles at on the schematic at tt (``signoff sim signoff/doubler.toml startup --schematic --at vdd=1.08``), 2.6% low, and at 1.32 V it is 2.406 V against 2.425 V.
 
 Choices
 -------

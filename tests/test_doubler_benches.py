@@ -9,7 +9,9 @@ import sys
 import pytest
 
 from cases import standins
-from conftest import ROOT
+from conftest import ROOT, load
+
+schematics = load("design/doubler/xschem/schematics.py")
 
 BENCHES = ROOT / "build" / "benches"
 HEADER = """.lib cornerMOShv.lib mos_tt
@@ -113,6 +115,32 @@ def test_ramp_that_stalls_prints_t90_past_its_limit(tmp_path):
     assert figures["t90_us"] > 10
     assert "never reached 0.9 of the settled" in log
     assert figures["vout_end_v"] == pytest.approx(1.7, abs=0.001)
+    assert figures["start_ratio_pct"] == pytest.approx(85.0, abs=0.01)
+
+
+def test_start_ratio_of_a_ramp_that_gets_there(tmp_path):
+    figures, _ = run(tmp_path, "startup", standins.standin(standins.REACHING))
+    assert figures["start_ratio_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_start_ratio_just_under_the_row(tmp_path):
+    figures, _ = run(tmp_path, "startup", standins.standin(standins.SHORT))
+    assert figures["start_ratio_pct"] == pytest.approx(97.9, abs=0.01)
+
+
+def test_start_ratio_takes_means_not_the_trough(tmp_path):
+    # a settled start with ripple reads 100%; its trough over the precharged mean would read 98.75%
+    figures, _ = run(tmp_path, "startup", standins.standin(standins.RIPPLING))
+    assert figures["vout_end_v"] == pytest.approx(1.975, abs=0.001)
+    assert figures["start_ratio_pct"] == pytest.approx(100.0, abs=0.02)
+
+
+def test_collapsed_pump_prints_t90_and_start_ratio_past_their_limits(tmp_path):
+    # every VOUT is above 0.9 of a negative settled value, so t90 would read the first time step
+    figures, log = run(tmp_path, "startup", standins.standin(standins.COLLAPSED))
+    assert figures["t90_us"] >= 1e6
+    assert "the precharged run settled at" in log
+    assert figures["start_ratio_pct"] == 0
 
 
 def test_level_shifter_delays_of_known_edges(tmp_path):
@@ -134,6 +162,5 @@ def test_level_shifter_without_edges_prints_past_its_limit(tmp_path):
 
 
 def _held():
-    """The VOUT at which the level shifter bench holds the block."""
-    text = (BENCHES / "levelshift.sp").read_text()
-    return float(re.search(r"vhold=(\S+)", text).group(1))
+    """The VOUT at which the level shifter bench holds the block at VDD 1.2 V, from its printed operating point."""
+    return schematics.precharge_at(schematics.read_sizing(), 1.2)

@@ -191,3 +191,60 @@ def test_gate_phases_nest_in_a_quick_transient(tmp_path):
               f"{(onset or 0) * 1e9:.2f} ns, least turn-off lead {(lead or 0) * 1e9:.2f} ns")
     print(f"VOUT mean over the 40th period: {vout:.4f} V, threshold {vth:.3f} V")
     assert all(nested for _, nested, _, _ in report)
+
+
+# the benches' precharge follows the supply
+
+def test_precharge_passes_through_the_sizing_points():
+    table = schematics.read_sizing()
+    for vdd, vout in schematics.supply_points(table):
+        assert schematics.precharge_at(table, vdd) == pytest.approx(vout, abs=1e-6)
+    nominal = table["cp_doubler"]["predicted"]["tt"]["vout_avg_v"]
+    assert schematics.precharge_at(table, table["operating_point"]["vdd_v"]) == pytest.approx(nominal, abs=1e-6)
+
+
+def test_precharge_rises_with_the_supply_and_extends_past_the_range():
+    table = schematics.read_sizing()
+    points = schematics.supply_points(table)
+    values = [schematics.precharge_at(table, vdd) for vdd in (0.9, 1.0, 1.08, 1.14, 1.2, 1.26, 1.32, 1.4)]
+    assert values == sorted(values)
+    (low, below), (high, above) = points[0], points[1]
+    assert schematics.precharge_at(table, low - 0.12) == pytest.approx(below - (above - below), abs=1e-6)
+
+
+def test_ngspice_reads_the_precharge_as_the_script_does(tmp_path):
+    # the deck's expression, evaluated by ngspice, against the same straight lines in Python
+    table = schematics.read_sizing()
+    supplies = (1.0, 1.08, 1.14, 1.2, 1.29, 1.32)
+    lines = ["* precharge expression"] + [f".param vdd{index}={vdd:g}" for index, vdd in enumerate(supplies)]
+    expression = schematics.precharge(table)
+    lines += [f".param vic{index}={expression.replace('vdd', f'vdd{index}')}" for index in range(len(supplies))]
+    for index in range(len(supplies)):
+        lines += [f"V{index} n{index} 0 {{vic{index}}}", f"R{index} n{index} 0 1k"]
+    lines += [".control", "op"] + [f"print v(n{index})" for index in range(len(supplies))] + [".endc", ".end", ""]
+    (tmp_path / "deck.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = {int(index): float(value)
+             for index, value in re.findall(r"^v\(n(\d)\) = (\S+)", done.stdout, re.MULTILINE)}
+    print(expression, found)
+    assert sorted(found) == list(range(len(supplies))), done.stdout + done.stderr
+    for index, vdd in enumerate(supplies):
+        assert found[index] == pytest.approx(schematics.precharge_at(table, vdd), abs=1e-5)
+
+
+@pytest.mark.parametrize("supply, message", [
+    (None, "no usable"),
+    ({"vdd_v": [1.08, 1.2], "vout_avg_v": [1.85]}, "no usable"),
+    ({"vdd_v": [1.2], "vout_avg_v": [2.1]}, "two or more"),
+    ({"vdd_v": [1.2, 1.2], "vout_avg_v": [2.1, 2.2]}, "two or more"),
+    ({"vdd_v": [1.08, 1.2], "vout_avg_v": [1.85, "high"]}, "no usable"),
+    ({"vdd_v": [1.08, 1.2], "vout_avg_v": [-1.85, 2.1]}, "positive"),
+])
+def test_bad_supply_table_is_refused(supply, message):
+    table = schematics.read_sizing()
+    if supply is None:
+        del table["cp_doubler"]["supply"]
+    else:
+        table["cp_doubler"]["supply"] = supply
+    with pytest.raises(schematics.SchematicError, match=message):
+        schematics.bench(table)

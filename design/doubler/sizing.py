@@ -72,6 +72,10 @@ STEP_P = ("lv_pmos", 0.3, 0.5, 1)
 SHIFTER_CORES = ((1.0, 0.3), (2.0, 0.5), (4.0, 1.0))  # input NMOS, load PMOS, um
 BUFFER_SHARES = (20, 10, 5)  # output switch width over the buffer PMOS width
 SHIFTER_NMOS_L, SHIFTER_PMOS_L = 0.6, 0.5
+# The gate phase pulls its output gate low directly, beside the shifter's buffer. Below the
+# shifters' threshold, at a start from 0 V, the output gate would float and follow its pump
+# node, and the output switch would conduct in both phases.
+START_PULL_DOWN_W = 0.3
 WELL_W = 2.0  # um, each well switch, the same in both doublers; it carries only its well's charge
 MORE_CELLS = 6  # delay cells that may be added to the first estimate of the nest
 PLATE_TAU_SHARE = 0.1  # longest time constant of a bottom plate's rise, as a share of the half period
@@ -381,6 +385,7 @@ class Shifter:
             (f"{prefix}_PB", "hv_pmos", self.load_p, SHIFTER_PMOS_L, 1, h, hb, "vls", "vls"),
             (f"{prefix}_BN", "hv_nmos", self.buffer_n, SHIFTER_NMOS_L, 1, g, h, "0", "0"),
             (f"{prefix}_BP", "hv_pmos", self.buffer_p, SHIFTER_PMOS_L, 1, g, h, "vls", "vls"),
+            (f"{prefix}_NS", "hv_nmos", START_PULL_DOWN_W, SHIFTER_NMOS_L, 1, g, p, "0", "0"),
         ]
 
 
@@ -543,6 +548,25 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
         add("clock driver", inverter(f"PB{index}", f"p{index}", f"pb{index}", clock))
         add("level shifter", shifter.devices(index))
     return found
+
+
+def drive_from(values, vdd, driver_w, fly, latch=False):
+    """The Drive of one drive-side run's figures; None, for an edge that never came, gives an unusable one."""
+    if values is None:
+        # the gate phase has vanished or a switch never turns on
+        return Drive(0.0, 0.0, 0.0, driver_w, 0.0, 0.0, -math.inf, -math.inf)
+    conduct = (min(values["conduct1_ns"], values["conduct2_ns"]) if not latch
+               else min(values["high1_ns"], values["high2_ns"])) * 1e-9
+    return Drive(
+        conduct=conduct,
+        clock_energy=abs(values["q_clock"]) * vdd,
+        driver_energy=abs(values["q_drive"]) * vdd - 2 * fly * vdd ** 2,
+        driver_w=driver_w,
+        vout_charge=0.0 if latch else abs(values["q_vout"]),
+        gate_charge=0.0 if latch else abs(values["q_gate1"]) + abs(values["q_gate2"]),
+        onset=math.inf if latch else min(values["onset1_ns"], values["onset2_ns"]) * 1e-9,
+        lead=math.inf if latch else min(values["lead1_ns"], values["lead2_ns"]) * 1e-9,
+    )
 
 
 def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_level, latch=False):
@@ -974,24 +998,8 @@ class Sizer:
                 keys.append((key, name))
         found = {}
         for (key, name), values in zip(keys, run_all_tolerant(jobs, self.workers)):
-            timing, shifter, driver_w, output_w, fly = setups[key]
-            vdd = self.spec.vdd
-            if values is None:
-                # an edge that never came: the gate phase has vanished or a switch never turns on
-                found.setdefault(key, {})[name] = Drive(0.0, 0.0, 0.0, driver_w, 0.0, 0.0, -math.inf, -math.inf)
-                continue
-            conduct = (min(values["conduct1_ns"], values["conduct2_ns"]) if not latch
-                       else min(values["high1_ns"], values["high2_ns"])) * 1e-9
-            found.setdefault(key, {})[name] = Drive(
-                conduct=conduct,
-                clock_energy=abs(values["q_clock"]) * vdd,
-                driver_energy=abs(values["q_drive"]) * vdd - 2 * fly * vdd ** 2,
-                driver_w=driver_w,
-                vout_charge=0.0 if latch else abs(values["q_vout"]),
-                gate_charge=0.0 if latch else abs(values["q_gate1"]) + abs(values["q_gate2"]),
-                onset=math.inf if latch else min(values["onset1_ns"], values["onset2_ns"]) * 1e-9,
-                lead=math.inf if latch else min(values["lead1_ns"], values["lead2_ns"]) * 1e-9,
-            )
+            _, _, driver_w, _, fly = setups[key]
+            found.setdefault(key, {})[name] = drive_from(values, self.spec.vdd, driver_w, fly, latch)
         return found
 
     def settled_drives(self, setups):
@@ -1035,6 +1043,36 @@ class Sizer:
             found[condition.tag] = (min(values["lead1_ns"], values["lead2_ns"]) * 1e-9,
                                     min(values["onset1_ns"], values["onset2_ns"]) * 1e-9,
                                     min(values["dead1_ns"], values["dead2_ns"]) * 1e-9)
+        return found
+
+    def supply_predictions(self, pump, timing, shifter, fly):
+        """{vdd: Prediction} at tt for each supply of the specification's range, for the benches' precharge.
+
+        The device and drive-side runs are repeated at each supply, with the high pump
+        node and the held VOUT scaled from their nominal values."""
+        spec = self.spec
+        typical = corner(spec, "tt")
+        supplies = sorted({spec.vdd_low, spec.vdd, spec.vdd_high})
+        corners = {vdd: dataclasses.replace(typical, vdd=vdd) for vdd in supplies}
+        vpump = spec.vout_min + VOUT_MARGIN + DROP
+        results = self.run([(f"device_tt_{vdd:g}V", device_deck(corners[vdd], vpump * vdd / spec.vdd),
+                             device_names()) for vdd in supplies])
+        data = {vdd: device_data(values, corners[vdd]) for vdd, values in zip(supplies, results)}
+
+        held = {vdd: round(self.vout_guess["tt"] * vdd / spec.vdd, 3) for vdd in supplies}
+        levels = self.off_levels(("tt", vout) for vout in held.values())
+        devices = drive_side(timing, shifter, pump.driver_w)
+        jobs = []
+        for vdd in supplies:
+            tag = f"drive_supply_{vdd:g}V"
+            jobs.append((tag,) + drive_deck(devices, corners[vdd], vdd, held[vdd], fly, pump.output_w, tag,
+                                            spec.period, levels[("tt", held[vdd])]))
+        found = {}
+        for vdd, values in zip(supplies, run_all_tolerant(jobs, self.workers)):
+            drive = drive_from(values, vdd, pump.driver_w, fly)
+            if not drive.usable:
+                raise SizingError(f"the drive side misses its timing at tt and VDD {vdd:g} V")
+            found[vdd] = predict(pump, data[vdd], drive, spec, corners[vdd])
         return found
 
 
@@ -1148,6 +1186,7 @@ class Result:
     leads: dict
     sweep: dict  # width: (shifter, nest, pump, predictions) or None
     predictions: dict  # (block, plates): {corner: Prediction}
+    supplies: dict  # {vdd: Prediction} of cp_doubler at tt
 
 
 def size(spec, workers, say=functools.partial(print, flush=True)):
@@ -1244,7 +1283,10 @@ def size(spec, workers, say=functools.partial(print, flush=True)):
             name: predict(latch, sizer.data[name], latch_drive[name], spec, corner(spec, name), plates)
             for name in SIZING_CORNERS}
     nest = max(nest, (max(worst_on, worst_off) + LEAD))
-    return Result(spec, pump, latch, timing, shifter, nest, worst_on, worst_off, leads, sweep, predictions)
+    supplies = sizer.supply_predictions(pump, timing, shifter, reference)
+    say("VOUT at tt over the supply range: " + ", ".join(
+        f"{supplies[vdd].vout_avg:.3f} V at {vdd:g} V" for vdd in sorted(supplies)))
+    return Result(spec, pump, latch, timing, shifter, nest, worst_on, worst_off, leads, sweep, predictions, supplies)
 
 
 # reports
@@ -1284,6 +1326,10 @@ def write_toml(result):
               f"ton_worst_ns = {number(result.worst_on * 1e9, 3)}", f"toff_worst_ns = {number(result.worst_off * 1e9, 3)}",
               f"ton_max_ns = {number((result.nest - LEAD) * 1e9, 3)}", f"toff_max_ns = {number((result.nest - LEAD) * 1e9, 3)}",
               f"turnoff_lead_ns = {number(min(lead for lead, _, _ in result.leads.values()) * 1e9, 3)}"]
+    supplies = sorted(result.supplies)
+    lines += ["", "# mean VOUT at tt at each supply, which the benches' precharge follows", "[cp_doubler.supply]",
+              f"vdd_v = [{', '.join(number(vdd) for vdd in supplies)}]",
+              f"vout_avg_v = [{', '.join(number(result.supplies[vdd].vout_avg) for vdd in supplies)}]"]
     for block in ("cp_doubler", "cp_latch_doubler"):
         for plates, label in ((True, "predicted"), (False, "predicted_without_plates")):
             for name, prediction in result.predictions[(block, plates)].items():

@@ -48,3 +48,9 @@ COLLAPSING = f"pwl(0 1.5 {WINDOW_END + 1e-9:.6e} 0.5)"
 # VOUT of the startup bench: settled at 2.0 V while precharged, else a ramp from 0 V
 REACHING = "B:{vic} > 1 ? 2.0 : min(2.0 * time / 1u, 2.0)"
 STALLING = "B:{vic} > 1 ? 2.0 : min(2.0 * time / 1u, 1.7)"
+# a settled start with 50 mV of square ripple in both runs, whose means agree while its trough is 25 mV low
+RIPPLING = "B:2.0 + 0.025 * (sin(2 * 3.14159265 * time / 50n) > 0 ? 1 : -1) - ({vic} > 1 ? 0 : max(2.0 - 2.0 * time / 1u, 0))"
+# a start that ends at 97.9% of the precharged mean, just under the 98% row
+SHORT = "B:{vic} > 1 ? 2.0 : min(2.0 * time / 1u, 1.958)"
+# a pump that collapses below 0 V in both runs, as with a flying capacitor open
+COLLAPSED = "B:{vic} > 1 ? -0.7 : -0.7 * min(time / 1u, 1)"

@@ -80,16 +80,49 @@ def tcl(table, block):
     return "\n".join(lines) + "\n"
 
 
+def supply_points(table):
+    """(VDD, VOUT) pairs of the sizing's mean VOUT at tt over the supply range, in order of VDD."""
+    try:
+        supply = table["cp_doubler"]["supply"]
+        points = sorted(zip(supply["vdd_v"], supply["vout_avg_v"], strict=True))
+        values = [float(value) for point in points for value in point]
+    except (KeyError, TypeError, ValueError) as error:
+        raise SchematicError(f"the sizing file has no usable [cp_doubler.supply] ({error})") from None
+    if len(points) < 2 or len({vdd for vdd, _ in points}) != len(points) or not all(value > 0 for value in values):
+        raise SchematicError("[cp_doubler.supply] needs two or more distinct positive supplies, each with a VOUT")
+    return [(float(vdd), float(vout)) for vdd, vout in points]
+
+
+def precharge(table):
+    """An ngspice expression of the precharge of VOUT in the bench's vdd: straight lines through
+    the sizing's points, extended beyond the first and the last."""
+    points = supply_points(table)
+    pieces = []
+    for (low, below), (high, above) in zip(points, points[1:]):
+        pieces.append((high, f"{below:.6g}+{(above - below) / (high - low):.6g}*(vdd-{low:.6g})"))
+    expression = pieces[-1][1]
+    for high, piece in reversed(pieces[:-1]):
+        expression = f"vdd<{high:.6g} ? {piece} : {expression}"
+    return "{" + expression + "}"
+
+
+def precharge_at(table, vdd):
+    """The precharge that the expression gives at one supply, for the tests and the reports."""
+    points = supply_points(table)
+    for (low, below), (high, above) in zip(points, points[1:]):
+        if vdd < high or high == points[-1][0]:
+            return below + (above - below) / (high - low) * (vdd - low)
+
+
 def bench(table):
-    """The Tcl array of the testbenches: clock period, load and the precharge of VOUT."""
+    """The Tcl array of the testbenches: clock period, load and the precharge of VOUT, which follows the supply."""
     try:
         point = table["operating_point"]
-        precharge = table["cp_doubler"]["predicted"]["tt"]["vout_avg_v"]
         period, load = 1e3 / point["clock_mhz"], point["load_ua"]
     except (KeyError, TypeError, ZeroDivisionError) as error:
-        raise SchematicError(f"the sizing file has no operating point or tt prediction ({error})") from None
+        raise SchematicError(f"the sizing file has no operating point ({error})") from None
     lines = [f"# {MARK}", "array unset bench", f"set bench(period) {period:g}n", f"set bench(load) {load:g}u",
-             f"set bench(precharge) {precharge:g}",
+             f"set bench(precharge) {{{precharge(table)}}}",
              "# signoff and the tests put the project's folder in place of $ROOT",
              "set bench(root) {$ROOT}"]
     return "\n".join(lines) + "\n"
@@ -355,6 +388,7 @@ def level_shifter():
     sheet.mos("LS_PB", "hv_pmos", "LS_PB", "h", "hb", "VOUT", "VOUT")
     sheet.mos("LS_BN", "hv_nmos", "LS_BN", "G", "h", "VSS", "VSS")
     sheet.mos("LS_BP", "hv_pmos", "LS_BP", "G", "h", "VOUT", "VOUT")
+    sheet.mos("LS_NS", "hv_nmos", "LS_NS", "G", "P", "VSS", "VSS")
     return sheet
 
 
