@@ -29,7 +29,7 @@ First review
      - The level shifter takes about 4 ns at ss 125 C against a 2 ns nest, so the output switch is still on when its bottom plate falls.
      - medium-high
      - The nest is set from the level shifter's worst delay, and the pump bench prints the turn-off lead.
-     - ``pump.turnoff_lead_ns`` at every corner in ``signoff run signoff/doubler.toml``, on the schematic until the layout exists (least 0.98 ns, at ff -40 C).
+     - ``pump.turnoff_lead_ns`` at every corner in ``signoff run signoff/doubler.toml``, on the schematic until the layout exists (least 2.22 ns, at ff -40 C).
    * - L4
      - The feasibility output switch is so wide that its tenfold cut fails VOUT only at ss 125 C, by 24 mV.
      - medium
@@ -111,7 +111,7 @@ Three more cases were raised by reading the plan, without simulation. Each was r
    * - S2
      - Start-up from 0 V is never run at VDD 1.08 V. A precharged run starts above 90% of its settled value and cannot show a stall.
      - The four-phase deck at ss, cap bcs and VDD 1.08 V starts from 0 V and settles at 1.693 V at -40 C and 1.810 V at 125 C, the same as from a 2.0 V precharge. It does not stall, but its level shifters have ideal phases, so the shifters' own start-up is only partly present.
-     - The startup bench runs at every corner at VDD 1.08 V, where the project row ``startup_low_supply`` holds the start from 0 V to at least 98% of the precharged mean of the same corner (``doubler:spec:startup_low_supply``, least 99.72% at ss -40 C on the schematic). The start at every corner at 1.08, 1.2 and 1.32 V, at 100 and 20 uA, is recorded under Start-up in the doubler's guide.
+     - The startup bench runs at every corner at VDD 1.08 V, where the project row ``startup_low_supply`` holds the start from 0 V to at least 98% of the precharged mean of the same corner (``doubler:spec:startup_low_supply``, least 99.86% at ss -40 C on the schematic). The start at every corner at 1.08, 1.2 and 1.32 V, at 100 and 20 uA, is recorded under Start-up in the doubler's guide.
    * - S3
      - The ring check accepts a guard ring that is closed and labelled, and ``switch`` labels every ring GR, so a guard ring left unrouted in a block passes while DRC, LVS and simulation see nothing.
      - Reading the plan. The only planted ring fault deletes a segment, which never tests the tie.
@@ -133,7 +133,7 @@ Crossings of the schematic
    * - C1
      - From 0 V at ss -40 C, VDD 1.08 V and 100 uA, VOUT stalls at 0.624 V against 1.667 V precharged. The level shifters cannot switch, the output gate floats and follows its pump node, and the output switch acts as a diode.
      - An sg13_hv NMOS in each level shifter pulls the output gate to VSS whenever the gate phase is high, sized in ``sizing.toml`` like every device (see Start-up in the doubler's guide).
-     - ``startup_low_supply`` at every corner at VDD 1.08 V in ``signoff run signoff/doubler.toml``, on the schematic until the layout exists (least 99.72%, at ss -40 C). Without the pull-down the block starts from 1.12 V at ss -40 C, with it from 1.04 V within the bench and from 1.02 V in a longer run.
+     - ``startup_low_supply`` at every corner at VDD 1.08 V in ``signoff run signoff/doubler.toml``, on the schematic until the layout exists (least 99.86%, at ss -40 C). At ss -40 C and 100 uA the block starts from 1.10 V without the pull-down and from 1.00 V with it (see Start-up in the doubler's guide).
 
 Layout plan review
 ------------------
@@ -149,11 +149,11 @@ Layout plan review
    * - D1
      - With fingers split, plate parasitics as measured and wire on the nets between parts, efficiency is 71.35% at ss 125 C.
      - The last delay cell or a sized buffer sits in ``bottom_driver``, every net between parts has a capacitance budget, and the sizing predicts with the measured plate parasitics.
-     - not built yet (wiring budget)
+     - in part: the whole delay line sits in ``bottom_driver``, so D1 and D2 are driven by the NOR gates of ``phases``, and every net between the parts has a budget in ``sizing.toml`` (D1 and D2 40 fF) that each drive-side run of the sizing carries (see Wiring budget in Doubler sizing, and ``tests/test_sizing.py``). Not built yet: the prediction with the plate parasitics measured on the test cell, and the test that holds the extraction's nets to their budgets.
    * - D2
      - 20 fF on P1, PB1, P2 and PB2 and 5 fF on G1 and G2 cut the turn-off lead at ff -40 C from 0.98 to 0.64 ns.
      - The gates that drive P and PB sit beside their level shifter, and the delay line keeps its margin with the wiring budget.
-     - not built yet (wiring budget)
+     - in part: the floorplan sketch puts ``gate_phase`` beside its level shifter (P and PB 5 fF, G 5 fF), and the sizing sets the delay line until every turn-off lead is at least 0.8 ns (the 0.5 ns row and 0.3 ns for the extraction) at every corner and condition with the budgets in place (least 2.03 ns). The rows ``turnoff_lead``, ``turnoff_lead_low_supply`` and ``turnoff_lead_light_load`` hold the lead on the schematic (least 2.22 ns, at ff -40 C). Not built yet: the check on the extraction.
    * - D3
      - The planned runs take about 57 minutes of simulation on two cores.
      - Each bench has a CPU budget measured on the extraction, and its counts are the least that the rows need.
@@ -165,7 +165,7 @@ Layout plan review
    * - D5
      - ``startup_low_supply`` compared the start with the same corner's precharged value, so a pump that collapses in both runs passes it.
      - The row holds the ratio of the two means at every corner at VDD 1.08 V, and the stretch row ``vout_low_supply`` prints the level.
-     - ``startup_low_supply`` and ``vout_low_supply`` in ``signoff run signoff/doubler.toml`` (the level is 1.638 V at ss -40 C, under the 1.8 V stretch). A precharged run that settles at 0 V or below prints a start ratio of 0 and t90 past its limit (the collapsed stand-in of ``tests/test_doubler_benches.py``).
+     - ``startup_low_supply`` and ``vout_low_supply`` in ``signoff run signoff/doubler.toml`` (the level is 1.559 V at ss -40 C, under the 1.8 V stretch). A precharged run that settles at 0 V or below prints a start ratio of 0 and t90 past its limit (the collapsed stand-in of ``tests/test_doubler_benches.py``).
 
 Review of the third turn's issues
 ---------------------------------
@@ -220,7 +220,7 @@ Bench plan review
      - ``levelshift.ton_ns`` and ``levelshift.toff_ns`` at every corner at VDD 1.08 V in ``signoff run signoff/doubler.toml``, and P1 and P2 in the probe list (``tests/test_schematics.py``).
    * - R3
      - A startup run that ends 5 periods after t90 reads a mean VOUT of 1.58 V at tt, so a healthy pump fails a 1.95 V end row.
-     - The start from 0 V runs 45 periods, at least 25 after the slowest t90 (0.52 us, 11 periods, at ss -40 C on the schematic), and ``vout_end_v`` is the least VOUT of its last 5 periods.
+     - The start from 0 V runs 45 periods, at least 25 after the slowest t90 (0.42 us, 9 periods, at ss -40 C on the schematic), and ``vout_end_v`` is the least VOUT of its last 5 periods.
      - ``startup.vout_end_v`` and its row ``startup_vout`` in ``signoff run signoff/doubler.toml``.
    * - R4
      - The only VOUT figure in signoff's value table was the minimum, which holds the ripple trough, so droop read 22% off.

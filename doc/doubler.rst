@@ -40,10 +40,10 @@ Parts
      - Contents
    * - clock driver
      - ``clock_driver``, with ``phases`` and two ``gate_phase``
-     - the non-overlapping phases F1 and F2 from CLK, a delay line from each phase to its bottom-plate driver, and the gate phases P1 and P2 with their complements
+     - the non-overlapping plate phases D1 and D2 from CLK, and the gate phases P1 and P2 with their complements
    * - bottom-plate driver
      - ``bottom_driver``, one for each of B1 and B2
-     - a tapered chain of sg13_lv inverters on VDD
+     - a line of long-channel sg13_lv delay cells and a tapered chain of sg13_lv inverters on VDD
    * - level shifter
      - ``level_shifter``, one for each output switch
      - a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, an sg13_hv inverter on VOUT that drives the output gate, and an sg13_hv NMOS (``LS_NS``) from the output gate to VSS driven by the gate phase
@@ -54,7 +54,7 @@ Parts
      - ``pump_core`` (``latch_pump_core`` in the rival)
      - C1, C2 and CO as arrays of cap_cmim units, MN1, MN2, MP1 and MP2
 
-``cp_latch_doubler`` uses ``phases`` directly, so its bottom plates follow F1 and F2 with no delay line, and its output switches' gates are tied to the opposite pump nodes inside ``latch_pump_core``.
+``cp_latch_doubler`` uses ``phases`` directly and the same ``bottom_driver``, and its output switches' gates are tied to the opposite pump nodes inside ``latch_pump_core``. The delay line sits in ``bottom_driver`` beside its chain, so the long wire from the clock driver to each bottom-plate driver carries the plate phase from a NOR gate of ``phases``, and no long-channel delay cell drives more than the next cell of its line.
 
 Phases
 ------
@@ -68,33 +68,33 @@ Each gate phase must sit inside its bottom-plate phase on both edges. An output 
      - Follows
    * - CLK rises
      - the external clock
-   * - F1 falls
+   * - D1 falls
      - CLK, through the NOR gate NO1
    * - P1 falls
-     - F1, through PI1 and the NOR gate PN1
+     - D1, through PI1 and the NOR gate PN1
    * - G1 rises to VOUT, MP1 turns off
      - P1, through the level shifter
    * - B1 starts to fall
-     - F1, through the delay line and the bottom-plate chain, at least 0.5 ns after G1 is one threshold below VOUT
-   * - F2 rises
-     - F1, through the two dead-time cells and the NOR gate NO2
+     - D1, through the delay line and the bottom-plate chain, at least 0.5 ns after G1 is one threshold below VOUT
+   * - D2 rises
+     - D1, through the two dead-time cells and the NOR gate NO2
    * - B2 rises
-     - F2, through the delay line and the bottom-plate chain
+     - D2, through the delay line and the bottom-plate chain
    * - P2 rises
-     - B2, seen high by the inverter SE2 and the short cells after it, through PN2
+     - B2, seen high by the inverter SE2, through PN2
    * - G2 falls, MP2 turns on
      - P2, through the level shifter
 
-In the quick transient of ``tests/test_schematics.py`` (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on 1.88 ns after its bottom plate has risen through VDD/2 and turns off at least 1.26 ns before its bottom plate starts to fall. VOUT averages 2.1740 V over the 40th period.
+In the quick transient of ``tests/test_schematics.py`` (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on 1.39 ns after its bottom plate has risen through VDD/2 and turns off at least 2.94 ns before its bottom plate starts to fall. VOUT averages 2.1790 V over the 40th period.
 
 Start-up
 --------
 
 From 0 V the first bottom-plate edges lift N1 and N2, the charge switches start to conduct, and VOUT is charged through the output switches until the level shifters, which VOUT supplies, can switch. Until then a level shifter cannot drive its output gate either way. The pull-down ``LS_NS`` gives the gate phase a direct path: whenever P is high it pulls the output gate to VSS, so the output switch conducts while its pump node is high, whatever VOUT is. In steady state it sits beside the buffer's NMOS, which pulls the same gate low in the same phase, and its 0.3/0.6 um adds little load to P and G.
 
-Without it the block stalls at ss -40 C and VDD 1.08 V with 100 uA. The output gate then floats and follows its pump node through the output switch's gate capacitance, and sits near VOUT while the node is high. The output switch acts as a diode from the pump node to VOUT, which needs about 1.25 V across it for 100 uA at ss -40 C. VOUT stays at 0.62 V, below the level shifters' threshold, while the precharged pump settles at 1.67 V there.
+Without it the block stalls at ss -40 C and VDD 1.08 V with 100 uA. The output gate then floats and follows its pump node through the output switch's gate capacitance, and sits near VOUT while the node is high. The output switch acts as a diode from the pump node to VOUT, which needs about 1.25 V across it for 100 uA at ss -40 C. VOUT stays near 0.65 V, below the level shifters' threshold, while the precharged pump settles at 1.6 V there.
 
-The table gives the start from 0 V with the pull-down, from ``signoff sim signoff/doubler.toml startup --schematic --at vdd=1.08,1.2,1.32``, and the same with ``--at iload=20u``, on this revision. The start ratio is the mean VOUT over the last 5 periods of the start as a share of the precharged mean at the same corner and supply.
+The table gives the start from 0 V on this revision's schematic, from ``signoff sim signoff/doubler.toml startup --schematic --at vdd=1.08,1.2,1.32``, and the same with ``--at iload=20u``. The start ratio is the mean VOUT over the last 5 periods of the start as a share of the precharged mean at the same corner and supply.
 
 .. list-table:: Start from 0 V at 100 uA and at 20 uA: t90 (us) and start ratio (%)
    :header-rows: 1
@@ -107,46 +107,46 @@ The table gives the start from 0 V with the pull-down, from ``signoff sim signof
      - 1.2 V, 20 uA
      - 1.32 V, 20 uA
    * - tt
-     - 0.54, 100.00
+     - 0.45, 100.00
+     - 0.30, 100.00
+     - 0.24, 100.00
+     - 0.32, 100.00
+     - 0.24, 100.00
+     - 0.19, 100.00
+   * - ss_hot
+     - 0.52, 100.00
+     - 0.35, 100.00
+     - 0.27, 100.00
      - 0.34, 100.00
-     - 0.26, 100.00
-     - 0.36, 100.00
      - 0.27, 100.00
      - 0.22, 100.00
-   * - ss_hot
-     - 0.67, 100.00
-     - 0.42, 100.00
-     - 0.32, 100.00
-     - 0.40, 100.00
-     - 0.30, 100.00
-     - 0.25, 100.00
    * - ss_cold
-     - 0.77, 99.72
-     - 0.47, 100.00
-     - 0.32, 100.00
-     - 0.49, 100.00
-     - 0.34, 100.00
-     - 0.26, 100.00
+     - 0.50, 99.86
+     - 0.42, 100.00
+     - 0.29, 100.00
+     - 0.43, 100.00
+     - 0.29, 100.00
+     - 0.24, 100.00
    * - ff_hot
-     - 0.37, 100.00
-     - 0.29, 100.00
+     - 0.32, 100.00
      - 0.24, 100.00
-     - 0.29, 100.00
+     - 0.20, 100.00
      - 0.24, 100.00
-     - 0.21, 100.00
+     - 0.20, 100.00
+     - 0.19, 100.00
    * - ff_cold
-     - 0.41, 100.00
-     - 0.29, 100.00
-     - 0.24, 100.00
-     - 0.31, 100.00
-     - 0.24, 100.00
+     - 0.37, 100.00
+     - 0.26, 100.00
      - 0.21, 100.00
+     - 0.27, 100.00
+     - 0.21, 100.00
+     - 0.19, 100.00
 
-At ss -40 C and 100 uA the supply was stepped by 20 mV in the same bench (``--corner ss_cold --at vdd=...``). With the pull-down the block starts, at a start ratio of at least 98%, down to 1.04 V (99.41%). At 1.02 V it reads 95.07% after the bench's 45 periods, and a run of 160 periods from 0 V ends at the precharged 1.316 V, so it starts there too, more slowly. At 1.00 V it stalls at 0.60 V. Without the pull-down, on the previous revision, it stalls at 1.08 V (0.62 V, 37.7%) and 1.10 V (0.74 V, 41.5%) and starts from 1.12 V (99.66%).
+At ss -40 C and 100 uA the supply was stepped by 20 mV in the same bench (``--corner ss_cold --at vdd=0.96,...,1.06``). With the pull-down the block starts, at a start ratio of at least 98%, down to 1.00 V (99.97%, settling at 1.195 V), and stalls at 0.98 V (53.5%). For the same sizes without the pull-down, a deck of the netlist with ``LS_NS`` removed, run outside the benches for 60 periods from 0 V, stalls at 1.08 V (0.67 V) and starts from 1.10 V (1.707 V, as from a precharge). The pull-down therefore moves the lowest starting supply from 1.10 to 1.00 V, 80 mV under the specification's 1.08 V. On the sizes of the revision that first drew it, the same search gave 1.12 V without and 1.04 V with it.
 
-The pull-down costs 0.11 points of efficiency at tt (80.71% before, 80.60% after) and 0.05 points at ss 125 C (77.92% and 77.87%), from the pump bench on the schematic before and after.
+The pull-down cost 0.11 points of efficiency at tt (80.71% before, 80.60% after) and 0.05 points at ss 125 C (77.92% and 77.87%), from the pump bench on the schematic before and after it was drawn, on the sizes of that revision.
 
-``cp_latch_doubler`` has no level shifters, and its output gates are the opposite pump nodes, so they swing only by VDD. In a run of its netlist from 0 V at ss -40 C and VDD 1.08 V with 100 uA, outside the benches, it does not start: the load draws VOUT down to -2.55 V after 80 periods. Precharged to 1.8 V it settles at 1.58 V. It starts from 0 V at the same corner at VDD 1.2 V with 100 uA (2.13 V) and at VDD 1.08 V with 20 uA (2.06 V).
+``cp_latch_doubler`` has no level shifters, and its output gates are the opposite pump nodes, so they swing only by VDD. In a run of this revision's netlist from 0 V at ss -40 C and VDD 1.08 V with 100 uA, outside the benches, it does not start: the load draws VOUT down to -0.81 V after 80 periods. Precharged to 1.8 V it settles at 1.56 V. It starts from 0 V at the same corner at VDD 1.2 V with 100 uA (2.14 V) and at VDD 1.08 V with 20 uA (2.07 V).
 
 Benches
 -------
@@ -175,7 +175,7 @@ Every figure is printed in every run. Where a lead has no gate edge, or VOUT nev
 
 ``ton_ns`` runs from P1 rising through VDD/2 to G1 falling through VOUT/2, and ``toff_ns`` from P1 falling through VDD/2 to G1 rising through VOUT less one threshold. A delay whose edges never come is printed as 1000 ns with a line that says why. The level shifter has no layout of its own, so its bench runs the whole block, as every bench must hold a listed cell.
 
-``signoff/doubler.toml`` lists both blocks, the three benches and five project rows: ``vout_avg`` (``pump.vout_avg_v`` at least 1.95 V), ``startup_vout`` (``startup.vout_end_v`` at least 1.95 V), ``startup_low_supply`` (``startup.start_ratio_pct`` at least 98% at every corner at VDD 1.08 V), and ``levelshift_ton`` and ``levelshift_toff``, each at most 2.8 ns at every corner at VDD 1.08 V. That bound leaves the 0.5 ns lead in a nest of 3.3 ns. The sizing's nest is now 3.4 ns, because the pull-down's drain on the output gate slows the worst turn-off by 0.01 ns, and the rows keep the tighter bound. Until the layouts exist, signoff holds every row to the schematic, and the rows stand in ``signoff/pending`` because there is no extraction to hold them to.
+``signoff/doubler.toml`` lists both blocks, the three benches and seven project rows: ``vout_avg`` (``pump.vout_avg_v`` at least 1.95 V), ``startup_vout`` (``startup.vout_end_v`` at least 1.95 V), ``turnoff_lead_low_supply`` and ``turnoff_lead_light_load`` (``pump.turnoff_lead_ns`` at least 0.5 ns at VDD 1.08 V and at 20 uA, in the runs that the stretch rows already make), ``startup_low_supply`` (``startup.start_ratio_pct`` at least 98% at every corner at VDD 1.08 V), and ``levelshift_ton`` and ``levelshift_toff``, each at most 2.8 ns at every corner at VDD 1.08 V. That bound leaves the 0.5 ns lead in a nest of 3.3 ns. The sizing's own nest is longer (``nest_ns`` in ``sizing.toml``), because its level shifter runs carry the wiring budget and reach VDD 1.32 V, and the rows keep the tighter bound. Until the layouts exist, signoff holds every row to the schematic, and the rows stand in ``signoff/pending`` because there is no extraction to hold them to.
 
 Figures
 -------

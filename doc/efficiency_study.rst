@@ -63,4 +63,31 @@ The charge switches are 80 um wide. Their gates sit on the opposite pump node, a
 
 On the schematic, which holds no plate parasitics, the row is met at every corner (least 77.92% at ss_hot). With the plate parasitics at their limits the sizing predicts 70.14% at tt and 69.32% at ss_hot, so the row is missed at both, by 1.9 and 2.7 points, unless the plates come out under their limits. The primitives' own run measures 0.65% and 0.11% at ss_hot on the array test cell, well under them, which would return about 24 of the 30 uW of plate loss there.
 
+Changes since attempt 1
+-----------------------
+
+Two changes of the block moved these figures before the second attempt. They are not attempts of the study, and its count stays at one.
+
+The start-up pull-down of each level shifter (see Start-up in the doubler's guide) cost 0.11 points at tt and 0.05 points at ss_hot on the schematic (80.60% and 77.87%).
+
+The sizing script then took in the wiring budget and ran its drive side on the real pump core (see Wiring budget and Models in Doubler sizing). Its conduction time grew from 16.0 to 20.4 ns at tt and from 12.4 to 18.5 ns at ss_hot, so its ripple fell and smaller capacitors met the ripple target. It now picks a 15 um output switch, 70 um charge switches, a 15/30 um driver, flying capacitors of 2 x 2 units of 50 um and an output capacitor of 2 x 2 units of 55 um, with three delay cells and no sense cells. The chains' loss now leaves out the charge that the plates push through the flying capacitors, which the conduction row already counts.
+
+.. list-table:: Efficiency after the resizing (%)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - schematic, ``signoff run signoff/doubler.toml``
+     - 79.07
+     - 76.70
+   * - sizing, without plate parasitics
+     - 79.34
+     - 77.48
+   * - sizing, with plate parasitics at their limits
+     - 70.84
+     - 69.86
+
+The prediction with the plates at their limits rose by 0.7 and 0.5 points, because the smaller flying capacitors carry less plate loss, while the schematic, which has no plate parasitics, lost 1.5 and 1.2 points to the larger droop. The least schematic figure is now 76.52% at ff_hot. The losses are in the tables of Doubler sizing.
+
 The next attempt is the second of the plan: bottom-plate recycling in the dead time, which moves each bottom plate half its swing on the other plate's charge and saves about half of the bottom-plate loss, some 9 uW or 2 points at ss_hot.

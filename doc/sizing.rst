@@ -7,7 +7,7 @@ Run it with::
 
     make sizing
 
-It runs about 400 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). On 8 cores it takes about two minutes. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
+It runs about 400 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). With six side by side it took 2 min 10 s in the run that wrote the present files. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
 
 Operating point and targets
 ---------------------------
@@ -41,6 +41,8 @@ C_top is the top-plate parasitic plus the device capacitance on the pump node, w
 
 The ripple model solves the charge balance of one half period. The output switch conducts for t_c, and in that time the flying capacitor must replace through the path resistance the charge that the load takes over the whole half period. The peak-to-peak ripple is the rise of VOUT from turn-on to the point where the switch current has fallen to the load current. With no path resistance this becomes I t_gap / CO + I t_c / (C_fly + CO), the drop in the gap and the step spread over CO and the conducting flying capacitor. The VOUT minimum is the mean less the mean's height over the trough in the same waveform.
 
+Most of the ripple is the gap term, so it rests on the conduction time, which the drive-side run measures from the output gate's fall through VOUT less one threshold to its rise back through it. That run first loaded each bottom plate with its flying capacitor to ground. The plate then rose with a time constant of about 2.2 ns at ss_hot (the chain's pull-up into the whole capacitor), was seen high about 4 ns late, and the conduction time read 12.4 ns, against about 17 ns in the schematic's pump bench. The gap of 12.6 ns over CO alone gave 62 mV of ripple against 40 mV. In the block a rising plate lifts its pump node, and the capacitor carries only the charge that flows on, so the plate rises within a fraction of a nanosecond. The drive-side run now holds the real pump core, so its plates move as in the block (see Losses).
+
 .. list-table:: Losses
    :header-rows: 1
 
@@ -55,20 +57,75 @@ The ripple model solves the charge balance of one half period. The output switch
    * - output gates and level shifters
      - 2 VDD times the current that the level shifters draw from VOUT, split into the output gates' own charge and the rest
    * - bottom-plate drivers
-     - the chains' energy per period less the flying capacitors' own charge
+     - the chains' energy per period less the charge that each plate pushes into its flying capacitor as it rises
    * - clock driver
      - the clock driver's energy per period
 
-A current drawn from VOUT costs 2 VDD times itself at the input, because the pump draws twice its output current from VDD. The driver, level shifter and clock driver figures are not estimates from gate counts. They come from transient runs of the whole drive side (clock driver, both bottom-plate chains, both level shifters driving the real output switch gates), with VOUT held by a source and each supply measured on its own.
+A current drawn from VOUT costs 2 VDD times itself at the input, because the pump draws twice its output current from VDD. The driver, level shifter and clock driver figures are not estimates from gate counts. They come from transient runs of the whole drive side (clock driver, both bottom-plate chains, both level shifters) on the pump core (flying capacitors, charge switches, output switches and well switches), with the level shifters on VOUT held by a source, the pump core on its own 22 pF output capacitor and 100 uA load precharged to that VOUT, and each supply measured on its own. The charge that a plate pushes through its flying capacitor is what the pump delivers and what its nodes' devices take, which the conduction and pump node rows already count, so the chains' row leaves it out. Every net between the parts carries its wiring budget in these runs.
 
 Level shifter and gate phases
 -----------------------------
 
 Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate. The buffer keeps the pair small, so little current flows while the pair fights its inputs. A 0.3/0.6 um sg13_hv NMOS from the output gate to VSS, driven by the gate phase itself, lets the block start from 0 V (see Start-up in the doubler's guide). It is part of every level shifter run below, so its load on the output gate is in the delays. For each output switch width the script tries nine sizes, from the least charge drawn at tt and ss_hot upwards, and keeps the first whose turn-on delay (gate phase up to the output gate at half VOUT) and turn-off delay (gate phase down to the output gate at VOUT less one threshold) are both within an eighth of the period less the 0.5 ns lead. Each size is run at ss_hot and ss_cold at VDD 1.08 and 1.32 V, each with VOUT at 2 VDD and at 2 VDD less 0.45 V, the distance of the VOUT row below 2 VDD at 1.2 V.
 
-The clock driver makes two non-overlapping phases from CLK with two NOR gates. Two long-channel inverters in each feedback set the dead time between the bottom-plate phases. Each phase reaches its bottom-plate chain through a line of long-channel delay cells, and its gate phase is the NOR of the inverted phase and the inverted bottom plate. A gate phase therefore falls as soon as its phase falls, a line's delay before the plate. It rises only once the plate is seen high by an inverter with a weak pull-down, followed by a few short delay cells.
+The clock driver makes two non-overlapping phases from CLK with two NOR gates. Two long-channel inverters in each feedback set the dead time between the bottom-plate phases. Each phase reaches its bottom-plate chain through a line of long-channel delay cells, and its gate phase is the NOR of the inverted phase and the inverted bottom plate. A gate phase therefore falls as soon as its phase falls, a line's delay before the plate. It rises only once the plate is seen high by an inverter with a weak pull-down, followed by as many pairs of short delay cells as the turn-on needs (none with the present sizes).
 
-The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, and adds cells before the plates until every turn-off lead is at least 0.5 ns, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires 0.5 ns between the bottom-plate phases at every condition.
+The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers), then takes cells away again while that still holds, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires 0.5 ns between the bottom-plate phases at every condition.
+
+Wiring budget
+-------------
+
+The layout adds wire capacitance on every net that runs between the parts, and the turn-off lead, the plate edges and the losses all feel it. Each such net therefore has a budget in ``[cp_doubler.wiring_ff]`` of ``sizing.toml``, and every drive-side and level shifter run of the script loads its nets with their budgets. The budgets come from this floorplan sketch of the block, about 300 by 250 um:
+
+- C1 and C2 as mirror images either side of a central spine about 40 um wide, each a 2 x 2 array about 105 um square;
+- in the spine, from the top, the charge switches, the output and well switches, and each level shifter with its ``gate_phase`` beside it;
+- each ``bottom_driver`` (the delay line and the chain) in a strip along the outer edge of its array, on the array's Metal5 sheet;
+- CO below the spine and the arrays, and ``phases`` in a strip of sg13_lv gates along the bottom edge, under the spine.
+
+The capacitance per um is taken from the kit's Magic extraction rules: a 0.2 um Metal2 wire over substrate has 18.2 aF/um2 and 34.8 aF/um of fringe on each side, about 0.073 fF/um, and TopMetal1 has 5.6 aF/um2 and 37.4 aF/um.
+
+.. list-table:: Wiring budget
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Metal and length
+     - Estimate (fF)
+     - Budget (fF)
+   * - D1, D2
+     - from ``phases`` at the bottom edge up the spine to its ``gate_phase``, and across under the array to the ``bottom_driver`` at its outer edge
+     - Metal2, 150 um and 320 um
+     - 34
+     - 40
+   * - B1, B2
+     - the chain's output onto its Metal5 sheet, and from the sheet's spine edge to the sense inverter of ``gate_phase``
+     - Metal5 stub and Metal2, 20 um
+     - 2
+     - 10
+   * - P1, P2, PB1, PB2
+     - from ``gate_phase`` to the level shifter beside it
+     - Metal1 and Metal2, 25 um
+     - 2
+     - 5
+   * - G1, G2
+     - from the level shifter to the output switch's gate contacts at both ends
+     - Metal2, 30 um
+     - 2.2
+     - 5
+   * - N1, N2
+     - TopMetal1 strap from the array's top plate into the spine, and the via stack down to the switches
+     - TopMetal1 10 um wide and 25 um long, and Metal1 straps
+     - 5
+     - 15
+   * - VOUT
+     - TopMetal1 from the output switches to CO
+     - TopMetal1 10 um wide and 100 um long
+     - 14
+     - 30
+
+The top plates' own parasitic is the ``cap_array_top_parasitic`` row and the bottom plates' the ``cap_array_bottom_parasitic`` row, so the N and B budgets hold only the wire beyond the plates. The N budget joins the pump node's device capacitance in the models, and the VOUT budget costs nothing in them, because VOUT barely moves in a period.
+
+The delay line before each bottom-plate chain sits in ``bottom_driver``, beside its chain. D1 and D2 then carry the plate phases from the NOR gates of ``phases``, and no long-channel delay cell drives more than the next cell of its line.
 
 Supply range
 ------------

@@ -128,15 +128,16 @@ def test_twin_devices_must_agree(tmp_path):
 
 def test_output_switch_cut_tenfold_reaches_the_netlist(tmp_path):
     text = (ROOT / "design" / "doubler" / "sizing.toml").read_text()
-    cut, count = re.subn(r'(name = "MP[12]"\npart = "pump core"\nkind = "hv_pmos"\n)w_um = 10\.0\nl_um = 0\.5\n'
-                         r'fingers = 10', r"\1w_um = 1.0\nl_um = 0.5\nfingers = 1", text)
+    width = schematics.read_sizing()["cp_doubler"]["sizes"]["output_switch_w_um"]
+    cut, count = re.subn(rf'(name = "MP[12]"\npart = "pump core"\nkind = "hv_pmos"\n)w_um = {width:g}\.0\nl_um = 0\.5\n'
+                         r'fingers = 10', rf"\g<1>w_um = {width / 10:g}\nl_um = 0.5\nfingers = 1", text)
     assert count == 2
     copy = tmp_path / "sizing.toml"
     copy.write_text(cut)
     switches = [line for line in write_netlist(copy, "cp_doubler", tmp_path).splitlines() if line.startswith("XMP")]
     assert len(switches) == 2
-    assert all("w=1u l=0.5u ng=1 " in line for line in switches)
-    assert switch("hv_pmos", 1.0, 0.5, 1).name
+    assert all(f"w={width / 10:g}u l=0.5u ng=1 " in line for line in switches)
+    assert switch("hv_pmos", width / 10, 0.5, 1).name
 
 
 # the nest in a quick transient
@@ -248,3 +249,12 @@ def test_bad_supply_table_is_refused(supply, message):
         table["cp_doubler"]["supply"] = supply
     with pytest.raises(schematics.SchematicError, match=message):
         schematics.bench(table)
+
+
+def test_delay_line_is_drawn_in_the_bottom_plate_driver():
+    table = schematics.read_sizing()
+    cells = schematics.counts(table)["delay"]
+    found = schematics.subcircuits(netlist("cp_doubler"))
+    in_driver = [words[0] for words in found["bottom_driver"][1] if words[0].startswith("XDL_")]
+    in_gate = [words[0] for words in found["gate_phase"][1] if words[0].startswith("XDL_")]
+    assert len(in_driver) == 2 * cells and not in_gate

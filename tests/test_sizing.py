@@ -75,8 +75,12 @@ def test_droop_through_the_prediction_with_ideal_switches(spec):
     pump = sizing.Pump(False, sizing.Array(2, 2, 100.0), sizing.Array(2, 2, 100.0), 50.0, 10.0, 10.0)
     drive = sizing.Drive(20e-9, 0.0, 0.0, 10.0, 0.0, 0.0)
     found = sizing.predict(pump, ideal, drive, spec, sizing.corner(spec, "tt"), plates=False)
-    assert 2 * 1.2 - found.vout_avg == pytest.approx(0.1263, rel=1e-3)
-    assert found.losses["conduction"] == pytest.approx(0.1263 * 100e-6, rel=1e-3)
+
+    # the slow-switching droop, and the pump node's wiring budget sharing the flying capacitor's swing
+    wire = sizing.WIRING["N"]
+    droop = 0.1263 + 1.2 * wire / (19.8e-12 + wire)
+    assert 2 * 1.2 - found.vout_avg == pytest.approx(droop, rel=1e-3)
+    assert found.losses["conduction"] == pytest.approx(droop * 100e-6, rel=1e-3)
 
 
 def test_plate_loss():
@@ -262,10 +266,10 @@ def test_output_switch_cut_tenfold_keeps_its_finger_width(committed):
 def test_both_doublers_share_capacitors_charge_switches_and_drivers(committed):
     def shared(block):
         return {device["name"]: device for device in committed[block]["device"]
-                if device["name"][:2] in ("C1", "C2", "CO", "MN") or device["name"].startswith("DRV")}
+                if device["name"][:2] in ("C1", "C2", "CO", "MN") or device["name"].startswith(("DRV", "DL"))}
     assert shared("cp_doubler") == shared("cp_latch_doubler")
     names = {device["name"] for device in committed["cp_latch_doubler"]["device"]}
-    assert not any(name.startswith(("LS", "DL", "PN")) for name in names)
+    assert not any(name.startswith(("LS", "SE", "PN")) for name in names)
 
 
 def test_nest_leaves_the_least_turn_off_lead(committed):
@@ -316,3 +320,49 @@ def test_charge_switch_is_read_with_its_gate_at_the_high_pump_node(spec, ss_hot_
     print(f"charge switch, 50 um: {sizing.on_resistance(ss_hot_data, 'charge', 50):.0f} ohm with the node at 2 VDD, "
           f"{sizing.on_resistance(low, 'charge', 50):.0f} ohm at {aimed:g} V")
     assert low.ron["charge"] > 1.5 * ss_hot_data.ron["charge"]
+
+
+# wiring budget
+
+def test_wiring_budget_names_every_net_between_the_parts(committed):
+    budget = committed["cp_doubler"]["wiring_ff"]
+    nets = ["D1", "D2", "B1", "B2", "P1", "P2", "PB1", "PB2", "G1", "G2", "N1", "N2", "VOUT"]
+    assert sorted(budget) == sorted(nets)
+    assert all(value > 0 for value in budget.values())
+    assert budget["D1"] == budget["D2"] and budget["G1"] == budget["G2"]
+
+
+def test_drive_deck_loads_every_net_with_its_budget(spec):
+    corner = sizing.corner(spec, "tt")
+    devices = sizing.drive_side(sizing.Timing(2), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
+    deck, _ = sizing.drive_deck(devices, corner, 1.2, 2.15, 15e-12, 10.0, "budget", 50e-9, 1.4)
+    capacitors = {words[1]: float(words[3]) for words in (line.split() for line in deck.splitlines())
+                  if words and words[0].startswith("Cw")}
+    for net, kind in (("f1", "D"), ("b2", "B"), ("p1", "P"), ("pb2", "PB"), ("g1", "G"), ("n2", "N")):
+        assert capacitors[net] == pytest.approx(sizing.WIRING[kind])
+    assert len(capacitors) == 12
+
+
+def test_latch_drive_deck_has_no_gate_phase_budgets(spec):
+    corner = sizing.corner(spec, "tt")
+    devices = sizing.drive_side(sizing.Timing(2), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0, latch=True)
+    deck, _ = sizing.drive_deck(devices, corner, 1.2, 2.15, 15e-12, 10.0, "budget", 50e-9, 1.4, latch=True)
+    nets = {line.split()[1] for line in deck.splitlines() if line.startswith("Cw")}
+    assert nets == {"f1", "f2", "b1", "b2", "n1", "n2"}
+
+
+def test_delay_line_sits_in_the_bottom_plate_driver():
+    devices = sizing.drive_side(sizing.Timing(3), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
+    parts = {entry[-1] for entry in devices if entry[0].startswith("DL")}
+    assert parts == {"bottom-plate driver"}
+    assert len([entry for entry in devices if entry[0].startswith("DL1_")]) == 2 * 3
+
+
+def test_driver_energy_leaves_out_the_charge_through_the_flying_capacitors():
+    values = {"conduct1_ns": 18.0, "conduct2_ns": 18.2, "q_clock": -4e-13, "q_drive": -5e-12, "q_fly1": 2e-12,
+              "q_fly2": 2.2e-12, "q_vout": 2e-13, "q_gate1": 5e-14, "q_gate2": 5e-14, "onset1_ns": 1.0,
+              "onset2_ns": 1.1, "lead1_ns": 2.0, "lead2_ns": 1.9}
+    drive = sizing.drive_from(values, 1.2, 15.0, 15e-12)
+    assert drive.driver_energy == pytest.approx((5e-12 - 4.2e-12) * 1.2)
+    assert drive.conduct == pytest.approx(18e-9) and drive.lead == pytest.approx(1.9e-9)
+    assert not sizing.drive_from(None, 1.2, 15.0, 15e-12).usable

@@ -32,6 +32,7 @@ SHIFTER_CORNERS = ("ss_hot", "ss_cold")
 VOUT_MARGIN = 0.10  # V over the vout row, for mismatch, extraction and the load step
 RIPPLE_SHARE = 0.75  # of the ripple row
 LEAD = 0.5e-9  # s, least turn-off lead of an output switch before its bottom plate falls
+LEAD_MARGIN = 0.3e-9  # s, kept over the lead with the wiring budgets in place, for the extraction's split fingers
 DEAD = 0.5e-9  # s, least time with both bottom plates low, so the charge switches never conduct back into VDD
 DROP = 0.1  # V across a conducting switch in the on-resistance runs
 START, EDGE = 5e-9, 0.2e-9  # first clock edge and edge time of the runs' sources
@@ -77,6 +78,14 @@ SHIFTER_NMOS_L, SHIFTER_PMOS_L = 0.6, 0.5
 # node, and the output switch would conduct in both phases.
 START_PULL_DOWN_W = 0.3
 WELL_W = 2.0  # um, each well switch, the same in both doublers; it carries only its well's charge
+
+# output capacitor and load of the pump core in the drive-side runs, F and A
+OUT_REFERENCE = 22e-12
+LOAD_REFERENCE = 100e-6
+
+# Wire capacitance of each net between the parts, F, from the floorplan sketch in the
+# sizing guide. Each net of a pair (D1 and D2, and so on) has the budget of its kind.
+WIRING = {"D": 40e-15, "B": 10e-15, "P": 5e-15, "PB": 5e-15, "G": 5e-15, "N": 15e-15, "VOUT": 30e-15}
 MORE_CELLS = 6  # delay cells that may be added to the first estimate of the nest
 PLATE_TAU_SHARE = 0.1  # longest time constant of a bottom plate's rise, as a share of the half period
 
@@ -431,7 +440,8 @@ def shifter_deck(shifter, output_width, corner_, vdd, vout, tag, period):
              f"Vp p1 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})",
              f"Vpb pb1 0 pulse({{vdd}} 0 {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})"]
     lines += [device(*entry) for entry in shifter.devices(1)]
-    lines += ["Vgate g1 gm 0", device("MP", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, "vout", "gm", "vout", "vout")]
+    lines += ["Vgate g1 gm 0", device("MP", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, "vout", "gm", "vout", "vout"),
+              f"CwG g1 0 {WIRING['G']:.6g}"]
     lines += threshold_lines(vout)
     lines += [".control", "set num_threads=1"]
     lines += threshold_control(vout) + [f"let off_level = {vout:g} - vth", 'set off_level = "$&off_level"']
@@ -523,12 +533,15 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
         add("clock driver", inverter(f"DT{index}A", f"f{index}", f"f{index}x", clock, DEAD_N, DEAD_P))
         add("clock driver", inverter(f"DT{index}B", f"f{index}x", f"f{index}d", clock, DEAD_N, DEAD_P))
 
-    taps = 0 if latch else timing.fall
+    taps = timing.fall
     for index in (1, 2):
-        # delay line from the phase to its bottom-plate chain
+        # Delay line from the phase to its bottom-plate chain. It sits in the bottom-plate
+        # driver, so the long wire to it carries the phase from a NOR gate and no delay cell
+        # drives more than its neighbour.
         line = [f"f{index}"] + [f"d{index}_{cell}" for cell in range(1, taps + 1)]
         for cell in range(1, taps + 1):
-            add("clock driver", inverter(f"DL{index}_{cell:02d}", line[cell - 1], line[cell], clock, DELAY_N, DELAY_P))
+            add("bottom-plate driver", inverter(f"DL{index}_{cell:02d}", line[cell - 1], line[cell], drive,
+                                                DELAY_N, DELAY_P))
 
         # bottom-plate chain
         stages = chain_stages(chain_length(taps, driver_w), driver_w)
@@ -560,7 +573,7 @@ def drive_from(values, vdd, driver_w, fly, latch=False):
     return Drive(
         conduct=conduct,
         clock_energy=abs(values["q_clock"]) * vdd,
-        driver_energy=abs(values["q_drive"]) * vdd - 2 * fly * vdd ** 2,
+        driver_energy=(abs(values["q_drive"]) - abs(values["q_fly1"]) - abs(values["q_fly2"])) * vdd,
         driver_w=driver_w,
         vout_charge=0.0 if latch else abs(values["q_vout"]),
         gate_charge=0.0 if latch else abs(values["q_gate1"]) + abs(values["q_gate2"]),
@@ -569,17 +582,50 @@ def drive_from(values, vdd, driver_w, fly, latch=False):
     )
 
 
-def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_level, latch=False):
+def wiring_nets():
+    """(net, kind of budget) of every net between the parts of cp_doubler."""
+    found = []
+    for kind in ("D", "B", "P", "PB", "G", "N"):
+        found += [(f"{kind}{index}", kind) for index in (1, 2)]
+    return found + [("VOUT", "VOUT")]
+
+
+def wiring_lines(latch=False):
+    """Capacitors of the wiring budget on the drive side's nets between parts."""
+    lines = []
+    for index in (1, 2):
+        nets = {"D": f"f{index}", "B": f"b{index}", "N": f"n{index}"}
+        if not latch:
+            nets.update({"P": f"p{index}", "PB": f"pb{index}", "G": f"g{index}"})
+        lines += [f"Cw{kind}{index} {net} 0 {WIRING[kind]:.6g}" for kind, net in nets.items()]
+    return lines
+
+
+def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_level, latch=False,
+               charge_width=CHARGE[1], out=OUT_REFERENCE, load=LOAD_REFERENCE):
     lines = [f"* drive side {tag}", header(corner_, vdd).rstrip(), f".param vout={vout:g}",
-             "Vck vck 0 {vdd}", "Vdr vdr 0 {vdd}", "Vout vout 0 {vout}", "Vls vout vls 0",
+             "Vck vck 0 {vdd}", "Vdr vdr 0 {vdd}", "Vch vch 0 {vdd}", "Vout vout 0 {vout}", "Vls vout vls 0",
+             f"Cout vpo 0 {out:.6g}", f"Iload vpo 0 {load:.6g}",
              f"Vclk clk 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})"]
     lines += [device(*entry[:9]) for entry in devices]
-    for index in (1, 2):
-        lines.append(f"Cfly{index} b{index} 0 {fly:.6g}")
+
+    # The pump core, on its own output capacitor and load, precharged to the VOUT that supplies
+    # the level shifters. Each bottom plate then lifts its pump node as in the block, so it rises
+    # and falls at the block's pace. A flying capacitor to ground made every plate edge, and so
+    # the conduction time, far too slow.
+    for index, other in ((1, 2), (2, 1)):
+        node, well = f"n{index}", f"w{index}"
+        gate = f"n{other}" if latch else f"gm{index}"
+        lines += [f"Vfly{index} b{index} bf{index} 0", f"Cfly{index} bf{index} {node} {fly:.6g}",
+                  device(f"MN{index}", "hv_nmos", charge_width, 0.6, CHARGE_FINGERS, node, f"n{other}", "vch", "0"),
+                  device(f"MP{index}", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, node, gate, "vpo", well),
+                  device(f"MW{index}A", "hv_pmos", WELL_W, 0.5, 1, well, "vpo", node, well),
+                  device(f"MW{index}B", "hv_pmos", WELL_W, 0.5, 1, well, node, "vpo", well)]
         if not latch:
             lines.append(f"Vgate{index} g{index} gm{index} 0")
-            lines.append(device(f"MP{index}", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS,
-                                "vout", f"gm{index}", "vout", "vout"))
+    lines += wiring_lines(latch)
+    lines.append(".ic v(n1)={vdd} v(n2)={vdd} v(w1)={vout} v(w2)={vout} v(vpo)={vout}")
+
     # start from zero, because the operating point of the latch and long chains may not converge
     lines += [".control", "set num_threads=1", f'set off_level = "{off_level:.6g}"',
               f"tran {DRIVE_STEP} {ns(START + 3.1 * period)} uic"]
@@ -593,9 +639,14 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
                   f'set down = "$&b{index}_down"',
                   f"meas tran b{index}_top max v(b{index}) from=$start to=$down",
                   f"let fall_level = b{index}_top - {fall:g}", 'set fall_level = "$&fall_level"',
-                  f"meas tran b{index}_fall when v(b{index})=$fall_level fall=1 td=$start",
-                  f"meas tran b{index}_up when v(b{index})={PLATE_UP * vdd:g} rise=1 td=$start",
+                  # the plate starts to fall where it last leaves its peak, as the pump bench reads it;
+                  # a bump as the chain switches, or a sag while it delivers, sets no earlier start
+                  f"let above{index} = time * (v(b{index}) ge fall_level) * (time ge b{index}_rise)"
+                  f" * (time le b{index}_down)",
+                  f"let b{index}_fall = vecmax(above{index})",
                   f"let early = b{index}_rise - {period / 4:g}", 'set early = "$&early"',
+                  # a plate on its pump node rises within one time step, so count from before the edge
+                  f"meas tran b{index}_up when v(b{index})={PLATE_UP * vdd:g} rise=1 td=$early",
                   f"meas tran b{index}_next when v(b{other})={vdd / 2:g} rise=1 td=$down",
                   f"let high{index}_ns = (b{index}_down - b{index}_rise) * 1e9",
                   f"let dead{index}_ns = (b{index}_next - b{index}_down) * 1e9",
@@ -620,6 +671,12 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
                       f"conduct{index}_ns", f"q_gate{index}"]
     window = f"from={ns(START + 2 * period)} to={ns(START + 3 * period)}"
     lines += [f"meas tran q_clock integ i(Vck) {window}", f"meas tran q_drive integ i(Vdr) {window}"]
+
+    # charge that each bottom plate pushes into its flying capacitor as it rises
+    for index in (1, 2):
+        lines += [f"let up{index} = (i(Vfly{index}) + abs(i(Vfly{index}))) / 2",
+                  f"meas tran q_fly{index} integ up{index} {window}"]
+        names.append(f"q_fly{index}")
     if not latch:
         lines += [f"meas tran q_vout integ i(Vls) {window}"]
         names.append("q_vout")
@@ -768,13 +825,13 @@ class Prediction:
 
 
 def node_capacitance(pump, data):
-    """Device capacitance on one pump node, F."""
+    """Device and wiring capacitance on one pump node, F."""
     node = data.node
     found = (node["charge_drain"] + node["charge_gate"]) * pump.charge_w
     found += node["output_drain"] * (pump.output_w + pump.well_w) + node["output_gate"] * pump.well_w
     if pump.latch:
         found += node["output_gate"] * pump.output_w
-    return found
+    return found + WIRING["N"]
 
 
 def fast_resistance(pump, data):
@@ -981,7 +1038,7 @@ class Sizer:
                 for name, vdd in pairs]
         return {pair: values["cell_ns"] * 1e-9 for pair, values in zip(pairs, self.run(jobs))}
 
-    def drives(self, setups, latch=False):
+    def drives(self, setups, latch=False, charge_width=CHARGE[1]):
         """{key: {corner name: Drive}} of the drive-side run at each sizing corner.
 
         setups is {key: (Timing, shifter, driver width, output width, flying capacitance)}."""
@@ -993,7 +1050,7 @@ class Sizer:
                 tag = f"drive_{'latch_' if latch else ''}{key}_{name}"
                 deck, names = drive_deck(devices, corner(self.spec, name), self.spec.vdd, self.vout_guess[name],
                                          fly, output_w, tag, self.spec.period, levels[(name, self.vout_guess[name])],
-                                         latch)
+                                         latch, charge_width)
                 jobs.append((tag, deck, names))
                 keys.append((key, name))
         found = {}
@@ -1025,7 +1082,7 @@ class Sizer:
                     found[key] = drive
         return found, setups
 
-    def leads(self, timing, shifter, driver_w, output_w, fly):
+    def leads(self, timing, shifter, driver_w, output_w, fly, charge_width=CHARGE[1]):
         """{condition tag: (least turn-off lead, least onset, least dead time)} in s, over the lead conditions."""
         devices = drive_side(timing, shifter, driver_w)
         jobs = []
@@ -1033,7 +1090,8 @@ class Sizer:
         for condition in self.lead_conditions():
             tag = f"lead_f{timing.fall}_r{timing.rise}_{condition.tag}"
             deck, names = drive_deck(devices, condition.corner, condition.vdd, condition.vout, fly, output_w, tag,
-                                     self.spec.period, levels[(condition.corner.name, condition.vout)])
+                                     self.spec.period, levels[(condition.corner.name, condition.vout)],
+                                     charge_width=charge_width)
             jobs.append((tag, deck, names))
         found = {}
         for condition, values in zip(self.lead_conditions(), run_all_tolerant(jobs, self.workers)):
@@ -1066,7 +1124,7 @@ class Sizer:
         for vdd in supplies:
             tag = f"drive_supply_{vdd:g}V"
             jobs.append((tag,) + drive_deck(devices, corners[vdd], vdd, held[vdd], fly, pump.output_w, tag,
-                                            spec.period, levels[("tt", held[vdd])]))
+                                            spec.period, levels[("tt", held[vdd])], charge_width=pump.charge_w))
         found = {}
         for vdd, values in zip(supplies, run_all_tolerant(jobs, self.workers)):
             drive = drive_from(values, vdd, pump.driver_w, fly)
@@ -1248,24 +1306,41 @@ def size(spec, workers, say=functools.partial(print, flush=True)):
     timing = cells_for[pump.driver_w]
 
     # delay cells until every lead condition keeps the lead and the late turn-on
-    for attempt in range(MORE_CELLS + 1):
-        leads = sizer.leads(timing, shifter, pump.driver_w, pump.output_w, reference)
+    chosen = pump.fly.capacitance(sizer.data["tt"])
+    target = LEAD + LEAD_MARGIN
+
+    def judge(timing):
+        leads = sizer.leads(timing, shifter, pump.driver_w, pump.output_w, chosen, pump.charge_w)
         least = min(lead for lead, _, _ in leads.values())
         onset = min(value for _, value, _ in leads.values())
         say(f"{timing.fall} delay cells before the plates, {timing.rise} after: least turn-off lead "
             f"{least * 1e9:.2f} ns, least turn-on after the plate {onset * 1e9:.2f} ns")
         if min(dead for _, _, dead in leads.values()) < DEAD:
             raise SizingError(f"the bottom-plate phases are less than {DEAD * 1e9:g} ns apart at a lead condition")
-        if least >= LEAD and onset >= 0:
+        return leads, least, onset
+
+    for attempt in range(MORE_CELLS + 1):
+        leads, least, onset = judge(timing)
+        if least >= target and onset >= 0:
             break
-        timing = timing.later_fall() if least < LEAD else timing
+        timing = timing.later_fall() if least < target else timing
         timing = timing.later_rise() if onset < 0 else timing
     else:
-        raise SizingError(f"no delay line up to {timing} keeps a {LEAD * 1e9:g} ns turn-off lead and a late turn-on")
+        raise SizingError(f"no delay line up to {timing} keeps a {target * 1e9:g} ns turn-off lead and a late turn-on")
+
+    # then as few cells as keep it, because each spare cell turns the output switch off early
+    while timing.fall > 0:
+        fewer = dataclasses.replace(timing, fall=timing.fall - 1)
+        found, least, onset = judge(fewer)
+        if least < target or onset < 0:
+            break
+        timing, leads = fewer, found
 
     # final figures with the chosen driver, and the latch-type rival
-    final = sizer.drives({"final": (timing, shifter, pump.driver_w, pump.output_w, reference)})["final"]
-    latch_drive = sizer.drives({"final": (Timing(0), shifter, pump.driver_w, pump.output_w, reference)},
+    final = sizer.drives({"final": (timing, shifter, pump.driver_w, pump.output_w, chosen)},
+                         charge_width=pump.charge_w)["final"]
+    latch_drive = sizer.drives({"final": (timing, shifter, pump.driver_w, pump.output_w, chosen)},
+                               charge_width=pump.charge_w,
                                latch=True)["final"]
     for block, drive in (("cp_doubler", final), ("cp_latch_doubler", latch_drive)):
         if not all(value.usable for value in drive.values()):
@@ -1283,7 +1358,7 @@ def size(spec, workers, say=functools.partial(print, flush=True)):
             name: predict(latch, sizer.data[name], latch_drive[name], spec, corner(spec, name), plates)
             for name in SIZING_CORNERS}
     nest = max(nest, (max(worst_on, worst_off) + LEAD))
-    supplies = sizer.supply_predictions(pump, timing, shifter, reference)
+    supplies = sizer.supply_predictions(pump, timing, shifter, chosen)
     say("VOUT at tt over the supply range: " + ", ".join(
         f"{supplies[vdd].vout_avg:.3f} V at {vdd:g} V" for vdd in sorted(supplies)))
     return Result(spec, pump, latch, timing, shifter, nest, worst_on, worst_off, leads, sweep, predictions, supplies)
@@ -1326,6 +1401,8 @@ def write_toml(result):
               f"ton_worst_ns = {number(result.worst_on * 1e9, 3)}", f"toff_worst_ns = {number(result.worst_off * 1e9, 3)}",
               f"ton_max_ns = {number((result.nest - LEAD) * 1e9, 3)}", f"toff_max_ns = {number((result.nest - LEAD) * 1e9, 3)}",
               f"turnoff_lead_ns = {number(min(lead for lead, _, _ in result.leads.values()) * 1e9, 3)}"]
+    lines += ["", "# wire capacitance of each net between the parts, fF, from the floorplan sketch", "[cp_doubler.wiring_ff]"]
+    lines += [f"{net} = {number(WIRING[kind] * 1e15)}" for net, kind in wiring_nets()]
     supplies = sorted(result.supplies)
     lines += ["", "# mean VOUT at tt at each supply, which the benches' precharge follows", "[cp_doubler.supply]",
               f"vdd_v = [{', '.join(number(vdd) for vdd in supplies)}]",

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 80 {}
-T {@symname} 0 90 0 0 0.3 0.3 {hcenter=true}
+B 4 -60 -20 60 60 {}
+T {@symname} 0 70 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.3 0.3 {hcenter=true}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=F dir=in}
@@ -17,11 +17,8 @@ L 4 -80 20 -60 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=B dir=in}
 T {B} -55 14 0 0 0.2 0.2 {}
 L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=D dir=out}
-T {D} -55 34 0 0 0.2 0.2 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=P dir=out}
-T {P} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=P dir=out}
+T {P} -55 34 0 0 0.2 0.2 {}
 L 4 80 0 60 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=PB dir=out}
 T {PB} 55 -6 0 1 0.2 0.2 {}

@@ -337,13 +337,9 @@ def phases():
 
 
 def gate_phase(count):
-    sheet = Sheet("Delay line to the bottom-plate chain, and the gate phase nested inside the bottom-plate phase")
-    for net, direction in (("F", "in"), ("B", "in"), ("D", "out"), ("P", "out"), ("PB", "out"),
-                           ("VDD", "inout"), ("VSS", "inout")):
+    sheet = Sheet("Gate phase nested inside the bottom-plate phase")
+    for net, direction in (("F", "in"), ("B", "in"), ("P", "out"), ("PB", "out"), ("VDD", "inout"), ("VSS", "inout")):
         sheet.port(net, direction)
-    line = ["F"] + [f"d_{cell}" for cell in range(1, count["delay"])] + ["D"]
-    for cell in range(1, count["delay"] + 1):
-        inverter(sheet, f"DL_{cell:02d}", line[cell - 1], line[cell])
     seen = ["s_0"] + [f"s_{cell}" for cell in range(1, count["sense"] + 1)]
     inverter(sheet, "SE", "B", seen[0])
     for cell in range(1, count["sense"] + 1):
@@ -360,19 +356,22 @@ def clock_driver(parts):
              ("PB1", "out"), ("P2", "out"), ("PB2", "out"), ("VDD", "inout"), ("VSS", "inout"))
     for net, direction in ports:
         sheet.port(net, direction)
-    sheet.part("xphases", "phases", parts["phases"], {"CLK": "CLK", "VDD": "VDD", "VSS": "VSS", "F1": "F1", "F2": "F2"})
+    sheet.part("xphases", "phases", parts["phases"], {"CLK": "CLK", "VDD": "VDD", "VSS": "VSS", "F1": "D1", "F2": "D2"})
     for index in (1, 2):
         sheet.part(f"xgate{index}", "gate_phase", parts["gate_phase"],
-                   {"F": f"F{index}", "B": f"B{index}", "VDD": "VDD", "VSS": "VSS", "D": f"D{index}",
+                   {"F": f"D{index}", "B": f"B{index}", "VDD": "VDD", "VSS": "VSS",
                     "P": f"P{index}", "PB": f"PB{index}"})
     return sheet
 
 
 def bottom_driver(count):
-    sheet = Sheet("Bottom-plate driver: inverter chain on VDD")
+    sheet = Sheet("Bottom-plate driver: delay line and inverter chain on VDD")
     for net, direction in (("IN", "in"), ("B", "out"), ("VDD", "inout"), ("VSS", "inout")):
         sheet.port(net, direction)
-    nodes = ["IN"] + [f"b_{stage}" for stage in range(1, count["stages"])] + ["B"]
+    line = ["IN"] + [f"d_{cell}" for cell in range(1, count["delay"] + 1)]
+    for cell in range(1, count["delay"] + 1):
+        inverter(sheet, f"DL_{cell:02d}", line[cell - 1], line[cell])
+    nodes = [line[-1]] + [f"b_{stage}" for stage in range(1, count["stages"])] + ["B"]
     for stage in range(1, count["stages"] + 1):
         inverter(sheet, f"DRV_{stage}", nodes[stage - 1], nodes[stage])
     return sheet
