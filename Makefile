@@ -30,7 +30,7 @@ NETLISTS := $(BLOCKS:%=build/netlists/%.spice)
 # xschem in batch with the kit's set-up; its own HOME, since it needs a .xschem folder there
 XSCHEM_BATCH = HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all venv cells benches sizing schematics netlists compare test pytest rings signoff bench lock clean
+.PHONY: all venv cells benches sizing schematics netlists compare test pytest rings signoff bench budget lock clean
 
 all: cells benches netlists
 
@@ -84,14 +84,16 @@ build/netlists/%.spice: build/xschem/%_sizes.tcl $(SCHEMATICS)
 build/xschem/bench.tcl: design/doubler/sizing.toml $(XSCHEM_DIR)/schematics.py $(STAMP)
 	$(PY) $(XSCHEM_DIR)/schematics.py bench $@
 
-# the doubler's testbenches, netlisted with the sizes' own set-up
-build/benches/%.sp: benches/xschem/%.sch build/xschem/bench.tcl $(SCHEMATICS)
+# the doubler's testbenches, netlisted with cp_doubler's sizes and the benches' own set-up, so
+# each deck's copies of the block's subcircuits carry real sizes and run without signoff's cells
+build/benches/%.sp: benches/xschem/%.sch build/xschem/bench.tcl build/xschem/cp_doubler_sizes.tcl $(SCHEMATICS)
 	mkdir -p build/xschem/home/.xschem build/benches
 	rm -f $@
-	cd benches/xschem && $(XSCHEM_BATCH) --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/bench.tcl' \
+	cd benches/xschem && $(XSCHEM_BATCH) --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/cp_doubler_sizes.tcl; source $(CURDIR)/build/xschem/bench.tcl' \
 	  -o $(CURDIR)/build/benches -N $*.sp $*.sch > $(CURDIR)/build/xschem/$*.out 2>&1
 	! grep -i "error\|not found" build/xschem/$*.out
 	test -s $@
+	$(PY) $(XSCHEM_DIR)/schematics.py resolved $@
 
 test: pytest rings signoff
 
@@ -110,6 +112,10 @@ signoff: all
 
 bench: $(STAMP)
 	$(PY) cells/benchmark.py
+
+# CPU time of one run of each doubler bench, on the schematic and with its fingers split
+budget: netlists benches
+	$(PY) benches/cpu_budget.py
 
 # copy the locked files with the command that signoff gives for it
 lock:

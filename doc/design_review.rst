@@ -49,7 +49,7 @@ First review
      - The planned runs take about 92 core-minutes, or 46 minutes on two cores before DRC, LVS and pytest.
      - high
      - Large MIM units, a precharged pump bench of at most 3 us, a stress bench of at most 4 us, and faults aimed at rows without samples.
-     - in part: the pump bench runs 50 periods (2.5 us) from a precharge and the startup bench 30 precharged periods and 45 from 0 V, and each closing note that changes a bench records the doubler's run time on 8 cores and on 2. Not built yet: the stress and load step benches.
+     - in part: the pump bench runs 20 periods (1 us) from a precharge and the startup bench 25 precharged periods and 36 from 0 V, each bench has a CPU budget (CPU budget in the doubler's guide), and each closing note that changes a bench records the doubler's run time on 8 cores and on 2. Not built yet: the stress and load step benches.
    * - B3
      - The charge switch's body effect doubles its on-resistance at pump bias, so a model with its source grounded misses droop by more than 10%.
      - medium
@@ -111,7 +111,7 @@ Three more cases were raised by reading the plan, without simulation. Each was r
    * - S2
      - Start-up from 0 V is never run at VDD 1.08 V. A precharged run starts above 90% of its settled value and cannot show a stall.
      - The four-phase deck at ss, cap bcs and VDD 1.08 V starts from 0 V and settles at 1.693 V at -40 C and 1.810 V at 125 C, the same as from a 2.0 V precharge. It does not stall, but its level shifters have ideal phases, so the shifters' own start-up is only partly present.
-     - The startup bench runs at every corner at VDD 1.08 V, where the project row ``startup_low_supply`` holds the start from 0 V to at least 98% of the precharged mean of the same corner (``doubler:spec:startup_low_supply``, least 99.86% at ss -40 C on the schematic). The start at every corner at 1.08, 1.2 and 1.32 V, at 100 and 20 uA, is recorded under Start-up in the doubler's guide.
+     - The startup bench runs at every corner at VDD 1.08 V, where the project row ``startup_low_supply`` holds the start from 0 V to at least 98% of the precharged mean of the same corner (``doubler:spec:startup_low_supply``, least 99.54% at ss -40 C on the schematic). The start at every corner at 1.08, 1.2 and 1.32 V, at 100 and 20 uA, is recorded under Start-up in the doubler's guide.
    * - S3
      - The ring check accepts a guard ring that is closed and labelled, and ``switch`` labels every ring GR, so a guard ring left unrouted in a block passes while DRC, LVS and simulation see nothing.
      - Reading the plan. The only planted ring fault deletes a segment, which never tests the tie.
@@ -133,7 +133,7 @@ Crossings of the schematic
    * - C1
      - From 0 V at ss -40 C, VDD 1.08 V and 100 uA, VOUT stalls at 0.624 V against 1.667 V precharged. The level shifters cannot switch, the output gate floats and follows its pump node, and the output switch acts as a diode.
      - An sg13_hv NMOS in each level shifter pulls the output gate to VSS whenever the gate phase is high, sized in ``sizing.toml`` like every device (see Start-up in the doubler's guide).
-     - ``startup_low_supply`` at every corner at VDD 1.08 V in ``signoff run signoff/doubler.toml``, on the schematic until the layout exists (least 99.86%, at ss -40 C). At ss -40 C and 100 uA the block starts from 1.10 V without the pull-down and from 1.00 V with it (see Start-up in the doubler's guide).
+     - ``startup_low_supply`` at every corner at VDD 1.08 V in ``signoff run signoff/doubler.toml``, on the schematic until the layout exists (least 99.54%, at ss -40 C). At ss -40 C and 100 uA the block starts from 1.10 V without the pull-down and from 1.00 V with it (see Start-up in the doubler's guide).
 
 Layout plan review
 ------------------
@@ -157,11 +157,11 @@ Layout plan review
    * - D3
      - The planned runs take about 57 minutes of simulation on two cores.
      - Each bench has a CPU budget measured on the extraction, and its counts are the least that the rows need.
-     - not built yet (CPU budget)
+     - in part: the pump bench runs 20 periods and the startup bench 61 at 500 ps steps, and each has a budget of CPU-seconds per run measured on the schematic with its fingers split (``make budget``, CPU budget in the doubler's guide), planned at 38 minutes on two cores for the whole doubler run. Not built yet: the measurement on the extraction itself.
    * - D4
      - The ring check accepts a body ring only on a labelled net, and the bodies on W1 and W2 are not labelled.
      - W1 and W2 join the probe list and the top cell's labels.
-     - not built yet (probe list)
+     - in part: W1 and W2 are in ``design/doubler/probes.txt``, and ``tests/test_rings.py`` has a body ring on an inner net W1 that passes when the checked cell labels it and fails as unlabelled when it does not. Not built yet: the layout's labels.
    * - D5
      - ``startup_low_supply`` compared the start with the same corner's precharged value, so a pump that collapses in both runs passes it.
      - The row holds the ratio of the two means at every corner at VDD 1.08 V, and the stretch row ``vout_low_supply`` prints the level.
@@ -220,7 +220,7 @@ Bench plan review
      - ``levelshift.ton_ns`` and ``levelshift.toff_ns`` at every corner at VDD 1.08 V in ``signoff run signoff/doubler.toml``, and P1 and P2 in the probe list (``tests/test_schematics.py``).
    * - R3
      - A startup run that ends 5 periods after t90 reads a mean VOUT of 1.58 V at tt, so a healthy pump fails a 1.95 V end row.
-     - The start from 0 V runs 45 periods, at least 25 after the slowest t90 (0.42 us, 9 periods, at ss -40 C on the schematic), and ``vout_end_v`` is the least VOUT of its last 5 periods.
+     - The start from 0 V runs 36 periods, at least 25 after the slowest t90 (0.50 us, 10 periods, at ss -40 C and VDD 1.08 V on the schematic), and ``vout_end_v`` is the least VOUT of its last 5 periods.
      - ``startup.vout_end_v`` and its row ``startup_vout`` in ``signoff run signoff/doubler.toml``.
    * - R4
      - The only VOUT figure in signoff's value table was the minimum, which holds the ripple trough, so droop read 22% off.

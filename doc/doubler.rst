@@ -27,7 +27,7 @@ Ports
      - output
      - pumped rail
 
-Both blocks have these ports in this order, in their symbols and their netlists. The inner nets B1, B2, G1, G2, N1, N2, P1 and P2 keep their names at the top of ``cp_doubler``, because the benches probe them and the layout labels them. Their list is ``design/doubler/probes.txt``. ``cp_latch_doubler`` has no G1, G2, P1 and P2, since its output gates are the opposite pump nodes.
+Both blocks have these ports in this order, in their symbols and their netlists. The inner nets B1, B2, G1, G2, N1, N2, P1, P2, W1 and W2 keep their names at the top of ``cp_doubler``, because the benches probe them and the layout labels them. Their list is ``design/doubler/probes.txt``. W1 and W2 are the wells of the output switches, on which the body rings of MP1, MP2 and the well switches sit, and the ring check accepts a body ring only on a net labelled in the checked cell. ``cp_latch_doubler`` has no G1, G2, P1 and P2, since its output gates are the opposite pump nodes.
 
 Parts
 -----
@@ -94,7 +94,7 @@ From 0 V the first bottom-plate edges lift N1 and N2, the charge switches start 
 
 Without it the block stalls at ss -40 C and VDD 1.08 V with 100 uA. The output gate then floats and follows its pump node through the output switch's gate capacitance, and sits near VOUT while the node is high. The output switch acts as a diode from the pump node to VOUT, which needs about 1.25 V across it for 100 uA at ss -40 C. VOUT stays near 0.65 V, below the level shifters' threshold, while the precharged pump settles at 1.6 V there.
 
-The table gives the start from 0 V on this revision's schematic, from ``signoff sim signoff/doubler.toml startup --schematic --at vdd=1.08,1.2,1.32``, and the same with ``--at iload=20u``. The start ratio is the mean VOUT over the last 5 periods of the start as a share of the precharged mean at the same corner and supply.
+The table gives the start from 0 V on the schematic of the revision that brought the wiring budget, from ``signoff sim signoff/doubler.toml startup --schematic --at vdd=1.08,1.2,1.32`` and the same with ``--at iload=20u``, with the startup bench at 30 precharged periods and 45 from 0 V at 100 ps steps. With today's shorter bench the start ratio at ss -40 C and VDD 1.08 V reads 99.54%. The start ratio is the mean VOUT over the last 5 periods of the start as a share of the precharged mean at the same corner and supply.
 
 .. list-table:: Start from 0 V at 100 uA and at 20 uA: t90 (us) and start ratio (%)
    :header-rows: 1
@@ -160,10 +160,10 @@ The doubler's testbenches are drawn in xschem (``benches/xschem/pump.sch`` and `
      - Run
      - Prints
    * - pump
-     - VOUT precharged to the sizing's mean VOUT at tt, 10 settling periods, then windows A and B of 20 periods each (2.5 us in all)
+     - VOUT precharged to the sizing's mean VOUT at tt for the supply, 8 settling periods, then windows A and B of 6 periods each (1 us in all), 100 ps steps
      - ``vout_min_v``, ``vout_avg_v``, ``ripple_mv``, ``efficiency_pct``, ``drift_mv``, ``turnoff_lead_ns``
    * - startup
-     - 30 precharged periods, whose last 5 give the settled VOUT, then 45 periods from every node at 0 V
+     - 25 precharged periods, whose last 5 give the settled VOUT, then 36 periods from every node at 0 V, 500 ps steps
      - ``t90_us``, ``vout_end_v``, ``start_ratio_pct``
    * - levelshift
      - VOUT held by a source at the precharge of the other benches, 6 periods; delays on the last whole period
@@ -171,11 +171,61 @@ The doubler's testbenches are drawn in xschem (``benches/xschem/pump.sch`` and `
 
 The pump figures are taken over window B. ``vout_avg_v`` is the mean VOUT, ``vout_min_v`` the least, and ``ripple_mv`` the peak to peak. ``drift_mv`` is the size of the change of the mean between windows A and B. ``efficiency_pct`` is the power into the load over the power drawn from VDD and from the CLK source. ``turnoff_lead_ns`` is read by ``benches/pump_post.py`` from the waveforms of B1, G1, B2 and G2: for every phase of each output switch in window B, the time from the gate's rise through VOUT less one threshold to the start of its bottom plate's fall, where the plate leaves its peak by 5% of VDD. The threshold is that of a 1/0.5 um hv PMOS at 100 nA per square, taken from the operating point of a fixture in the bench. ``t90_us`` is the first time at 0.9 of the settled VOUT of the same corner, and ``vout_end_v`` the least VOUT over the last 5 periods of the start from 0 V. ``start_ratio_pct`` is the mean VOUT over those 5 periods as a share of the settled VOUT. Both are means, because a trough over a mean reads about half the ripple under 100% on a start that has settled.
 
+``make benches`` netlists each testbench with the same sizes as ``make netlists``, so the deck's own copies of the block's subcircuits carry real sizes, and it fails a deck that still holds an unresolved size (``w=?``). signoff puts its own netlist in place of those copies, while a deck run by ngspice on its own, with the kit's models before it, uses them. At tt the three decks on their own give signoff's figures to the printed digit (pump: 2.1418 V, 55.20 mV, 79.07%, a lead of 2.915 ns; startup: t90 0.296 us; level shifter at VDD 1.08 V: 1.270 and 1.854 ns), and ``tests/test_schematics.py`` holds the level shifter deck to it.
+
 Every figure is printed in every run. Where a lead has no gate edge, or VOUT never reaches 0.9 of its settled value, the figure is printed past its limit (-1000 ns, 1e6 us) with a line that says why, so a broken block fails its rows and the run is never void. A precharged run that settles at 0 V or below gives a t90 of 1e6 us and a start ratio of 0, because every VOUT lies above 0.9 of a negative value.
 
 ``ton_ns`` runs from P1 rising through VDD/2 to G1 falling through VOUT/2, and ``toff_ns`` from P1 falling through VDD/2 to G1 rising through VOUT less one threshold. A delay whose edges never come is printed as 1000 ns with a line that says why. The level shifter has no layout of its own, so its bench runs the whole block, as every bench must hold a listed cell.
 
 ``signoff/doubler.toml`` lists both blocks, the three benches and seven project rows: ``vout_avg`` (``pump.vout_avg_v`` at least 1.95 V), ``startup_vout`` (``startup.vout_end_v`` at least 1.95 V), ``turnoff_lead_low_supply`` and ``turnoff_lead_light_load`` (``pump.turnoff_lead_ns`` at least 0.5 ns at VDD 1.08 V and at 20 uA, in the runs that the stretch rows already make), ``startup_low_supply`` (``startup.start_ratio_pct`` at least 98% at every corner at VDD 1.08 V), and ``levelshift_ton`` and ``levelshift_toff``, each at most 2.8 ns at every corner at VDD 1.08 V. That bound leaves the 0.5 ns lead in a nest of 3.3 ns. The sizing's own nest is longer (``nest_ns`` in ``sizing.toml``), because its level shifter runs carry the wiring budget and reach VDD 1.32 V, and the rows keep the tighter bound. Until the layouts exist, signoff holds every row to the schematic, and the rows stand in ``signoff/pending`` because there is no extraction to hold them to.
+
+CPU budget
+----------
+
+CI must end within 60 minutes on two cores, and the project plans 55. ``make budget`` (``benches/cpu_budget.py``) prints the CPU time of one run of each bench at ss 125 C, one thread, on the schematic and on a stand-in for the extraction. The stand-in is the schematic netlist with every multi-finger device written as that many devices of one finger, as Magic extracts them (``benches/split_fingers.py``), which doubles the devices.
+
+The counts are the least that the rows need. At VDD 1.2 V the pump settles within 0.1 mV in 9 periods from the precharge at every corner tried (tt, ss 125 C, ss -40 C, ff -40 C), so 8 settling periods and windows of 6 hold the drift row with room. At VDD 1.08 V and ss -40 C it settles with a time constant of about 5.5 periods from a precharge 0.26 V high, so window B there still reads about 8 mV high, which only the stretch row ``vout_low_supply`` sees. The start from 0 V runs 36 periods, at least 25 after the slowest t90 (0.50 us, 10 periods, at ss -40 C and VDD 1.08 V), and the precharged part 25, which leaves its mean within about 2 mV of the settled VOUT at that corner.
+
+.. list-table:: CPU seconds of one run at ss 125 C (``make budget`` on this revision, one core to each run)
+   :header-rows: 1
+
+   * - Bench
+     - Periods
+     - Schematic
+     - Fingers split
+     - Budget on the extraction
+   * - pump
+     - 20
+     - 12.2
+     - 29.9
+     - 35
+   * - startup
+     - 61
+     - 18.9
+     - 35.4
+     - 45
+   * - levelshift
+     - 6
+     - 7.5
+     - 16.6
+     - 20
+   * - loadstep (not built yet)
+     -
+     -
+     -
+     - 40
+   * - stress (not built yet)
+     -
+     -
+     -
+     - 100
+   * - latch_pump (not built yet)
+     -
+     -
+     -
+     - 35
+
+The planned doubler run on the extraction is then 45 pump runs (5 corners, 30 mismatch samples, 5 at VDD 1.08 V, 5 at 20 uA) of 35 s, 10 startup runs of 45 s, 5 level shifter runs of 20 s, 5 load step runs of 40 s, 10 stress runs of 100 s, 5 rival runs of 35 s, and the faults' 15 pump runs of 35 s with three extractions of about 3 minutes. That is 4,565 CPU-seconds, or 38 minutes on two cores. The build, pytest (6 min 17 s on two cores in the CI run of the previous revision), the primitives' run and the block's DRC, LVS and extraction are planned at 15 minutes beside it, so the whole run keeps to 55 minutes only if each bench stays within its budget.
 
 Figures
 -------

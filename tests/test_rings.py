@@ -10,7 +10,7 @@ from rampcell.check import rings
 
 ring_cases = load("tests/cases/ring_cases.py")
 
-PASSING = ["pass_hv_nmos", "pass_hv_pmos", "pass_lv_nmos", "pass_lv_pmos", "pass_pair"]
+PASSING = ["pass_hv_nmos", "pass_hv_pmos", "pass_lv_nmos", "pass_lv_pmos", "pass_pair", "pass_inner_body_net"]
 
 # words of the line that fails each case
 FAILING = {
@@ -30,6 +30,7 @@ FAILING = {
     "guard_missing_first": "guard ring: ptap missing",
     "guard_missing_second": "guard ring: ptap missing",
     "unlabelled": "guard ring: ntap closed",
+    "inner_body_net_unlabelled": "body ring: ntap closed",
     "uncontacted": "guard ring: ptap closed, 0 contacts, uncontacted",
     "body_well_apart": "outside the device's n-well",
     "beside": "body ring: ptap missing",
@@ -77,6 +78,17 @@ def test_unlabelled_guard_ring_fails_as_unlabelled(cases, capsys):
     _, lines, _ = run(cases["unlabelled"], "unlabelled", capsys)
     assert [line for line in lines if "FAIL" in line] == [
         "  FAIL  guard ring: ntap closed, 102 contacts, unlabelled, no label of the top cell on its net"]
+
+
+def test_unlabelled_inner_body_net_fails_as_unlabelled(cases, capsys):
+    _, lines, _ = run(cases["inner_body_net_unlabelled"], "inner_body_net_unlabelled", capsys)
+    assert [line for line in lines if "FAIL" in line] == [
+        "  FAIL  body ring: ntap closed, 96 contacts, unlabelled, no label of the top cell on its net"]
+
+
+def test_labelled_inner_body_net_passes_on_its_label(cases, capsys):
+    _, lines, _ = run(cases["pass_inner_body_net"], "pass_inner_body_net", capsys)
+    assert "  ok    body ring: ntap closed, 96 contacts, net W1" in lines
 
 
 @pytest.mark.parametrize("name, faulty", [("guard_missing_first", 1), ("guard_missing_second", 2)])

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -52,7 +53,7 @@ def test_committed_schematics_are_those_of_the_sizing():
 
 def test_probe_nets_are_named_in_both_blocks():
     names = schematics.probes()
-    assert names == ["B1", "B2", "G1", "G2", "N1", "N2", "P1", "P2"]
+    assert names == ["B1", "B2", "G1", "G2", "N1", "N2", "P1", "P2", "W1", "W2"]
     for block in schematics.BLOCKS:
         top = " ".join(" ".join(words) for words in schematics.subcircuits(netlist(block))[block][1])
         missing = [name for name in names if not re.search(rf"\b{name}\b", top)]
@@ -258,3 +259,53 @@ def test_delay_line_is_drawn_in_the_bottom_plate_driver():
     in_driver = [words[0] for words in found["bottom_driver"][1] if words[0].startswith("XDL_")]
     in_gate = [words[0] for words in found["gate_phase"][1] if words[0].startswith("XDL_")]
     assert len(in_driver) == 2 * cells and not in_gate
+
+
+# bench decks carry the block's real sizes
+
+@pytest.mark.parametrize("bench", ["pump", "startup", "levelshift"])
+def test_bench_deck_holds_no_unresolved_size(bench):
+    path = ROOT / "build" / "benches" / f"{bench}.sp"
+    assert path.is_file(), f"{path} is missing: make benches writes it"
+    assert schematics.unresolved(path.read_text()) == []
+    assert schematics.main(["resolved", str(path)]) == 0
+
+
+def test_unresolved_sizes_are_found(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\nXDL_01_N d_1 IN VSS VSS sg13_lv_nmos w=?\nXl=?\nXng=1\n"
+                    ".param vic={vdd<1.2 ? 1.8 : 2.1}\nXM a b c d sg13_hv_pmos w=tcleval($size(MP,w))\n")
+    assert [number for number, _ in schematics.unresolved(deck.read_text())] == [2, 3, 6]
+    assert schematics.main(["resolved", str(deck)]) == 1
+    assert schematics.main(["resolved", str(tmp_path / "nothing.sp")]) == 1
+
+
+def standalone(folder, bench, vdd):
+    """Figures of one bench deck run by ngspice on its own at tt, with only the kit's models put before it."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
+              f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerRES.lib res_typ", ".temp 27",
+              f".param vdd={vdd:g}"]
+    lines = (ROOT / "build" / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    folder.mkdir(exist_ok=True)
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    (folder / "deck.sp").write_text("\n".join(lines[:1] + header + lines[1:]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PDK": "ihp-sg13g2"})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)}
+
+
+def test_level_shifter_deck_on_its_own_gives_signoffs_figures(tmp_path):
+    # the deck's own copies of the block's subcircuits against the netlist that signoff puts in their place
+    own = standalone(tmp_path / "own", "levelshift", 1.08)
+    done = subprocess.run(["signoff", "sim", "signoff/doubler.toml", "levelshift", "--schematic", "--corner", "tt",
+                           "--at", "vdd=1.08", "--out", str(tmp_path / "signoff")],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout[-1500:])
+    figures = dict(re.findall(r"\b(ton_ns|toff_ns)=([-+0-9.eE]+)", done.stdout))
+    assert set(figures) == {"ton_ns", "toff_ns"}, done.stdout + done.stderr
+    print(f"on its own: ton {own['ton_ns']:.4f} ns, toff {own['toff_ns']:.4f} ns")
+    assert own["ton_ns"] == pytest.approx(float(figures["ton_ns"]), abs=0.01)
+    assert own["toff_ns"] == pytest.approx(float(figures["toff_ns"]), abs=0.01)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Pump testbench of cp_doubler} -400 -300 0 0 0.6 0.6 {}
-T {VOUT starts at the VOUT that the sizing predicts; 10 settling periods, then two windows of 20 periods} -400 -250 0 0 0.3 0.3 {}
+T {VOUT starts at the VOUT that the sizing predicts for the supply; 8 settling periods, then two windows of 6 periods} -400 -250 0 0 0.3 0.3 {}
 C {cp_doubler.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 0 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -80 20 0 0 {name=l2 lab=0}
@@ -36,6 +36,6 @@ C {isource.sym} 100 300 0 0 {name=Ith value=200n}
 C {lab_pin.sym} 100 270 0 0 {name=l19 lab=thd}
 C {lab_pin.sym} 100 330 0 0 {name=l20 lab=0}
 C {code_shown.sym} 600 -200 0 0 {name=settings only_toplevel=true value="tcleval(.param period=$bench(period) iload=$bench(load)
-.csparam period=$bench(period) settle=10 window=20
+.csparam period=$bench(period) settle=8 window=6
 .ic v(vout)=$bench(precharge)
 .include $bench(root)/benches/pump.control)"}

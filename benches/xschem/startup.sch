@@ -24,6 +24,6 @@ C {isource.sym} 450 0 0 0 {name=Iload value="\{iload\}"}
 C {lab_pin.sym} 450 -30 0 0 {name=l11 lab=load}
 C {lab_pin.sym} 450 30 0 0 {name=l12 lab=0}
 C {code_shown.sym} 600 -200 0 0 {name=settings only_toplevel=true value="tcleval(.param period=$bench(period) iload=$bench(load) vic=$bench(precharge)
-.csparam period=$bench(period) precharged=30 started=45
+.csparam period=$bench(period) precharged=25 started=36
 .ic v(vout)=\{vic\}
 .include $bench(root)/benches/startup.control)"}

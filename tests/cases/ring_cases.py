@@ -158,6 +158,27 @@ def unlabelled(name):
     return cell
 
 
+def inner_body_net(labelled, name):
+    """A PMOS switch in a wrapper cell whose body ring is the inner net W1, labelled in the wrapper or not."""
+    layout = kit.new_layout()
+    inner = switch("hv_pmos", *SWITCHES["hv_pmos"], layout=layout, name=f"{name}_switch")
+    cell = kit.new_cell(name, layout)
+    cell.own_layout = layout
+    cell.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+
+    # copy the switch's labels to the wrapper, B renamed to W1 or left out
+    # Draw W1 as a bare label with no pin shape, because it is an inner net and no port of the cell.
+    for metal in ("Metal1", "Metal2"):
+        for shape in draw.shapes(inner, f"{metal}.text").each(db.Shapes.STexts):
+            text = db.Text(shape.text)
+            if text.string == "B":
+                if not labelled:
+                    continue
+                text.string = "W1"
+            draw.shapes(cell, f"{metal}.text").insert(text)
+    return cell
+
+
 def beside(name):
     """An NMOS beside closed rings rather than inside them."""
     cell = kit.new_cell(name)
@@ -186,6 +207,8 @@ CASES |= {
     "guard_missing_second": partial(pair, ("nmos", 2), ("pmos", 1)),
     "wrong_kind": wrong_kind,
     "unlabelled": unlabelled,
+    "pass_inner_body_net": partial(inner_body_net, True),
+    "inner_body_net_unlabelled": partial(inner_body_net, False),
     "beside": beside,
     "no_device": no_device,
     "empty": kit.new_cell,

@@ -1,7 +1,7 @@
 """Stand-ins for cp_doubler: its ports and probe nets, driven by sources whose answers are known"""
 
 PERIOD = 50e-9
-WINDOW_A, WINDOW_B, WINDOW_END = 500e-9, 1500e-9, 2500e-9  # 10 settling periods, two windows of 20
+WINDOW_A, WINDOW_B, WINDOW_END = 400e-9, 700e-9, 1000e-9  # 8 settling periods, two windows of 6
 
 
 def repeated(points, periods=52):

@@ -221,6 +221,19 @@ def compare(text, table, block):
     return differences
 
 
+def unresolved(text):
+    """(line number, line) of every size that xschem left unresolved in a netlist, such as w=? or a stray Xl=?."""
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("*"):
+            continue
+        # a question mark inside braces is an expression's own
+        bare = re.sub(r"\{[^}]*\}", "", line)
+        if "tcleval(" in line or any(word.endswith("=?") or word == "?" for word in bare.split()):
+            found.append((number, line.strip()))
+    return found
+
+
 def ports(text, block):
     found = subcircuits(text)
     if block not in found:
@@ -515,10 +528,23 @@ def main(argv=None):
     size.add_argument("out", type=Path, help="Tcl file to write")
     benches = commands.add_parser("bench", help="write the Tcl settings of the testbenches")
     benches.add_argument("out", type=Path, help="Tcl file to write")
+    resolved = commands.add_parser("resolved", help="fail a netlist or bench deck that holds an unresolved size")
+    resolved.add_argument("netlist", type=Path, help="the netlist or deck")
     check = commands.add_parser("check", help="hold a block's netlist to the sizing file and the port list")
     check.add_argument("block", choices=BLOCKS)
     check.add_argument("netlist", type=Path, help="the block's SPICE netlist")
     options = parser.parse_args(argv)
+    if options.command == "resolved":
+        if not options.netlist.is_file():
+            print(f"schematics: netlist {options.netlist} is missing", file=sys.stderr)
+            return 1
+        found = unresolved(options.netlist.read_text())
+        for number, line in found:
+            print(f"{options.netlist}:{number}: unresolved size: {line}", file=sys.stderr)
+        if found:
+            return 1
+        print(f"{options.netlist}: every size is resolved")
+        return 0
     try:
         table = read_sizing(options.sizing)
         if options.command == "draw":

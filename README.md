@@ -48,4 +48,5 @@ The limits files in `signoff/` are copies of the locked specification. `make loc
 | `make schematics` | draws the doublers' schematics again from `sizing.toml`, where a count of cells, stages or units changed |
 | `make sizing` | sizes both doublers with ngspice and rewrites `design/doubler/sizing.toml` and `doc/sizing_tables.rst` (`JOBS=N` runs N simulations side by side) |
 | `make bench` | times the generators and counts their shapes; gates nothing |
+| `make budget` | prints the CPU time of one run of each doubler bench at ss_hot, on the schematic and with every finger a device of its own; gates nothing |
 | `make clean` | removes `build/` |
