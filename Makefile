@@ -19,7 +19,7 @@ JOBS ?= $(shell nproc)
 GDS := $(CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.sp)
 
-XBENCHES := pump startup levelshift
+XBENCHES := pump startup levelshift loadstep stress
 XBENCH_DECKS := $(XBENCHES:%=build/benches/%.sp)
 
 BLOCKS := cp_doubler cp_latch_doubler
@@ -48,7 +48,7 @@ cells: $(GDS)
 $(GDS) &: $(STAMP) cells/draw_cells.py $(wildcard rampcell/*.py)
 	$(PY) cells/draw_cells.py --out build/gds
 
-benches: $(DECKS) $(XBENCH_DECKS)
+benches: $(DECKS) $(XBENCH_DECKS) build/benches/stress_probes.control
 
 $(DECKS) &: $(STAMP) benches/ron.py benches/cap_array.py
 	$(PY) benches/ron.py --out build/benches
@@ -80,6 +80,10 @@ build/netlists/%.spice: build/xschem/%_sizes.tcl $(SCHEMATICS)
 	  -o $(CURDIR)/build/netlists $*.sch > $(CURDIR)/build/xschem/$*.out 2>&1
 	! grep -i "error\|not found" build/xschem/$*.out
 	$(PY) $(XSCHEM_DIR)/schematics.py check $* $@
+
+# the stress bench's probe lines, for every device of the block's schematic
+build/benches/stress_probes.control: build/netlists/cp_doubler.spice benches/stress_probes.py
+	$(PY) benches/stress_probes.py $< $@
 
 build/xschem/bench.tcl: design/doubler/sizing.toml $(XSCHEM_DIR)/schematics.py $(STAMP)
 	$(PY) $(XSCHEM_DIR)/schematics.py bench $@

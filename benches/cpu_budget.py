@@ -13,10 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import split_fingers  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ("pump", "startup", "levelshift")
+BENCHES = ("pump", "startup", "levelshift", "loadstep", "stress")
 # the slowest corner to simulate, and each bench's supply in the signoff run
 CORNER = ("ss", 125, "cap_bcs")
-SUPPLY = {"pump": 1.2, "startup": 1.2, "levelshift": 1.08}
+SUPPLY = {"pump": 1.2, "startup": 1.2, "levelshift": 1.08, "loadstep": 1.2, "stress": 1.32}
 
 
 def top(bench):

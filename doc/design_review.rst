@@ -157,7 +157,7 @@ Layout plan review
    * - D3
      - The planned runs take about 57 minutes of simulation on two cores.
      - Each bench has a CPU budget measured on the extraction, and its counts are the least that the rows need.
-     - in part: the pump bench runs 20 periods and the startup bench 61 at 500 ps steps, and each has a budget of CPU-seconds per run measured on the schematic with its fingers split (``make budget``, CPU budget in the doubler's guide), planned at 38 minutes on two cores for the whole doubler run. Not built yet: the measurement on the extraction itself.
+     - in part: the pump bench runs 20 periods and the startup bench 61 at 200 ps steps, and each has a budget of CPU-seconds per run measured on the schematic with its fingers split (``make budget``, CPU budget in the doubler's guide), planned at 38 minutes on two cores for the whole doubler run. Not built yet: the measurement on the extraction itself.
    * - D4
      - The ring check accepts a body ring only on a labelled net, and the bodies on W1 and W2 are not labelled.
      - W1 and W2 join the probe list and the top cell's labels.

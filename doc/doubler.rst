@@ -46,7 +46,7 @@ Parts
      - a line of long-channel sg13_lv delay cells and a tapered chain of sg13_lv inverters on VDD
    * - level shifter
      - ``level_shifter``, one for each output switch
-     - a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, an sg13_hv inverter on VOUT that drives the output gate, and an sg13_hv NMOS (``LS_NS``) from the output gate to VSS driven by the gate phase
+     - a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, an sg13_hv inverter on VOUT that drives the output gate, whose pull-up ``LS_BP`` sits in the output switch's well W, and an sg13_hv NMOS (``LS_NS``) from the output gate to VSS driven by the gate phase
    * - well bias
      - ``well_bias``, one for each output switch
      - the two cross-connected well switches
@@ -163,11 +163,17 @@ The doubler's testbenches are drawn in xschem (``benches/xschem/pump.sch`` and `
      - VOUT precharged to the sizing's mean VOUT at tt for the supply, 8 settling periods, then windows A and B of 6 periods each (1 us in all), 100 ps steps
      - ``vout_min_v``, ``vout_avg_v``, ``ripple_mv``, ``efficiency_pct``, ``drift_mv``, ``turnoff_lead_ns``
    * - startup
-     - 25 precharged periods, whose last 5 give the settled VOUT, then 36 periods from every node at 0 V, 500 ps steps
+     - 25 precharged periods, whose last 5 give the settled VOUT, then 36 periods from every node at 0 V, 200 ps steps
      - ``t90_us``, ``vout_end_v``, ``start_ratio_pct``
    * - levelshift
      - VOUT held by a source at the precharge of the other benches, 6 periods; delays on the last whole period
      - ``ton_ns``, ``toff_ns``
+   * - loadstep
+     - 14 periods at 10 uA from the precharge, then the load steps to 100 uA in 10 ns at a rising clock edge, and 12 periods more
+     - ``vout_min_v``, ``light_drift_mv``
+   * - stress
+     - VDD on in 4 ns and a start from 0 V with no load for 16 periods, then 100 uA for 10, no load for 10 and 100 uA for 8, with 10 ns steps, 100 ps time steps
+     - ``hv_max_v``, ``lv_max_v``, ``well_forward_v``
 
 The pump figures are taken over window B. ``vout_avg_v`` is the mean VOUT, ``vout_min_v`` the least, and ``ripple_mv`` the peak to peak. ``drift_mv`` is the size of the change of the mean between windows A and B. ``efficiency_pct`` is the power into the load over the power drawn from VDD and from the CLK source. ``turnoff_lead_ns`` is read by ``benches/pump_post.py`` from the waveforms of B1, G1, B2 and G2: for every phase of each output switch in window B, the time from the gate's rise through VOUT less one threshold to the start of its bottom plate's fall, where the plate leaves its peak by 5% of VDD. The threshold is that of a 1/0.5 um hv PMOS at 100 nA per square, taken from the operating point of a fixture in the bench. ``t90_us`` is the first time at 0.9 of the settled VOUT of the same corner, and ``vout_end_v`` the least VOUT over the last 5 periods of the start from 0 V. ``start_ratio_pct`` is the mean VOUT over those 5 periods as a share of the settled VOUT. Both are means, because a trough over a mean reads about half the ripple under 100% on a start that has settled.
 
@@ -175,18 +181,61 @@ The pump figures are taken over window B. ``vout_avg_v`` is the mean VOUT, ``vou
 
 Every figure is printed in every run. Where a lead has no gate edge, or VOUT never reaches 0.9 of its settled value, the figure is printed past its limit (-1000 ns, 1e6 us) with a line that says why, so a broken block fails its rows and the run is never void. A precharged run that settles at 0 V or below gives a t90 of 1e6 us and a start ratio of 0, because every VOUT lies above 0.9 of a negative value.
 
+``vout_min_v`` of the load step bench is the least VOUT from the start of the step to the end of the run, and ``light_drift_mv`` the change of the mean VOUT at 10 uA between the two pairs of periods before the step, which shows that the light load had settled.
+
+The stress bench reads every terminal of every device. ``benches/stress_probes.py`` writes its probe lines into ``build/benches/stress_probes.control`` from the schematic netlist, so a device added later is probed without editing the bench. Each terminal is named by its net, resolved up the hierarchy to the node that ngspice uses in the bench, because extraction renumbers devices but keeps the schematic's net names. ``hv_max_v`` is the largest voltage between any two terminals of any sg13_hv device over the run, ``lv_max_v`` the same for the sg13_lv devices, and ``well_forward_v`` the largest forward voltage of any PMOS drain or source to its well, which is never negative. An ``echo`` line names the device and the terminal pair of each figure. VDD rises in 4 ns, before the first clock edge, because a supply that steps at the first time point with every node at 0 V couples spikes of 0.5 V through the whole block that no supply can make.
+
 ``ton_ns`` runs from P1 rising through VDD/2 to G1 falling through VOUT/2, and ``toff_ns`` from P1 falling through VDD/2 to G1 rising through VOUT less one threshold. A delay whose edges never come is printed as 1000 ns with a line that says why. The level shifter has no layout of its own, so its bench runs the whole block, as every bench must hold a listed cell.
 
 ``signoff/doubler.toml`` lists both blocks, the three benches and seven project rows: ``vout_avg`` (``pump.vout_avg_v`` at least 1.95 V), ``startup_vout`` (``startup.vout_end_v`` at least 1.95 V), ``turnoff_lead_low_supply`` and ``turnoff_lead_light_load`` (``pump.turnoff_lead_ns`` at least 0.5 ns at VDD 1.08 V and at 20 uA, in the runs that the stretch rows already make), ``startup_low_supply`` (``startup.start_ratio_pct`` at least 98% at every corner at VDD 1.08 V), and ``levelshift_ton`` and ``levelshift_toff``, each at most 2.8 ns at every corner at VDD 1.08 V. That bound leaves the 0.5 ns lead in a nest of 3.3 ns. The sizing's own nest is longer (``nest_ns`` in ``sizing.toml``), because its level shifter runs carry the wiring budget and reach VDD 1.32 V, and the rows keep the tighter bound. Until the layouts exist, signoff holds every row to the schematic, and the rows stand in ``signoff/pending`` because there is no extraction to hold them to.
+
+Stress
+------
+
+The stress bench found four couplings past the rails on the schematic, and three were mended in the drive side. The table gives the figures after the mends, from ``signoff run signoff/doubler.toml`` on this revision.
+
+.. list-table:: Stress rows on the schematic, worst over the corners
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - VDD 1.2 V
+     - VDD 1.32 V
+     - Where
+   * - ``stress_hv``
+     - 3.3 V
+     - 3.04 V
+     - 3.28 V
+     - ``LS_BP`` gate to its well W at no load, at ss -40 C
+   * - ``stress_lv``
+     - 1.65 V
+     - 1.56 V
+     - 1.72 V
+     - the output of a long-channel dead-time cell (``DT1B``, ``DT2B``) against the next stage
+   * - ``well_forward``
+     - 0.3 V
+     - 0.51 V
+     - 0.51 V
+     - a pump node ahead of its well (``MWA``) at the first plate edges of the start from 0 V
+
+The mends were these:
+
+- A weak long-channel cell drove a NOR input. The NOR's series PMOS couples its inner node into that input whenever the other input switches, and the sense inverter's output swung to -0.52 V (1.84 V across ``SE_P`` at VDD 1.32 V). A pair of gate-sized inverters now sits after the sense inverter and after the dead-time cells.
+- The first delay cell of each line took the fast edge of the plate phase, and its output rose 0.36 V over VDD. That cell and the first dead-time cell now have 0.5 um channels.
+- A rising pump node kicks its output gate up through the output switch's gate-drain capacitance, by 0.31 V over VOUT in steady state and 0.9 V at a start, which forward-biased the drain of the buffer's pull-up ``LS_BP`` in a well at VOUT. ``LS_BP`` now sits in the output switch's well W, the higher of the pump node and VOUT. This takes its gate-to-well voltage to 3.28 V at VDD 1.32 V, 20 mV under the limit, so the extraction must be watched there.
+
+Two rows stay unmet. At VDD 1.32 V even a gate-sized stage kicks the output of a long-channel cell by about 0.38 V, and the 1.65 V limit leaves only 0.33 V above a 1.32 V rail. The cells need load capacitance or another form. At the first plate edges of a start from 0 V a pump node rises by VDD before the well switches lift the well, and the well lags by up to 0.51 V. In steady state it lags by at most 0.25 V. Well switches of 6 um cut the start-up figure to 0.39 V, but raised the hv stress to 3.38 V, so they stay at 2 um.
+
+Note that the kit's process specification gives 3.3 V and 1.65 V as limits of VGS (sections HV-NMOS, HV-PMOS, NMOS and PMOS, the first two at 27 C and the least rated length), and the rows hold them between any two terminals. ``tests/test_kit_limits.py`` reads both from the kit's copy of that document and fails when either differs from the locked rows.
 
 CPU budget
 ----------
 
 CI must end within 60 minutes on two cores, and the project plans 55. ``make budget`` (``benches/cpu_budget.py``) prints the CPU time of one run of each bench at ss 125 C, one thread, on the schematic and on a stand-in for the extraction. The stand-in is the schematic netlist with every multi-finger device written as that many devices of one finger, as Magic extracts them (``benches/split_fingers.py``), which doubles the devices.
 
-The counts are the least that the rows need. At VDD 1.2 V the pump settles within 0.1 mV in 9 periods from the precharge at every corner tried (tt, ss 125 C, ss -40 C, ff -40 C), so 8 settling periods and windows of 6 hold the drift row with room. At VDD 1.08 V and ss -40 C it settles with a time constant of about 5.5 periods from a precharge 0.26 V high, so window B there still reads about 8 mV high, which only the stretch row ``vout_low_supply`` sees. The start from 0 V runs 36 periods, at least 25 after the slowest t90 (0.50 us, 10 periods, at ss -40 C and VDD 1.08 V), and the precharged part 25, which leaves its mean within about 2 mV of the settled VOUT at that corner.
+The counts are the least that the rows need. At VDD 1.2 V the pump settles within 0.1 mV in 9 periods from the precharge at every corner tried (tt, ss 125 C, ss -40 C, ff -40 C), so 8 settling periods and windows of 6 hold the drift row with room. At VDD 1.08 V and ss -40 C it settles with a time constant of about 5.5 periods from a precharge 0.26 V high, so window B there still reads about 8 mV high, which only the stretch row ``vout_low_supply`` sees. The start from 0 V runs 36 periods, at least 25 after the slowest t90 (0.50 us, 10 periods, at ss -40 C and VDD 1.08 V), and the precharged part 25, which leaves its mean within about 2 mV of the settled VOUT at that corner. The stress bench settles at no load within about 8 periods of its start, and its figures are the same to the printed digit with 44 periods as with 60.
 
-.. list-table:: CPU seconds of one run at ss 125 C (``make budget`` on this revision, one core to each run)
+.. list-table:: CPU seconds of one run at ss 125 C (``make budget`` on this revision, one core to each run, the stress bench before its counts were cut from 60 to 44 periods)
    :header-rows: 1
 
    * - Bench
@@ -196,36 +245,36 @@ The counts are the least that the rows need. At VDD 1.2 V the pump settles withi
      - Budget on the extraction
    * - pump
      - 20
-     - 12.2
-     - 29.9
-     - 35
+     - 14.6
+     - 27.2
+     - 30
    * - startup
      - 61
-     - 18.9
-     - 35.4
-     - 45
+     - 32.7
+     - 55.5
+     - 60
    * - levelshift
      - 6
-     - 7.5
-     - 16.6
-     - 20
-   * - loadstep (not built yet)
-     -
-     -
-     -
-     - 40
-   * - stress (not built yet)
-     -
-     -
-     -
-     - 100
+     - 11.5
+     - 19.9
+     - 25
+   * - loadstep
+     - 26
+     - 20.1
+     - 39.9
+     - 45
+   * - stress
+     - 44
+     - 59.7 for 60 periods
+     - 90.4 for 60 periods
+     - 75
    * - latch_pump (not built yet)
      -
      -
      -
-     - 35
+     - 30
 
-The planned doubler run on the extraction is then 45 pump runs (5 corners, 30 mismatch samples, 5 at VDD 1.08 V, 5 at 20 uA) of 35 s, 10 startup runs of 45 s, 5 level shifter runs of 20 s, 5 load step runs of 40 s, 10 stress runs of 100 s, 5 rival runs of 35 s, and the faults' 15 pump runs of 35 s with three extractions of about 3 minutes. That is 4,565 CPU-seconds, or 38 minutes on two cores. The build, pytest (6 min 17 s on two cores in the CI run of the previous revision), the primitives' run and the block's DRC, LVS and extraction are planned at 15 minutes beside it, so the whole run keeps to 55 minutes only if each bench stays within its budget.
+The planned doubler run on the extraction is then 45 pump runs (5 corners, 30 mismatch samples, 5 at VDD 1.08 V, 5 at 20 uA) of 30 s, 10 startup runs of 60 s, 5 level shifter runs of 25 s, 5 load step runs of 45 s, 10 stress runs of 75 s, 5 rival runs of 30 s, and the faults' 15 pump runs of 30 s with three extractions of about 3 minutes. That is 4,190 CPU-seconds, or 35 minutes on two cores. The build, pytest (6 min on two cores in the CI run of the previous revision), the primitives' run and the block's DRC, LVS and extraction are planned at 15 minutes beside it, so the whole run keeps to 55 minutes only if each bench stays within its budget.
 
 Figures
 -------

@@ -88,6 +88,8 @@ The sizing script then took in the wiring budget and ran its drive side on the r
      - 70.84
      - 69.86
 
-The prediction with the plates at their limits rose by 0.7 and 0.5 points, because the smaller flying capacitors carry less plate loss, while the schematic, which has no plate parasitics, lost 1.5 and 1.2 points to the larger droop. The least schematic figure is now 76.52% at ff_hot. The losses are in the tables of Doubler sizing.
+The stress bench then moved the drive side again (see Stress in the doubler's guide): buffers after the weak cells that drove NOR inputs, a shorter first cell in each delay line and dead-time loop, and four delay cells. On that revision the schematic gives 79.14% at tt and 77.18% at ss_hot, and the sizing 78.68% and 77.45% without plates, 70.31% and 69.84% with them at their limits. The output capacitor is 2 x 2 units of 55 um.
+
+After the first resizing, the prediction with the plates at their limits rose by 0.7 and 0.5 points, because the smaller flying capacitors carry less plate loss, while the schematic, which has no plate parasitics, lost 1.5 and 1.2 points to the larger droop. The least schematic figure is now 76.52% at ff_hot. The losses are in the tables of Doubler sizing.
 
 The next attempt is the second of the plan: bottom-plate recycling in the dead time, which moves each bottom plate half its swing on the other plate's charge and saves about half of the bottom-plate loss, some 9 uW or 2 points at ss_hot.

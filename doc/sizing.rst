@@ -66,7 +66,7 @@ A current drawn from VOUT costs 2 VDD times itself at the input, because the pum
 Level shifter and gate phases
 -----------------------------
 
-Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate. The buffer keeps the pair small, so little current flows while the pair fights its inputs. A 0.3/0.6 um sg13_hv NMOS from the output gate to VSS, driven by the gate phase itself, lets the block start from 0 V (see Start-up in the doubler's guide). It is part of every level shifter run below, so its load on the output gate is in the delays. For each output switch width the script tries nine sizes, from the least charge drawn at tt and ss_hot upwards, and keeps the first whose turn-on delay (gate phase up to the output gate at half VOUT) and turn-off delay (gate phase down to the output gate at VOUT less one threshold) are both within an eighth of the period less the 0.5 ns lead. Each size is run at ss_hot and ss_cold at VDD 1.08 and 1.32 V, each with VOUT at 2 VDD and at 2 VDD less 0.45 V, the distance of the VOUT row below 2 VDD at 1.2 V.
+Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate. The buffer keeps the pair small, so little current flows while the pair fights its inputs. A 0.3/0.6 um sg13_hv NMOS from the output gate to VSS, driven by the gate phase itself, lets the block start from 0 V (see Start-up in the doubler's guide). The buffer's pull-up sits in the output switch's well (see Stress in the doubler's guide). It is part of every level shifter run below, so its load on the output gate is in the delays. For each output switch width the script tries nine sizes, from the least charge drawn at tt and ss_hot upwards, and keeps the first whose turn-on delay (gate phase up to the output gate at half VOUT) and turn-off delay (gate phase down to the output gate at VOUT less one threshold) are both within an eighth of the period less the 0.5 ns lead. Each size is run at ss_hot and ss_cold at VDD 1.08 and 1.32 V, each with VOUT at 2 VDD and at 2 VDD less 0.45 V, the distance of the VOUT row below 2 VDD at 1.2 V.
 
 The clock driver makes two non-overlapping phases from CLK with two NOR gates. Two long-channel inverters in each feedback set the dead time between the bottom-plate phases. Each phase reaches its bottom-plate chain through a line of long-channel delay cells, and its gate phase is the NOR of the inverted phase and the inverted bottom plate. A gate phase therefore falls as soon as its phase falls, a line's delay before the plate. It rises only once the plate is seen high by an inverter with a weak pull-down, followed by as many pairs of short delay cells as the turn-on needs (none with the present sizes).
 

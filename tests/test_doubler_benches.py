@@ -164,3 +164,14 @@ def test_level_shifter_without_edges_prints_past_its_limit(tmp_path):
 def _held():
     """The VOUT at which the level shifter bench holds the block at VDD 1.2 V, from its printed operating point."""
     return schematics.precharge_at(schematics.read_sizing(), 1.2)
+
+
+def test_load_step_reads_the_least_vout_after_the_step_only(tmp_path):
+    figures, _ = run(tmp_path, "loadstep", standins.standin(standins.DIPPING))
+    assert figures["vout_min_v"] == pytest.approx(1.9, abs=0.001)
+    assert figures["light_drift_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_load_step_of_a_collapsed_pump_reads_past_its_limit(tmp_path):
+    figures, _ = run(tmp_path, "loadstep", standins.standin(standins.COLLAPSING))
+    assert figures["vout_min_v"] < 1.95

@@ -53,7 +53,7 @@ def test_committed_schematics_are_those_of_the_sizing():
 
 def test_probe_nets_are_named_in_both_blocks():
     names = schematics.probes()
-    assert names == ["B1", "B2", "G1", "G2", "N1", "N2", "P1", "P2", "W1", "W2"]
+    assert names == ["B1", "B2", "D1", "D2", "G1", "G2", "N1", "N2", "P1", "P2", "W1", "W2"]
     for block in schematics.BLOCKS:
         top = " ".join(" ".join(words) for words in schematics.subcircuits(netlist(block))[block][1])
         missing = [name for name in names if not re.search(rf"\b{name}\b", top)]

@@ -35,7 +35,8 @@ C {lab_pin.sym} -80 300 0 1 {name=l18 lab=ths}
 C {isource.sym} 100 300 0 0 {name=Ith value=200n}
 C {lab_pin.sym} 100 270 0 0 {name=l19 lab=thd}
 C {lab_pin.sym} 100 330 0 0 {name=l20 lab=0}
-C {code_shown.sym} 600 -200 0 0 {name=settings only_toplevel=true value="tcleval(.param period=$bench(period) iload=$bench(load)
+C {code_shown.sym} 600 -200 0 0 {name=settings only_toplevel=true value="tcleval(.param period=$bench(period) iload=$bench(load) vic=$bench(precharge)
 .csparam period=$bench(period) settle=8 window=6
-.ic v(vout)=$bench(precharge)
+.ic v(vout)=\{vic\}
+$bench(nodeset)
 .include $bench(root)/benches/pump.control)"}

@@ -26,4 +26,5 @@ C {lab_pin.sym} 450 30 0 0 {name=l12 lab=0}
 C {code_shown.sym} 600 -200 0 0 {name=settings only_toplevel=true value="tcleval(.param period=$bench(period) iload=$bench(load) vic=$bench(precharge)
 .csparam period=$bench(period) precharged=25 started=36
 .ic v(vout)=\{vic\}
+$bench(nodeset)
 .include $bench(root)/benches/startup.control)"}

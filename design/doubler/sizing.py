@@ -73,6 +73,10 @@ STEP_P = ("lv_pmos", 0.3, 0.5, 1)
 SHIFTER_CORES = ((1.0, 0.3), (2.0, 0.5), (4.0, 1.0))  # input NMOS, load PMOS, um
 BUFFER_SHARES = (20, 10, 5)  # output switch width over the buffer PMOS width
 SHIFTER_NMOS_L, SHIFTER_PMOS_L = 0.6, 0.5
+# The buffer's pull-up sits in the output switch's well, the higher of pump node and VOUT.
+# A rising pump node kicks the output gate up through the switch's gate-drain capacitance,
+# by 0.3 V over VOUT in steady state and 0.9 V at a start, which a well at VOUT would see as
+# a forward-biased drain.
 # The gate phase pulls its output gate low directly, beside the shifter's buffer. Below the
 # shifters' threshold, at a start from 0 V, the output gate would float and follow its pump
 # node, and the output switch would conduct in both phases.
@@ -384,7 +388,8 @@ class Shifter:
     buffer_n: float
     buffer_p: float
 
-    def devices(self, index):
+    def devices(self, index, well="vls"):
+        """The shifter's devices; the buffer's pull-up sits in the output switch's well, which is given."""
         prefix = f"LS{index}"
         p, pb, h, hb, g = f"p{index}", f"pb{index}", f"h{index}", f"hb{index}", f"g{index}"
         return [
@@ -393,7 +398,7 @@ class Shifter:
             (f"{prefix}_P", "hv_pmos", self.load_p, SHIFTER_PMOS_L, 1, hb, h, "vls", "vls"),
             (f"{prefix}_PB", "hv_pmos", self.load_p, SHIFTER_PMOS_L, 1, h, hb, "vls", "vls"),
             (f"{prefix}_BN", "hv_nmos", self.buffer_n, SHIFTER_NMOS_L, 1, g, h, "0", "0"),
-            (f"{prefix}_BP", "hv_pmos", self.buffer_p, SHIFTER_PMOS_L, 1, g, h, "vls", "vls"),
+            (f"{prefix}_BP", "hv_pmos", self.buffer_p, SHIFTER_PMOS_L, 1, g, h, "vls", well),
             (f"{prefix}_NS", "hv_nmos", START_PULL_DOWN_W, SHIFTER_NMOS_L, 1, g, p, "0", "0"),
         ]
 
@@ -530,8 +535,13 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
 
     # two delay cells in each feedback set the dead time between the bottom-plate phases
     for index in (1, 2):
-        add("clock driver", inverter(f"DT{index}A", f"f{index}", f"f{index}x", clock, DEAD_N, DEAD_P))
-        add("clock driver", inverter(f"DT{index}B", f"f{index}x", f"f{index}d", clock, DEAD_N, DEAD_P))
+        add("clock driver", inverter(f"DT{index}A", f"f{index}", f"f{index}x", clock, STEP_N, STEP_P))
+        add("clock driver", inverter(f"DT{index}B", f"f{index}x", f"f{index}y", clock, DEAD_N, DEAD_P))
+
+        # A weak long-channel cell never drives a NOR input. The NOR's series PMOS couples its
+        # inner node into that input, which the weak cell lets swing 0.5 V past the rails.
+        add("clock driver", inverter(f"DT{index}C", f"f{index}y", f"f{index}z", clock))
+        add("clock driver", inverter(f"DT{index}D", f"f{index}z", f"f{index}d", clock))
 
     taps = timing.fall
     for index in (1, 2):
@@ -539,9 +549,10 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
         # driver, so the long wire to it carries the phase from a NOR gate and no delay cell
         # drives more than its neighbour.
         line = [f"f{index}"] + [f"d{index}_{cell}" for cell in range(1, taps + 1)]
+        # the first cell takes the phase's fast edge, which would lift a long channel's output past VDD
         for cell in range(1, taps + 1):
-            add("bottom-plate driver", inverter(f"DL{index}_{cell:02d}", line[cell - 1], line[cell], drive,
-                                                DELAY_N, DELAY_P))
+            n, p = (STEP_N, STEP_P) if cell == 1 else (DELAY_N, DELAY_P)
+            add("bottom-plate driver", inverter(f"DL{index}_{cell:02d}", line[cell - 1], line[cell], drive, n, p))
 
         # bottom-plate chain
         stages = chain_stages(chain_length(taps, driver_w), driver_w)
@@ -557,9 +568,11 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
         for cell in range(1, timing.rise + 1):
             add("clock driver", inverter(f"SD{index}_{cell:02d}", seen[cell - 1], seen[cell], clock, STEP_N, STEP_P))
         add("clock driver", inverter(f"PI{index}", f"f{index}", f"f{index}b", clock))
-        add("clock driver", nor2(f"PN{index}", f"f{index}b", seen[-1], f"p{index}", clock))
+        add("clock driver", inverter(f"SB{index}A", seen[-1], f"s{index}_a", clock))
+        add("clock driver", inverter(f"SB{index}B", f"s{index}_a", f"s{index}_b", clock))
+        add("clock driver", nor2(f"PN{index}", f"f{index}b", f"s{index}_b", f"p{index}", clock))
         add("clock driver", inverter(f"PB{index}", f"p{index}", f"pb{index}", clock))
-        add("level shifter", shifter.devices(index))
+        add("level shifter", shifter.devices(index, f"w{index}"))
     return found
 
 
@@ -1345,6 +1358,18 @@ def size(spec, workers, say=functools.partial(print, flush=True)):
     for block, drive in (("cp_doubler", final), ("cp_latch_doubler", latch_drive)):
         if not all(value.usable for value in drive.values()):
             raise SizingError(f"{block}: the drive side of the chosen sizes misses its timing at a sizing corner")
+
+    # the output capacitor again, because the final delay line moves the conduction time
+    for out in out_arrays():
+        trial = dataclasses.replace(pump, out=out)
+        found = [predict(trial, sizer.data[name], final[name], spec, corner(spec, name)) for name in SIZING_CORNERS]
+        if all(value.ripple <= RIPPLE_SHARE * spec.ripple_max for value in found):
+            pump = trial
+            break
+    else:
+        raise SizingError(f"no output capacitor keeps the ripple within {RIPPLE_SHARE * spec.ripple_max * 1e3:g} mV "
+                          "with the final drive side")
+    say(f"output capacitor with the final drive side: {pump.out.rows} x {pump.out.columns} of {pump.out.side:g} um")
     predictions = {}
     for plates in (True, False):
         predictions[("cp_doubler", plates)] = {

@@ -35,6 +35,8 @@ def standin(vout, gate_rise=29.05e-9, vdd_ohm=6e3, clock_ohm=36e3, switching=Tru
             lines.append(f"V{net} {net} VSS {repeated(points, 1)}")
         else:
             lines.append(f"V{net} {net} VSS {repeated(points)}")
+    # the nets that the benches' operating point starts from
+    lines += [f"R{net} {net} VSS 1meg" for net in ("d1", "d2", "n1", "n2")]
     return "\n".join(lines + [".ends"])
 
 
@@ -54,3 +56,6 @@ RIPPLING = "B:2.0 + 0.025 * (sin(2 * 3.14159265 * time / 50n) > 0 ? 1 : -1) - ({
 SHORT = "B:{vic} > 1 ? 2.0 : min(2.0 * time / 1u, 1.958)"
 # a pump that collapses below 0 V in both runs, as with a flying capacitor open
 COLLAPSED = "B:{vic} > 1 ? -0.7 : -0.7 * min(time / 1u, 1)"
+
+# VOUT of the load step bench: a dip to 1.5 V before the step at 705 ns, and one to 1.9 V after it
+DIPPING = ("pwl(0 2.3 300n 2.3 310n 1.5 320n 2.3 705n 2.3 800n 1.9 900n 2.0 1500n 2.0)")

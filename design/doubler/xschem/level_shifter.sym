@@ -25,3 +25,6 @@ T {VOUT} 55 -6 0 1 0.2 0.2 {}
 L 4 80 20 60 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
 T {VSS} 55 14 0 1 0.2 0.2 {}
+L 4 80 40 60 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=W dir=inout}
+T {W} 55 34 0 1 0.2 0.2 {}

@@ -44,7 +44,7 @@ def read_sizing(path=SIZING):
 
 def key(name):
     """Size key of a device: its name without the phase index of a part drawn twice."""
-    for pattern, replace in ((r"^(DRV|LS|DL|SE|SD|PI|PN|PB)[12]", r"\1"), (r"^M([NPW])[12]", r"M\1"),
+    for pattern, replace in ((r"^(DRV|LS|DL|SE|SD|SB|PI|PN|PB)[12]", r"\1"), (r"^M([NPW])[12]", r"M\1"),
                              (r"^C[12]$", "CF")):
         if re.match(pattern, name):
             return re.sub(pattern, replace, name)
@@ -123,6 +123,8 @@ def bench(table):
         raise SchematicError(f"the sizing file has no operating point ({error})") from None
     lines = [f"# {MARK}", "array unset bench", f"set bench(period) {period:g}n", f"set bench(load) {load:g}u",
              f"set bench(precharge) {{{precharge(table)}}}",
+             "# a start for the operating point: the plate phases as the low clock sets them, pump nodes at VDD",
+             "set bench(nodeset) {.nodeset v(xdut.d1)={vdd} v(xdut.d2)=0 v(xdut.n1)={vdd} v(xdut.n2)={vdd}}",
              "# signoff and the tests put the project's folder in place of $ROOT",
              "set bench(root) {$ROOT}"]
     return "\n".join(lines) + "\n"
@@ -345,7 +347,9 @@ def phases():
     nor2(sheet, "NO2", "clkb", "f1d", "F2")
     for index in (1, 2):
         inverter(sheet, f"DT{index}A", f"F{index}", f"f{index}x")
-        inverter(sheet, f"DT{index}B", f"f{index}x", f"f{index}d")
+        inverter(sheet, f"DT{index}B", f"f{index}x", f"f{index}y")
+        inverter(sheet, f"DT{index}C", f"f{index}y", f"f{index}z")
+        inverter(sheet, f"DT{index}D", f"f{index}z", f"f{index}d")
     return sheet
 
 
@@ -357,8 +361,10 @@ def gate_phase(count):
     inverter(sheet, "SE", "B", seen[0])
     for cell in range(1, count["sense"] + 1):
         inverter(sheet, f"SD_{cell:02d}", seen[cell - 1], seen[cell])
+    inverter(sheet, "SBA", seen[-1], "s_a")
+    inverter(sheet, "SBB", "s_a", "s_b")
     inverter(sheet, "PI", "F", "fb")
-    nor2(sheet, "PN", "fb", seen[-1], "P")
+    nor2(sheet, "PN", "fb", "s_b", "P")
     inverter(sheet, "PB", "P", "PB")
     return sheet
 
@@ -392,14 +398,15 @@ def bottom_driver(count):
 
 def level_shifter():
     sheet = Sheet("Level shifter: output gate from 0 to VOUT")
-    for net, direction in (("P", "in"), ("PB", "in"), ("G", "out"), ("VOUT", "inout"), ("VSS", "inout")):
+    for net, direction in (("P", "in"), ("PB", "in"), ("G", "out"), ("VOUT", "inout"), ("VSS", "inout"),
+                           ("W", "inout")):
         sheet.port(net, direction)
     sheet.mos("LS_N", "hv_nmos", "LS_N", "hb", "P", "VSS", "VSS")
     sheet.mos("LS_NB", "hv_nmos", "LS_NB", "h", "PB", "VSS", "VSS")
     sheet.mos("LS_P", "hv_pmos", "LS_P", "hb", "h", "VOUT", "VOUT")
     sheet.mos("LS_PB", "hv_pmos", "LS_PB", "h", "hb", "VOUT", "VOUT")
     sheet.mos("LS_BN", "hv_nmos", "LS_BN", "G", "h", "VSS", "VSS")
-    sheet.mos("LS_BP", "hv_pmos", "LS_BP", "G", "h", "VOUT", "VOUT")
+    sheet.mos("LS_BP", "hv_pmos", "LS_BP", "G", "h", "VOUT", "W")
     sheet.mos("LS_NS", "hv_nmos", "LS_NS", "G", "P", "VSS", "VSS")
     return sheet
 
@@ -451,7 +458,8 @@ def top(latch, parts):
                    {"IN": f"D{index}", "B": f"B{index}", **supplies})
         if not latch:
             sheet.part(f"xshifter{index}", "level_shifter", parts["level_shifter"],
-                       {"P": f"P{index}", "PB": f"PB{index}", "G": f"G{index}", "VOUT": "VOUT", "VSS": "VSS"})
+                       {"P": f"P{index}", "PB": f"PB{index}", "G": f"G{index}", "VOUT": "VOUT", "VSS": "VSS",
+                        "W": f"W{index}"})
         sheet.part(f"xwell{index}", "well_bias", parts["well_bias"], {"N": f"N{index}", "VOUT": "VOUT", "W": f"W{index}"})
     core = "latch_pump_core" if latch else "pump_core"
     nets = {net: net for net, _ in parts[core].ports}
