@@ -10,10 +10,10 @@ STAMP := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 CELLS := test_switch_hv_nmos test_switch_hv_pmos test_switch_lv_nmos test_switch_lv_pmos \
-	test_tap_ring_p test_tap_ring_n test_cap_array
-BENCHES := ron_hv_nmos ron_hv_pmos ron_lv_nmos ron_lv_pmos cap_array
+	test_tap_ring_p test_tap_ring_n test_cap_array test_inverter test_nor2
+BENCHES := ron_hv_nmos ron_hv_pmos ron_lv_nmos ron_lv_pmos cap_array inverter nor2
 
-RING_CELLS := $(filter test_switch_%,$(CELLS))
+RING_CELLS := $(filter test_switch_% test_inverter test_nor2,$(CELLS))
 JOBS ?= $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -45,14 +45,16 @@ $(STAMP): pyproject.toml
 cells: $(GDS)
 
 # one run draws every test cell
-$(GDS) &: $(STAMP) cells/draw_cells.py $(wildcard rampcell/*.py)
+# the gate test cells take their sizes from the doubler's sizing
+$(GDS) &: $(STAMP) cells/draw_cells.py $(wildcard rampcell/*.py) design/doubler/sizing.toml
 	$(PY) cells/draw_cells.py --out build/gds
 
 benches: $(DECKS) $(XBENCH_DECKS) build/benches/stress_probes.control
 
-$(DECKS) &: $(STAMP) benches/ron.py benches/cap_array.py
+$(DECKS) &: $(STAMP) benches/ron.py benches/cap_array.py benches/gates.py design/doubler/sizing.toml
 	$(PY) benches/ron.py --out build/benches
 	$(PY) benches/cap_array.py --out build/benches
+	$(PY) benches/gates.py --out build/benches
 
 # doubler sizing; its outputs are committed, so it runs only when asked
 sizing: $(STAMP)
@@ -104,7 +106,7 @@ test: pytest rings signoff
 pytest: all
 	$(PY) -m pytest -v
 
-# ring check on every switch test cell; a tap ring's cell has no guard ring by design
+# ring check on every switch and gate test cell; a tap ring's cell has no guard ring by design
 rings: cells
 	@status=0; for cell in $(RING_CELLS); do \
 	  $(PY) -m rampcell.check.rings build/gds/$$cell.gds $$cell || status=1; \

@@ -2,8 +2,10 @@
 
 import argparse
 import sys
+import tomllib
+from pathlib import Path
 
-from rampcell import KitError, cap_array, kit, switch, tap_ring
+from rampcell import KitError, cap_array, inverter, kit, nor2, switch, tap_ring
 from rampcell.tap_ring import well_margin
 from rampcell.output import folder, replace
 
@@ -15,9 +17,64 @@ TEST_CELLS = {
     "test_tap_ring_p": lambda name: ringed_device("lv_nmos", "ptap", name),
     "test_tap_ring_n": lambda name: ringed_device("lv_pmos", "ntap", name),
     "test_cap_array": lambda name: ringed_array(name),
+    "test_inverter": lambda name: inverter(**gate_sizes(["DL1_02_N"], ["DL1_02_P"]), name=name),
+    "test_nor2": lambda name: nor2(**gate_sizes(["NO1_NA", "NO1_NB"], ["NO1_PA", "NO1_PB"]), name=name),
 }
 RING_GAP = 1.0  # um from the array's Metal5 to its ptap ring
 DEVICE_GAP = 0.5  # um from a small device's metal to its tap ring, as switch leaves it
+SIZING = Path(__file__).resolve().parents[1] / "design" / "doubler" / "sizing.toml"
+BLOCK = "cp_doubler"
+
+
+def doubler_devices(names, path=None):
+    """{name: (kind, w, l, fingers)} of devices in the doubler's sizing; ValueError naming what is wrong."""
+    path = path or SIZING
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise ValueError(f"cannot read the sizing {path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"the sizing {path} is no valid TOML: {error}") from None
+    block = data.get(BLOCK)
+    entries = block.get("device") if isinstance(block, dict) else None
+    if not isinstance(entries, list):
+        raise ValueError(f"the sizing {path} has no [[{BLOCK}.device]] entries")
+
+    # look each device up by name
+    found = {}
+    for name in names:
+        entry = next((item for item in entries if isinstance(item, dict) and item.get("name") == name), None)
+        if entry is None:
+            raise ValueError(f"the sizing {path} has no device {name} in [[{BLOCK}.device]]")
+        missing = [key for key in ("kind", "w_um", "l_um", "fingers") if key not in entry]
+        if missing:
+            raise ValueError(f"device {name} in the sizing {path} has no {', '.join(missing)}")
+        for key, kinds in (("w_um", (int, float)), ("l_um", (int, float)), ("fingers", int)):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], kinds):
+                raise ValueError(f"device {name} in the sizing {path} has {key} = {entry[key]!r}, not a number")
+        found[name] = (entry["kind"], entry["w_um"], entry["l_um"], entry["fingers"])
+    return found
+
+
+def gate_sizes(nmos, pmos, path=None):
+    """Keyword sizes of a gate from its devices in the sizing, every NMOS alike and every PMOS alike."""
+    path = path or SIZING
+    devices = doubler_devices(nmos + pmos, path)
+    for names, kind in ((nmos, "lv_nmos"), (pmos, "lv_pmos")):
+        for name in names:
+            if devices[name][0] != kind:
+                raise ValueError(f"device {name} is {devices[name][0]!r} in the sizing {path}, where the gate "
+                                 f"draws {kind}")
+            if devices[name] != devices[names[0]]:
+                raise ValueError(f"devices {names[0]} and {name} differ in the sizing {path}, where the gate "
+                                 "draws them alike")
+    _, n_width, length, n_fingers = devices[nmos[0]]
+    _, p_width, p_length, p_fingers = devices[pmos[0]]
+    if p_length != length:
+        raise ValueError(f"devices {nmos[0]} and {pmos[0]} have lengths of {length} and {p_length} um in the "
+                         f"sizing {path}, where the gate draws one length")
+    return {"n_width": n_width, "p_width": p_width, "length": length, "n_fingers": n_fingers,
+            "p_fingers": p_fingers}
 
 
 def ringed_device(kind, ring, name):

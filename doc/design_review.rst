@@ -193,11 +193,11 @@ Review of the third turn's issues
    * - I4
      - One pair of rings cannot enclose a row of CMOS gates.
      - The NMOS of a row share one pair of rings and the PMOS another.
-     - not built yet (inverter and nor2)
+     - in part: ``inverter`` and ``nor2`` draw their devices without rings in a row of fixed height with ``ring_row`` for one pair of rings round each kind, and the ring check passes two devices in one pair of rings (``pass_shared_nmos``, ``pass_shared_pmos`` in ``tests/test_rings.py``) and the test cells of both gates. Not built yet: a row of gates in the doubler's layout.
    * - I5
      - A delay row bounded only from above, at fan-out four, fails a correct delay cell and passes a fast one.
      - Each gate is timed into its real load inside a window from the sizing's least to greatest delay.
-     - not built yet (inverter and nor2 rows)
+     - ``inverter_delay`` and ``nor2_delay`` in ``signoff/primitives.toml``, each bounded on both sides from ``[cp_doubler.gate_delays]`` of ``sizing.toml``, with the gates between copies of their neighbours in the block. The extracted delay cell misses its upper bound (3.65 ns at ss 125 C), which stands in ``signoff/pending``.
 
 Bench plan review
 -----------------

@@ -140,6 +140,142 @@ A wrong input raises ``ValueError`` with the rule that it breaks, before any sha
 
 The least side is set by TM1.a rather than the kit's 1.14 um (MIM.a). Below 2.40 um the PCell fits one TopVia1 per row, and its top plate is then 1.26 um wide, under the 1.64 um that TM1.a allows. The kit's KLayout DRC deck (``run_drc.py --no_density``, outside signoff) found a 1.14 um unit in violation of TM1.a, and found nothing in arrays of 1 x 1 units of 2.40 um, 2 x 3 of 2.40 x 7.30 um, 2 x 5 of 20 x 40 um, 1 x 2 of 100 x 56.25 um and 3 x 3 of 75 x 75 um.
 
+inverter
+--------
+
+``inverter(n_width, p_width, length, n_fingers=1, p_fingers=1)`` draws a CMOS inverter of an lv NMOS and an lv PMOS, with the widths and the common length in micrometres. Each device is drawn by ``switch`` without its rings. The NMOS is placed at the bottom with its source bus run down to the VSS rail, and the PMOS is mirrored above it with its source bus run up to the VDD rail, so the two drain buses face each other and one Metal2 line joins them. A Metal2 line on the left joins the two gates, each through a Via1 pad on the left bar of its gate.
+
+The NMOS lies in a ptap body ring on VSS, inside an ntap guard ring in its own n-well ring on VDD. The PMOS lies in an ntap body ring in its n-well on VDD, inside a ptap guard ring on VSS. Every ring is contacted on Metal1 all round, so A and Y cross the rings on Metal2. Poly never crosses a ring, because poly over a tap would form a device. Each source stub has Via1 cuts where it crosses its body ring. A Metal2 tie on the left runs from the VSS rail over the NMOS body ring up to the PMOS guard ring, and one on the right runs from the NMOS guard ring over the PMOS body ring up to the VDD rail, with a via on each ring of its own net.
+
+.. code-block:: python
+
+   from rampcell import inverter
+
+   cell = inverter(0.15, 0.3, 2.0, name="delay_cell")
+   cell.layout().write("delay_cell.gds")
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - A
+     - Metal2
+     - line between the two gate pads, left of the devices
+   * - Y
+     - Metal2
+     - line between the two drain buses
+   * - VDD
+     - Metal2
+     - top rail, with the PMOS source, the PMOS body ring and the NMOS guard ring
+   * - VSS
+     - Metal2
+     - bottom rail, with the NMOS source, the NMOS body ring and the PMOS guard ring
+
+The keyword arguments are ``layout`` (a layout to draw into, otherwise a new one), ``name`` (the cell's name) and ``rings`` (True). The source and drain buses are 0.3 um wide. The rings are 0.5 um wide, with the 0.5 um gap that ``switch`` leaves by default between a device and its body ring and between the rings.
+
+Every gate is drawn to one row, 15.89 um from the bottom of the VSS rail to the top of the VDD rail (``rampcell.inverter.HEIGHT``). A finger of up to 2.0 um (``MAX_FINGER``) fits at any length and number of fingers, and only the cell's width changes. The rails are 0.5 um of Metal2 over the outer sides of the guard rings. ``rampcell.inverter.row()`` gives the heights in nm, and the table gives them in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - Contents
+   * - 0
+     - 0.50
+     - VSS rail over the lower side of the NMOS guard ring
+   * - 1.27
+     - 1.77
+     - lower side of the NMOS body ring
+   * - 2.27
+     - 5.29
+     - NMOS, its source bus at the bottom
+   * - 5.79
+     - 6.29
+     - upper side of the NMOS body ring
+   * - 7.06
+     - 7.56
+     - upper side of the NMOS guard ring
+   * - 8.33
+     - 8.83
+     - lower side of the PMOS guard ring
+   * - 9.36
+     - 14.86
+     - n-well of the PMOS and their body ring
+   * - 9.60
+     - 10.10
+     - lower side of the PMOS body ring
+   * - 10.60
+     - 13.62
+     - PMOS, mirrored, its source bus at the top
+   * - 14.12
+     - 14.62
+     - upper side of the PMOS body ring
+   * - 15.39
+     - 15.89
+     - VDD rail over the upper side of the PMOS guard ring
+
+With ``rings=False`` you get the row form, which holds the bare devices, their wiring, the rails, the PMOS n-well and the pins, and no ring, tie or via to a ring. The cell runs from x = 0 to its width, with 0.15 um from its outermost metal to each side. Gates placed side by side at their widths therefore abut, and their rails and n-wells join. Draw the rings round every NMOS and every PMOS of the row with ``rampcell.inverter.ring_row(cell, left, right, row())``, where ``left`` and ``right`` are the inner edges of the body rings in nm, 0.5 um outside the row's outermost metal. It also draws the rails across the rings and ties the rings to them at the ends of the row, as in the ringed gate. A row of five abutted gates drawn this way (three inverters and two NOR gates, from 0.15/0.3 um at 2 um to 4.5/8 um in 3 and 4 fingers at 0.5 um) was clean in the kit's KLayout DRC deck, run outside signoff with the commands that signoff uses, and passed the ring check with VDD and VSS labelled on its rails. So were nine ringed gates at the edges of the refusals below, among them 0.15/0.15 um and 0.3/0.3 um inverters at 0.13 and 0.19 um and 2.0 um fingers.
+
+A wrong input raises ``ValueError`` with the rule that it breaks, before any shape is drawn. Each device is first checked by ``switch``'s own check, so every refusal of ``switch`` applies, such as ``nmos_minW``, ``pmos_minL``, grid and fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Rule named in the error
+   * - any size that ``switch`` refuses for lv_nmos or lv_pmos
+     - as for ``switch``
+   * - a finger over 2.0 um
+     - row height
+   * - a finger under 0.43 um whose widened columns come closer than 0.18 um
+     - M1.d
+
+Note that the source and drain columns that ``switch`` draws over a finger under 0.43 um are 0.21 um wide and too short for the 0.09 um2 of M1.d. ``inverter`` and ``nor2`` widen each column towards the channel until it meets M1.d. A short channel may leave no room for that, so a single 0.3 um finger needs a length of at least 0.19 um. A 0.15 um finger fits at 0.13 um, because the PCell's contacts sit further from its gate.
+
+The test cell ``test_inverter`` is the long-channel delay cell of the bottom-plate driver. ``cells/draw_cells.py`` takes its sizes from ``DL1_02_N`` and ``DL1_02_P`` in the ``[[cp_doubler.device]]`` entries of ``design/doubler/sizing.toml`` (lv_nmos 0.15/2 um and lv_pmos 0.3/2 um, one finger each, on this revision). A missing or unreadable sizing, a missing device or a missing size stops the drawing with one error line that names it. ``cells/test_inverter.spice`` holds the same sizes under the same device names, and ``tests/test_inverter.py`` holds the two files together. The cell is 8.69 x 16.16 um. In ``signoff run signoff/primitives.toml --only drc,lvs`` on this revision it is clean in DRC, and matches its schematic in LVS with 2 devices and 4 ports. ``make rings`` passes both devices, and ``--only pex`` extracts it with 12.9 fF of wiring capacitance.
+
+nor2
+----
+
+``nor2(n_width, p_width, length, n_fingers=1, p_fingers=1)`` draws a two-input NOR in the inverter's row. The NMOS of A and of B lie side by side at the bottom, in parallel between Y and VSS. Above them the PMOS of A lies between VDD and the inner node X, and the PMOS of B between X and Y. Both NMOS are drawn with ``n_width`` and ``n_fingers``, and both PMOS with ``p_width`` and ``p_fingers``.
+
+The A gates are joined on Metal2 from pads on their left bars, and the B gates from pads on their right bars. The drain buses of the two NMOS are joined by a Metal2 strip at their own height, and a Metal2 line runs from it up to the drain bus of the B PMOS, which is mirrored like the other. X runs on Metal2 between the two PMOS, from the drain bus of the A PMOS at the bottom to the source bus of the B PMOS at the top. Both NMOS share one pair of rings and both PMOS another, drawn and tied by ``ring_row`` as for the inverter.
+
+.. code-block:: python
+
+   from rampcell import nor2
+
+   cell = nor2(0.5, 2.0, 0.13, name="phase_nor")
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - A
+     - Metal2
+     - gates of the left NMOS and of the PMOS at VDD
+   * - B
+     - Metal2
+     - gates of the right NMOS and of the PMOS at the output
+   * - Y
+     - Metal2
+     - both NMOS drains and the drain of the PMOS of B
+   * - VDD
+     - Metal2
+     - top rail, the PMOS body ring and the NMOS guard ring
+   * - VSS
+     - Metal2
+     - bottom rail, the NMOS body ring and the PMOS guard ring
+
+The keyword arguments, the row form with ``rings=False`` and the refusals are those of ``inverter``. The two columns are 0.5 um apart between their gate bars.
+
+The test cell ``test_nor2`` is the phase NOR ``NO1`` of the clock driver, with its sizes from ``NO1_NA``, ``NO1_NB``, ``NO1_PA`` and ``NO1_PB`` in ``sizing.toml`` (lv_nmos 0.5/0.13 um and lv_pmos 2.0/0.13 um, one finger each, on this revision). ``draw_cells.py`` refuses a sizing in which the two NMOS or the two PMOS differ. The cell is 9.00 x 16.16 um. In ``signoff run signoff/primitives.toml --only drc,lvs`` on this revision it is clean in DRC, and matches ``cells/test_nor2.spice`` in LVS with 4 devices and 5 ports. ``make rings`` passes all four devices, and ``--only pex`` extracts it with 17.7 fF of wiring capacitance.
+
 Test cells
 ----------
 
@@ -180,6 +316,14 @@ Test cells
      - 2 x 2 units of 50 x 50 um in a ptap ring (VSS)
      - PLUS MINUS VSS
      - ``cap_array_c``, ``cap_array_bottom_parasitic``, ``cap_array_top_parasitic``
+   * - test_inverter
+     - the delay cell ``DL1_02``, lv 0.15/2 and 0.3/2 um, in its rings
+     - A Y VDD VSS
+     - ``inverter_threshold``, ``inverter_delay``
+   * - test_nor2
+     - the phase NOR ``NO1``, lv 0.5/0.13 and 2.0/0.13 um, in its rings
+     - A B Y VDD VSS
+     - ``nor2_threshold``, ``nor2_delay``
 
 Each on-resistance bench biases its switch as it sits in the pump and reads the resistance with 10 mV across the channel. The table gives the figures on the extracted netlist with resistance (``parasitics = "rc"``) from ``signoff run signoff/primitives.toml``, and the schematic's figure at ss 125 C from ``signoff sim signoff/primitives.toml BENCH --schematic``, both run on this revision. The straps add 1 to 2 ohm. Note that the hv PMOS row's text gives 533 ohm for the schematic, where this run reads 516.8 ohm.
 
@@ -255,6 +399,36 @@ The table gives the figures of ``signoff run signoff/primitives.toml`` on the ex
      - 0.088
      - 1.5
 
+The gate benches are plain decks that ``benches/gates.py`` writes from ``sizing.toml``. Each places its test cell as the gate sits in the doubler. The delay cell is driven by a copy of the cell before it in the line and loads a copy of the one after it. The NOR is driven on A by the clock's 0.2 ns edges and on B through a gate-sized inverter, and loads copies of its three gates and the 40 fF wiring budget of D1. Each prints ``delay_ns`` for both output edges (the NOR's fall from A and its rise from B, as in the block), from the input through VDD/2 to the output through VDD/2, and ``threshold_v``, the input at which the output crosses VDD/2 in a DC sweep (the NOR with B at VSS). An edge that never comes is printed as 1000 ns and a threshold never crossed as -1 V, each with a line that says why.
+
+The threshold rows allow 0.4 to 0.6 VDD. A delay cell's output moves at about 0.58 V/ns through its middle at the sizing's fastest condition, so a threshold 0.1 VDD off the middle moves each edge of the delay line by about 0.2 ns, within the 0.3 ns that the sizing keeps over the turn-off lead. The delay rows hold the least and greatest delay that the sizing measured for the same gate in its drive-side runs over every corner and supply, widened by 10% (``[cp_doubler.gate_delays]`` in ``sizing.toml``). At tt the bench on the schematic reads 0.877 and 1.673 ns for the delay cell's fall and rise against 0.892 and 1.662 ns in the sizing's run, and 0.239 and 0.185 ns for the NOR against 0.236 and 0.190 ns.
+
+.. list-table:: Gate rows in ``signoff run signoff/primitives.toml`` on this revision, least to greatest over the corners
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+   * - inverter_threshold
+     - 0.48 to 0.72 V
+     - 0.476 to 0.528 V
+     - 0.476 to 0.528 V
+   * - inverter_delay
+     - 0.592 to 2.841 ns
+     - 0.649 to 2.222 ns
+     - 1.064 to 3.646 ns
+   * - nor2_threshold
+     - 0.48 to 0.72 V
+     - 0.635 to 0.684 V
+     - 0.635 to 0.684 V
+   * - nor2_delay
+     - 0.129 to 0.397 ns
+     - 0.142 to 0.306 ns
+     - 0.161 to 0.328 ns
+
+Two rows miss. The delay cell's threshold is 0.476 V at ff 125 C, 4 mV under 0.4 VDD, because its 0.3/2 um PMOS is weak against its 0.15/2 um NMOS there. After extraction the delay cell takes up to 3.65 ns at ss 125 C, against 2.22 ns on its schematic. Its layout adds 2.45 fF between A and Y and about 2 fF from each to the rails, and its drains' junctions, on a cell whose own gate load is about 8 fF. The sizing's drive-side runs hold the wiring between the parts but not this, so the delay line of the block would run slow by the same measure. Both stand in ``signoff/pending``.
+
 Ring check
 ----------
 
@@ -280,6 +454,6 @@ The check prints a line for each device and each ring, then a summary.
    * - 2
      - the file is missing or is no readable layout, or it holds no cell of that name
 
-``make test`` runs the check on every test cell that holds a MOS device, which are the four switch cells. The test layouts of ``tests/test_rings.py`` are drawn by ``tests/cases/ring_cases.py``, and include a segment left out of each ring of each switch kind, a gap of one 5 nm grid step in diffusion, implant and well, a ptap guard ring around an NMOS, and two devices of which one lacks its guard ring, drawn in either order.
+``make test`` runs the check on every test cell that holds a guard ring, which are the four switch cells and the two gate cells. The test layouts of ``tests/test_rings.py`` are drawn by ``tests/cases/ring_cases.py``, and include a segment left out of each ring of each switch kind, a gap of one 5 nm grid step in diffusion, implant and well, a ptap guard ring around an NMOS, and two devices of which one lacks its guard ring, drawn in either order.
 
 Two faults in ``signoff/primitives.toml`` plant a bug in ``switch`` that leaves out the left side of its guard ring, or of its body tap ring, and each must make the check fail on ``test_switch_hv_pmos``. With either fault the four switch cells stay clean in the kit's DRC deck and in LVS (``signoff run signoff/primitives.toml --only drc,lvs`` on a patched copy), which is why the ring check exists. The check does not yet trace a guard ring to its supply by name. That comes with the doubler's layout.

@@ -70,7 +70,7 @@ Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg
 
 The clock driver makes two non-overlapping phases from CLK with two NOR gates. Two long-channel inverters in each feedback set the dead time between the bottom-plate phases. Each phase reaches its bottom-plate chain through a line of long-channel delay cells, and its gate phase is the NOR of the inverted phase and the inverted bottom plate. A gate phase therefore falls as soon as its phase falls, a line's delay before the plate. It rises only once the plate is seen high by an inverter with a weak pull-down, followed by as many pairs of short delay cells as the turn-on needs (none with the present sizes).
 
-The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers), then takes cells away again while that still holds, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires 0.5 ns between the bottom-plate phases at every condition.
+The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers), then takes cells away again while that still holds, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires 0.5 ns between the bottom-plate phases at every condition. The same runs time both edges of the delay cell ``DL1_02`` and of the phase NOR ``NO1`` into their loads, and ``[cp_doubler.gate_delays]`` keeps the least and greatest of each over the conditions, from which the primitives' delay rows take their windows.
 
 Wiring budget
 -------------

@@ -31,7 +31,7 @@ def test_deck_has_a_title_and_follows_vdd(name):
 def test_every_bench_is_in_the_signoff_configuration():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     decks = {bench["name"]: bench["deck"] for bench in config["bench"]}
-    assert decks == {name: f"build/benches/{name}.sp" for name in [*ron.BENCHES, "cap_array"]}
+    assert decks == {name: f"build/benches/{name}.sp" for name in [*ron.BENCHES, "cap_array", "inverter", "nor2"]}
 
 
 @pytest.mark.parametrize("name, drain", [

@@ -10,7 +10,8 @@ from rampcell.check import rings
 
 ring_cases = load("tests/cases/ring_cases.py")
 
-PASSING = ["pass_hv_nmos", "pass_hv_pmos", "pass_lv_nmos", "pass_lv_pmos", "pass_pair", "pass_inner_body_net"]
+PASSING = ["pass_hv_nmos", "pass_hv_pmos", "pass_lv_nmos", "pass_lv_pmos", "pass_pair", "pass_inner_body_net",
+           "pass_shared_nmos", "pass_shared_pmos"]
 
 # words of the line that fails each case
 FAILING = {
@@ -33,6 +34,7 @@ FAILING = {
     "inner_body_net_unlabelled": "body ring: ntap closed",
     "uncontacted": "guard ring: ptap closed, 0 contacts, uncontacted",
     "body_well_apart": "outside the device's n-well",
+    "shared_mixed": "body ring: ntap closed, 90 contacts, net GR, outside the device's n-well",
     "beside": "body ring: ptap missing",
     "straddles_well": "gates straddle an n-well edge",
     "part_thick_oxide": "gates partly under ThickGateOx",
@@ -98,6 +100,19 @@ def test_device_without_guard_ring_fails_in_either_order(cases, name, faulty):
     assert [device.clean for device in result.devices] == [number != faulty for number in (1, 2)]
     assert result.devices[faulty - 1].kind == "lv_pmos"
     assert [ring.state for ring in result.devices[faulty - 1].rings] == ["closed", "missing"]
+
+
+@pytest.mark.parametrize("name", ["pass_shared_nmos", "pass_shared_pmos"])
+def test_one_pair_of_rings_serves_every_device_inside(cases, name):
+    result = rings.check(cases[name], name)
+    assert result.passed and len(result.devices) == 2
+    assert [ring.contacts for ring in result.devices[0].rings] == [ring.contacts for ring in result.devices[1].rings]
+
+
+def test_pmos_in_the_rings_of_an_nmos_fails_alone(cases):
+    result = rings.check(cases["shared_mixed"], "shared_mixed")
+    assert [(device.kind, device.clean) for device in result.devices] == [("lv_nmos", True), ("lv_pmos", False)]
+    assert [ring.state for ring in result.devices[1].rings] == ["closed", "missing"]
 
 
 @pytest.fixture

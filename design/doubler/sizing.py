@@ -83,6 +83,9 @@ SHIFTER_NMOS_L, SHIFTER_PMOS_L = 0.6, 0.5
 START_PULL_DOWN_W = 0.3
 WELL_W = 2.0  # um, each well switch, the same in both doublers; it carries only its well's charge
 
+# the delay cell whose delays the primitives' inverter rows hold; its load is the next cell of its line
+GATE_CELL = "DL1_02"
+
 # output capacitor and load of the pump core in the drive-side runs, F and A
 OUT_REFERENCE = 22e-12
 LOAD_REFERENCE = 100e-6
@@ -682,6 +685,25 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
                       f"meas tran q_gate{index} integ i(Vgate{index}) from=$edge_from to=$edge_to"]
             names += [f"lead{index}_ns", f"onset{index}_ns", f"ton{index}_ns", f"toff{index}_ns",
                       f"conduct{index}_ns", f"q_gate{index}"]
+    # Delays of two gates that the primitives' rows hold: the phase NOR NO1 and the second
+    # delay cell of the first line, each into its load here, both edges, input and output
+    # through VDD/2. The NOR rises from its other input, as it does in the block.
+    if not latch and any(entry[0] == GATE_CELL + "_N" for entry in devices):
+        half, after = vdd / 2, ns(START + period)
+        lines += [f"meas tran nor_in_up when v(clk)={half:g} rise=1 td={after}", 'set from = "$&nor_in_up"',
+                  f"meas tran nor_out_down when v(f1)={half:g} fall=1 td=$from",
+                  f"meas tran nor_other_down when v(f2d)={half:g} fall=1 td={after}", 'set from = "$&nor_other_down"',
+                  f"meas tran nor_out_up when v(f1)={half:g} rise=1 td=$from",
+                  f"meas tran cell_in_down when v(d1_1)={half:g} fall=1 td={after}", 'set from = "$&cell_in_down"',
+                  f"meas tran cell_out_up when v(d1_2)={half:g} rise=1 td=$from",
+                  f"meas tran cell_in_up when v(d1_1)={half:g} rise=1 td={after}", 'set from = "$&cell_in_up"',
+                  f"meas tran cell_out_down when v(d1_2)={half:g} fall=1 td=$from",
+                  "let nor_fall_ns = (nor_out_down - nor_in_up) * 1e9", "let nor_rise_ns = (nor_out_up - nor_other_down) * 1e9",
+                  "let cell_rise_ns = (cell_out_up - cell_in_down) * 1e9",
+                  "let cell_fall_ns = (cell_out_down - cell_in_up) * 1e9",
+                  "print nor_fall_ns nor_rise_ns cell_rise_ns cell_fall_ns"]
+        names += ["nor_fall_ns", "nor_rise_ns", "cell_rise_ns", "cell_fall_ns"]
+
     window = f"from={ns(START + 2 * period)} to={ns(START + 3 * period)}"
     lines += [f"meas tran q_clock integ i(Vck) {window}", f"meas tran q_drive integ i(Vdr) {window}"]
 
@@ -1107,6 +1129,7 @@ class Sizer:
                                      charge_width=charge_width)
             jobs.append((tag, deck, names))
         found = {}
+        self.gate_delays = {}
         for condition, values in zip(self.lead_conditions(), run_all_tolerant(jobs, self.workers)):
             if values is None:
                 raise SizingError(f"with {timing} an output switch never turns on or off at "
@@ -1114,6 +1137,9 @@ class Sizer:
             found[condition.tag] = (min(values["lead1_ns"], values["lead2_ns"]) * 1e-9,
                                     min(values["onset1_ns"], values["onset2_ns"]) * 1e-9,
                                     min(values["dead1_ns"], values["dead2_ns"]) * 1e-9)
+            self.gate_delays[condition.tag] = {name: values[name] * 1e-9 for name in
+                                               ("nor_fall_ns", "nor_rise_ns", "cell_rise_ns", "cell_fall_ns")
+                                               if name in values}
         return found
 
     def supply_predictions(self, pump, timing, shifter, fly):
@@ -1145,6 +1171,20 @@ class Sizer:
                 raise SizingError(f"the drive side misses its timing at tt and VDD {vdd:g} V")
             found[vdd] = predict(pump, data[vdd], drive, spec, corners[vdd])
         return found
+
+
+def gate_windows(delays):
+    """{gate: (least, greatest)} of both edges over every condition, from {condition: {figure: s}}."""
+    edges = {"inverter": ("cell_rise_ns", "cell_fall_ns"), "nor2": ("nor_fall_ns", "nor_rise_ns")}
+    found = {}
+    for gate, names in edges.items():
+        values = [figures[name] for figures in delays.values() for name in names if name in figures]
+        if not values:
+            raise SizingError(f"the drive-side runs measured no delay of the {gate} the primitives' rows hold")
+        if min(values) <= 0:
+            raise SizingError(f"the drive-side runs measured a {gate} delay of {min(values) * 1e9:.3g} ns")
+        found[gate] = (min(values), max(values))
+    return found
 
 
 def run_all_tolerant(jobs, workers):
@@ -1258,6 +1298,7 @@ class Result:
     sweep: dict  # width: (shifter, nest, pump, predictions) or None
     predictions: dict  # (block, plates): {corner: Prediction}
     supplies: dict  # {vdd: Prediction} of cp_doubler at tt
+    gates: dict  # {gate: (least, greatest)} delay in s over the lead conditions
 
 
 def size(spec, workers, say=functools.partial(print, flush=True)):
@@ -1330,10 +1371,10 @@ def size(spec, workers, say=functools.partial(print, flush=True)):
             f"{least * 1e9:.2f} ns, least turn-on after the plate {onset * 1e9:.2f} ns")
         if min(dead for _, _, dead in leads.values()) < DEAD:
             raise SizingError(f"the bottom-plate phases are less than {DEAD * 1e9:g} ns apart at a lead condition")
-        return leads, least, onset
+        return leads, least, onset, dict(sizer.gate_delays)
 
     for attempt in range(MORE_CELLS + 1):
-        leads, least, onset = judge(timing)
+        leads, least, onset, delays = judge(timing)
         if least >= target and onset >= 0:
             break
         timing = timing.later_fall() if least < target else timing
@@ -1344,10 +1385,11 @@ def size(spec, workers, say=functools.partial(print, flush=True)):
     # then as few cells as keep it, because each spare cell turns the output switch off early
     while timing.fall > 0:
         fewer = dataclasses.replace(timing, fall=timing.fall - 1)
-        found, least, onset = judge(fewer)
+        found, least, onset, fewer_delays = judge(fewer)
         if least < target or onset < 0:
             break
-        timing, leads = fewer, found
+        timing, leads, delays = fewer, found, fewer_delays
+    gates = gate_windows(delays)
 
     # final figures with the chosen driver, and the latch-type rival
     final = sizer.drives({"final": (timing, shifter, pump.driver_w, pump.output_w, chosen)},
@@ -1386,7 +1428,8 @@ def size(spec, workers, say=functools.partial(print, flush=True)):
     supplies = sizer.supply_predictions(pump, timing, shifter, chosen)
     say("VOUT at tt over the supply range: " + ", ".join(
         f"{supplies[vdd].vout_avg:.3f} V at {vdd:g} V" for vdd in sorted(supplies)))
-    return Result(spec, pump, latch, timing, shifter, nest, worst_on, worst_off, leads, sweep, predictions, supplies)
+    return Result(spec, pump, latch, timing, shifter, nest, worst_on, worst_off, leads, sweep, predictions, supplies,
+                  gates)
 
 
 # reports
@@ -1428,6 +1471,11 @@ def write_toml(result):
               f"turnoff_lead_ns = {number(min(lead for lead, _, _ in result.leads.values()) * 1e9, 3)}"]
     lines += ["", "# wire capacitance of each net between the parts, fF, from the floorplan sketch", "[cp_doubler.wiring_ff]"]
     lines += [f"{net} = {number(WIRING[kind] * 1e15)}" for net, kind in wiring_nets()]
+    lines += ["", f"# least and greatest delay of both edges over the lead conditions, the inverter {GATE_CELL} "
+              "into the next cell of its line, the nor2 NO1 into its loads", "[cp_doubler.gate_delays]",
+              f'inverter_cell = "{GATE_CELL}"', 'nor2_cell = "NO1"']
+    for gate, (least, greatest) in sorted(result.gates.items()):
+        lines += [f"{gate}_least_ns = {number(least * 1e9)}", f"{gate}_greatest_ns = {number(greatest * 1e9)}"]
     supplies = sorted(result.supplies)
     lines += ["", "# mean VOUT at tt at each supply, which the benches' precharge follows", "[cp_doubler.supply]",
               f"vdd_v = [{', '.join(number(vdd) for vdd in supplies)}]",

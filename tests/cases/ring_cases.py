@@ -142,6 +142,27 @@ def pair(first, second, name):
     return cell
 
 
+def shared(pcells, name):
+    """Small devices 3 um apart inside one pair of rings of the first device's kinds.
+
+    A PMOS among NMOS gets an n-well of its own, as if it had been dropped
+    into the NMOS rings."""
+    cell = kit.new_cell(name)
+    layout = cell.layout()
+    kit.library()
+    box = db.Box()
+    for index, pcell in enumerate(pcells):
+        device = layout.create_cell(pcell, kit.LIBRARY, {"w": "1u", "l": "0.13u", "ng": 1})
+        shift = kit.to_nm(3 * index)
+        cell.insert(db.CellInstArray(device.cell_index(), db.Trans(shift, 0)))
+        active = draw.region(device, "Activ").bbox().moved(shift, 0)
+        box += active
+        if pcell.startswith("p") and not pcells[0].startswith("p"):
+            draw.rect(cell, "NWell", active.enlarged(SPACE // 2))
+    around(cell, box.enlarged(SPACE), ring_kinds("p" if pcells[0].startswith("p") else "n"))
+    return cell
+
+
 def unlabelled(name):
     """A switch in a wrapper cell that labels every pin but the guard ring's."""
     layout = kit.new_layout()
@@ -203,6 +224,9 @@ def split(layer, name):
 CASES = {f"pass_{kind}": partial(whole_switch, kind) for kind in SWITCHES}
 CASES |= {
     "pass_pair": partial(pair, ("nmos", 2), ("pmos", 2)),
+    "pass_shared_nmos": partial(shared, ("nmos", "nmos")),
+    "pass_shared_pmos": partial(shared, ("pmos", "pmos")),
+    "shared_mixed": partial(shared, ("nmos", "pmos")),
     "guard_missing_first": partial(pair, ("pmos", 1), ("nmos", 2)),
     "guard_missing_second": partial(pair, ("nmos", 2), ("pmos", 1)),
     "wrong_kind": wrong_kind,
