@@ -1,6 +1,7 @@
 """Shared test helpers"""
 
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +25,23 @@ def load(relative):
 
 def region(cell, name):
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.layer(name)))).merged()
+
+
+MODELS = {"sg13_lv_nmos": "lv_nmos", "sg13_lv_pmos": "lv_pmos"}
+
+
+def spice_devices(name):
+    """{instance name without X: (kind, w, l, ng)} of a test cell's schematic."""
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    found = {}
+    for match in re.finditer(r"(?im)^X(\w+)\s.*?\s(sg13_\w+)\s+w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)\s*$", text):
+        found[match[1]] = (MODELS[match[2]], float(match[3]), float(match[4]), int(match[5]))
+    return found
+
+
+def gates(cell):
+    """Gate areas of a cell, poly over active."""
+    return region(cell, "GatPoly") & region(cell, "Activ")
 
 
 def labels(cell, metal):

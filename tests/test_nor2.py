@@ -5,28 +5,14 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, labels, load, region
+from conftest import gates, labels, load, region, spice_devices
 from rampcell import kit, nor2
 from rampcell.check import rings
 from rampcell.inverter import HEIGHT, RAIL
 from rampcell.nor2 import PINS
 
 draw_cells = load("cells/draw_cells.py")
-MODELS = {"sg13_lv_nmos": "lv_nmos", "sg13_lv_pmos": "lv_pmos"}
 NO1 = ["NO1_NA", "NO1_NB", "NO1_PA", "NO1_PB"]
-
-
-def spice_devices(name):
-    """{instance name without X: (kind, w, l, ng)} of a test cell's schematic."""
-    text = (ROOT / "cells" / f"{name}.spice").read_text()
-    found = {}
-    for match in re.finditer(r"(?im)^X(\w+)\s.*?\s(sg13_\w+)\s+w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)\s*$", text):
-        found[match[1]] = (MODELS[match[2]], float(match[3]), float(match[4]), int(match[5]))
-    return found
-
-
-def gates(cell):
-    return region(cell, "GatPoly") & region(cell, "Activ")
 
 
 @pytest.mark.parametrize("args, rule", [
