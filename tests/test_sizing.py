@@ -362,7 +362,7 @@ def test_driver_energy_leaves_out_the_charge_through_the_flying_capacitors():
     values = {"conduct1_ns": 18.0, "conduct2_ns": 18.2, "q_clock": -4e-13, "q_drive": -5e-12, "q_fly1": 2e-12,
               "q_fly2": 2.2e-12, "q_vout": 2e-13, "q_gate1": 5e-14, "q_gate2": 5e-14, "onset1_ns": 1.0,
               "onset2_ns": 1.1, "lead1_ns": 2.0, "lead2_ns": 1.9}
-    drive = sizing.drive_from(values, 1.2, 15.0, 15e-12)
+    drive = sizing.drive_from(values, 1.2, 15.0)
     assert drive.driver_energy == pytest.approx((5e-12 - 4.2e-12) * 1.2)
     assert drive.conduct == pytest.approx(18e-9) and drive.lead == pytest.approx(1.9e-9)
-    assert not sizing.drive_from(None, 1.2, 15.0, 15e-12).usable
+    assert not sizing.drive_from(None, 1.2, 15.0).usable

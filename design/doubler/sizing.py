@@ -73,10 +73,6 @@ STEP_P = ("lv_pmos", 0.3, 0.5, 1)
 SHIFTER_CORES = ((1.0, 0.3), (2.0, 0.5), (4.0, 1.0))  # input NMOS, load PMOS, um
 BUFFER_SHARES = (20, 10, 5)  # output switch width over the buffer PMOS width
 SHIFTER_NMOS_L, SHIFTER_PMOS_L = 0.6, 0.5
-# The buffer's pull-up sits in the output switch's well, the higher of pump node and VOUT.
-# A rising pump node kicks the output gate up through the switch's gate-drain capacitance,
-# by 0.3 V over VOUT in steady state and 0.9 V at a start, which a well at VOUT would see as
-# a forward-biased drain.
 # The gate phase pulls its output gate low directly, beside the shifter's buffer. Below the
 # shifters' threshold, at a start from 0 V, the output gate would float and follow its pump
 # node, and the output switch would conduct in both phases.
@@ -392,7 +388,12 @@ class Shifter:
     buffer_p: float
 
     def devices(self, index, well="vls"):
-        """The shifter's devices; the buffer's pull-up sits in the output switch's well, which is given."""
+        """The shifter's devices, the buffer's pull-up in the given well.
+
+        In the block that is the output switch's well, the higher of pump node and VOUT. A rising
+        pump node kicks the output gate up through the switch's gate-drain capacitance, by 0.3 V
+        over VOUT in steady state and 0.9 V at a start, which a well at VOUT would see as a
+        forward-biased drain."""
         prefix = f"LS{index}"
         p, pb, h, hb, g = f"p{index}", f"pb{index}", f"h{index}", f"hb{index}", f"g{index}"
         return [
@@ -579,7 +580,7 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
     return found
 
 
-def drive_from(values, vdd, driver_w, fly, latch=False):
+def drive_from(values, vdd, driver_w, latch=False):
     """The Drive of one drive-side run's figures; None, for an edge that never came, gives an unusable one."""
     if values is None:
         # the gate phase has vanished or a switch never turns on
@@ -1090,8 +1091,8 @@ class Sizer:
                 keys.append((key, name))
         found = {}
         for (key, name), values in zip(keys, run_all_tolerant(jobs, self.workers)):
-            _, _, driver_w, _, fly = setups[key]
-            found.setdefault(key, {})[name] = drive_from(values, self.spec.vdd, driver_w, fly, latch)
+            _, _, driver_w, _, _ = setups[key]
+            found.setdefault(key, {})[name] = drive_from(values, self.spec.vdd, driver_w, latch)
         return found
 
     def settled_drives(self, setups):
@@ -1118,7 +1119,8 @@ class Sizer:
         return found, setups
 
     def leads(self, timing, shifter, driver_w, output_w, fly, charge_width=CHARGE[1]):
-        """{condition tag: (least turn-off lead, least onset, least dead time)} in s, over the lead conditions."""
+        """({condition tag: (least turn-off lead, least onset, least dead time)}, {condition tag: {gate delay: s}}),
+        times in s, over the lead conditions."""
         devices = drive_side(timing, shifter, driver_w)
         jobs = []
         levels = self.off_levels((condition.corner.name, condition.vout) for condition in self.lead_conditions())
@@ -1128,8 +1130,7 @@ class Sizer:
                                      self.spec.period, levels[(condition.corner.name, condition.vout)],
                                      charge_width=charge_width)
             jobs.append((tag, deck, names))
-        found = {}
-        self.gate_delays = {}
+        found, delays = {}, {}
         for condition, values in zip(self.lead_conditions(), run_all_tolerant(jobs, self.workers)):
             if values is None:
                 raise SizingError(f"with {timing} an output switch never turns on or off at "
@@ -1137,10 +1138,10 @@ class Sizer:
             found[condition.tag] = (min(values["lead1_ns"], values["lead2_ns"]) * 1e-9,
                                     min(values["onset1_ns"], values["onset2_ns"]) * 1e-9,
                                     min(values["dead1_ns"], values["dead2_ns"]) * 1e-9)
-            self.gate_delays[condition.tag] = {name: values[name] * 1e-9 for name in
+            delays[condition.tag] = {name: values[name] * 1e-9 for name in
                                                ("nor_fall_ns", "nor_rise_ns", "cell_rise_ns", "cell_fall_ns")
                                                if name in values}
-        return found
+        return found, delays
 
     def supply_predictions(self, pump, timing, shifter, fly):
         """{vdd: Prediction} at tt for each supply of the specification's range, for the benches' precharge.
@@ -1166,7 +1167,7 @@ class Sizer:
                                             spec.period, levels[("tt", held[vdd])], charge_width=pump.charge_w))
         found = {}
         for vdd, values in zip(supplies, run_all_tolerant(jobs, self.workers)):
-            drive = drive_from(values, vdd, pump.driver_w, fly)
+            drive = drive_from(values, vdd, pump.driver_w)
             if not drive.usable:
                 raise SizingError(f"the drive side misses its timing at tt and VDD {vdd:g} V")
             found[vdd] = predict(pump, data[vdd], drive, spec, corners[vdd])
@@ -1364,14 +1365,14 @@ def size(spec, workers, say=functools.partial(print, flush=True)):
     target = LEAD + LEAD_MARGIN
 
     def judge(timing):
-        leads = sizer.leads(timing, shifter, pump.driver_w, pump.output_w, chosen, pump.charge_w)
+        leads, delays = sizer.leads(timing, shifter, pump.driver_w, pump.output_w, chosen, pump.charge_w)
         least = min(lead for lead, _, _ in leads.values())
         onset = min(value for _, value, _ in leads.values())
         say(f"{timing.fall} delay cells before the plates, {timing.rise} after: least turn-off lead "
             f"{least * 1e9:.2f} ns, least turn-on after the plate {onset * 1e9:.2f} ns")
         if min(dead for _, _, dead in leads.values()) < DEAD:
             raise SizingError(f"the bottom-plate phases are less than {DEAD * 1e9:g} ns apart at a lead condition")
-        return leads, least, onset, dict(sizer.gate_delays)
+        return leads, least, onset, delays
 
     for attempt in range(MORE_CELLS + 1):
         leads, least, onset, delays = judge(timing)
