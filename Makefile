@@ -10,6 +10,7 @@ STAMP := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 CELLS := test_switch_hv_nmos test_switch_hv_pmos test_switch_lv_nmos test_switch_lv_pmos \
+	test_switch_lv_nmos_0p15 test_switch_hv_pmos_0p30 test_switch_lv_pmos_0p42 test_switch_hv_nmos_0p44 \
 	test_tap_ring_p test_tap_ring_n test_cap_array test_inverter test_nor2
 BENCHES := ron_hv_nmos ron_hv_pmos ron_lv_nmos ron_lv_pmos cap_array inverter nor2
 
@@ -30,7 +31,8 @@ NETLISTS := $(BLOCKS:%=build/netlists/%.spice)
 # xschem in batch with the kit's set-up; its own HOME, since it needs a .xschem folder there
 XSCHEM_BATCH = HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all venv cells benches sizing schematics netlists compare test pytest rings signoff bench budget lock clean
+.PHONY: all venv cells benches sizing schematics netlists compare test pytest rings signoff parasitics \
+	parasitics-check bench budget lock clean
 
 all: cells benches netlists
 
@@ -101,7 +103,7 @@ build/benches/%.sp: benches/xschem/%.sch build/xschem/bench.tcl build/xschem/cp_
 	test -s $@
 	$(PY) $(XSCHEM_DIR)/schematics.py resolved $@
 
-test: pytest rings signoff
+test: pytest rings signoff parasitics-check
 
 pytest: all
 	$(PY) -m pytest -v
@@ -115,6 +117,15 @@ rings: cells
 signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/doubler.toml
+
+# the gate test cells' fresh extraction, never over the drawn capacitance that the sizing holds
+parasitics-check: signoff
+	$(PY) -m rampcell.check.gate_parasitics check
+
+# write that capacitance again from the extraction of the last primitives run on this revision
+parasitics: $(STAMP)
+	$(PY) -m rampcell.check.gate_parasitics write \
+	  --run "signoff run signoff/primitives.toml on $$(git rev-parse --short HEAD)"
 
 bench: $(STAMP)
 	$(PY) cells/benchmark.py

@@ -12,6 +12,7 @@ SIZING = ROOT / "design" / "doubler" / "sizing.toml"
 MODELS = {"lv_nmos": "sg13_lv_nmos", "lv_pmos": "sg13_lv_pmos"}
 EDGE = "0.2n"  # as the clock's edges
 MISSING = 1000  # ns, printed for an edge that never comes
+SWEEP_STEP = "20u"  # V, the threshold sweep's step
 
 # measures that an edge that never comes leaves unset, which signoff/primitives.toml lists
 MAY_FAIL = ["in_edge", "out_edge", "threshold_v"]
@@ -64,8 +65,12 @@ def edge(label, node_in, sense_in, node_out, sense_out, after):
 
 
 def threshold(source, node_in):
-    """Control lines printing threshold_v, the input voltage where Y crosses VDD/2 in a DC sweep."""
-    return [f"dc {source} 0 $vdd_v 0.001",
+    """Control lines printing threshold_v, the input voltage where Y crosses VDD/2 in a DC sweep.
+
+    The sweep's step is fine, because the input is driven through a copy of the gate before it,
+    whose gain is high where the gate under test switches. At 1 mV steps the input jumped by tens
+    of mV between points there, and the interpolated threshold of the delay cell read 8 mV low."""
+    return [f"dc {source} 0 $vdd_v {SWEEP_STEP}",
             "let threshold_v = -1",
             f"meas dc threshold_v find v({node_in}) when v(y)=$half",
             "if threshold_v < 0",

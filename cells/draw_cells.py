@@ -14,6 +14,12 @@ TEST_CELLS = {
     "test_switch_hv_pmos": lambda name: switch("hv_pmos", 20, 0.5, 10, name=name),
     "test_switch_lv_nmos": lambda name: switch("lv_nmos", 20, 0.13, 10, name=name),
     "test_switch_lv_pmos": lambda name: switch("lv_pmos", 40, 0.13, 20, name=name),
+    # fingers at the kit's least widths, and either side of the 0.43 um under which
+    # a source or drain column must be lengthened for M1.d
+    "test_switch_lv_nmos_0p15": lambda name: switch("lv_nmos", 0.6, 0.13, 4, name=name),
+    "test_switch_hv_pmos_0p30": lambda name: switch("hv_pmos", 1.2, 0.5, 4, name=name),
+    "test_switch_lv_pmos_0p42": lambda name: switch("lv_pmos", 1.68, 0.13, 4, name=name),
+    "test_switch_hv_nmos_0p44": lambda name: switch("hv_nmos", 1.76, 0.6, 4, name=name),
     "test_tap_ring_p": lambda name: ringed_device("lv_nmos", "ptap", name),
     "test_tap_ring_n": lambda name: ringed_device("lv_pmos", "ntap", name),
     "test_cap_array": lambda name: ringed_array(name),

@@ -153,6 +153,30 @@ Benches
 
 The doubler's testbenches are drawn in xschem (``benches/xschem/pump.sch`` and ``startup.sch``), and ``make benches`` netlists them into ``build/benches/pump.sp`` and ``startup.sp``. Each places the ``cp_doubler`` symbol with VDD at ``{vdd}``, a CLK pulse from 0 to VDD at 20 MHz with edges of 0.2 ns, and the load as an ideal current source ``{iload}`` (100 uA) in the bench, through a 0 V source that measures it. Nothing else is added to VOUT. The clock period, the load and the precharge of VOUT come from ``sizing.toml``. The precharge follows the supply: it is the straight line in ``{vdd}`` through the sizing's mean VOUT at tt at 1.08, 1.2 and 1.32 V (``[cp_doubler.supply]``), so a bench at VDD 1.08 V starts near where the pump settles there. Each deck includes its measurement file (``benches/pump.control``, ``benches/startup.control``), so the tests of ``tests/test_doubler_benches.py`` run the same lines on stand-ins whose answers are known.
 
+A measurement file reads the lengths of its run from ``.csparam`` values that the deck sets, so the counts of periods live in the testbench alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measurement file
+     - Set by the deck
+     - Meaning
+   * - ``pump.control``
+     - ``period``, ``settle``, ``window``
+     - the clock period, the periods before window A, and the periods in each of windows A and B
+   * - ``startup.control``
+     - ``period``, ``precharged``, ``started``, and ``.param vic``
+     - the periods of the precharged run and of the start from 0 V, and the precharge of VOUT
+   * - ``loadstep.control``
+     - ``period``, ``settle``, ``after``, ``tstep``
+     - the periods at 10 uA and after the step, and the time at which the load starts its 10 ns step to 100 uA, at a rising clock edge
+   * - ``levelshift.control``
+     - ``period``, ``periods``
+     - the length of the run; the delays are taken on its last whole period
+   * - ``stress.control``
+     - ``period``, ``periods``
+     - the length of the run; the load steps are the deck's own, and the probe lines that ``benches/stress_probes.py`` writes follow the file
+
 .. list-table::
    :header-rows: 1
 

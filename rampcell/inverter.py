@@ -72,44 +72,6 @@ def check_sizes(n_width, p_width, length, n_fingers, p_fingers):
             raise ValueError(f"row height: the {label} finger of {finger:g} um is over the {MAX_FINGER:g} um "
                              f"that fits between rails {HEIGHT:g} um apart; use more fingers")
 
-    # try the widened columns on scratch copies of the devices, which the caller never sees
-    for kind, width, fingers in (("lv_nmos", n_width, n_fingers), ("lv_pmos", p_width, p_fingers)):
-        widened_columns(switch(kind, width, length, fingers, rings=False, strap=STRAP), length)
-
-
-def widened_columns(drawn, length):
-    """Source and drain columns of a bare device widened to M1.d's least area; ValueError where they can't be.
-
-    The switch's Metal1 column over a finger under about 0.43 um is short
-    and 0.21 um wide, which is under M1.d, and the gate strips leave no room
-    above or below it. Each column is widened towards its gates instead,
-    which a short channel may not leave room for."""
-    area = round(kit.rule("M1_d") / kit.DBU ** 2)
-    space = kit.to_nm(kit.rule("M1_b"))
-    layer = drawn.layout().layer(*kit.layer("Metal1"))
-    columns = sorted((shape.box for shape in drawn.shapes(layer).each() if shape.is_box()), key=lambda box: box.left)
-
-    # grow the end columns inwards, the inner ones both ways
-    grown = []
-    for index, column in enumerate(columns):
-        extra = max(0, -(-area // column.height()) - column.width())
-        extra = -(-extra // 5) * 5
-        if index == 0:
-            column = db.Box(column.left, column.bottom, column.right + extra, column.top)
-        elif index == len(columns) - 1:
-            column = db.Box(column.left - extra, column.bottom, column.right, column.top)
-        else:
-            half = -(-extra // 10) * 5
-            column = db.Box(column.left - half, column.bottom, column.right + half, column.top)
-        grown.append(column)
-    for first, second in zip(grown, grown[1:]):
-        if second.left - first.right < space:
-            raise ValueError(f"M1.d: the source and drain columns over a finger {columns[0].height() * kit.DBU:g} um "
-                             f"high, widened to {kit.rule('M1_d'):g} um2, come closer than M1.b's "
-                             f"{kit.rule('M1_b'):g} um at a length of {length:g} um; use a longer channel "
-                             "or wider fingers")
-    return [column for column, old in zip(grown, columns) if column != old]
-
 
 @dataclasses.dataclass(frozen=True)
 class Device:
@@ -137,12 +99,10 @@ class Placed:
         return self.source + self.drain
 
 
-def device(cell, kind, width, length, fingers):
+def device(cell, kind, width, length, fingers, gate="both"):
     """Draw a bare device for a gate and take the labels off its pins."""
     drawn = switch(kind, width, length, fingers, layout=cell.layout(), name=f"{cell.name}_{kind}",
-                   rings=False, strap=STRAP)
-    for column in widened_columns(drawn, length):
-        draw.rect(drawn, "Metal1", column)
+                   rings=False, strap=STRAP, gate=gate)
 
     # read the pin boxes, then clear the device's own pins and labels
     boxes = {}
@@ -275,17 +235,19 @@ def inverter(n_width, p_width, length, n_fingers=1, p_fingers=1, *, layout=None,
     cell = kit.new_cell(name or cell_name("inverter", n_width, p_width, length, n_fingers, p_fingers), layout)
 
     # place the NMOS on the bottom of its window, the PMOS mirrored on the top of its own
-    nmos = place(cell, device(cell, "lv_nmos", n_width, length, n_fingers), 0, bottom=heights.n_window[0])
-    pmos = place(cell, device(cell, "lv_pmos", p_width, length, p_fingers), 0, top=heights.p_window[1])
+    nmos = place(cell, device(cell, "lv_nmos", n_width, length, n_fingers, "source"), 0, bottom=heights.n_window[0])
+    pmos = place(cell, device(cell, "lv_pmos", p_width, length, p_fingers, "source"), 0, top=heights.p_window[1])
     fits(nmos, heights.n_window, "NMOS")
     fits(pmos, heights.p_window, "PMOS")
 
-    # join the gates on their left bars and the drains between the devices
+    # Join the gates on the left and the drains on the right. The input enters on the far side
+    # from the output and the gates are contacted under the source buses, because an input that
+    # runs beside the output adds its Miller charge to a delay cell's small load.
     left = min(nmos.buses.left, pmos.buses.left) - clearance() - kit.to_nm(WIRE)
     low, high = gate_pad(cell, nmos.gate, left), gate_pad(cell, pmos.gate, left)
     a = draw.rect(cell, "Metal2", db.Box(low.left, low.bottom, low.right, high.top))
-    start = max(nmos.drain.left, pmos.drain.left)
-    y = draw.rect(cell, "Metal2", db.Box(start, nmos.drain.bottom, start + kit.to_nm(WIRE), pmos.drain.top))
+    end = min(nmos.drain.right, pmos.drain.right)
+    y = draw.rect(cell, "Metal2", db.Box(end - kit.to_nm(WIRE), nmos.drain.bottom, end, pmos.drain.top))
     draw.pin(cell, "Metal2", a, "A")
     draw.pin(cell, "Metal2", y, "Y")
 

@@ -33,6 +33,7 @@ KINDS = {
 }
 
 PINS = ("D", "G", "S", "B", "GR")
+GATE_ENDS = ("both", "source")
 SMALL_FINGER = 0.30  # um
 
 
@@ -85,16 +86,21 @@ def _cell_name(kind, w, l, fingers):
     return re.sub(r"\W", "p", f"switch_{kind}_w{w:g}_l{l:g}_nf{fingers}")
 
 
-def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, ring_width=RING_WIDTH, rings=True):
+def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, ring_width=RING_WIDTH, rings=True,
+           gate="both"):
     """A wide switch of one SG13_dev PCell, w and l in um, with pins D G S B GR on metal.
 
     Source and drain fingers are strapped on Metal1 and Metal2 to buses below
     (S) and above (D) the device; the gate is contacted at both ends. The body
     tap ring is of the device's own kind and the guard ring of the other. With
     rings=False the device is drawn with its pins D G S alone, for a cell that
-    places its own ring around it."""
+    places its own ring around it. With gate="source" the gate is contacted
+    only at its end under the source bus and joined on the left side alone, so
+    no gate metal runs beside a drain column or under the drain bus."""
     device = check(kind, w, l, fingers)
     check_width(ring_width)
+    if gate not in GATE_ENDS:
+        raise ValueError(f"gate {gate!r} is not one of {', '.join(map(repr, GATE_ENDS))}")
 
     # buses no narrower than Metal2 allows, rings clear of thick oxide and implants
     least = {"strap": ("Mn.a", kit.rule("Mn_a")), "gap": ("TGO.b", kit.rule("TGO_b") + kit.rule("pSD_c1"))}
@@ -124,9 +130,10 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
           ("Cnt_a", "Cnt_b", "Cnt_d", "Gat_c", "M1_b", "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_b", "TGO_c",
            "pSD_c", "pSD_i", "pSD_i1")}
 
-    # widen the columns for Via1, long enough for one cut
+    # widen the columns for Via1, and lengthen them for one cut and M1.d's least area
     width = max(columns[0].width(), nm["V1_a"] + 2 * nm["V1_c"])
-    length = max(active.height(), nm["V1_a"] + 2 * nm["V1_c1"])
+    area = round(kit.rule("M1_d") / kit.DBU ** 2)
+    length = max(active.height(), nm["V1_a"] + 2 * nm["V1_c1"], -(-area // width // 10) * 10)
     low = active.bottom - draw.snap((length - active.height()) // 2)
     high = low + length
     straps = []
@@ -145,7 +152,12 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
     if right - left < strip:
         left = draw.snap((left + right - strip) // 2)
         right = left + strip
-    for y0, y1 in ((bottom_top - strip, bottom_top), (top_bottom, top_bottom + strip)):
+    strips = [(bottom_top - strip, bottom_top), (top_bottom, top_bottom + strip)]
+    bars = [side[0], side[1] - strip]
+    if gate == "source":
+        strips, bars = strips[:1], bars[:1]
+        top_bottom = bottom_top - strip
+    for y0, y1 in strips:
         bar = db.Box(left, y0, right, y1)
         draw.rect(cell, "GatPoly", bar)
         for gate in gates:
@@ -155,7 +167,7 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
                 draw.rect(cell, "GatPoly", reach)
         draw.cut_array(cell, "Cont", bar, nm["Cnt_a"], nm["Cnt_b"], nm["Cnt_d"])
         gate_metal.insert(db.Box(side[0], y0, side[1], y1))
-    for x0 in (side[0], side[1] - strip):
+    for x0 in bars:
         gate_metal.insert(db.Box(x0, bottom_top - strip, x0 + strip, top_bottom + strip))
     draw.shapes(cell, "Metal1").insert(gate_metal.merged())
 
@@ -193,7 +205,7 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
     # body tap ring, then the guard ring of the other kind
     core = cell.bbox()
     body_kind, guard_kind = ("ptap", "ntap") if device.channel == "n" else ("ntap", "ptap")
-    space, band = kit.to_nm(gap), kit.to_nm(ring_width)
+    space = kit.to_nm(gap)
     body = draw_ring(cell, body_kind, core.enlarged(space), ring_width, "B")
     if device.channel == "p":
         draw.rect(cell, "NWell", body.enlarged(well_margin("ntap")))

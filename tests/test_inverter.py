@@ -23,7 +23,6 @@ draw_cells = load("cells/draw_cells.py")
     ((0.15, "0.3", 2.0), "width '0.3'"),
     ((2.005, 0.3, 0.13), "row height: the NMOS finger of 2.005 um"),
     ((0.15, 4.01, 0.13, 1, 2), "row height: the PMOS finger of 2.005 um"),
-    ((0.3, 0.5, 0.185), "M1.d"),
 ])
 def test_wrong_input_names_the_broken_rule_and_draws_nothing(args, rule):
     print(f"refusing {args}")
@@ -34,7 +33,8 @@ def test_wrong_input_names_the_broken_rule_and_draws_nothing(args, rule):
         assert layout.cells() == 0
 
 
-@pytest.mark.parametrize("args, count", [((0.15, 0.15, 0.13), 2), ((2.0, 4.0, 0.13, 1, 2), 3), ((0.3, 0.5, 0.19), 2)])
+@pytest.mark.parametrize("args, count", [((0.15, 0.15, 0.13), 2), ((2.0, 4.0, 0.13, 1, 2), 3), ((0.3, 0.5, 0.19), 2),
+                                         ((0.3, 0.5, 0.185), 2)])
 def test_inputs_at_each_limit_are_drawn(args, count):
     print(f"drawing {args}")
     assert gates(inverter(*args)).count() == count
@@ -51,11 +51,45 @@ def test_pins_are_labelled_on_metal2_in_the_cell():
         assert pin and (db.Region(pin[0]) - metal).is_empty(), name
 
 
+def device_gates(cell):
+    """Gate areas of the NMOS (lower half of the row) and of the PMOS, as two regions."""
+    found, middle = gates(cell), kit.to_nm(HEIGHT) // 2
+    return ([db.Region([p for p in found.each() if p.bbox().center().y < middle]),
+             db.Region([p for p in found.each() if p.bbox().center().y > middle])])
+
+
+@pytest.mark.parametrize("args", [(0.15, 0.4, 2.0), (2.0, 4.0, 0.13, 1, 2), (4.5, 8.0, 0.5, 3, 4)])
+def test_input_and_output_run_on_opposite_sides_of_the_devices(args):
+    # A enters left of both devices, and Y leaves at the far end of the drains, so the two lines
+    # are at least the narrower device apart
+    cell = inverter(*args)
+    metal = region(cell, "Metal2.pin")
+    found = {name: next(box.bbox() for box in metal.each() if box.bbox().contains(where))
+             for name, where in labels(cell, "Metal2").items()}
+    nmos, pmos = (part.bbox() for part in device_gates(cell))
+    print(f"{args}: A {found['A']}, Y {found['Y']}, NMOS {nmos}, PMOS {pmos}")
+    assert found["A"].right < min(nmos.left, pmos.left)
+    assert found["Y"].left - found["A"].right > min(nmos.width(), pmos.width())
+
+
+def test_gates_are_contacted_under_the_source_buses_only():
+    # no gate metal runs beside a drain: the NMOS is contacted below its gate, the mirrored PMOS above
+    cell = inverter(0.15, 0.4, 2.0)
+    contacts = region(cell, "Cont") & region(cell, "GatPoly")
+    middle = kit.to_nm(HEIGHT) // 2
+    nmos, pmos = (part.bbox() for part in device_gates(cell))
+    low = [box.bbox() for box in contacts.each() if box.bbox().center().y < middle]
+    high = [box.bbox() for box in contacts.each() if box.bbox().center().y > middle]
+    print(f"{len(low)} gate contacts on the NMOS, {len(high)} on the PMOS")
+    assert low and high
+    assert all(box.top < nmos.bottom for box in low) and all(box.bottom > pmos.top for box in high)
+
+
 def test_long_channel_gates_are_drawn_at_their_length():
-    cell = inverter(0.15, 0.3, 2.0)
+    cell = inverter(0.15, 0.4, 2.0)
     found = sorted((box.bbox().width(), box.bbox().height()) for box in gates(cell).each())
     print(f"gates {found} nm")
-    assert found == [(2000, 150), (2000, 300)]
+    assert found == [(2000, 150), (2000, 400)]
 
 
 def test_fingers_of_each_device_are_drawn():

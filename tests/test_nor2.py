@@ -22,7 +22,6 @@ NO1 = ["NO1_NA", "NO1_NB", "NO1_PA", "NO1_PB"]
     ((0.5, 2.0, 0.1302), "grid: length 0.1302"),
     ((0.5, 2.0, 0.13, 1, 0), "fingers 0"),
     ((0.5, 2.005, 0.13), "row height: the PMOS finger of 2.005 um"),
-    ((0.3, 2.0, 0.185), "M1.d"),
 ])
 def test_wrong_input_names_the_broken_rule_and_draws_nothing(args, rule):
     print(f"refusing {args}")
@@ -33,7 +32,7 @@ def test_wrong_input_names_the_broken_rule_and_draws_nothing(args, rule):
         assert layout.cells() == 0
 
 
-@pytest.mark.parametrize("args", [(0.15, 0.15, 0.13), (0.5, 2.0, 0.13), (0.3, 2.0, 0.19)])
+@pytest.mark.parametrize("args", [(0.15, 0.15, 0.13), (0.5, 2.0, 0.13), (0.3, 2.0, 0.19), (0.3, 2.0, 0.185)])
 def test_inputs_at_each_limit_are_drawn(args):
     print(f"drawing {args}")
     assert gates(nor2(*args)).count() == 4

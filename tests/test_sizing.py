@@ -366,3 +366,145 @@ def test_driver_energy_leaves_out_the_charge_through_the_flying_capacitors():
     assert drive.driver_energy == pytest.approx((5e-12 - 4.2e-12) * 1.2)
     assert drive.conduct == pytest.approx(18e-9) and drive.lead == pytest.approx(1.9e-9)
     assert not sizing.drive_from(None, 1.2, 15.0).usable
+
+
+# the gates' drawn capacitance and the delay cell's threshold
+
+def test_drive_deck_holds_each_gates_drawn_capacitance_on_its_nets(spec):
+    _, parasitics = sizing.read_gate_parasitics(sizing.GATE_PARASITICS)
+    corner = sizing.corner(spec, "tt")
+    devices = sizing.drive_side(sizing.Timing(3), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
+    deck, _ = sizing.drive_deck(devices, corner, 1.2, 2.15, 15e-12, 10.0, "gates", 50e-9, 1.4,
+                                parasitics=parasitics)
+    capacitors = {}
+    for words in (line.split() for line in deck.splitlines()):
+        if words and words[0].startswith("Cg"):
+            gate = words[0][2:].rsplit("_", 1)[0]
+            capacitors.setdefault(gate, {})[tuple(sorted(words[1:3]))] = float(words[3])
+    print({gate: len(found) for gate, found in capacitors.items()})
+
+    # the second delay cell of the first line, from d1_1 to d1_2 on the bottom-plate driver's supply
+    cell = capacitors["DL1_02"]
+    assert cell[("d1_1", "d1_2")] == pytest.approx(parasitics["inverter"][("A", "Y")])
+    assert cell[("d1_1", "vdr")] == pytest.approx(parasitics["inverter"][("A", "VDD")])
+    assert cell[("0", "d1_2")] == pytest.approx(parasitics["inverter"][("VSS", "Y")])
+
+    # the phase NOR: A is the clock, B the other phase's delayed copy, X its inner node, on the clock supply
+    nor = capacitors["NO1"]
+    assert nor[("f1", "f2d")] == pytest.approx(parasitics["nor2"][("B", "Y")])
+    assert nor[("clk", "f1")] == pytest.approx(parasitics["nor2"][("A", "Y")])
+    assert nor[("f1", "no1_x")] == pytest.approx(parasitics["nor2"][("X", "Y")])
+    assert nor[("no1_x", "vck")] == pytest.approx(parasitics["nor2"][("VDD", "X")])
+
+    # every inverter and NOR gate has its own, and the level shifters none
+    gates = sizing.gate_instances(devices)
+    assert sorted(capacitors) == sorted(name for _, name, _ in gates)
+    assert not any(name.startswith("LS") for name in capacitors)
+    assert len([gate for gate, _, _ in gates if gate == "nor2"]) == 4
+
+
+def test_drive_deck_without_parasitics_has_no_gate_capacitors(spec):
+    devices = sizing.drive_side(sizing.Timing(2), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
+    deck, _ = sizing.drive_deck(devices, sizing.corner(spec, "tt"), 1.2, 2.15, 15e-12, 10.0, "bare", 50e-9, 1.4)
+    assert not [line for line in deck.splitlines() if line.startswith("Cg")]
+
+
+def test_delay_line_cells_take_the_chosen_pmos():
+    p = ("lv_pmos", 0.45, 2.0, 1)
+    devices = sizing.drive_side(sizing.Timing(3, delay_p=p), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
+    widths = {entry[0]: entry[2] for entry in devices}
+    # the first cell of each line is the short step cell, the others the delay cell
+    assert widths["DL1_02_P"] == widths["DL2_03_P"] == 0.45 and widths["DL1_01_P"] == sizing.STEP_P[1]
+
+
+class FakeSizer(sizing.Sizer):
+    """A sizer whose threshold runs return given values, {width: {corner: V}}."""
+    def __init__(self, spec, thresholds):
+        super().__init__(spec, 1, say=print)
+        self.thresholds = thresholds
+
+    def run(self, jobs):
+        found = []
+        for tag, _, _ in jobs:
+            width, name = tag.removeprefix("cell_threshold_p").split("_", 1)
+            found.append({"threshold_v": self.thresholds[float(width)][name]})
+        return found
+
+
+def thresholds(spec, **given):
+    """Every candidate at 0.6 V at every corner, but for the given {width: (corner, V)}."""
+    found = {width: {name: 0.6 for name in spec.corners} for width in sizing.DELAY_P_WIDTHS}
+    for key, (name, value) in given.items():
+        found[float(key.replace("w", "").replace("_", "."))][name] = value
+    return found
+
+
+def test_delay_cell_threshold_row_is_read_from_the_primitives(spec):
+    assert spec.threshold == (0.48, 0.72)
+
+
+@pytest.mark.parametrize("low, high, chosen", [
+    # 0.3 um just under the floor and the margin, then just on it
+    (("ff_hot", 0.48 + sizing.THRESHOLD_MARGIN - 1e-4), None, 0.35),
+    (("ff_hot", 0.48 + sizing.THRESHOLD_MARGIN + 1e-4), None, 0.3),
+    # and just past the ceiling less the margin, at another corner
+    (None, ("ss_cold", 0.72 - sizing.THRESHOLD_MARGIN + 1e-4), 0.35),
+    (None, ("ss_cold", 0.72 - sizing.THRESHOLD_MARGIN - 1e-4), 0.3),
+])
+def test_delay_cell_pmos_is_the_narrowest_inside_the_window(spec, low, high, chosen):
+    given = {}
+    if low:
+        given["w0_3"] = low
+    if high:
+        given["w0_3"] = high
+    p, found = FakeSizer(spec, thresholds(spec, **given)).delay_pmos()
+    assert p == ("lv_pmos", chosen, 2.0, 1)
+    assert sorted(found) == list(sizing.DELAY_P_WIDTHS)
+
+
+def test_no_delay_cell_inside_the_window_fails(spec):
+    found = thresholds(spec)
+    for width in found:
+        found[width]["ff_hot"] = 0.47
+    with pytest.raises(sizing.SizingError, match="no delay cell PMOS up to 0.6 um"):
+        FakeSizer(spec, found).delay_pmos()
+
+
+def test_cell_threshold_deck_matches_a_finer_sweep_of_the_primitives_bench(spec, tmp_path):
+    # the sizing sweeps the delay cell's input directly, the primitives' bench through the cell
+    # before it; both must give one threshold at ff 125 C, where the row is closest
+    corner = sizing.corner(spec, "ff_hot")
+    p = ("lv_pmos", 0.4, 2.0, 1)
+    direct = sizing.ngspice("test_cell_threshold", sizing.cell_threshold_deck(corner, p, "test"), ["threshold_v"])
+    gates = load("benches/gates.py")
+    sizes = gates.devices()
+    sizes["DL1_02_P"] = ("lv_pmos", 0.4, 2.0, 1)
+    deck = gates.inverter_deck(sizes)
+    # the test cell as its schematic, the delay cell's own devices between its pins
+    cell = "\n".join([".subckt test_inverter A Y VDD VSS"] + gates.copy("dut", "A", "Y", sizes, "DL1_02") + [".ends"])
+    cell = cell.replace(" vdd vdd ", " VDD VDD ").replace(" 0 0 ", " VSS VSS ")
+    title, rest = deck.split("\n", 1)
+    text = f"{title}\n{sizing.header(corner).rstrip()}\n{cell}\n{rest}"
+    bench = sizing.parse("bench", sizing_run(tmp_path, text), ["threshold_v"])
+    print(f"threshold at ff_hot: sizing {direct['threshold_v']:.4f} V, bench {bench['threshold_v']:.4f} V")
+    assert bench["threshold_v"] == pytest.approx(direct["threshold_v"], abs=1e-3)
+
+
+def sizing_run(folder, text):
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PDK": "ihp-sg13g2"})
+    return done.stdout + done.stderr
+
+
+def test_broken_gate_parasitics_stop_the_sizing_and_keep_the_earlier_output(tmp_path):
+    out = tmp_path / "sizing.toml"
+    out.write_text("earlier\n")
+    bad = tmp_path / "gate_parasitics.toml"
+    bad.write_text(sizing.GATE_PARASITICS.read_text().replace('"A Y" = ', '"A Y" = -', 1))
+    done = run_script("--gate-parasitics", str(bad), "--out", str(out), "--tables", str(tmp_path / "tables.rst"))
+    print(done.stderr)
+    assert done.returncode == 1
+    assert done.stderr.count("\n") == 1 and "gate parasitics:" in done.stderr and "is negative" in done.stderr
+    assert out.read_text() == "earlier\n"

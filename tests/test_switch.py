@@ -133,3 +133,45 @@ def test_single_short_finger_has_its_gate_contacted(kind):
     assert contacts.count() == 2
     assert sorted(labels(cell, "Metal1")) == ["G"] and sorted(labels(cell, "Metal2")) == ["D", "S"]
     assert region(cell, "Activ").count() == 1
+
+
+@pytest.mark.parametrize("kind, finger, l", [
+    ("lv_nmos", 0.15, 0.13), ("lv_pmos", 0.15, 0.13), ("hv_nmos", 0.3, 0.6), ("hv_pmos", 0.3, 0.5),
+    ("lv_pmos", 0.42, 0.13), ("hv_nmos", 0.425, 0.6), ("hv_nmos", 0.44, 0.6), ("lv_nmos", 2.0, 0.13)])
+def test_every_metal1_shape_meets_the_least_area_at_any_finger(kind, finger, l):
+    # under about 0.43 um a source or drain column is lengthened past its finger for M1.d
+    cell = switch(kind, round(4 * finger, 3), l, 4, rings=False)
+    least = round(kit.rule("M1_d") / kit.DBU ** 2)
+    areas = sorted(polygon.area() for polygon in region(cell, "Metal1").each())
+    print(f"{kind} fingers of {finger} um: Metal1 areas from {areas[0]} to {areas[-1]} nm2, least {least}")
+    assert areas[0] >= least
+
+
+def test_a_column_just_under_the_least_area_is_lengthened_and_one_over_it_is_not():
+    def column_heights(finger):
+        cell = switch("lv_nmos", round(2 * finger, 3), 0.13, 2, rings=False)
+        strips = [polygon.bbox() for polygon in region(cell, "Metal1").each() if polygon.bbox().width() < 300]
+        return sorted({box.height() for box in strips})
+    assert column_heights(0.42) == [430]
+    assert column_heights(0.44) == [440]
+
+
+def test_gate_contacted_at_the_source_end_has_no_metal_beside_the_drain():
+    both = switch("lv_nmos", 0.15, 2.0, 1, rings=False)
+    one = switch("lv_nmos", 0.15, 2.0, 1, rings=False, gate="source")
+    for cell in (both, one):
+        drain = next(polygon.bbox() for polygon in region(cell, "Metal2.pin").each()
+                     if polygon.bbox().contains(labels(cell, "Metal2")["D"]))
+        gate = region(cell, "Metal1") - region(cell, "Metal1").interacting(region(cell, "Via1"))
+        beside = gate.interacting(db.Region(drain.enlarged(0, 600)))
+        print(f"{'one end' if cell is one else 'both ends'}: {beside.count()} gate shapes by the drain bus")
+        assert beside.is_empty() == (cell is one)
+    contacts = region(one, "Cont") & region(one, "GatPoly")
+    assert contacts.count() > 0 and contacts.bbox().top < (region(one, "GatPoly") & region(one, "Activ")).bbox().bottom
+
+
+def test_unknown_gate_contact_is_refused():
+    layout = kit.new_layout()
+    with pytest.raises(ValueError, match="gate 'drain' is not one of 'both', 'source'"):
+        switch("lv_nmos", 1.0, 0.13, 1, layout=layout, gate="drain")
+    assert layout.cells() == 0

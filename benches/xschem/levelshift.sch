@@ -34,4 +34,5 @@ C {lab_pin.sym} 100 270 0 0 {name=l19 lab=thd}
 C {lab_pin.sym} 100 330 0 0 {name=l20 lab=0}
 C {code_shown.sym} 600 -200 0 0 {name=settings only_toplevel=true value="tcleval(.param period=$bench(period) vhold=$bench(precharge)
 .csparam period=$bench(period) periods=6
+$bench(nodeset)
 .include $bench(root)/benches/levelshift.control)"}

@@ -14,6 +14,10 @@ import tomllib
 from pathlib import Path
 
 from rampcell import output
+from rampcell.check.gate_parasitics import GATES as DRAWN_GATES
+from rampcell.check.gate_parasitics import FILE as GATE_PARASITICS
+from rampcell.check.gate_parasitics import ParasiticsError
+from rampcell.check.gate_parasitics import read as read_gate_parasitics
 from rampcell.cap_array import check as check_array
 from rampcell.switch import KINDS
 from rampcell.switch import check as check_switch
@@ -21,6 +25,7 @@ from rampcell.switch import check as check_switch
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "doubler.limits.toml"
 PRIMITIVE_LIMITS = ROOT / "signoff" / "primitives.limits.toml"
+PRIMITIVE_ROWS = ROOT / "signoff" / "primitives.toml"
 SIZING = ROOT / "design" / "doubler" / "sizing.toml"
 TABLES = ROOT / "doc" / "sizing_tables.rst"
 RUNS = ROOT / "build" / "sizing"
@@ -63,7 +68,9 @@ TAPER = 4
 GATE_N = ("lv_nmos", 0.5, 0.13, 1)
 GATE_P = ("lv_pmos", 1.0, 0.13, 1)
 DELAY_N = ("lv_nmos", 0.15, 2.0, 1)
-DELAY_P = ("lv_pmos", 0.3, 2.0, 1)
+DELAY_P = ("lv_pmos", 0.3, 2.0, 1)  # the narrowest of DELAY_P_WIDTHS
+DELAY_P_WIDTHS = tuple(round(0.3 + 0.05 * step, 2) for step in range(7))
+THRESHOLD_MARGIN = 0.02  # V kept inside the delay cell's threshold row, for the mismatch of its one pair
 DEAD_N = ("lv_nmos", 0.15, 1.5, 1)
 DEAD_P = ("lv_pmos", 0.3, 1.5, 1)
 SENSE_N = ("lv_nmos", 0.15, 2.0, 1)  # weak pull-down, so the plate is seen high late in its rise
@@ -125,6 +132,7 @@ class Spec:
     efficiency_min: float  # %
     bottom_share: float  # plate parasitic over C
     top_share: float
+    threshold: tuple = (0.0, math.inf)  # V, the delay cell's threshold row
 
     @property
     def period(self):
@@ -160,8 +168,9 @@ def _row(table, path, name, bound, units):
     return _number(f"{path}: row {name!r} key {bound!r}", row[bound]) * units[unit]
 
 
-def read_spec(path=LIMITS, primitive_path=PRIMITIVE_LIMITS):
-    """The operating point, targets and corners of the specification's tables."""
+def read_spec(path=LIMITS, primitive_path=PRIMITIVE_LIMITS, rows_path=PRIMITIVE_ROWS):
+    """The operating point, targets and corners of the specification's tables, and the delay cell's
+    threshold row of the primitives' configuration."""
     text, table = _read_toml(path)
     corners = {}
     for entry in table.get("corner", []):
@@ -192,6 +201,9 @@ def read_spec(path=LIMITS, primitive_path=PRIMITIVE_LIMITS):
         raise SizingError(f"{path}: no 'a N uA load and a N MHz clock' in the table's header")
 
     _, primitives = _read_toml(primitive_path)
+    _, rows = _read_toml(rows_path)
+    threshold = (_row(rows, rows_path, "inverter_threshold", "min", {"V": 1.0}),
+                 _row(rows, rows_path, "inverter_threshold", "max", {"V": 1.0}))
     return Spec(
         corners=corners, vdd=vdd, vdd_low=min(held), vdd_high=max(held),
         load=float(found.group(1)) / 1e6, clock=float(found.group(2)) * 1e6,
@@ -200,6 +212,7 @@ def read_spec(path=LIMITS, primitive_path=PRIMITIVE_LIMITS):
         efficiency_min=_row(table, path, "efficiency", "min", {"%": 1.0}),
         bottom_share=_row(primitives, primitive_path, "cap_array_bottom_parasitic", "max", {"%": 0.01}),
         top_share=_row(primitives, primitive_path, "cap_array_top_parasitic", "max", {"%": 0.01}),
+        threshold=threshold,
     )
 
 
@@ -514,6 +527,7 @@ class Timing:
     lead, and after the plate's rise is seen, for the turn-on."""
     fall: int
     rise: int = 0
+    delay_p: tuple = DELAY_P  # the delay cell's PMOS
 
     def later_fall(self):
         return dataclasses.replace(self, fall=self.fall + 1)
@@ -555,7 +569,7 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
         line = [f"f{index}"] + [f"d{index}_{cell}" for cell in range(1, taps + 1)]
         # the first cell takes the phase's fast edge, which would lift a long channel's output past VDD
         for cell in range(1, taps + 1):
-            n, p = (STEP_N, STEP_P) if cell == 1 else (DELAY_N, DELAY_P)
+            n, p = (STEP_N, STEP_P) if cell == 1 else (DELAY_N, timing.delay_p)
             add("bottom-plate driver", inverter(f"DL{index}_{cell:02d}", line[cell - 1], line[cell], drive, n, p))
 
         # bottom-plate chain
@@ -599,6 +613,32 @@ def drive_from(values, vdd, driver_w, latch=False):
     )
 
 
+def gate_instances(devices):
+    """[(gate, name, {pin: node})] of the lv inverters and NOR gates in a list of devices, found by the
+    names that inverter and nor2 give their devices."""
+    lv = {entry[0]: entry for entry in devices if entry[1] in ("lv_nmos", "lv_pmos")}
+    found = []
+    for name, entry in lv.items():
+        if name.endswith("_N") and name[:-1] + "P" in lv:
+            pull_up = lv[name[:-1] + "P"]
+            found.append(("inverter", name[:-2], {"A": entry[6], "Y": entry[5], "VDD": pull_up[7], "VSS": entry[7]}))
+        elif name.endswith("_NA") and all(name[:-2] + suffix in lv for suffix in ("NB", "PA", "PB")):
+            other, pull_up = lv[name[:-2] + "NB"], lv[name[:-2] + "PA"]
+            found.append(("nor2", name[:-3], {"A": entry[6], "B": other[6], "Y": entry[5], "X": pull_up[5],
+                                              "VDD": pull_up[7], "VSS": entry[7]}))
+    return found
+
+
+def gate_lines(devices, parasitics):
+    """Capacitors of each gate's own layout, as its test cell's extraction measures it, between its nodes."""
+    lines = []
+    for gate, name, nodes in gate_instances(devices):
+        for index, ((first, second), farads) in enumerate(sorted(parasitics[gate].items())):
+            if farads > 0 and nodes[first] != nodes[second]:
+                lines.append(f"Cg{name}_{index} {nodes[first]} {nodes[second]} {farads:.6g}")
+    return lines
+
+
 def wiring_nets():
     """(net, kind of budget) of every net between the parts of cp_doubler."""
     found = []
@@ -619,7 +659,7 @@ def wiring_lines(latch=False):
 
 
 def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_level, latch=False,
-               charge_width=CHARGE[1], out=OUT_REFERENCE, load=LOAD_REFERENCE):
+               charge_width=CHARGE[1], out=OUT_REFERENCE, load=LOAD_REFERENCE, parasitics=None):
     lines = [f"* drive side {tag}", header(corner_, vdd).rstrip(), f".param vout={vout:g}",
              "Vck vck 0 {vdd}", "Vdr vdr 0 {vdd}", "Vch vch 0 {vdd}", "Vout vout 0 {vout}", "Vls vout vls 0",
              f"Cout vpo 0 {out:.6g}", f"Iload vpo 0 {load:.6g}",
@@ -641,6 +681,8 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
         if not latch:
             lines.append(f"Vgate{index} g{index} gm{index} 0")
     lines += wiring_lines(latch)
+    if parasitics:
+        lines += gate_lines(devices, parasitics)
     lines.append(".ic v(n1)={vdd} v(n2)={vdd} v(w1)={vout} v(w2)={vout} v(vpo)={vout}")
 
     # start from zero, because the operating point of the latch and long chains may not converge
@@ -720,14 +762,16 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
     return "\n".join(lines), names
 
 
-def delay_deck(corner_, vdd, tag, period, cells=6):
+def delay_deck(corner_, vdd, tag, period, cells=6, p=DELAY_P, parasitics=None):
     lines = [f"* delay cells {tag}", header(corner_, vdd).rstrip(), "Vck vck 0 {vdd}",
              f"Vin in 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})"]
     nodes = ["in", "a0"] + [f"a{cell}" for cell in range(1, cells + 1)]
-    lines += [device(*entry[:9]) for entry in inverter("IN", "in", "a0", "vck")]
+    devices = inverter("IN", "in", "a0", "vck")
     for cell in range(1, cells + 1):
-        lines += [device(*entry[:9]) for entry in inverter(f"DL{cell}", nodes[cell], nodes[cell + 1], "vck",
-                                                             DELAY_N, DELAY_P)]
+        devices += inverter(f"DL{cell}", nodes[cell], nodes[cell + 1], "vck", DELAY_N, p)
+    lines += [device(*entry[:9]) for entry in devices]
+    if parasitics:
+        lines += gate_lines(devices, parasitics)
     lines += [".control", "set num_threads=1", f"tran 20p {ns(START + 2 * period)}",
               f"meas tran rise_from when v(a2)={vdd / 2:g} rise=2",
               f"meas tran rise_to when v(a{cells})={vdd / 2:g} rise=2",
@@ -735,6 +779,15 @@ def delay_deck(corner_, vdd, tag, period, cells=6):
               f"meas tran fall_to when v(a{cells})={vdd / 2:g} fall=2",
               f"let cell_ns = (rise_to - rise_from + fall_to - fall_from) / {2 * (cells - 2)} * 1e9",
               "print cell_ns", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cell_threshold_deck(corner_, p, tag):
+    """The delay cell's input where its output crosses VDD/2, in a DC sweep, as the primitives' bench reads it."""
+    lines = [f"* delay cell threshold {tag}", header(corner_).rstrip(), "Vdd vdd 0 {vdd}", "Vin a 0 0"]
+    lines += [device(*entry[:9]) for entry in inverter("DL", "a", "y", "vdd", DELAY_N, p)]
+    lines += [".control", "set num_threads=1", f"dc Vin 0 {corner_.vdd:g} 0.001",
+              f"meas dc threshold_v find v(a) when v(y)={corner_.vdd / 2:g}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -954,10 +1007,11 @@ class Condition:
 
 
 class Sizer:
-    def __init__(self, spec, workers, say=print):
+    def __init__(self, spec, workers, say=print, parasitics=None):
         self.spec = spec
         self.workers = workers
         self.say = say
+        self.parasitics = parasitics
         self.data = {}
         self.vout_guess = {}
         self.levels = {}
@@ -1068,9 +1122,33 @@ class Sizer:
                      f"turn-off {worst_off * 1e9:.2f} ns")
         return chosen
 
-    def delay_cells(self):
+    def delay_pmos(self):
+        """(PMOS of the delay cell, {width: {corner name: threshold}}): the narrowest PMOS whose cell keeps its
+        threshold THRESHOLD_MARGIN inside the threshold row at every corner of the specification."""
+        low, high = self.spec.threshold
+        candidates = [DELAY_P[:1] + (width,) + DELAY_P[2:] for width in DELAY_P_WIDTHS]
+        jobs, keys = [], []
+        for p in candidates:
+            for name, corner_ in self.spec.corners.items():
+                tag = f"cell_threshold_p{p[1]:g}_{name}"
+                jobs.append((tag, cell_threshold_deck(corner_, p, tag), ["threshold_v"]))
+                keys.append((p[1], name))
+        thresholds = {}
+        for (width, name), values in zip(keys, self.run(jobs)):
+            thresholds.setdefault(width, {})[name] = values["threshold_v"]
+        for p in candidates:
+            found = thresholds[p[1]]
+            if all(low + THRESHOLD_MARGIN <= value <= high - THRESHOLD_MARGIN for value in found.values()):
+                self.say(f"delay cell PMOS {p[1]:g}/{p[2]:g} um: threshold {min(found.values()):.3f} to "
+                         f"{max(found.values()):.3f} V over the corners")
+                return p, thresholds
+        raise SizingError(f"no delay cell PMOS up to {DELAY_P_WIDTHS[-1]:g} um keeps its threshold within "
+                          f"{low + THRESHOLD_MARGIN:g} to {high - THRESHOLD_MARGIN:g} V at every corner")
+
+    def delay_cells(self, p=DELAY_P):
         pairs = sorted({(condition.corner.name, condition.vdd) for condition in self.lead_conditions()})
-        jobs = [(f"delay_{name}_{vdd:g}V", delay_deck(corner(self.spec, name), vdd, name, self.spec.period), ["cell_ns"])
+        jobs = [(f"delay_{name}_{vdd:g}V", delay_deck(corner(self.spec, name), vdd, name, self.spec.period, p=p,
+                                                      parasitics=self.parasitics), ["cell_ns"])
                 for name, vdd in pairs]
         return {pair: values["cell_ns"] * 1e-9 for pair, values in zip(pairs, self.run(jobs))}
 
@@ -1086,7 +1164,7 @@ class Sizer:
                 tag = f"drive_{'latch_' if latch else ''}{key}_{name}"
                 deck, names = drive_deck(devices, corner(self.spec, name), self.spec.vdd, self.vout_guess[name],
                                          fly, output_w, tag, self.spec.period, levels[(name, self.vout_guess[name])],
-                                         latch, charge_width)
+                                         latch, charge_width, parasitics=self.parasitics)
                 jobs.append((tag, deck, names))
                 keys.append((key, name))
         found = {}
@@ -1128,7 +1206,7 @@ class Sizer:
             tag = f"lead_f{timing.fall}_r{timing.rise}_{condition.tag}"
             deck, names = drive_deck(devices, condition.corner, condition.vdd, condition.vout, fly, output_w, tag,
                                      self.spec.period, levels[(condition.corner.name, condition.vout)],
-                                     charge_width=charge_width)
+                                     charge_width=charge_width, parasitics=self.parasitics)
             jobs.append((tag, deck, names))
         found, delays = {}, {}
         for condition, values in zip(self.lead_conditions(), run_all_tolerant(jobs, self.workers)):
@@ -1164,7 +1242,8 @@ class Sizer:
         for vdd in supplies:
             tag = f"drive_supply_{vdd:g}V"
             jobs.append((tag,) + drive_deck(devices, corners[vdd], vdd, held[vdd], fly, pump.output_w, tag,
-                                            spec.period, levels[("tt", held[vdd])], charge_width=pump.charge_w))
+                                            spec.period, levels[("tt", held[vdd])], charge_width=pump.charge_w,
+                                            parasitics=self.parasitics))
         found = {}
         for vdd, values in zip(supplies, run_all_tolerant(jobs, self.workers)):
             drive = drive_from(values, vdd, pump.driver_w)
@@ -1300,18 +1379,26 @@ class Result:
     predictions: dict  # (block, plates): {corner: Prediction}
     supplies: dict  # {vdd: Prediction} of cp_doubler at tt
     gates: dict  # {gate: (least, greatest)} delay in s over the lead conditions
+    thresholds: dict  # {delay cell PMOS width: {corner name: threshold in V}}
+    parasitics_run: str  # the signoff run that the gates' drawn capacitance came from
 
 
-def size(spec, workers, say=functools.partial(print, flush=True)):
-    sizer = Sizer(spec, workers, say)
+def size(spec, workers, say=functools.partial(print, flush=True), parasitics_path=GATE_PARASITICS):
+    try:
+        run, parasitics = read_gate_parasitics(parasitics_path)
+    except ParasiticsError as error:
+        raise SizingError(f"gate parasitics: {error}") from None
+    sizer = Sizer(spec, workers, say, parasitics)
+    say(f"gates with their drawn capacitance from {parasitics_path} ({run})")
     say(f"sizing at {', '.join(SIZING_CORNERS)}: VDD {spec.vdd:g} V, {spec.load * 1e6:g} uA, "
         f"{spec.clock / 1e6:g} MHz; targets VOUT >= {spec.vout_min:g} V, ripple <= {spec.ripple_max * 1e3:g} mV, "
         f"efficiency >= {spec.efficiency_min:g} %")
     sizer.characterise()
 
-    # level shifter and nest for every output switch width
+    # the delay cell's PMOS for its threshold, then a level shifter and nest for every output switch width
+    delay_p, thresholds = sizer.delay_pmos()
     shifters_ = sizer.size_shifters(OUTPUT_WIDTHS)
-    cell_delay = sizer.delay_cells()
+    cell_delay = sizer.delay_cells(delay_p)
     shortest = min(cell_delay.values())
     say(f"delay cell: {shortest * 1e9:.2f} to {max(cell_delay.values()) * 1e9:.2f} ns over the lead conditions")
     setups, nests = {}, {}
@@ -1321,7 +1408,7 @@ def size(spec, workers, say=functools.partial(print, flush=True)):
         nests[width] = math.ceil((max(worst_on, worst_off) + LEAD) * 1e10 - 1e-6) / 1e10
         # cells for the nest at each supply and corner of the shifter's runs
         cells = max(math.ceil((delay + LEAD) / cell_delay[key] - 1e-9) for key, delay in each.items())
-        setups[f"w{width}"] = (Timing(cells), shifter, PULL_DOWN[1], float(width), reference)
+        setups[f"w{width}"] = (Timing(cells, delay_p=delay_p), shifter, PULL_DOWN[1], float(width), reference)
     drives, setups = sizer.settled_drives(setups)
 
     # the sweep
@@ -1430,7 +1517,7 @@ def size(spec, workers, say=functools.partial(print, flush=True)):
     say("VOUT at tt over the supply range: " + ", ".join(
         f"{supplies[vdd].vout_avg:.3f} V at {vdd:g} V" for vdd in sorted(supplies)))
     return Result(spec, pump, latch, timing, shifter, nest, worst_on, worst_off, leads, sweep, predictions, supplies,
-                  gates)
+                  gates, thresholds, run)
 
 
 # reports
@@ -1470,6 +1557,14 @@ def write_toml(result):
               f"ton_worst_ns = {number(result.worst_on * 1e9, 3)}", f"toff_worst_ns = {number(result.worst_off * 1e9, 3)}",
               f"ton_max_ns = {number((result.nest - LEAD) * 1e9, 3)}", f"toff_max_ns = {number((result.nest - LEAD) * 1e9, 3)}",
               f"turnoff_lead_ns = {number(min(lead for lead, _, _ in result.leads.values()) * 1e9, 3)}"]
+    chosen = result.timing.delay_p[1]
+    lines += ["", "# the delay cell's PMOS, the narrowest that keeps the cell's threshold within the window at every corner",
+              "[cp_doubler.delay_cell]", f"pmos_w_um = {number(chosen)}",
+              f"threshold_window_v = [{number(spec.threshold[0] + THRESHOLD_MARGIN)}, "
+              f"{number(spec.threshold[1] - THRESHOLD_MARGIN)}]",
+              "threshold_v = {" + ", ".join(f"{name} = {number(value)}"
+                                             for name, value in result.thresholds[chosen].items()) + "}",
+              f'gate_parasitics = "{result.parasitics_run}"']
     lines += ["", "# wire capacitance of each net between the parts, fF, from the floorplan sketch", "[cp_doubler.wiring_ff]"]
     lines += [f"{net} = {number(WIRING[kind] * 1e15)}" for net, kind in wiring_nets()]
     lines += ["", f"# least and greatest delay of both edges over the lead conditions, the inverter {GATE_CELL} "
@@ -1553,6 +1648,12 @@ def reports(result):
             rst += [rst_table(f"{block}, {label}", headers, rows), ""]
     text += ["output switch sweep (driver 20/40 um)", table(SWEEP_HEADERS, sweep_rows(result)), ""]
     rst += [rst_table("Output switch sweep", SWEEP_HEADERS, sweep_rows(result)), ""]
+    corners = list(result.spec.corners)
+    threshold_rows = [[f"{width:g}"] + [f"{result.thresholds[width][name]:.3f}" for name in corners]
+                      for width in sorted(result.thresholds)]
+    threshold_headers = ["delay cell PMOS (um)"] + [f"{name} (V)" for name in corners]
+    text += ["delay cell threshold", table(threshold_headers, threshold_rows), ""]
+    rst += [rst_table("Delay cell threshold", threshold_headers, threshold_rows), ""]
     leads = [[tag, f"{lead * 1e9:.2f}", f"{onset * 1e9:.2f}", f"{dead * 1e9:.2f}"]
              for tag, (lead, onset, dead) in result.leads.items()]
     lead_headers = ["condition", "turn-off lead (ns)", f"turn-on after plate at {PLATE_UP:.0%} (ns)", "dead time (ns)"]
@@ -1567,6 +1668,8 @@ def main(argv=None):
     parser.add_argument("--primitive-limits", type=Path, default=PRIMITIVE_LIMITS, help="the primitives' table")
     parser.add_argument("--out", type=Path, default=SIZING, help="sizing file to write")
     parser.add_argument("--tables", type=Path, default=TABLES, help="reStructuredText tables to write")
+    parser.add_argument("--gate-parasitics", type=Path, default=GATE_PARASITICS,
+                        help="the gate test cells' drawn capacitance")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
     options = parser.parse_args(argv)
     if options.jobs < 1:
@@ -1576,7 +1679,7 @@ def main(argv=None):
             parser.error(f"{path} is a folder, not a file")
     try:
         spec = read_spec(options.limits, options.primitive_limits)
-        result = size(spec, options.jobs)
+        result = size(spec, options.jobs, parasitics_path=options.gate_parasitics)
         for block, pump in (("cp_doubler", result.pump), ("cp_latch_doubler", result.latch)):
             validate(block, block_devices(pump, result.timing, result.shifter))
         sizing_text = write_toml(result)
