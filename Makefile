@@ -62,7 +62,7 @@ $(DECKS) &: $(STAMP) benches/ron.py benches/cap_array.py benches/gates.py design
 sizing: $(STAMP)
 	$(PY) design/doubler/sizing.py --jobs $(JOBS)
 
-# the sizing's figures without plate terms against the schematic at tt and ss_hot
+# the sizing's figures as the schematic has the block against the schematic at tt and ss_hot
 compare: all
 	$(PY) design/doubler/compare.py
 

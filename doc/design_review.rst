@@ -246,3 +246,29 @@ Test cells
      - The tap ring test cells held no device, so LVS had nothing to compare, and a test of shapes cannot show that a ring reaches a device's body.
      - Each tap ring test cell encloses one small lv device of its kind, with its body on B.
      - ``signoff run signoff/primitives.toml --only drc,lvs``: ``test_tap_ring_p`` and ``test_tap_ring_n`` clean in DRC and matched in LVS with the ports D G S B.
+
+Gate rows before layout
+-----------------------
+
+The primitives' signoff run on 30c7499 left three faults of the gates and of ``switch`` open, which had to be mended before the doubler's drive side is drawn from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - The delay cell's threshold read 0.476 V at ff 125 C, under the 0.48 V of ``inverter_threshold``, because its 0.3/2 um PMOS is weak against its 0.15/2 um NMOS there.
+     - The sizing picks the delay cell's PMOS as the narrowest that keeps the threshold 20 mV inside the row at every corner (0.4 um). The bench's threshold sweep, which read 8 mV low through the driving cell at 1 mV steps, now steps 20 uV.
+     - ``inverter_threshold`` in ``signoff run signoff/primitives.toml`` on 45896d3, least 0.506 V at ff -40 C; the choice's cases in ``tests/test_sizing.py``, and the sizing's threshold against the bench at ff 125 C in the same file.
+   * - G2
+     - After extraction the delay cell took 3.65 ns at ss 125 C against the 2.841 ns of ``inverter_delay``. A and Y ran side by side, and 2.45 fF between them nearly doubled the cell's load. The sizing's drive-side runs held none of the gates' drawn capacitance.
+     - ``inverter`` brings Y out at the far end of the drains from A and contacts each gate under its source bus only (0.46 fF from A to Y). The sizing's drive-side runs hold each gate's drawn capacitance from ``design/doubler/gate_parasitics.toml``, and ``make test`` fails a fresh extraction that reads more.
+     - ``inverter_delay`` in ``signoff run signoff/primitives.toml`` on 45896d3, at most 2.564 ns at ss 125 C; ``make parasitics-check``; ``tests/test_gate_parasitics.py``, and the deck test of ``tests/test_sizing.py``.
+   * - G3
+     - ``switch`` drew the Metal1 source and drain columns of a finger under 0.43 um too small for M1.d (0.09 um2), and ``inverter`` and ``nor2`` widened their own columns to work round it.
+     - ``switch`` lengthens such a column past its finger until it meets M1.d, and the gates draw their devices with it alone.
+     - ``test_switch_lv_nmos_0p15``, ``test_switch_hv_pmos_0p30``, ``test_switch_lv_pmos_0p42`` and ``test_switch_hv_nmos_0p44`` clean in DRC in ``signoff run signoff/primitives.toml`` on 45896d3; the column tests of ``tests/test_switch.py``.

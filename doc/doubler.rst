@@ -85,7 +85,7 @@ Each gate phase must sit inside its bottom-plate phase on both edges. An output 
    * - G2 falls, MP2 turns on
      - P2, through the level shifter
 
-In the quick transient of ``tests/test_schematics.py`` (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on 1.39 ns after its bottom plate has risen through VDD/2 and turns off at least 2.94 ns before its bottom plate starts to fall. VOUT averages 2.1790 V over the 40th period.
+In the quick transient of ``tests/test_schematics.py`` on 45896d3 (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on 1.29 ns after its bottom plate has risen through VDD/2 and turns off at least 1.43 ns before its bottom plate starts to fall. VOUT averages 2.1844 V over the 40th period. The schematic's gates carry none of their drawn capacitance, which the sizing's delay line is set for, so its leads are shorter than the sizing's and than the extraction's will be.
 
 Start-up
 --------
@@ -201,7 +201,9 @@ A measurement file reads the lengths of its run from ``.csparam`` values that th
 
 The pump figures are taken over window B. ``vout_avg_v`` is the mean VOUT, ``vout_min_v`` the least, and ``ripple_mv`` the peak to peak. ``drift_mv`` is the size of the change of the mean between windows A and B. ``efficiency_pct`` is the power into the load over the power drawn from VDD and from the CLK source. ``turnoff_lead_ns`` is read by ``benches/pump_post.py`` from the waveforms of B1, G1, B2 and G2: for every phase of each output switch in window B, the time from the gate's rise through VOUT less one threshold to the start of its bottom plate's fall, where the plate leaves its peak by 5% of VDD. The threshold is that of a 1/0.5 um hv PMOS at 100 nA per square, taken from the operating point of a fixture in the bench. ``t90_us`` is the first time at 0.9 of the settled VOUT of the same corner, and ``vout_end_v`` the least VOUT over the last 5 periods of the start from 0 V. ``start_ratio_pct`` is the mean VOUT over those 5 periods as a share of the settled VOUT. Both are means, because a trough over a mean reads about half the ripple under 100% on a start that has settled.
 
-``make benches`` netlists each testbench with the same sizes as ``make netlists``, so the deck's own copies of the block's subcircuits carry real sizes, and it fails a deck that still holds an unresolved size (``w=?``). signoff puts its own netlist in place of those copies, while a deck run by ngspice on its own, with the kit's models before it, uses them. At tt the three decks on their own give signoff's figures to the printed digit (pump: 2.1418 V, 55.20 mV, 79.07%, a lead of 2.915 ns; startup: t90 0.296 us; level shifter at VDD 1.08 V: 1.270 and 1.854 ns), and ``tests/test_schematics.py`` holds the level shifter deck to it.
+``make benches`` netlists each testbench with the same sizes as ``make netlists``, so the deck's own copies of the block's subcircuits carry real sizes, and it fails a deck that still holds an unresolved size (``w=?``). signoff puts its own netlist in place of those copies, while a deck run by ngspice on its own, with the kit's models before it, uses them. On 30c7499, at tt, the three decks on their own gave signoff's figures to the printed digit (pump: 2.1418 V, 55.20 mV, 79.07%, a lead of 2.915 ns; startup: t90 0.296 us; level shifter at VDD 1.08 V: 1.270 and 1.854 ns), and ``tests/test_schematics.py`` holds the level shifter deck to it on every revision.
+
+The pump, startup, load step and level shifter benches set ``.nodeset`` on D1, D2, N1 and N2, because the operating point of the whole block failed without it at ss -40 C. The level shifter bench took it on 45896d3, when a shorter delay line and a five-stage chain left its operating point at ss -40 C and VDD 1.08 V unsolved. The startup bench integrates with Gear's method, because on the same revision the trapezoidal rule lost its time step on the clock input's inverter at ff 125 C and VDD 1.08 V. At tt Gear moves t90 by 0.3 ns and VOUT by 0.4 mV, and costs about 28% more CPU time in that bench.
 
 Every figure is printed in every run. Where a lead has no gate edge, or VOUT never reaches 0.9 of its settled value, the figure is printed past its limit (-1000 ns, 1e6 us) with a line that says why, so a broken block fails its rows and the run is never void. A precharged run that settles at 0 V or below gives a t90 of 1e6 us and a start ratio of 0, because every VOUT lies above 0.9 of a negative value.
 
@@ -303,7 +305,7 @@ The planned doubler run on the extraction is then 45 pump runs (5 corners, 30 mi
 Figures
 -------
 
-The table gives the figures on the schematic from ``signoff run signoff/doubler.toml`` on this revision, beside the sizing's prediction without plate parasitics.
+The table gives the figures on the schematic from ``signoff run signoff/doubler.toml`` on 45896d3, beside the sizing's prediction as the schematic has the block, without plate parasitics or the gates' drawn capacitance.
 
 .. include:: doubler_figures.rst
 

@@ -6,7 +6,7 @@ The primitives draw IHP SG13G2 devices with the kit's SG13_dev PCells and wire t
 switch
 ------
 
-``switch(kind, w, l, fingers)`` draws a wide MOS switch as the fingers of one PCell. The fingers' sources are strapped on Metal1 and Metal2 to a Metal2 bus below the device, and the drains to a Metal2 bus above it. Each gate finger is contacted at both ends, and the two gate strips are joined on Metal1 on both sides. The device sits inside its body tap ring, which is of its own kind, and a guard ring of the opposite kind outside that.
+``switch(kind, w, l, fingers)`` draws a wide MOS switch as the fingers of one PCell. The fingers' sources are strapped on Metal1 and Metal2 to a Metal2 bus below the device, and the drains to a Metal2 bus above it. Each gate finger is contacted at both ends, and the two gate strips are joined on Metal1 on both sides. A source or drain column over a finger under 0.43 um would be too small for M1.d (0.09 um2) at its 0.21 um width, so it is lengthened past the finger until it meets that area, and the gate strips move out with it. The device sits inside its body tap ring, which is of its own kind, and a guard ring of the opposite kind outside that.
 
 .. code-block:: python
 
@@ -63,7 +63,7 @@ switch
 
 In a block, an NMOS guard ring is tied to the positive supply and a PMOS guard ring to VSS. An hv device is covered by ThickGateOx over its gates and gate strips, and its length may not be shorter than its rated least length (0.6 um for hv_nmos and 0.5 um for hv_pmos, from the SG13G2 Process Specification, sections HV-NMOS and HV-PMOS), although the PCell accepts shorter gates.
 
-The keyword arguments are ``layout`` (a layout to draw into, otherwise a new one), ``name`` (the cell's name), ``strap`` (the width of the source and drain buses, 1.0 um, at least 0.2 um by Mn.a), ``gap`` (the space from the device to the body ring and between the rings, 0.5 um, at least 0.3 um by TGO.b with the ring's pSD), ``ring_width`` (0.5 um, at least 0.3 um by Cnt.c) and ``rings`` (True; with False the device is drawn with its pins D G S alone, for a cell that places its own ring around it, as the tap ring test cells do). A switch of every kind drawn with all three at their least was clean in the kit's KLayout DRC deck, run on its own outside signoff.
+The keyword arguments are ``layout`` (a layout to draw into, otherwise a new one), ``name`` (the cell's name), ``strap`` (the width of the source and drain buses, 1.0 um, at least 0.2 um by Mn.a), ``gap`` (the space from the device to the body ring and between the rings, 0.5 um, at least 0.3 um by TGO.b with the ring's pSD), ``ring_width`` (0.5 um, at least 0.3 um by Cnt.c), ``rings`` (True; with False the device is drawn with its pins D G S alone, for a cell that places its own ring around it, as the tap ring test cells do) and ``gate`` (``"both"``; with ``"source"`` the gate is contacted only at its end under the source bus and joined on the left side alone, so no gate metal runs beside a drain column or under the drain bus, as the inverter draws its devices). A switch of every kind drawn with all three at their least was clean in the kit's KLayout DRC deck, run on its own outside signoff.
 
 A wrong input raises ``ValueError`` with the rule that it breaks, before any shape is drawn:
 
@@ -88,6 +88,8 @@ A wrong input raises ``ValueError`` with the rule that it breaks, before any sha
      - ``nmos_minW``, ``pmosHV_minW`` and so on
    * - finger under 0.30 um, not a multiple of 10 nm
      - SG13_dev PCell, which would draw it without contacts
+   * - ``gate`` other than ``"both"`` or ``"source"``
+     - gate
 
 Without a kit, every generator stops with ``rampcell.KitError`` and a one-line message that says what is missing: ``PDK_ROOT`` unset, a ``PDK_ROOT`` that holds no ``ihp-sg13g2``, or a kit other than ``ihp-sg13g2`` asked for.
 
@@ -143,7 +145,7 @@ The least side is set by TM1.a rather than the kit's 1.14 um (MIM.a). Below 2.40
 inverter
 --------
 
-``inverter(n_width, p_width, length, n_fingers=1, p_fingers=1)`` draws a CMOS inverter of an lv NMOS and an lv PMOS, with the widths and the common length in micrometres. Each device is drawn by ``switch`` without its rings. The NMOS is placed at the bottom with its source bus run down to the VSS rail, and the PMOS is mirrored above it with its source bus run up to the VDD rail, so the two drain buses face each other and one Metal2 line joins them. A Metal2 line on the left joins the two gates, each through a Via1 pad on the left bar of its gate.
+``inverter(n_width, p_width, length, n_fingers=1, p_fingers=1)`` draws a CMOS inverter of an lv NMOS and an lv PMOS, with the widths and the common length in micrometres. Each device is drawn by ``switch`` without its rings. The NMOS is placed at the bottom with its source bus run down to the VSS rail, and the PMOS is mirrored above it with its source bus run up to the VDD rail, so the two drain buses face each other and one Metal2 line joins them at their right ends. A Metal2 line on the left joins the two gates, each through a Via1 pad on the left bar of its gate. Each device is drawn with ``gate="source"``, contacted under its source bus only, so the input never runs beside the output. In the first drawing A and Y ran side by side on Metal2 across the row and the gate strips lay under the drain buses, and the delay cell's extraction held 2.45 fF from A to Y. Its Miller charge nearly doubled the load of the 0.15/2 um cell, which took 3.65 ns at ss 125 C after extraction against 2.22 ns on its schematic. Drawn as it is now, the same extraction holds 0.46 fF.
 
 The NMOS lies in a ptap body ring on VSS, inside an ntap guard ring in its own n-well ring on VDD. The PMOS lies in an ntap body ring in its n-well on VDD, inside a ptap guard ring on VSS. Every ring is contacted on Metal1 all round, so A and Y cross the rings on Metal2. Poly never crosses a ring, because poly over a tap would form a device. Each source stub has Via1 cuts where it crosses its body ring. A Metal2 tie on the left runs from the VSS rail over the NMOS body ring up to the PMOS guard ring, and one on the right runs from the NMOS guard ring over the PMOS body ring up to the VDD rail, with a via on each ring of its own net.
 
@@ -165,7 +167,7 @@ The NMOS lies in a ptap body ring on VSS, inside an ntap guard ring in its own n
      - line between the two gate pads, left of the devices
    * - Y
      - Metal2
-     - line between the two drain buses
+     - line between the right ends of the two drain buses
    * - VDD
      - Metal2
      - top rail, with the PMOS source, the PMOS body ring and the NMOS guard ring
@@ -230,12 +232,10 @@ A wrong input raises ``ValueError`` with the rule that it breaks, before any sha
      - as for ``switch``
    * - a finger over 2.0 um
      - row height
-   * - a finger under 0.43 um whose widened columns come closer than 0.18 um
-     - M1.d
 
-Note that the source and drain columns that ``switch`` draws over a finger under 0.43 um are 0.21 um wide and too short for the 0.09 um2 of M1.d. ``inverter`` and ``nor2`` widen each column towards the channel until it meets M1.d. A short channel may leave no room for that, so a single 0.3 um finger needs a length of at least 0.19 um. A 0.15 um finger fits at 0.13 um, because the PCell's contacts sit further from its gate.
+The source and drain columns over a finger under 0.43 um are lengthened by ``switch`` itself, so a gate of any finger width that ``switch`` accepts fits the row at any length.
 
-The test cell ``test_inverter`` is the long-channel delay cell of the bottom-plate driver. ``cells/draw_cells.py`` takes its sizes from ``DL1_02_N`` and ``DL1_02_P`` in the ``[[cp_doubler.device]]`` entries of ``design/doubler/sizing.toml`` (lv_nmos 0.15/2 um and lv_pmos 0.3/2 um, one finger each, on this revision). A missing or unreadable sizing, a missing device or a missing size stops the drawing with one error line that names it. ``cells/test_inverter.spice`` holds the same sizes under the same device names, and ``tests/test_inverter.py`` holds the two files together. The cell is 8.69 x 16.16 um. In ``signoff run signoff/primitives.toml --only drc,lvs`` on this revision it is clean in DRC, and matches its schematic in LVS with 2 devices and 4 ports. ``make rings`` passes both devices, and ``--only pex`` extracts it with 12.9 fF of wiring capacitance.
+The test cell ``test_inverter`` is the long-channel delay cell of the bottom-plate driver. ``cells/draw_cells.py`` takes its sizes from ``DL1_02_N`` and ``DL1_02_P`` in the ``[[cp_doubler.device]]`` entries of ``design/doubler/sizing.toml`` (lv_nmos 0.15/2 um and lv_pmos 0.4/2 um, one finger each). A missing or unreadable sizing, a missing device or a missing size stops the drawing with one error line that names it. ``cells/test_inverter.spice`` holds the same sizes under the same device names, and ``tests/test_inverter.py`` holds the two files together. The cell is 8.69 x 16.16 um. In ``signoff run signoff/primitives.toml`` on 45896d3 it is clean in DRC, and matches its schematic in LVS with 2 devices and 4 ports. ``make rings`` passes both devices, and the extraction holds 10.8 fF of wiring capacitance, 5.3 fF of it between the rails.
 
 nor2
 ----
@@ -274,7 +274,7 @@ The A gates are joined on Metal2 from pads on their left bars, and the B gates f
 
 The keyword arguments, the row form with ``rings=False`` and the refusals are those of ``inverter``. The two columns are 0.5 um apart between their gate bars.
 
-The test cell ``test_nor2`` is the phase NOR ``NO1`` of the clock driver, with its sizes from ``NO1_NA``, ``NO1_NB``, ``NO1_PA`` and ``NO1_PB`` in ``sizing.toml`` (lv_nmos 0.5/0.13 um and lv_pmos 2.0/0.13 um, one finger each, on this revision). ``draw_cells.py`` refuses a sizing in which the two NMOS or the two PMOS differ. The cell is 9.00 x 16.16 um. In ``signoff run signoff/primitives.toml --only drc,lvs`` on this revision it is clean in DRC, and matches ``cells/test_nor2.spice`` in LVS with 4 devices and 5 ports. ``make rings`` passes all four devices, and ``--only pex`` extracts it with 17.7 fF of wiring capacitance.
+The test cell ``test_nor2`` is the phase NOR ``NO1`` of the clock driver, with its sizes from ``NO1_NA``, ``NO1_NB``, ``NO1_PA`` and ``NO1_PB`` in ``sizing.toml`` (lv_nmos 0.5/0.13 um and lv_pmos 2.0/0.13 um, one finger each). ``draw_cells.py`` refuses a sizing in which the two NMOS or the two PMOS differ. The cell is 9.00 x 16.16 um. In ``signoff run signoff/primitives.toml`` on 45896d3 it is clean in DRC, and matches ``cells/test_nor2.spice`` in LVS with 4 devices and 5 ports. ``make rings`` passes all four devices, and the extraction holds 17.7 fF of wiring capacitance. Its gates are still contacted at both ends, and B, on the right bars, runs 1 um from Y across the row (1.82 fF). The NOR drives the 40 fF budget of D1, so that charge moves its delay by little, and its rows are met.
 
 Test cells
 ----------
@@ -304,6 +304,22 @@ Test cells
      - lv PMOS 40/0.13 um in 20 fingers
      - D G S B GR
      - ``ron_lv_pmos``
+   * - test_switch_lv_nmos_0p15
+     - lv NMOS 0.6/0.13 um in 4 fingers of 0.15 um, the kit's least
+     - D G S B GR
+     -
+   * - test_switch_hv_pmos_0p30
+     - hv PMOS 1.2/0.5 um in 4 fingers of 0.3 um, the kit's least
+     - D G S B GR
+     -
+   * - test_switch_lv_pmos_0p42
+     - lv PMOS 1.68/0.13 um in 4 fingers of 0.42 um, whose columns are lengthened for M1.d
+     - D G S B GR
+     -
+   * - test_switch_hv_nmos_0p44
+     - hv NMOS 1.76/0.6 um in 4 fingers of 0.44 um, whose columns need no lengthening
+     - D G S B GR
+     -
    * - test_tap_ring_p
      - lv NMOS 1/0.13 um in a ptap ring, its body
      - D G S B
@@ -317,7 +333,7 @@ Test cells
      - PLUS MINUS VSS
      - ``cap_array_c``, ``cap_array_bottom_parasitic``, ``cap_array_top_parasitic``
    * - test_inverter
-     - the delay cell ``DL1_02``, lv 0.15/2 and 0.3/2 um, in its rings
+     - the delay cell ``DL1_02``, lv 0.15/2 and 0.4/2 um, in its rings
      - A Y VDD VSS
      - ``inverter_threshold``, ``inverter_delay``
    * - test_nor2
@@ -361,6 +377,8 @@ Each on-resistance bench biases its switch as it sits in the pump and reads the 
      - 62.98
      - 73
 
+The four narrow switch cells have no bench. They hold the finger widths at which ``switch`` draws its columns differently: the kit's least lv and hv fingers, and fingers either side of 0.43 um, where a column stops needing to be lengthened for M1.d. In ``signoff run signoff/primitives.toml`` on 45896d3 all four are clean in DRC and match their schematics in LVS, and ``make rings`` passes them. In a scratch copy with the ``switch`` and ``inverter`` of 30c7499, which did not lengthen the columns, ``signoff run signoff/primitives.toml --only drc`` found 5 M1.d errors in each of the three cells under 0.43 um, and none in ``test_switch_hv_nmos_0p44``.
+
 Each tap ring cell holds one small lv device, drawn by ``switch`` without its own rings (``rings=False``), with its gate on Metal1 (G) and its drain and source on Metal2 (D, S). The ring around it is its body, labelled B, and around the PMOS one n-well covers the device and the ring. The kit's LVS treats ptap and ntap as wires, so only a device gives it a circuit to compare. In ``signoff run signoff/primitives.toml --only drc,lvs`` on this revision both cells are clean in DRC and match their schematics in LVS, with the body on B. ``tests/test_tap_ring.py`` also holds each built ring to one closed loop of Activ and Metal1 with contacts on every side, around the device.
 
 The ``cap_array`` bench holds two copies of ``test_cap_array`` with the bottom plate at VDD and the top plate at 2 VDD, as in the pump. In each copy one plate is driven with 1 V of AC at 1 MHz and every other port is held by its own source, so the current in each source gives the capacitance to that port. VSS reaches the substrate through the ptap ring. A netlist with no capacitance from a plate to the substrate, such as the schematic, prints that plate's share as 100% with a line that says why, because a zero would pass its row.
@@ -401,33 +419,80 @@ The table gives the figures of ``signoff run signoff/primitives.toml`` on the ex
 
 The gate benches are plain decks that ``benches/gates.py`` writes from ``sizing.toml``. Each places its test cell as the gate sits in the doubler. The delay cell is driven by a copy of the cell before it in the line and loads a copy of the one after it. The NOR is driven on A by the clock's 0.2 ns edges and on B through a gate-sized inverter, and loads copies of its three gates and the 40 fF wiring budget of D1. Each prints ``delay_ns`` for both output edges (the NOR's fall from A and its rise from B, as in the block), from the input through VDD/2 to the output through VDD/2, and ``threshold_v``, the input at which the output crosses VDD/2 in a DC sweep (the NOR with B at VSS). An edge that never comes is printed as 1000 ns and a threshold never crossed as -1 V, each with a line that says why.
 
-The threshold rows allow 0.4 to 0.6 VDD. A delay cell's output moves at about 0.58 V/ns through its middle at the sizing's fastest condition, so a threshold 0.1 VDD off the middle moves each edge of the delay line by about 0.2 ns, within the 0.3 ns that the sizing keeps over the turn-off lead. The delay rows hold the least and greatest delay that the sizing measured for the same gate in its drive-side runs over every corner and supply, widened by 10% (``[cp_doubler.gate_delays]`` in ``sizing.toml``). At tt the bench on the schematic reads 0.877 and 1.673 ns for the delay cell's fall and rise against 0.892 and 1.662 ns in the sizing's run, and 0.239 and 0.185 ns for the NOR against 0.236 and 0.190 ns.
+The threshold rows allow 0.4 to 0.6 VDD. A delay cell's output moves at about 0.58 V/ns through its middle at the sizing's fastest condition, so a threshold 0.1 VDD off the middle moves each edge of the delay line by about 0.2 ns, within the 0.3 ns that the sizing keeps over the turn-off lead. The sizing picks the delay cell's PMOS as the narrowest that keeps its threshold 20 mV inside that window at every corner (see Doubler sizing). The threshold sweep runs in 20 uV steps. With the input driven through the cell before it, whose gain is high where the cell under test switches, a 1 mV step read the delay cell's threshold 8 mV low, against a direct sweep of its input.
 
-.. list-table:: Gate rows in ``signoff run signoff/primitives.toml`` on this revision, least to greatest over the corners
+The delay rows hold the least and greatest delay that the sizing measured for the same gate in its drive-side runs over every corner and supply, widened by 10%, on the revision that added the rows (0e35771). The sizing's runs now hold every gate's drawn capacitance and so give longer delays (``[cp_doubler.gate_delays]`` in ``sizing.toml``), because there every node carries the capacitance of both gates on it, while the bench loads the cell under test with schematic copies of its neighbours. The rows keep their windows.
+
+The table gives the gate rows of ``signoff run signoff/primitives.toml`` on 45896d3, after extraction, and of ``signoff sim signoff/primitives.toml BENCH --schematic`` on the same revision. Each delay cell gives both edges of Y, fall first.
+
+.. list-table:: Gate rows at each corner, schematic and after extraction
    :header-rows: 1
 
    * - Row
      - Limit
-     - Schematic
-     - Extracted
-   * - inverter_threshold
-     - 0.48 to 0.72 V
-     - 0.476 to 0.528 V
-     - 0.476 to 0.528 V
-   * - inverter_delay
-     - 0.592 to 2.841 ns
-     - 0.649 to 2.222 ns
-     - 1.064 to 3.646 ns
-   * - nor2_threshold
-     - 0.48 to 0.72 V
-     - 0.635 to 0.684 V
-     - 0.635 to 0.684 V
-   * - nor2_delay
-     - 0.129 to 0.397 ns
-     - 0.142 to 0.306 ns
-     - 0.161 to 0.328 ns
+     - Netlist
+     - tt
+     - ss, 125 C
+     - ss, -40 C
+     - ff, 125 C
+     - ff, -40 C
+   * - inverter_threshold (V)
+     - 0.48 to 0.72
+     - both
+     - 0.517
+     - 0.535
+     - 0.542
+     - 0.510
+     - 0.506
+   * - inverter_delay (ns)
+     - 0.592 to 2.841
+     - schematic
+     - 1.036, 1.620
+     - 1.567, 2.128
+     - 0.937, 1.381
+     - 1.333, 1.938
+     - 0.766, 1.301
+   * - inverter_delay (ns)
+     - 0.592 to 2.841
+     - extracted
+     - 1.265, 1.928
+     - 1.923, 2.564
+     - 1.172, 1.678
+     - 1.580, 2.264
+     - 0.921, 1.526
+   * - nor2_threshold (V)
+     - 0.48 to 0.72
+     - both
+     - 0.656
+     - 0.658
+     - 0.635
+     - 0.684
+     - 0.661
+   * - nor2_delay (ns)
+     - 0.129 to 0.397
+     - schematic
+     - 0.239, 0.185
+     - 0.306, 0.233
+     - 0.281, 0.215
+     - 0.217, 0.149
+     - 0.199, 0.142
+   * - nor2_delay (ns)
+     - 0.129 to 0.397
+     - extracted
+     - 0.255, 0.211
+     - 0.328, 0.268
+     - 0.301, 0.248
+     - 0.231, 0.171
+     - 0.211, 0.161
 
-Two rows miss. The delay cell's threshold is 0.476 V at ff 125 C, 4 mV under 0.4 VDD, because its 0.3/2 um PMOS is weak against its 0.15/2 um NMOS there. After extraction the delay cell takes up to 3.65 ns at ss 125 C, against 2.22 ns on its schematic. Its layout adds 2.45 fF between A and Y and about 2 fF from each to the rails, and its drains' junctions, on a cell whose own gate load is about 8 fF. The sizing's drive-side runs hold the wiring between the parts but not this, so the delay line of the block would run slow by the same measure. Both stand in ``signoff/pending``.
+The delay cell's slowest edge after extraction is 2.564 ns at ss 125 C, 0.28 ns inside its row. Its extraction holds 0.46 fF from A to Y, 3.6 fF from A to the rails and 1.5 fF from Y to the rails.
+
+Drawn capacitance of the gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The doubler's sizing holds each gate's own layout capacitance in its drive-side runs, as the test cells' extraction measures it. ``design/doubler/gate_parasitics.toml`` keeps the capacitance between every pair of pins of ``test_inverter`` and ``test_nor2`` (A to Y, each signal to each rail, and for the NOR B and the inner node X too), rounded up to 0.01 fF, with the signoff run that it came from. ``make parasitics`` writes it from the extraction of the last ``signoff run signoff/primitives.toml``. Run it after a change to either gate's layout, and then ``make sizing``.
+
+``make test`` ends with ``make parasitics-check`` (``python -m rampcell.check.gate_parasitics check``), after both signoff runs. It reads the fresh extractions in ``build/signoff/primitives/netlists/`` and fails, naming the cell, the pair and both values, where any pair reads more than the file, so a redrawn gate that adds capacitance cannot leave the sizing's delays behind. It also fails on a missing or garbled file or netlist, a negative value, and a capacitor on a net that is no pin.
 
 Ring check
 ----------

@@ -7,14 +7,14 @@ Run it with::
 
     make sizing
 
-It runs about 400 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). With six side by side it took 2 min 10 s in the run that wrote the present files. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
+It runs about 400 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). With six side by side it took 2 min 27 s in the run that wrote the present files (on 45896d3 with the gate parasitics of that revision's primitives run). It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
 
 Operating point and targets
 ---------------------------
 
 The script takes VDD (1.2 V) and the corners from the table's ``[[corner]]`` entries, the supply range (1.08 to 1.32 V) from every VDD that a row is held at, and the load (100 uA) and clock (20 MHz) from the table's opening sentence, where alone they are stated. The targets are the ``vout``, ``ripple`` and ``efficiency`` rows. Sizes are chosen at the worse of tt and ss_hot, with 100 mV of margin over the VOUT row and the ripple held to three quarters of its row, so that mismatch, extraction and the load step have room.
 
-The plate parasitics are the limits of the ``cap_array_bottom_parasitic`` and ``cap_array_top_parasitic`` rows (2.0% and 1.5% of C), the worst that the primitives' signoff lets through. The figures are printed once with them and once with the plate terms set to zero. The second set is the one to compare with a schematic simulation, because the kit's cap_cmim model has no plate parasitics.
+The plate parasitics are the limits of the ``cap_array_bottom_parasitic`` and ``cap_array_top_parasitic`` rows (2.0% and 1.5% of C), the worst that the primitives' signoff lets through. The figures are printed once with them and once as the schematic has the block: with the plate terms set to zero and from drive-side runs without the gates' drawn capacitance (see Drawn gates). The second set is the one to compare with a schematic simulation, because the kit's cap_cmim model has no plate parasitics and the schematic no wiring inside its gates.
 
 Models
 ------
@@ -61,7 +61,7 @@ Most of the ripple is the gap term, so it rests on the conduction time, which th
    * - clock driver
      - the clock driver's energy per period
 
-A current drawn from VOUT costs 2 VDD times itself at the input, because the pump draws twice its output current from VDD. The driver, level shifter and clock driver figures are not estimates from gate counts. They come from transient runs of the whole drive side (clock driver, both bottom-plate chains, both level shifters) on the pump core (flying capacitors, charge switches, output switches and well switches), with the level shifters on VOUT held by a source, the pump core on its own 22 pF output capacitor and 100 uA load precharged to that VOUT, and each supply measured on its own. The charge that a plate pushes through its flying capacitor is what the pump delivers and what its nodes' devices take, which the conduction and pump node rows already count, so the chains' row leaves it out. Every net between the parts carries its wiring budget in these runs.
+A current drawn from VOUT costs 2 VDD times itself at the input, because the pump draws twice its output current from VDD. The driver, level shifter and clock driver figures are not estimates from gate counts. They come from transient runs of the whole drive side (clock driver, both bottom-plate chains, both level shifters) on the pump core (flying capacitors, charge switches, output switches and well switches), with the level shifters on VOUT held by a source, the pump core on its own 22 pF output capacitor and 100 uA load precharged to that VOUT, and each supply measured on its own. The charge that a plate pushes through its flying capacitor is what the pump delivers and what its nodes' devices take, which the conduction and pump node rows already count, so the chains' row leaves it out. Every net between the parts carries its wiring budget in these runs, and every inverter and NOR gate its own drawn capacitance (see Drawn gates).
 
 Level shifter and gate phases
 -----------------------------
@@ -70,7 +70,14 @@ Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg
 
 The clock driver makes two non-overlapping phases from CLK with two NOR gates. Two long-channel inverters in each feedback set the dead time between the bottom-plate phases. Each phase reaches its bottom-plate chain through a line of long-channel delay cells, and its gate phase is the NOR of the inverted phase and the inverted bottom plate. A gate phase therefore falls as soon as its phase falls, a line's delay before the plate. It rises only once the plate is seen high by an inverter with a weak pull-down, followed by as many pairs of short delay cells as the turn-on needs (none with the present sizes).
 
-The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers), then takes cells away again while that still holds, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires 0.5 ns between the bottom-plate phases at every condition. The same runs time both edges of the delay cell ``DL1_02`` and of the phase NOR ``NO1`` into their loads, and ``[cp_doubler.gate_delays]`` keeps the least and greatest of each over the conditions, from which the primitives' delay rows take their windows.
+The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers), then takes cells away again while that still holds, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires 0.5 ns between the bottom-plate phases at every condition. The same runs time both edges of the delay cell ``DL1_02`` and of the phase NOR ``NO1`` into their loads, and ``[cp_doubler.gate_delays]`` keeps the least and greatest of each over the conditions. The primitives' delay rows took their windows from these figures on the revision that added the rows, before the runs held the gates' drawn capacitance, and keep them.
+
+Drawn gates
+-----------
+
+Every inverter and NOR gate of the drive side carries its own layout capacitance in the drive-side and delay cell runs: between input and output, each pin and the rails, and for a NOR its second input and inner node. The figures are those of the test cells ``test_inverter`` and ``test_nor2`` as the primitives' signoff run extracts them, read from ``design/doubler/gate_parasitics.toml``, which names that run (see Drawn capacitance of the gates in the primitives' guide). The script reads only that file, and a missing or garbled one stops it with one line that names the fault. The figures of the delay cell's test cell stand for every inverter, the chain's wide stages too, whose own capacitance is larger. At tt they add about 5.6 uW to the clock driver's loss (13.56 against 7.93 uW), because every gate's input line runs across its row past both rails, and with the wider PMOS they make the delay cell 57 to 63% slower in its line (1.63 to 3.74 ns over the lead conditions, against 1.04 to 2.29 ns), where every node carries the capacitance of two gates.
+
+The delay cell's PMOS is chosen before anything else. The script sweeps the cell's input at every corner of the table for PMOS widths from 0.3 to 0.6 um at 2 um, and keeps the narrowest whose threshold lies at least 20 mV inside the primitives' ``inverter_threshold`` row (0.48 to 0.72 V) at every corner, for the mismatch of the cell's single pair. The 0.3 um PMOS reads 0.480 V at ff 125 C, and the 0.4 um PMOS that the script picks reads 0.506 V at ff -40 C, its lowest. The table ``Delay cell threshold`` in ``doc/sizing_tables.rst`` gives every width at every corner, and ``[cp_doubler.delay_cell]`` in ``sizing.toml`` the choice.
 
 Wiring budget
 -------------

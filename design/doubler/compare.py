@@ -52,7 +52,7 @@ def read_values(path, corners=CORNERS):
 
 
 def read_sizing(path=SIZING, corners=CORNERS):
-    """(VDD, {corner: prediction without plate terms}) of the sizing file."""
+    """(VDD, {corner: prediction as the schematic has the block}) of the sizing file."""
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"sizing file {path} is missing")
@@ -64,7 +64,7 @@ def read_sizing(path=SIZING, corners=CORNERS):
             for key in ("vout_avg_v", "ripple_mv", "efficiency_pct"):
                 float(figures[key])
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise CompareError(f"{path}: no prediction without plate terms to compare ({error})") from None
+        raise CompareError(f"{path}: no prediction as the schematic has the block to compare ({error})") from None
     return vdd, predictions
 
 
@@ -115,7 +115,7 @@ def simulate(out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Hold the sizing's figures without plate terms to the schematic.")
+    parser = argparse.ArgumentParser(description="Hold the sizing's figures, as the schematic has the block, to the schematic.")
     parser.add_argument("--values", type=Path, help="a schematic run's spec/values.csv, in place of a new run")
     parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing file")
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the new run")
