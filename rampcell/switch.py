@@ -155,6 +155,7 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
     strips = [(bottom_top - strip, bottom_top), (top_bottom, top_bottom + strip)]
     bars = [side[0], side[1] - strip]
     if gate == "source":
+        # the strip under the source bus alone, its left end the whole join
         strips, bars = strips[:1], bars[:1]
         top_bottom = bottom_top - strip
     for y0, y1 in strips:
