@@ -120,29 +120,39 @@ def test_the_good_file_of_those_cases_passes(tmp_path):
     assert gate_parasitics.read(path)[1]["nor2"] == {("B", "Y"): pytest.approx(1e-15)}
 
 
-def test_fresh_extraction_over_the_file_fails_with_the_value(tmp_path, netlists, capsys):
+def edit(path, old, new):
+    path.write_text(path.read_text().replace(old, new))
+
+
+def checked(netlists, out):
+    return run("check", "--netlists", str(netlists), "--file", str(out))
+
+
+@pytest.fixture
+def written(tmp_path, netlists):
+    """A file written from the stand-in extractions, which they then pass."""
     out = tmp_path / "gate_parasitics.toml"
     assert run("write", "--netlists", str(netlists), "--file", str(out), "--run", "nokit") == 0
+    return out
+
+
+def test_fresh_extraction_over_the_file_fails_with_the_value(written, netlists, capsys):
 
     # just over the file's 0.55 fF between A and Y
-    path = netlists / "test_inverter.spice"
-    path.write_text(path.read_text().replace("Cw2 A Y 3e-16", "Cw2 A Y 3.001e-16"))
-    assert run("check", "--netlists", str(netlists), "--file", str(out)) == 1
+    edit(netlists / "test_inverter.spice", "Cw2 A Y 3e-16", "Cw2 A Y 3.001e-16")
+    assert checked(netlists, written) == 1
     error = capsys.readouterr().err
     print(error)
     assert "test_inverter reads 0.550 fF between A Y, over the 0.55 fF" in error
 
     # and under it
-    path.write_text(path.read_text().replace("Cw2 A Y 3.001e-16", "Cw2 A Y 2.9e-16"))
-    assert run("check", "--netlists", str(netlists), "--file", str(out)) == 0
+    edit(netlists / "test_inverter.spice", "Cw2 A Y 3.001e-16", "Cw2 A Y 2.9e-16")
+    assert checked(netlists, written) == 0
 
 
-def test_a_new_coupling_that_the_file_lacks_fails(tmp_path, netlists, capsys):
-    out = tmp_path / "gate_parasitics.toml"
-    assert run("write", "--netlists", str(netlists), "--file", str(out), "--run", "nokit") == 0
-    path = netlists / "test_nor2.spice"
-    path.write_text(path.read_text().replace(".ends test_nor2", "Cw9 A B 1e-17\n.ends test_nor2"))
-    assert run("check", "--netlists", str(netlists), "--file", str(out)) == 1
+def test_a_new_coupling_that_the_file_lacks_fails(written, netlists, capsys):
+    edit(netlists / "test_nor2.spice", ".ends test_nor2", "Cw9 A B 1e-17\n.ends test_nor2")
+    assert checked(netlists, written) == 1
     assert "between A B, over the 0.00 fF" in capsys.readouterr().err
 
 
@@ -153,7 +163,6 @@ def test_missing_extraction_fails(tmp_path, netlists, capsys):
 
 
 def test_capacitor_on_a_net_that_is_no_pin_fails(netlists):
-    path = netlists / "test_nor2.spice"
-    path.write_text(path.read_text().replace(".ends test_nor2", "Cw9 A q 1e-17\n.ends test_nor2"))
+    edit(netlists / "test_nor2.spice", ".ends test_nor2", "Cw9 A q 1e-17\n.ends test_nor2")
     with pytest.raises(gate_parasitics.ParasiticsError, match="capacitor on Q"):
         gate_parasitics.fresh(netlists, "nor2")

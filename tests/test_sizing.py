@@ -1,6 +1,5 @@
 """Doubler sizing script"""
 
-import math
 import os
 import shutil
 import subprocess

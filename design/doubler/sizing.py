@@ -14,7 +14,6 @@ import tomllib
 from pathlib import Path
 
 from rampcell import output
-from rampcell.check.gate_parasitics import GATES as DRAWN_GATES
 from rampcell.check.gate_parasitics import FILE as GATE_PARASITICS
 from rampcell.check.gate_parasitics import ParasiticsError
 from rampcell.check.gate_parasitics import read as read_gate_parasitics
@@ -132,7 +131,7 @@ class Spec:
     efficiency_min: float  # %
     bottom_share: float  # plate parasitic over C
     top_share: float
-    threshold: tuple = (0.0, math.inf)  # V, the delay cell's threshold row
+    threshold: tuple  # V, least and greatest of the delay cell's threshold row
 
     @property
     def period(self):
@@ -783,7 +782,7 @@ def delay_deck(corner_, vdd, tag, period, cells=6, p=DELAY_P, parasitics=None):
 
 
 def cell_threshold_deck(corner_, p, tag):
-    """The delay cell's input where its output crosses VDD/2, in a DC sweep, as the primitives' bench reads it."""
+    """The delay cell's input where its output crosses VDD/2, in a DC sweep of that input itself."""
     lines = [f"* delay cell threshold {tag}", header(corner_).rstrip(), "Vdd vdd 0 {vdd}", "Vin a 0 0"]
     lines += [device(*entry[:9]) for entry in inverter("DL", "a", "y", "vdd", DELAY_N, p)]
     lines += [".control", "set num_threads=1", f"dc Vin 0 {corner_.vdd:g} 0.001",
