@@ -31,8 +31,8 @@ NETLISTS := $(BLOCKS:%=build/netlists/%.spice)
 # xschem in batch with the kit's set-up; its own HOME, since it needs a .xschem folder there
 XSCHEM_BATCH = HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all venv cells benches sizing schematics netlists compare test pytest rings signoff parasitics \
-	parasitics-check bench budget lock clean
+.PHONY: all venv cells benches sizing schematics netlists compare standin test pytest rings signoff parasitics \
+	parasitics-check plates plates-check switch-parasitics switch-parasitics-check bench budget lock clean
 
 all: cells benches netlists
 
@@ -62,9 +62,15 @@ $(DECKS) &: $(STAMP) benches/ron.py benches/cap_array.py benches/gates.py design
 sizing: $(STAMP)
 	$(PY) design/doubler/sizing.py --jobs $(JOBS)
 
-# the sizing's figures as the schematic has the block against the schematic at tt and ss_hot
+# the sizing's figures as the schematic has the block against the schematic, and with the measured
+# plates against the extraction stand-in, at tt and ss_hot
 compare: all
 	$(PY) design/doubler/compare.py
+
+# the pump bench on the extraction stand-in at every corner; PLATES=limits for the rows' limits
+PLATES ?= measured
+standin: all
+	$(PY) benches/standin.py --plates $(PLATES) --jobs $(JOBS)
 
 # redraw the schematics where the sizing changed a count of cells, stages or units
 schematics: $(STAMP)
@@ -103,7 +109,7 @@ build/benches/%.sp: benches/xschem/%.sch build/xschem/bench.tcl build/xschem/cp_
 	test -s $@
 	$(PY) $(XSCHEM_DIR)/schematics.py resolved $@
 
-test: pytest rings signoff parasitics-check
+test: pytest rings signoff parasitics-check plates-check switch-parasitics-check
 
 pytest: all
 	$(PY) -m pytest -v
@@ -125,6 +131,22 @@ parasitics-check: signoff
 # write that capacitance again from the extraction of the last primitives run on this revision
 parasitics: $(STAMP)
 	$(PY) -m rampcell.check.gate_parasitics write \
+	  --run "signoff run signoff/primitives.toml on $$(git rev-parse --short HEAD)"
+
+# the capacitor array's fresh plate parasitics, never over the measured values that the sizing holds
+plates-check: signoff
+	$(PY) -m rampcell.check.plate_parasitics check
+
+plates: $(STAMP)
+	$(PY) -m rampcell.check.plate_parasitics write \
+	  --run "signoff run signoff/primitives.toml on $$(git rev-parse --short HEAD)"
+
+# the switch test cells' fresh extraction, never over the drawn capacitance that the sizing scales
+switch-parasitics-check: signoff
+	$(PY) -m rampcell.check.switch_parasitics check
+
+switch-parasitics: $(STAMP)
+	$(PY) -m rampcell.check.switch_parasitics write \
 	  --run "signoff run signoff/primitives.toml on $$(git rev-parse --short HEAD)"
 
 bench: $(STAMP)

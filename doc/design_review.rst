@@ -189,7 +189,7 @@ Review of the third turn's issues
    * - I3
      - pytest reruns the sizing before signoff runs, and ``build/`` is empty then, so the sizing cannot read the primitives' report.
      - The measured plate parasitics live in a committed file that names their run.
-     - not built yet (measured plate parasitics)
+     - ``design/doubler/plate_parasitics.toml``, which the sizing reads alone, and ``make plates-check`` after signoff in ``make test``; ``tests/test_plate_parasitics.py``
    * - I4
      - One pair of rings cannot enclose a row of CMOS gates.
      - The NMOS of a row share one pair of rings and the PMOS another.
@@ -272,3 +272,34 @@ The primitives' signoff run on 30c7499 left three faults of the gates and of ``s
      - ``switch`` drew the Metal1 source and drain columns of a finger under 0.43 um too small for M1.d (0.09 um2), and ``inverter`` and ``nor2`` widened their own columns to work round it.
      - ``switch`` lengthens such a column past its finger until it meets M1.d, and the gates draw their devices with it alone.
      - ``test_switch_lv_nmos_0p15``, ``test_switch_hv_pmos_0p30``, ``test_switch_lv_pmos_0p42`` and ``test_switch_hv_nmos_0p44`` clean in DRC in ``signoff run signoff/primitives.toml`` on 45896d3; the column tests of ``tests/test_switch.py``.
+
+Review before the layout
+------------------------
+
+The schematic of the revision that added the load step and stress benches was measured outside CI on a stand-in for the extraction (see Extraction stand-in in the doubler's guide), and the sizing was run with the measured plate parasitics. Three faults of the sizing came out of it, and one item of the issue "Sizing repairs before layout" had not been built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - On the stand-in with the plates at the measured values times 1.5 and split fingers, efficiency was 71.79% at ss_hot, under the row. The sizing had picked its capacitors with the plates at the rows' limits, and larger capacitors bought nothing once their plates were counted.
+     - The sizing picks its sizes with the measured plates times 1.5 and is held to the stand-in. The margin is to come from charge reuse of the bottom plates, attempt 3 of the efficiency study.
+     - in part: ``make standin``, ``make compare`` and attempt 2 of the efficiency study. With each part's drawn capacitance added, the stand-in reads at least 67.93% at ss_hot for the sizes of attempt 2, and its neighbours no more than 68.00%. The row stays in ``signoff/pending``.
+   * - M2
+     - With the plates at the rows' limits the sizing read 69.84% at ss_hot against 67.96% on the stand-in, 1.9 points high, and its runs held no junction capacitance of split fingers.
+     - The sizing's device and drive-side runs split every device into its fingers and hold each part's drawn capacitance, and its prediction with the measured plates is held to the stand-in within 1.5 points at tt and ss_hot. The chains' loss is taken as the drive side's charge beyond what the charge switches pass on, which closed a gap of about 12 uW at tt.
+     - ``make compare`` on the revision that added this row: 69.98% against 69.98% at tt and 69.08% against 67.93% at ss_hot; ``test_tt_run_is_within_the_windows_of_the_sizings_prediction`` in ``tests/test_standin.py``; the hand calculation of the plate loss in ``tests/test_sizing.py``.
+   * - M3
+     - With the measured plates the drive-side run ``drive_w30_ss_hot`` failed its first time step under ``uic``, and without ``uic`` the run ``lead_f3_r0_ss_cold_1.32V_2.190V`` failed its operating point, each stopping the sizing.
+     - Every drive-side run starts from the state just before a clock edge in steady state, with each gate node set from the logic and the pump nodes held for the operating point.
+     - both decks in ``tests/cases/sizing/``, run as they were and from the start state in ``tests/test_sizing.py``, with the start state's own cases
+   * - item 5
+     - The sizing took its plate parasitics from the rows' limits, and the committed file of measured values with its check after signoff, item 5 of "Sizing repairs before layout", had not been built, nor named in that issue's closing note.
+     - As I3.
+     - as I3, with the sizing's prediction at the rows' limits printed beside (``predicted_at_limits`` in ``sizing.toml``)
+

@@ -218,7 +218,7 @@ The stress bench reads every terminal of every device. ``benches/stress_probes.p
 Stress
 ------
 
-The stress bench found four couplings past the rails on the schematic, and three were mended in the drive side. The table gives the figures after the mends, from ``signoff run signoff/doubler.toml`` on this revision.
+The stress bench found four couplings past the rails on the schematic, and three were mended in the drive side. The table gives the figures after the mends, with the sizes of attempt 2 of the efficiency study, from ``signoff run signoff/doubler.toml`` on the revision that added that attempt.
 
 .. list-table:: Stress rows on the schematic, worst over the corners
    :header-rows: 1
@@ -230,8 +230,8 @@ The stress bench found four couplings past the rails on the schematic, and three
      - Where
    * - ``stress_hv``
      - 3.3 V
-     - 3.04 V
-     - 3.28 V
+     - 2.99 V
+     - 3.25 V
      - ``LS_BP`` gate to its well W at no load, at ss -40 C
    * - ``stress_lv``
      - 1.65 V
@@ -240,19 +240,75 @@ The stress bench found four couplings past the rails on the schematic, and three
      - the output of a long-channel dead-time cell (``DT1B``, ``DT2B``) against the next stage
    * - ``well_forward``
      - 0.3 V
-     - 0.51 V
-     - 0.51 V
+     - 0.47 V
+     - 0.47 V
      - a pump node ahead of its well (``MWA``) at the first plate edges of the start from 0 V
 
 The mends were these:
 
 - A weak long-channel cell drove a NOR input. The NOR's series PMOS couples its inner node into that input whenever the other input switches, and the sense inverter's output swung to -0.52 V (1.84 V across ``SE_P`` at VDD 1.32 V). A pair of gate-sized inverters now sits after the sense inverter and after the dead-time cells.
 - The first delay cell of each line took the fast edge of the plate phase, and its output rose 0.36 V over VDD. That cell and the first dead-time cell now have 0.5 um channels.
-- A rising pump node kicks its output gate up through the output switch's gate-drain capacitance, by 0.31 V over VOUT in steady state and 0.9 V at a start, which forward-biased the drain of the buffer's pull-up ``LS_BP`` in a well at VOUT. ``LS_BP`` now sits in the output switch's well W, the higher of the pump node and VOUT. This takes its gate-to-well voltage to 3.28 V at VDD 1.32 V, 20 mV under the limit, so the extraction must be watched there.
+- A rising pump node kicks its output gate up through the output switch's gate-drain capacitance, by 0.31 V over VOUT in steady state and 0.9 V at a start, which forward-biased the drain of the buffer's pull-up ``LS_BP`` in a well at VOUT. ``LS_BP`` now sits in the output switch's well W, the higher of the pump node and VOUT. This took its gate-to-well voltage to 3.28 V at VDD 1.32 V, 20 mV under the limit. With the sizes of attempt 2 (a 20 um output switch and a 10/20 um bottom-plate driver) it reads 3.25 V, 54 mV under, still less than the 100 mV that the review asks for before the layout, so the extraction must be watched there.
 
-Two rows stay unmet. At VDD 1.32 V even a gate-sized stage kicks the output of a long-channel cell by about 0.38 V, and the 1.65 V limit leaves only 0.33 V above a 1.32 V rail. The cells need load capacitance or another form. At the first plate edges of a start from 0 V a pump node rises by VDD before the well switches lift the well, and the well lags by up to 0.51 V. In steady state it lags by at most 0.25 V. Well switches of 6 um cut the start-up figure to 0.39 V, but raised the hv stress to 3.38 V, so they stay at 2 um.
+Two rows stay unmet. At VDD 1.32 V even a gate-sized stage kicks the output of a long-channel cell by about 0.38 V, and the 1.65 V limit leaves only 0.33 V above a 1.32 V rail. The cells need load capacitance or another form. At the first plate edges of a start from 0 V a pump node rises by VDD before the well switches lift the well, and the well lags by up to 0.47 V. In steady state it lags by at most 0.25 V. Well switches of 6 um cut the start-up figure to 0.39 V, but raised the hv stress to 3.38 V, so they stay at 2 um.
 
 Note that the kit's process specification gives 3.3 V and 1.65 V as limits of VGS (sections HV-NMOS, HV-PMOS, NMOS and PMOS, the first two at 27 C and the least rated length), and the rows hold them between any two terminals. ``tests/test_kit_limits.py`` reads both from the kit's copy of that document and fails when either differs from the locked rows.
+
+Extraction stand-in
+-------------------
+
+Until the layout exists, the pump bench is also run on a stand-in for its extraction. ``make standin`` (``benches/standin.py``) takes the pump bench as ``make benches`` netlists it and writes a deck in which:
+
+- every device of several fingers is one device per finger, as Magic extracts it (``benches/split_fingers.py``);
+- every net between the parts carries its wiring budget of ``[cp_doubler.wiring_ff]`` in ``sizing.toml`` as a capacitor to VSS inside ``cp_doubler``;
+- B1 and B2 carry the bottom-plate parasitic and N1 and N2 the top-plate parasitic, each to VSS, as a share of the flying capacitor's capacitance at the corner (the measured shares of ``design/doubler/plate_parasitics.toml``, 0.980% and 0.162%, or with ``make standin PLATES=limits`` the rows' 2% and 1.5%);
+- every part carries its own drawn capacitance, scaled as in the sizing's runs (see Drawn parts in Doubler sizing), with none on the capacitors, whose plate fringe is part of C.
+
+It runs the deck at the five corners of the specification, one ngspice thread each and as many at once as ``JOBS``, prints VOUT, ripple, efficiency and the turn-off lead, and writes them to ``build/standin/measured/figures.toml``. ``--leave-out`` drops one kind of capacitor or the split, for a study of what each costs. The capacitors never enter a schematic, a layout or a signoff run. The stand-in refuses a budget net that the block lacks and a net between the parts that has no budget, each by name.
+
+.. list-table:: Stand-in of the pump bench at 100 uA (``make standin`` on the revision that added this section)
+   :header-rows: 1
+
+   * - Corner
+     - VOUT minimum (V)
+     - VOUT mean (V)
+     - Ripple (mV)
+     - Efficiency (%)
+     - Turn-off lead (ns)
+   * - tt
+     - 2.163
+     - 2.199
+     - 54.3
+     - 69.98
+     - 2.84
+   * - ss_hot
+     - 2.077
+     - 2.118
+     - 68.7
+     - 67.93
+     - 4.11
+   * - ss_cold
+     - 2.122
+     - 2.163
+     - 61.6
+     - 70.01
+     - 2.75
+   * - ff_hot
+     - 2.176
+     - 2.208
+     - 49.1
+     - 68.14
+     - 3.25
+   * - ff_cold
+     - 2.206
+     - 2.239
+     - 48.4
+     - 70.69
+     - 2.13
+
+The efficiency row is missed at every corner, by 4.07 points at ss_hot (see Efficiency study). A stand-in run at tt costs about 25 CPU-seconds.
+
+``make compare`` holds the sizing's prediction with the measured plates to the stand-in at tt and ss_hot (droop within 10%, ripple within 25%, efficiency within 1.5 points), beside its comparison of the prediction as the schematic has the block with the schematic.
 
 CPU budget
 ----------
@@ -305,7 +361,7 @@ The planned doubler run on the extraction is then 45 pump runs (5 corners, 30 mi
 Figures
 -------
 
-The table gives the figures on the schematic from ``signoff run signoff/doubler.toml`` on 45896d3, beside the sizing's prediction as the schematic has the block, without plate parasitics or the gates' drawn capacitance.
+The table gives the figures on the schematic from ``signoff run signoff/doubler.toml`` on the revision that added attempt 2 of the efficiency study, beside the sizing's prediction as the schematic has the block, without plate parasitics or the parts' drawn capacitance.
 
 .. include:: doubler_figures.rst
 

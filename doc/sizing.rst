@@ -1,20 +1,22 @@
 Doubler sizing
 ==============
 
-Both doublers are sized by ``design/doubler/sizing.py`` before any schematic is drawn. The script reads the operating point and the targets from the specification's table (``signoff/doubler.limits.toml``) and the plate parasitics from the primitives' table, simulates each part of the block that sets a loss or a delay in small ngspice runs, and writes every device of ``cp_doubler`` and ``cp_latch_doubler`` to ``design/doubler/sizing.toml``. The schematics and the layout take their sizes from that file, so you change a size by changing the script and running it again, never by editing the file.
+Both doublers are sized by ``design/doubler/sizing.py`` before any schematic is drawn. The script reads the operating point and the targets from the specification's table (``signoff/doubler.limits.toml``), the plate parasitics that the primitives' signoff run measured (``design/doubler/plate_parasitics.toml``) and the drawn capacitance of the gates and switches (``gate_parasitics.toml`` and ``switch_parasitics.toml`` beside it), simulates each part of the block that sets a loss or a delay in small ngspice runs, and writes every device of ``cp_doubler`` and ``cp_latch_doubler`` to ``design/doubler/sizing.toml``. The schematics and the layout take their sizes from that file, so you change a size by changing the script and running it again, never by editing the file.
 
 Run it with::
 
     make sizing
 
-It runs about 400 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). With six side by side it took 2 min 27 s in the run that wrote the present files (on 45896d3 with the gate parasitics of that revision's primitives run). It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
+It runs about 375 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). Every device in them is split into one device per finger and carries its own drawn capacitance, as the extraction will have it. With eight side by side, the fresh run of ``tests/test_sizing.py`` on the revision that wrote the present files took about 3 min 10 s from its first run to its last. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
 
 Operating point and targets
 ---------------------------
 
 The script takes VDD (1.2 V) and the corners from the table's ``[[corner]]`` entries, the supply range (1.08 to 1.32 V) from every VDD that a row is held at, and the load (100 uA) and clock (20 MHz) from the table's opening sentence, where alone they are stated. The targets are the ``vout``, ``ripple`` and ``efficiency`` rows. Sizes are chosen at the worse of tt and ss_hot, with 100 mV of margin over the VOUT row and the ripple held to three quarters of its row, so that mismatch, extraction and the load step have room.
 
-The plate parasitics are the limits of the ``cap_array_bottom_parasitic`` and ``cap_array_top_parasitic`` rows (2.0% and 1.5% of C), the worst that the primitives' signoff lets through. The figures are printed once with them and once as the schematic has the block: with the plate terms set to zero and from drive-side runs without the gates' drawn capacitance (see Drawn gates). The second set is the one to compare with a schematic simulation, because the kit's cap_cmim model has no plate parasitics and the schematic no wiring inside its gates.
+The plate parasitics are those that the primitives' signoff run measures on ``test_cap_array`` at its worst corner (0.653% of C for the bottom plate and 0.108% for the top, both at ss -40 C), times 1.5 for the arrays' buses, which the test cell does not have: 0.980% and 0.162%. The script reads them only from ``design/doubler/plate_parasitics.toml``, which names the signoff run they came from, and a missing or garbled file, or one whose values exceed the rows' limits, stops it with one line naming the file and line. ``make plates`` writes the file again from the last primitives run, and ``make test`` fails when a fresh run reads a worst-corner share above the file's measured value (``make plates-check``).
+
+The sizes are chosen with these plates. The figures are printed three times: with them, with the plates at the limits of the ``cap_array_bottom_parasitic`` and ``cap_array_top_parasitic`` rows (2.0% and 1.5%, the worst that the primitives' signoff lets through), and as the schematic has the block, with the plate terms set to zero and from device and drive-side runs without split fingers or drawn capacitance (see Drawn parts). The last set is the one to compare with a schematic simulation, because the kit's cap_cmim model has no plate parasitics and the schematic no wiring inside its parts. The first is held to the extraction stand-in (see Extraction stand-in in the doubler's guide).
 
 Models
 ------
@@ -37,7 +39,7 @@ Models
 
 On-resistance per um of width comes from an operating point of each device at its bias in the pump, with 100 mV across it. The charge switch has its body at VSS, and the output switch has its body at its source, the higher of pump node and VOUT. With the body at VSS a PMOS forward-biases its source junction and reads many times too low. A high pump node sits at about VOUT, not at 2 VDD, and it is both the other charge switch's gate and the output switch's source. Both switches are therefore biased with that node at the VOUT that the sizing aims at (the VOUT row plus its margin) plus the 100 mV. At ss_hot a 50 um charge switch reads 1233 ohm so against 366 ohm with its gate at 2 VDD, and the droop follows the first.
 
-C_top is the top-plate parasitic plus the device capacitance on the pump node, which the script takes from the charge that each device draws as its node moves from VDD to 2 VDD. The capacitors' values at each corner come from two cap_cmim units of different size, so both the area and the perimeter term are the kit's.
+C_top is the top-plate parasitic plus the device capacitance on the pump node, which the script takes from the charge that each device, split into its fingers and with its drawn capacitance, draws as its node moves from VDD to 2 VDD. The capacitors' values at each corner come from two cap_cmim units of different size, so both the area and the perimeter term are the kit's.
 
 The ripple model solves the charge balance of one half period. The output switch conducts for t_c, and in that time the flying capacitor must replace through the path resistance the charge that the load takes over the whole half period. The peak-to-peak ripple is the rise of VOUT from turn-on to the point where the switch current has fallen to the load current. With no path resistance this becomes I t_gap / CO + I t_c / (C_fly + CO), the drop in the gap and the step spread over CO and the conducting flying capacitor. The VOUT minimum is the mean less the mean's height over the trough in the same waveform.
 
@@ -57,11 +59,11 @@ Most of the ripple is the gap term, so it rests on the conduction time, which th
    * - output gates and level shifters
      - 2 VDD times the current that the level shifters draw from VOUT, split into the output gates' own charge and the rest
    * - bottom-plate drivers
-     - the chains' energy per period less the charge that each plate pushes into its flying capacitor as it rises
+     - the drive side's charge per period beyond the charge that the charge switches pass on to VOUT, less both pump nodes' device charge, at VDD
    * - clock driver
      - the clock driver's energy per period
 
-A current drawn from VOUT costs 2 VDD times itself at the input, because the pump draws twice its output current from VDD. The driver, level shifter and clock driver figures are not estimates from gate counts. They come from transient runs of the whole drive side (clock driver, both bottom-plate chains, both level shifters) on the pump core (flying capacitors, charge switches, output switches and well switches), with the level shifters on VOUT held by a source, the pump core on its own 22 pF output capacitor and 100 uA load precharged to that VOUT, and each supply measured on its own. The charge that a plate pushes through its flying capacitor is what the pump delivers and what its nodes' devices take, which the conduction and pump node rows already count, so the chains' row leaves it out. Every net between the parts carries its wiring budget in these runs, and every inverter and NOR gate its own drawn capacitance (see Drawn gates).
+A current drawn from VOUT costs 2 VDD times itself at the input, because the pump draws twice its output current from VDD. The driver, level shifter and clock driver figures are not estimates from gate counts. They come from transient runs of the whole drive side (clock driver, both bottom-plate chains, both level shifters) on the pump core (flying capacitors, charge switches, output switches and well switches), with the level shifters on VOUT held by a source, the pump core on its own 22 pF output capacitor and 100 uA load precharged to that VOUT, and each supply measured on its own. In steady state the charge switches pass on exactly the charge that the pump delivers (the stand-in reads 107.0 uA from VDD through them at tt, for 100 uA of load and 7.0 uA of level shifter current), so what the chains draw beyond that is their own loss together with the pump nodes' charge, which the pump node row counts for each size on its own and the chains' row therefore leaves out. An earlier form took the chains' loss as their charge less the charge that each plate pushes into its flying capacitor as it rises. That difference of two large integrals missed about 12 uW at tt, because the flying capacitor also passes charge that the node's capacitance returns later in the period, and it made the prediction 2.6 points high at tt and 4.2 at ss_hot against the stand-in. Every net between the parts carries its wiring budget in these runs, and every device its own drawn capacitance (see Drawn parts).
 
 Level shifter and gate phases
 -----------------------------
@@ -72,10 +74,12 @@ The clock driver makes two non-overlapping phases from CLK with two NOR gates. T
 
 The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers), then takes cells away again while that still holds, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires 0.5 ns between the bottom-plate phases at every condition. The same runs time both edges of the delay cell ``DL1_02`` and of the phase NOR ``NO1`` into their loads, and ``[cp_doubler.gate_delays]`` keeps the least and greatest of each over the conditions. The primitives' delay rows took their windows from these figures on the revision that added the rows, before the runs held the gates' drawn capacitance, and keep them.
 
-Drawn gates
+Drawn parts
 -----------
 
-Every inverter and NOR gate of the drive side carries its own layout capacitance in the drive-side and delay cell runs: between input and output, each pin and the rails, and for a NOR its second input and inner node. The figures are those of the test cells ``test_inverter`` and ``test_nor2`` as the primitives' signoff run extracts them, read from ``design/doubler/gate_parasitics.toml``, which names that run (see Drawn capacitance of the gates in the primitives' guide). The script reads only that file, and a missing or garbled one stops it with one line that names the fault. The figures of the delay cell's test cell stand for every inverter, the chain's wide stages too, whose own capacitance is larger. At tt they add about 5.6 uW to the clock driver's loss (13.56 against 7.93 uW), because every gate's input line runs across its row past both rails, and with the wider PMOS they make the delay cell 57 to 63% slower in its line (1.63 to 3.74 ns over the lead conditions, against 1.04 to 2.29 ns), where every node carries the capacitance of two gates.
+The device, level shifter, delay cell and drive-side runs see the devices as the extraction will: each device of several fingers split into one device per finger, and each part with its own layout capacitance as capacitors between its nodes. An inverter or NOR gate whose devices all have one finger takes the figures of the test cells ``test_inverter`` and ``test_nor2`` as the primitives' signoff run extracts them (between input and output, each pin and the rails, and for a NOR its second input and inner node), read from ``design/doubler/gate_parasitics.toml`` (see Drawn capacitance of the gates in the primitives' guide). Every other device, the switches, the level shifters and the chain's wide stages, takes the capacitance of the switch test cells of its kind, scaled per finger and per um of width, read from ``design/doubler/switch_parasitics.toml``. That file fits, for each pair of a device's pins and its guard ring, a term per finger and a term per um through the two test cells of the kind (``test_switch_hv_nmos`` at 60 um in ten fingers and ``test_switch_hv_nmos_0p44`` at 1.76 um in four, and the like for the other kinds), each rounded up so that the model never reads under either cell. The guard ring sits on ground in the runs. ``make switch-parasitics`` writes the file from the last primitives run and ``make test`` fails a fresh extraction that reads more (``make switch-parasitics-check``). The script reads only these two files, and a missing or garbled one stops it with one line that names the fault. The pair terms under no width, such as body to guard ring, cover both cells and so read above the extraction for a wide device (5.4 against 2.1 fF for the 40 um lv PMOS).
+
+The gates' capacitance adds about 5.8 uW to the clock driver's loss at tt (13.72 against 7.96 uW as the schematic has it), because every gate's input line runs across its row past both rails, and with the wider PMOS it makes the delay cell 57 to 63% slower in its line (1.63 to 3.74 ns over the lead conditions, against 1.04 to 2.29 ns), where every node carries the capacitance of two gates. The split fingers and the parts' capacitance also make the level shifters slower: the worst turn-off delay over the shifter's conditions rises from 3.42 to 4.25 ns for a 40 um output switch, and is 4.04 ns for the chosen 20 um switch. The level shifter rows hold the schematic at VDD 1.08 V with VOUT at the sizing's value, where the chosen sizes meet them (see the doubler's guide).
 
 The delay cell's PMOS is chosen before anything else. The script sweeps the cell's input at every corner of the table for PMOS widths from 0.3 to 0.6 um at 2 um, and keeps the narrowest whose threshold lies at least 20 mV inside the primitives' ``inverter_threshold`` row (0.48 to 0.72 V) at every corner, for the mismatch of the cell's single pair. The 0.3 um PMOS reads 0.480 V at ff 125 C, and the 0.4 um PMOS that the script picks reads 0.506 V at ff -40 C, its lowest. The table ``Delay cell threshold`` in ``doc/sizing_tables.rst`` gives every width at every corner, and ``[cp_doubler.delay_cell]`` in ``sizing.toml`` the choice.
 
@@ -124,6 +128,11 @@ The capacitance per um is taken from the kit's Magic extraction rules: a 0.2 um 
      - TopMetal1 10 um wide and 25 um long, and Metal1 straps
      - 5
      - 15
+   * - W1, W2
+     - from the well switches beside the output switch to the level shifter's buffer PMOS in the spine
+     - Metal2, 60 um
+     - 4.4
+     - 10
    * - VOUT
      - TopMetal1 from the output switches to CO
      - TopMetal1 10 um wide and 100 um long
@@ -134,17 +143,22 @@ The top plates' own parasitic is the ``cap_array_top_parasitic`` row and the bot
 
 The delay line before each bottom-plate chain sits in ``bottom_driver``, beside its chain. D1 and D2 then carry the plate phases from the NOR gates of ``phases``, and no long-channel delay cell drives more than the next cell of its line.
 
+Start state
+-----------
+
+Every drive-side run starts from the state the block is in just before a clock edge in steady state, which every point of every sweep reaches. The clock is low, so the first phase, its delay line and its bottom plate are high, its gate phase is high and its output switch conducts. The script finds each gate's level by following the logic from the low clock, gives every gate node and the level shifters' nodes that level as a ``.nodeset``, and holds the pump nodes, wells and VOUT at their values with ``.ic`` for the operating point (the high node at VOUT, the low one at VDD). The transient then starts from that operating point. Two runs stopped the sizing before this: ``drive_w30_ss_hot``, which under ``uic`` failed its first time step ("timestep too small" at the initial timepoint), and ``lead_f3_r0_ss_cold_1.32V_2.190V``, whose operating point failed once ``uic`` was taken out. Both decks are kept in ``tests/cases/sizing/``, and ``tests/test_sizing.py`` runs each as it was, where it still fails, and the same run from the start state, where it gives every figure. A run that still fails stops the sizing with its name.
+
 Supply range
 ------------
 
-The benches precharge VOUT near where it settles, and at VDD 1.08 V that is about 0.3 V under the value at 1.2 V. The script therefore predicts the mean VOUT at tt at 1.08, 1.2 and 1.32 V with the chosen sizes, from device runs and drive-side runs repeated at each supply (the high pump node and the held VOUT scaled with VDD), and writes them to ``[cp_doubler.supply]`` in ``sizing.toml``. The benches' precharge is the straight line through those points in the bench's ``vdd`` (see Benches in the doubler's guide). At 1.08 V the prediction is 1.851 V, against 1.901 V that the precharged part of the startup bench settles at on the schematic at tt (``signoff sim signoff/doubler.toml startup --schematic --at vdd=1.08``), 2.6% low, and at 1.32 V it is 2.406 V against 2.425 V.
+The benches precharge VOUT near where it settles, and at VDD 1.08 V that is about 0.3 V under the value at 1.2 V. The script therefore predicts the mean VOUT at tt at 1.08, 1.2 and 1.32 V with the chosen sizes, from device runs and drive-side runs repeated at each supply (the high pump node and the held VOUT scaled with VDD), and writes them to ``[cp_doubler.supply]`` in ``sizing.toml``. The benches' precharge is the straight line through those points in the bench's ``vdd`` (see Benches in the doubler's guide). The run that wrote the present files predicts 1.894 V at 1.08 V and 2.455 V at 1.32 V. An earlier run predicted 1.851 V at 1.08 V, against 1.901 V that the precharged part of the startup bench settled at on the schematic at tt (``signoff sim signoff/doubler.toml startup --schematic --at vdd=1.08``), 2.6% low, and 2.406 V at 1.32 V against 2.425 V.
 
 Choices
 -------
 
-The output switch is swept from 5 to 40 um in steps of 5 um, always with ten fingers, so that a tenfold cut of its finger count keeps the finger width. For each width the script picks the charge switch (20 to 160 um, ten fingers), the flying capacitors (2 x 2 square units of 40 to 75 um) and the output capacitor (the smallest array that meets the ripple target) that give the highest efficiency at the worse corner while VOUT and ripple keep their margins. In the sweep every width has a bottom-plate driver of 20/40 um. The width with the highest efficiency at the worse corner is chosen. Its bottom-plate driver is then chosen from 5/10 to 20/40 um in the same way, among drivers whose plate time constant is at most a tenth of the half period, each with the drive-side runs of its own timing.
+The output switch is swept from 5 to 40 um in steps of 5 um, always with ten fingers, so that a tenfold cut of its finger count keeps the finger width. For each width the script picks the charge switch (20 to 160 um, ten fingers), the flying capacitors (2 x 2 square units of 40 to 75 um) and the output capacitor (the smallest array that meets the ripple target) that give the highest efficiency at the worse corner while VOUT and ripple keep their margins and the units of all three arrays stay within 0.05 mm2. In the sweep every width has a bottom-plate driver of 20/40 um. The width with the highest efficiency at the worse corner is chosen. Its bottom-plate driver is then chosen from 5/10 to 20/40 um in the same way, among drivers whose plate time constant is at most a tenth of the half period, each with the drive-side runs of its own timing.
 
-At the plate parasitics' limits a larger flying capacitor costs more in plate loss than it gains in VOUT, so the flying capacitors come out as small as the VOUT margin allows. With the parasitics that the primitives' runs measure (about 0.6% and 0.1%) the balance goes the other way.
+With the measured plates a larger flying capacitor gains about as much in droop as its plates and its larger output capacitor cost, so efficiency is flat over the choices near the pick. On the stand-in, charge switches of 50 to 80 um and flying units of 52.5 to 62.5 um read between 67.76 and 68.00% at ss_hot, the worst corner of each (see Attempt 2 in Efficiency study).
 
 Each output switch's well is held by a pair of 2/0.5 um sg13_hv PMOS well switches, the same in both doublers, because they carry only the well's own charge.
 

@@ -81,17 +81,64 @@ def test_table_of_the_layout_is_refused(tmp_path):
         compare.read_values(table(tmp_path, netlist="layout"))
 
 
+def standin_figures(tmp_path, predicted, plates="measured", shift=None, drop=None):
+    """A stand-in figures file equal to the prediction, with one figure moved or left out."""
+    lines = [f'plates = "{plates}"', "left_out = []"]
+    for corner, figures in predicted.items():
+        lines.append(f"[{corner}]")
+        for key in ("vout_avg_v", "ripple_mv", "efficiency_pct"):
+            if (corner, key) == drop:
+                continue
+            value = figures[key] + (shift[2] if shift and shift[:2] == (corner, key) else 0.0)
+            lines.append(f"{key} = {value:.9g}")
+    path = tmp_path / "figures.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def standin_verdicts(path):
+    rows = compare.compare(compare.read_standin(path), VDD, PREDICTED, compare.STANDIN_WINDOWS)
+    return {(corner, figure): within for corner, figure, *_, within in rows}
+
+
+@pytest.mark.parametrize("shift, within", [(1.51, False), (1.49, True), (-1.51, False), (-1.49, True)])
+def test_standin_efficiency_just_inside_and_past_its_window(tmp_path, shift, within):
+    found = standin_verdicts(standin_figures(tmp_path, PREDICTED, shift=("ss_hot", "efficiency_pct", -shift)))
+    assert found[("ss_hot", "efficiency")] is within and found[("tt", "efficiency")]
+
+
+def test_standin_droop_keeps_the_schematics_window(tmp_path):
+    # 2.10 V predicted at ss_hot is 0.30 V of droop; the stand-in reads 0.334 V, 11% more
+    found = standin_verdicts(standin_figures(tmp_path, PREDICTED, shift=("ss_hot", "vout_avg_v", -0.034)))
+    assert not found[("ss_hot", "droop")]
+
+
+def test_standin_with_other_plates_or_a_missing_figure_is_refused(tmp_path):
+    with pytest.raises(compare.CompareError, match="needs the measured plates"):
+        compare.read_standin(standin_figures(tmp_path, PREDICTED, plates="limits"))
+    with pytest.raises(compare.CompareError, match="no number ripple_mv at tt"):
+        compare.read_standin(standin_figures(tmp_path, PREDICTED, drop=("tt", "ripple_mv")))
+    with pytest.raises(compare.CompareError, match="missing"):
+        compare.read_standin(tmp_path / "nothing.toml")
+
+
 def test_command_exits_by_verdict(tmp_path, capsys):
     sizing = ROOT / "design" / "doubler" / "sizing.toml"
     vdd, predicted = compare.read_sizing(sizing)
+    _, measured = compare.read_sizing(sizing, label="predicted")
     values = {("vout_avg", corner): figures["vout_avg_v"] for corner, figures in predicted.items()}
     values |= {("ripple", corner): figures["ripple_mv"] for corner, figures in predicted.items()}
     values |= {("efficiency", corner): figures["efficiency_pct"] for corner, figures in predicted.items()}
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n" + "".join(
         f"{row},{corner},{value},-,schematic\n" for (row, corner), value in values.items()))
-    assert compare.main(["--values", str(path), "--sizing", str(sizing)]) == 0
+    figures = standin_figures(tmp_path, measured)
+    options = ["--sizing", str(sizing), "--standin", str(figures)]
+    assert compare.main(["--values", str(path)] + options) == 0
+    assert "12 of 12 within" in capsys.readouterr().out
     path.write_text(path.read_text().replace("efficiency,tt,", "efficiency,tt,1"))
-    assert compare.main(["--values", str(path), "--sizing", str(sizing)]) == 1
-    assert compare.main(["--values", str(tmp_path / "nothing.csv"), "--sizing", str(sizing)]) == 2
-    assert "6 of 6 within" in capsys.readouterr().out
+    assert compare.main(["--values", str(path)] + options) == 1
+    assert compare.main(["--values", str(tmp_path / "nothing.csv")] + options) == 2
+    standin_figures(tmp_path, measured, shift=("tt", "efficiency_pct", 2.0))
+    path.write_text(path.read_text().replace("efficiency,tt,1", "efficiency,tt,"))
+    assert compare.main(["--values", str(path)] + options) == 1

@@ -30,20 +30,20 @@ def test_sums_each_pair_over_capacitors_and_pieces(netlists):
     found = extracted.couplings(netlists / "test_inverter.spice", "test_inverter")
     print(found)
     # A to Y: 0.3 fF, 0.2 fF written as 0.2f, and 0.05 fF on a piece A__1 of A
-    assert found[("A", "Y")] == pytest.approx(0.55e-15)
-    assert found[("A", "VSS")] == pytest.approx(2e-15)
+    assert found[("A", "Y")] == pytest.approx(0.55e-15, rel=1e-5, abs=0)
+    assert found[("A", "VSS")] == pytest.approx(2e-15, rel=1e-5, abs=0)
     assert ("A", "A") not in found
 
 
 def test_totals_count_a_coupling_on_both_nets():
     pairs = {("A", "Y"): 1e-15, ("A", "VSS"): 2e-15, ("VSS", "Y"): 0.5e-15}
-    assert extracted.totals(pairs) == pytest.approx({"A": 3e-15, "Y": 1.5e-15, "VSS": 2.5e-15})
+    assert extracted.totals(pairs) == pytest.approx({"A": 3e-15, "Y": 1.5e-15, "VSS": 2.5e-15}, rel=1e-5, abs=0)
 
 
 def test_only_the_named_subcircuit_is_read(netlists):
     # the stand-in holds a second subcircuit whose capacitors must not count
     found = extracted.couplings(netlists / "test_inverter.spice", "test_inverter")
-    assert ("VDD", "Y") in found and found[("VDD", "Y")] == pytest.approx(0.8e-15)
+    assert ("VDD", "Y") in found and found[("VDD", "Y")] == pytest.approx(0.8e-15, rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("line, words", [
@@ -82,9 +82,9 @@ def test_written_file_reads_back_rounded_up(netlists, tmp_path):
     assert run("write", "--netlists", str(netlists), "--file", str(out), "--run", "signoff run on nokit") == 0
     run_name, values = gate_parasitics.read(out)
     assert run_name == "signoff run on nokit"
-    assert values["inverter"][("A", "Y")] == pytest.approx(0.55e-15)
+    assert values["inverter"][("A", "Y")] == pytest.approx(0.55e-15, rel=1e-5, abs=0)
     # 0.123 fF is held as 0.13 fF, never under what was measured
-    assert values["nor2"][("B", "Y")] == pytest.approx(0.13e-15)
+    assert values["nor2"][("B", "Y")] == pytest.approx(0.13e-15, rel=1e-5, abs=0)
     assert run("check", "--netlists", str(netlists), "--file", str(out)) == 0
 
 
@@ -117,7 +117,7 @@ def test_broken_file_fails_with_what_is_wrong(tmp_path, netlists, capsys, old, n
 def test_the_good_file_of_those_cases_passes(tmp_path):
     path = tmp_path / "gate_parasitics.toml"
     path.write_text(GOOD)
-    assert gate_parasitics.read(path)[1]["nor2"] == {("B", "Y"): pytest.approx(1e-15)}
+    assert gate_parasitics.read(path)[1]["nor2"] == {("B", "Y"): pytest.approx(1e-15, rel=1e-5, abs=0)}
 
 
 def edit(path, old, new):

@@ -1,6 +1,7 @@
 """Doubler sizing script"""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -73,7 +74,7 @@ def test_droop_through_the_prediction_with_ideal_switches(spec):
                               cap_area=19.8e-12 / (2 * 2 * 100.0 ** 2), cap_perimeter=0.0)
     pump = sizing.Pump(False, sizing.Array(2, 2, 100.0), sizing.Array(2, 2, 100.0), 50.0, 10.0, 10.0)
     drive = sizing.Drive(20e-9, 0.0, 0.0, 10.0, 0.0, 0.0)
-    found = sizing.predict(pump, ideal, drive, spec, sizing.corner(spec, "tt"), plates=False)
+    found = sizing.predict(pump, ideal, drive, spec, sizing.corner(spec, "tt"), plates="none")
 
     # the slow-switching droop, and the pump node's wiring budget sharing the flying capacitor's swing
     wire = sizing.WIRING["N"]
@@ -170,7 +171,10 @@ def test_reads_the_operating_point(spec):
     assert (spec.vdd, spec.vdd_low, spec.vdd_high) == (1.2, 1.08, 1.32)
     assert spec.load == pytest.approx(100e-6) and spec.clock == pytest.approx(20e6)
     assert (spec.vout_min, spec.ripple_max, spec.efficiency_min) == (1.95, pytest.approx(0.080), 72)
-    assert (spec.bottom_share, spec.top_share) == (pytest.approx(0.02), pytest.approx(0.015))
+    # the plates as measured at the array's worst corner, 0.653 % and 0.108 %, times 1.5 for the buses
+    assert (spec.bottom_share, spec.top_share) == (pytest.approx(0.009795), pytest.approx(0.00162))
+    assert (spec.bottom_limit, spec.top_limit) == (pytest.approx(0.02), pytest.approx(0.015))
+    assert "signoff run signoff/primitives.toml" in spec.plates_run
 
 
 def test_missing_limits_file(tmp_path):
@@ -325,7 +329,7 @@ def test_charge_switch_is_read_with_its_gate_at_the_high_pump_node(spec, ss_hot_
 
 def test_wiring_budget_names_every_net_between_the_parts(committed):
     budget = committed["cp_doubler"]["wiring_ff"]
-    nets = ["D1", "D2", "B1", "B2", "P1", "P2", "PB1", "PB2", "G1", "G2", "N1", "N2", "VOUT"]
+    nets = ["D1", "D2", "B1", "B2", "P1", "P2", "PB1", "PB2", "G1", "G2", "N1", "N2", "W1", "W2", "VOUT"]
     assert sorted(budget) == sorted(nets)
     assert all(value > 0 for value in budget.values())
     assert budget["D1"] == budget["D2"] and budget["G1"] == budget["G2"]
@@ -337,9 +341,9 @@ def test_drive_deck_loads_every_net_with_its_budget(spec):
     deck, _ = sizing.drive_deck(devices, corner, 1.2, 2.15, 15e-12, 10.0, "budget", 50e-9, 1.4)
     capacitors = {words[1]: float(words[3]) for words in (line.split() for line in deck.splitlines())
                   if words and words[0].startswith("Cw")}
-    for net, kind in (("f1", "D"), ("b2", "B"), ("p1", "P"), ("pb2", "PB"), ("g1", "G"), ("n2", "N")):
-        assert capacitors[net] == pytest.approx(sizing.WIRING[kind])
-    assert len(capacitors) == 12
+    for net, kind in (("f1", "D"), ("b2", "B"), ("p1", "P"), ("pb2", "PB"), ("g1", "G"), ("n2", "N"), ("w1", "W")):
+        assert capacitors[net] == pytest.approx(sizing.WIRING[kind], rel=1e-5, abs=0)
+    assert len(capacitors) == 14
 
 
 def test_latch_drive_deck_has_no_gate_phase_budgets(spec):
@@ -347,7 +351,7 @@ def test_latch_drive_deck_has_no_gate_phase_budgets(spec):
     devices = sizing.drive_side(sizing.Timing(2), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0, latch=True)
     deck, _ = sizing.drive_deck(devices, corner, 1.2, 2.15, 15e-12, 10.0, "budget", 50e-9, 1.4, latch=True)
     nets = {line.split()[1] for line in deck.splitlines() if line.startswith("Cw")}
-    assert nets == {"f1", "f2", "b1", "b2", "n1", "n2"}
+    assert nets == {"f1", "f2", "b1", "b2", "n1", "n2", "w1", "w2"}
 
 
 def test_delay_line_sits_in_the_bottom_plate_driver():
@@ -357,12 +361,13 @@ def test_delay_line_sits_in_the_bottom_plate_driver():
     assert len([entry for entry in devices if entry[0].startswith("DL1_")]) == 2 * 3
 
 
-def test_driver_energy_leaves_out_the_charge_through_the_flying_capacitors():
-    values = {"conduct1_ns": 18.0, "conduct2_ns": 18.2, "q_clock": -4e-13, "q_drive": -5e-12, "q_fly1": 2e-12,
-              "q_fly2": 2.2e-12, "q_vout": 2e-13, "q_gate1": 5e-14, "q_gate2": 5e-14, "onset1_ns": 1.0,
+def test_driver_energy_leaves_out_the_charge_passed_on_and_the_pump_nodes():
+    values = {"conduct1_ns": 18.0, "conduct2_ns": 18.2, "q_clock": -4e-13, "q_drive": -6e-12, "q_charge": -5e-12,
+              "q_vout": 2e-13, "q_gate1": 5e-14, "q_gate2": 5e-14, "onset1_ns": 1.0,
               "onset2_ns": 1.1, "lead1_ns": 2.0, "lead2_ns": 1.9}
-    drive = sizing.drive_from(values, 1.2, 15.0)
-    assert drive.driver_energy == pytest.approx((5e-12 - 4.2e-12) * 1.2)
+    drive = sizing.drive_from(values, 1.2, 15.0, node=200e-15)
+    # 1 pC over the charge passed on, less 2 x 200 fF x 1.2 V of the pump nodes: 0.52 pC at 1.2 V
+    assert drive.driver_energy == pytest.approx(0.52e-12 * 1.2, rel=1e-5, abs=0)
     assert drive.conduct == pytest.approx(18e-9) and drive.lead == pytest.approx(1.9e-9)
     assert not sizing.drive_from(None, 1.2, 15.0).usable
 
@@ -370,11 +375,11 @@ def test_driver_energy_leaves_out_the_charge_through_the_flying_capacitors():
 # the gates' drawn capacitance and the delay cell's threshold
 
 def test_drive_deck_holds_each_gates_drawn_capacitance_on_its_nets(spec):
-    _, parasitics = sizing.read_gate_parasitics(sizing.GATE_PARASITICS)
+    parts = sizing.read_parts()
+    parasitics = parts.gates
     corner = sizing.corner(spec, "tt")
     devices = sizing.drive_side(sizing.Timing(3), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
-    deck, _ = sizing.drive_deck(devices, corner, 1.2, 2.15, 15e-12, 10.0, "gates", 50e-9, 1.4,
-                                parasitics=parasitics)
+    deck, _ = sizing.drive_deck(devices, corner, 1.2, 2.15, 15e-12, 10.0, "gates", 50e-9, 1.4, parts=parts)
     capacitors = {}
     for words in (line.split() for line in deck.splitlines()):
         if words and words[0].startswith("Cg"):
@@ -384,28 +389,91 @@ def test_drive_deck_holds_each_gates_drawn_capacitance_on_its_nets(spec):
 
     # the second delay cell of the first line, from d1_1 to d1_2 on the bottom-plate driver's supply
     cell = capacitors["DL1_02"]
-    assert cell[("d1_1", "d1_2")] == pytest.approx(parasitics["inverter"][("A", "Y")])
-    assert cell[("d1_1", "vdr")] == pytest.approx(parasitics["inverter"][("A", "VDD")])
-    assert cell[("0", "d1_2")] == pytest.approx(parasitics["inverter"][("VSS", "Y")])
+    assert cell[("d1_1", "d1_2")] == pytest.approx(parasitics["inverter"][("A", "Y")], rel=1e-5, abs=0)
+    assert cell[("d1_1", "vdr")] == pytest.approx(parasitics["inverter"][("A", "VDD")], rel=1e-5, abs=0)
+    assert cell[("0", "d1_2")] == pytest.approx(parasitics["inverter"][("VSS", "Y")], rel=1e-5, abs=0)
 
     # the phase NOR: A is the clock, B the other phase's delayed copy, X its inner node, on the clock supply
     nor = capacitors["NO1"]
-    assert nor[("f1", "f2d")] == pytest.approx(parasitics["nor2"][("B", "Y")])
-    assert nor[("clk", "f1")] == pytest.approx(parasitics["nor2"][("A", "Y")])
-    assert nor[("f1", "no1_x")] == pytest.approx(parasitics["nor2"][("X", "Y")])
-    assert nor[("no1_x", "vck")] == pytest.approx(parasitics["nor2"][("VDD", "X")])
+    assert nor[("f1", "f2d")] == pytest.approx(parasitics["nor2"][("B", "Y")], rel=1e-5, abs=0)
+    assert nor[("clk", "f1")] == pytest.approx(parasitics["nor2"][("A", "Y")], rel=1e-5, abs=0)
+    assert nor[("f1", "no1_x")] == pytest.approx(parasitics["nor2"][("X", "Y")], rel=1e-5, abs=0)
+    assert nor[("no1_x", "vck")] == pytest.approx(parasitics["nor2"][("VDD", "X")], rel=1e-5, abs=0)
 
-    # every inverter and NOR gate has its own, and the level shifters none
-    gates = sizing.gate_instances(devices)
+    # every gate of one-finger devices has its own, and the level shifters and wide driver stages none
+    gates = sizing.drawn_gates(devices)
     assert sorted(capacitors) == sorted(name for _, name, _ in gates)
     assert not any(name.startswith("LS") for name in capacitors)
     assert len([gate for gate, _, _ in gates if gate == "nor2"]) == 4
+    assert "DRV1_1" in capacitors and "DRV1_5" not in capacitors
 
 
 def test_drive_deck_without_parasitics_has_no_gate_capacitors(spec):
     devices = sizing.drive_side(sizing.Timing(2), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
     deck, _ = sizing.drive_deck(devices, sizing.corner(spec, "tt"), 1.2, 2.15, 15e-12, 10.0, "bare", 50e-9, 1.4)
-    assert not [line for line in deck.splitlines() if line.startswith("Cg")]
+    assert not [line for line in deck.splitlines() if line.startswith(("Cg", "Cd"))]
+    assert not [line for line in deck.splitlines() if "_f1 " in line]
+
+
+# the parts as drawn: one device per finger and each device's own capacitance
+
+def test_drawn_deck_splits_every_device_into_its_fingers(spec):
+    parts = sizing.read_parts()
+    devices = sizing.drive_side(sizing.Timing(2), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
+    deck, _ = sizing.drive_deck(devices, sizing.corner(spec, "tt"), 1.2, 2.15, 15e-12, 15.0, "split", 50e-9, 1.4,
+                                charge_width=70.0, parts=parts)
+    lines = deck.splitlines()
+    output = [line for line in lines if line.startswith("XMP1_f")]
+    charge = [line for line in lines if line.startswith("XMN2_f")]
+    assert len(output) == sizing.OUTPUT_FINGERS and all("w=1.5u" in line and "ng=1" in line for line in output)
+    assert len(charge) == sizing.CHARGE_FINGERS and all("w=7u" in line for line in charge)
+    assert not [line for line in lines if line.startswith("X") and "ng=1" not in line]
+
+
+def test_switch_capacitance_is_scaled_per_finger_and_width(spec):
+    parts = sizing.read_parts()
+    model = parts.switches["hv_nmos"][("D", "S")]
+    devices = [("MN1", "hv_nmos", 70.0, 0.6, 10, "n1", "n2", "vch", "0")]
+    lines = {line.split()[0]: line.split() for line in sizing.part_lines(devices, parts)}
+    found = [words for words in lines.values() if {words[1], words[2]} == {"n1", "vch"}]
+    assert len(found) == 1
+    # a hand figure: per finger times 10 and per um times 70
+    assert float(found[0][3]) == pytest.approx(10 * model[0] + 70 * model[1], rel=1e-5, abs=0)
+    # the guard ring sits on ground, and a pair on one net has no capacitor
+    assert not [words for words in lines.values() if words[1] == words[2]]
+    assert any("0" in words[1:3] and "n2" in words[1:3] for words in lines.values())
+
+
+def test_missing_switch_parasitics_stop_the_sizing(tmp_path):
+    with pytest.raises(sizing.SizingError, match="switch parasitics: .*missing"):
+        sizing.read_parts(switches_path=tmp_path / "nothing.toml")
+
+
+# the state that every run starts from
+
+def test_start_state_follows_the_logic_from_the_clock_low(spec):
+    devices = sizing.drive_side(sizing.Timing(3), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
+    levels = sizing.logic_levels(devices, {"clk": False})
+    # the phase NOR of the low clock is high, the other low; the first plate follows its phase
+    assert (levels["clkb"], levels["f1"], levels["f2"], levels["f1d"], levels["f2d"]) == (True, True, False, True, False)
+    assert (levels["b1"], levels["b2"]) == (True, False)
+    # the first gate phase is high once its plate is seen high, so its output switch conducts
+    assert (levels["p1"], levels["p2"]) == (True, False)
+    nodeset, held = sizing.start_lines(devices, 1.2, 2.15)
+    assert "v(g1)=0 " in nodeset + " " and "v(g2)=2.15" in nodeset
+    assert held == ".ic v(n1)=2.15 v(n2)=1.2 v(vpo)=2.15 v(w1)=2.15 v(w2)=2.15"
+
+
+def test_start_state_refuses_a_gate_that_is_both_high_and_low():
+    devices = sizing.inverter("A", "x", "y", "vck") + sizing.inverter("B", "x", "z", "vck") \
+        + sizing.inverter("C", "y", "z", "vck")
+    with pytest.raises(sizing.SizingError, match="z both high and low"):
+        sizing.logic_levels(devices, {"x": True})
+
+
+def test_start_state_needs_both_plates():
+    with pytest.raises(sizing.SizingError, match="bottom plate b1 unknown"):
+        sizing.start_lines(sizing.inverter("A", "x", "y", "vck"), 1.2, 2.15)
 
 
 def test_delay_line_cells_take_the_chosen_pmos():
@@ -507,3 +575,80 @@ def test_broken_gate_parasitics_stop_the_sizing_and_keep_the_earlier_output(tmp_
     assert done.returncode == 1
     assert done.stderr.count("\n") == 1 and "gate parasitics:" in done.stderr and "is negative" in done.stderr
     assert out.read_text() == "earlier\n"
+
+
+# the two runs that stopped the sizing at its start, kept as the decks that failed
+
+MODELS = {kind.model: name for name, kind in sizing.KINDS.items()}
+STARTS = {"drive_w30_ss_hot": "ss_hot", "lead_f3_r0_ss_cold_1.32V_2.190V": "ss_cold"}
+
+
+def failed_run(case):
+    """(devices of the drive side, keyword arguments of drive_deck) of a committed deck that failed."""
+    text = (ROOT / "tests" / "cases" / "sizing" / f"{case}.sp").read_text()
+    devices, core = [], {}
+    for line in text.splitlines():
+        found = re.match(r"X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_\w+) w=([\d.]+)u l=([\d.]+)u ng=(\d+)$", line)
+        if not found:
+            continue
+        name, d, g, s, b, model, w, l, fingers = found.groups()
+        entry = (name, MODELS[model], float(w), float(l), int(fingers), d, g, s, b)
+        if re.match(r"M[NPW]\d", name):
+            core[name] = entry
+        else:
+            devices.append(entry)
+    number = lambda pattern: float(re.search(pattern, text, re.MULTILINE)[1])
+    return devices, {"vdd": number(r"^\.param vdd=(\S+)"), "vout": number(r"^\.param vout=(\S+)"),
+                     "fly": number(r"^Cfly1 \S+ \S+ (\S+)"), "output_width": core["MP1"][2],
+                     "off_level": number(r'^set off_level = "(\S+)"'), "charge_width": core["MN1"][2]}
+
+
+@pytest.mark.parametrize("case", sorted(STARTS))
+def test_committed_deck_still_fails_from_its_old_start(case):
+    text = (ROOT / "tests" / "cases" / "sizing" / f"{case}.sp").read_text()
+    with pytest.raises(sizing.SizingError):
+        sizing.ngspice(f"test_old_{case}", text, ["lead1_ns", "conduct1_ns"])
+
+
+@pytest.mark.parametrize("case", sorted(STARTS))
+def test_the_same_run_goes_through_from_the_start_state(spec, case):
+    devices, options = failed_run(case)
+    print(f"{case}: {len(devices)} devices of the drive side, {options}")
+    deck, names = sizing.drive_deck(devices, sizing.corner(spec, STARTS[case]), options["vdd"], options["vout"],
+                                    options["fly"], options["output_width"], f"test_start_{case}", spec.period,
+                                    options["off_level"], charge_width=options["charge_width"])
+    assert " uic" not in deck and ".nodeset " in deck
+    values = sizing.ngspice(f"test_start_{case}", deck, names)
+    drive = sizing.drive_from(values, options["vdd"], 10.0)
+    print(f"{case}: lead {drive.lead * 1e9:.2f} ns, conduction {drive.conduct * 1e9:.2f} ns")
+    # figures to judge the choice by; a lead too short is the sweep's to mend with more delay cells
+    assert drive.conduct > 0 and drive.onset > 0 and abs(drive.lead) < spec.period / 2
+
+
+# the plates as measured against the plates at the rows' limits
+
+def test_limit_plates_cost_what_a_hand_calculation_of_the_plate_loss_says(committed):
+    # both plates of both flying capacitors, C_plate VDD^2 f each, at tt with the kit's typical
+    # 1.5 fF/um2 and 40 aF/um of cap_cmim; the shares are the plate file's and the rows' limits
+    point = committed["operating_point"]
+    fly = next(entry for entry in committed["cp_doubler"]["device"] if entry["name"] == "C1")
+    side = fly["unit_w_um"]
+    capacitance = fly["rows"] * fly["columns"] * (1.5e-15 * side ** 2 + 40e-18 * 4 * side)
+    vdd, clock = point["vdd_v"], point["clock_mhz"] * 1e6
+    more = (point["plate_bottom_limit_pct"] - point["plate_bottom_pct"]
+            + point["plate_top_limit_pct"] - point["plate_top_pct"]) / 100
+    hand = 2 * more * capacitance * vdd ** 2 * clock
+    print(f"C_fly {capacitance * 1e12:.2f} pF, {more * 100:.3f} % more of it on the plates: {hand * 1e6:.2f} uW")
+
+    measured = committed["cp_doubler"]["predicted"]["tt"]
+    limits = committed["cp_doubler"]["predicted_at_limits"]["tt"]
+    plates = lambda found: found["losses_uw"]["bottom_plates"] + found["losses_uw"]["top_plates"]
+    assert (plates(limits) - plates(measured)) * 1e-6 == pytest.approx(hand, rel=0.10)
+
+    # the efficiency falls by that loss over the input, VOUT I over VOUT I plus the losses
+    delivered = measured["vout_avg_v"] * point["load_ua"] * 1e-6
+    drawn = delivered / (measured["efficiency_pct"] / 100)
+    expected = measured["efficiency_pct"] - 100 * delivered / (drawn + hand)
+    print(f"efficiency {measured['efficiency_pct']:.2f} % with the measured plates, "
+          f"{limits['efficiency_pct']:.2f} % at the limits, {expected:.2f} points less from the plate loss alone")
+    assert measured["efficiency_pct"] - limits["efficiency_pct"] == pytest.approx(expected, rel=0.10)

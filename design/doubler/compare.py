@@ -1,4 +1,4 @@
-"""Sizing against the schematic"""
+"""Sizing against the schematic and the extraction stand-in"""
 
 import argparse
 import csv
@@ -13,9 +13,12 @@ SIZING = ROOT / "design" / "doubler" / "sizing.toml"
 OUT = ROOT / "build" / "compare"
 CORNERS = ("tt", "ss_hot")
 
-# figure: (row of the pump bench, window, 'relative' to the schematic's figure or 'points' apart)
+# figure: (row of the pump bench, window, 'relative' to the simulated figure or 'points' apart)
 WINDOWS = {"droop": ("vout_avg", 0.10, "relative"), "ripple": ("ripple", 0.25, "relative"),
            "efficiency": ("efficiency", 3.0, "points")}
+STANDIN_WINDOWS = {"droop": ("vout_avg", 0.10, "relative"), "ripple": ("ripple", 0.25, "relative"),
+                   "efficiency": ("efficiency", 1.5, "points")}
+FIGURES = {"vout_avg": "vout_avg_v", "ripple": "ripple_mv", "efficiency": "efficiency_pct"}
 
 
 class CompareError(RuntimeError):
@@ -51,36 +54,58 @@ def read_values(path, corners=CORNERS):
     return found
 
 
-def read_sizing(path=SIZING, corners=CORNERS):
-    """(VDD, {corner: prediction as the schematic has the block}) of the sizing file."""
+def read_sizing(path=SIZING, corners=CORNERS, label="predicted_without_plates"):
+    """(VDD, {corner: prediction}) of the sizing file: as the schematic has the block, or under another label."""
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"sizing file {path} is missing")
     try:
         table = tomllib.loads(path.read_text())
         vdd = float(table["operating_point"]["vdd_v"])
-        predictions = {corner: table["cp_doubler"]["predicted_without_plates"][corner] for corner in corners}
+        predictions = {corner: table["cp_doubler"][label][corner] for corner in corners}
         for corner, figures in predictions.items():
-            for key in ("vout_avg_v", "ripple_mv", "efficiency_pct"):
+            for key in FIGURES.values():
                 float(figures[key])
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise CompareError(f"{path}: no prediction as the schematic has the block to compare ({error})") from None
+        raise CompareError(f"{path}: no prediction {label} to compare ({error})") from None
     return vdd, predictions
 
 
-def compare(values, vdd, predictions):
-    """[(corner, figure, schematic, sizing, difference, window, within)], differences as the window counts them."""
+def read_standin(path, corners=CORNERS):
+    """{(row, corner): value} of the stand-in's figures file, which must hold the measured plates."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"stand-in figures {path} are missing")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CompareError(f"{path}: {error}") from None
+    if table.get("plates") != "measured" or table.get("left_out"):
+        raise CompareError(f"{path}: the stand-in ran with plates {table.get('plates')!r} and left out "
+                           f"{table.get('left_out')!r}; the comparison needs the measured plates and nothing left out")
+    found = {}
+    for corner in corners:
+        for row, key in FIGURES.items():
+            value = table.get(corner, {}).get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CompareError(f"{path}: no number {key} at {corner}")
+            found[(row, corner)] = float(value)
+    return found
+
+
+def compare(values, vdd, predictions, windows=WINDOWS):
+    """[(corner, figure, simulated, sizing, difference, window, within)], differences as the window counts them."""
     found = []
     for corner, predicted in predictions.items():
         sized = {"droop": 2 * vdd - predicted["vout_avg_v"], "ripple": predicted["ripple_mv"] / 1e3,
                  "efficiency": predicted["efficiency_pct"]}
         simulated = {"droop": 2 * vdd - values[("vout_avg", corner)], "ripple": values[("ripple", corner)] / 1e3,
                      "efficiency": values[("efficiency", corner)]}
-        for figure, (_, window, kind) in WINDOWS.items():
+        for figure, (_, window, kind) in windows.items():
             schematic, sizing = simulated[figure], sized[figure]
             if kind == "relative":
                 if schematic <= 0:
-                    raise CompareError(f"{figure} at {corner} is {schematic:g} on the schematic, so no share of it "
+                    raise CompareError(f"{figure} at {corner} is {schematic:g} in the simulation, so no share of it "
                                        "can be taken")
                 difference = (sizing - schematic) / schematic
             else:
@@ -89,8 +114,8 @@ def compare(values, vdd, predictions):
     return found
 
 
-def report(rows):
-    lines = [f"{'corner':8} {'figure':11} {'schematic':>10} {'sizing':>10} {'difference':>11} {'window':>8}  verdict"]
+def report(rows, simulated="schematic"):
+    lines = [f"{'corner':8} {'figure':11} {simulated:>10} {'sizing':>10} {'difference':>11} {'window':>8}  verdict"]
     for corner, figure, schematic, sizing, difference, window, within in rows:
         if figure == "efficiency":
             numbers = f"{schematic:9.2f}% {sizing:9.2f}% {difference:+9.2f} pt {window:6.1f} pt"
@@ -114,20 +139,39 @@ def simulate(out):
     return Path(out) / "spec" / "values.csv"
 
 
+def standin(out):
+    """The pump bench on the extraction stand-in with the measured plates, at the compared corners."""
+    command = [sys.executable, str(ROOT / "benches" / "standin.py"), "--plates", "measured", "--corners",
+               ",".join(CORNERS), "--jobs", str(len(CORNERS)), "--out", str(out)]
+    print("running " + " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise CompareError(f"the stand-in exited with {done.returncode}: {done.stdout[-500:]}{done.stderr[-500:]}")
+    return Path(out) / "measured" / "figures.toml"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Hold the sizing's figures, as the schematic has the block, to the schematic.")
+    parser = argparse.ArgumentParser(description="Hold the sizing's figures to the schematic, as the schematic has "
+                                                 "the block, and to the extraction stand-in, with the measured plates.")
     parser.add_argument("--values", type=Path, help="a schematic run's spec/values.csv, in place of a new run")
+    parser.add_argument("--standin", type=Path, help="the stand-in's figures.toml, in place of a new run")
     parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing file")
-    parser.add_argument("--out", type=Path, default=OUT, help="folder of the new run")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder of the new runs")
     options = parser.parse_args(argv)
     try:
-        vdd, predictions = read_sizing(options.sizing)
-        values = read_values(options.values or simulate(options.out))
-        rows = compare(values, vdd, predictions)
+        vdd, bare = read_sizing(options.sizing)
+        _, measured = read_sizing(options.sizing, label="predicted")
+        schematic_rows = compare(read_values(options.values or simulate(options.out)), vdd, bare)
+        standin_rows = compare(read_standin(options.standin or standin(options.out / "standin")), vdd, measured,
+                               STANDIN_WINDOWS)
     except CompareError as error:
         print(f"compare: {error}", file=sys.stderr)
         return 2
-    print(report(rows))
+    print("as the schematic has the block, against the schematic")
+    print(report(schematic_rows))
+    print("\nwith the measured plates, against the extraction stand-in")
+    print(report(standin_rows, "stand-in"))
+    rows = schematic_rows + standin_rows
     outside = [row for row in rows if not row[-1]]
     print(f"{len(rows) - len(outside)} of {len(rows)} within their windows")
     return 1 if outside else 0

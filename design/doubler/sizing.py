@@ -17,6 +17,13 @@ from rampcell import output
 from rampcell.check.gate_parasitics import FILE as GATE_PARASITICS
 from rampcell.check.gate_parasitics import ParasiticsError
 from rampcell.check.gate_parasitics import read as read_gate_parasitics
+from rampcell.check.plate_parasitics import FILE as PLATE_PARASITICS
+from rampcell.check.plate_parasitics import PlatesError
+from rampcell.check.plate_parasitics import read as read_plates
+from rampcell.check.switch_parasitics import FILE as SWITCH_PARASITICS
+from rampcell.check.switch_parasitics import SwitchParasiticsError
+from rampcell.check.switch_parasitics import capacitors as switch_capacitors
+from rampcell.check.switch_parasitics import read as read_switch_parasitics
 from rampcell.cap_array import check as check_array
 from rampcell.switch import KINDS
 from rampcell.switch import check as check_switch
@@ -92,9 +99,11 @@ GATE_CELL = "DL1_02"
 OUT_REFERENCE = 22e-12
 LOAD_REFERENCE = 100e-6
 
+ARRAYS_MAX = 50000.0  # um2, the units of both flying capacitors and the output capacitor together
+
 # Wire capacitance of each net between the parts, F, from the floorplan sketch in the
 # sizing guide. Each net of a pair (D1 and D2, and so on) has the budget of its kind.
-WIRING = {"D": 40e-15, "B": 10e-15, "P": 5e-15, "PB": 5e-15, "G": 5e-15, "N": 15e-15, "VOUT": 30e-15}
+WIRING = {"D": 40e-15, "B": 10e-15, "P": 5e-15, "PB": 5e-15, "G": 5e-15, "N": 15e-15, "W": 10e-15, "VOUT": 30e-15}
 MORE_CELLS = 6  # delay cells that may be added to the first estimate of the nest
 PLATE_TAU_SHARE = 0.1  # longest time constant of a bottom plate's rise, as a share of the half period
 
@@ -129,9 +138,12 @@ class Spec:
     vout_min: float  # V
     ripple_max: float  # V
     efficiency_min: float  # %
-    bottom_share: float  # plate parasitic over C
+    bottom_share: float  # plate parasitic over C, as measured on the array and widened for its buses
     top_share: float
     threshold: tuple  # V, least and greatest of the delay cell's threshold row
+    bottom_limit: float  # plate parasitic over C at the limit of the primitives' row
+    top_limit: float
+    plates_run: str  # the signoff run that measured the plates
 
     @property
     def period(self):
@@ -167,9 +179,9 @@ def _row(table, path, name, bound, units):
     return _number(f"{path}: row {name!r} key {bound!r}", row[bound]) * units[unit]
 
 
-def read_spec(path=LIMITS, primitive_path=PRIMITIVE_LIMITS, rows_path=PRIMITIVE_ROWS):
-    """The operating point, targets and corners of the specification's tables, and the delay cell's
-    threshold row of the primitives' configuration."""
+def read_spec(path=LIMITS, primitive_path=PRIMITIVE_LIMITS, rows_path=PRIMITIVE_ROWS, plates_path=PLATE_PARASITICS):
+    """The operating point, targets and corners of the specification's tables, the delay cell's
+    threshold row of the primitives' configuration and the plate parasitics of the arrays."""
     text, table = _read_toml(path)
     corners = {}
     for entry in table.get("corner", []):
@@ -203,15 +215,20 @@ def read_spec(path=LIMITS, primitive_path=PRIMITIVE_LIMITS, rows_path=PRIMITIVE_
     _, rows = _read_toml(rows_path)
     threshold = (_row(rows, rows_path, "inverter_threshold", "min", {"V": 1.0}),
                  _row(rows, rows_path, "inverter_threshold", "max", {"V": 1.0}))
+    try:
+        plates = read_plates(plates_path, primitive_path)
+    except PlatesError as error:
+        raise SizingError(f"plate parasitics: {error}") from None
     return Spec(
         corners=corners, vdd=vdd, vdd_low=min(held), vdd_high=max(held),
         load=float(found.group(1)) / 1e6, clock=float(found.group(2)) * 1e6,
         vout_min=_row(table, path, "vout", "min", {"V": 1.0}),
         ripple_max=_row(table, path, "ripple", "max", {"mV": 1e-3, "V": 1.0}),
         efficiency_min=_row(table, path, "efficiency", "min", {"%": 1.0}),
-        bottom_share=_row(primitives, primitive_path, "cap_array_bottom_parasitic", "max", {"%": 0.01}),
-        top_share=_row(primitives, primitive_path, "cap_array_top_parasitic", "max", {"%": 0.01}),
-        threshold=threshold,
+        bottom_share=plates.bottom, top_share=plates.top, threshold=threshold,
+        bottom_limit=_row(primitives, primitive_path, "cap_array_bottom_parasitic", "max", {"%": 0.01}),
+        top_limit=_row(primitives, primitive_path, "cap_array_top_parasitic", "max", {"%": 0.01}),
+        plates_run=plates.run,
     )
 
 
@@ -287,9 +304,40 @@ def run_all(jobs, workers):
         return list(pool.map(lambda job: ngspice(*job), jobs))
 
 
-def device(name, kind, w, l, fingers, d, g, s, b):
+def device(name, kind, w, l, fingers, d, g, s, b, split=False):
+    """A device's line, or with split one line for each finger, as the extraction writes it."""
     model = KINDS[kind].model
-    return f"X{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u ng={fingers}"
+    if not split or fingers == 1:
+        return f"X{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u ng={fingers}"
+    return "\n".join(f"X{name}_f{finger} {d} {g} {s} {b} {model} w={w / fingers:.6g}u l={l:g}u ng=1"
+                     for finger in range(1, fingers + 1))
+
+
+@dataclasses.dataclass(frozen=True)
+class Parts:
+    """Each part's own drawn capacitance, from the extractions of the test cells."""
+    gates: dict  # {gate: {(pin, pin): F}}
+    switches: dict  # {kind: {(pin, pin): (F per finger, F per um)}}
+    runs: tuple  # the signoff runs of the gates and of the switches
+
+
+def read_parts(gates_path=GATE_PARASITICS, switches_path=SWITCH_PARASITICS):
+    try:
+        gates_run, gates = read_gate_parasitics(gates_path)
+    except ParasiticsError as error:
+        raise SizingError(f"gate parasitics: {error}") from None
+    try:
+        switches_run, switches = read_switch_parasitics(switches_path)
+    except SwitchParasiticsError as error:
+        raise SizingError(f"switch parasitics: {error}") from None
+    return Parts(gates, switches, (gates_run, switches_run))
+
+
+def device_lines(devices, parts=None):
+    """The lines of (name, kind, w, l, fingers, d, g, s, b, ...) devices: as the schematic has them
+    without parts, and with parts split into fingers and loaded with their drawn capacitance."""
+    lines = [device(*entry[:9], split=parts is not None) for entry in devices]
+    return lines + (part_lines(devices, parts) if parts is not None else [])
 
 
 # device data: on-resistance per um at pump bias, pump node charge per um, capacitor values
@@ -316,7 +364,7 @@ NODE_LOADS = {
 CAP_SIDES = (50.0, 25.0)
 
 
-def fixture(name, kind, w, l, fingers, voltages):
+def fixture(name, kind, w, l, fingers, voltages, parts=None):
     """One device with a source on each terminal: '0' is ground and 'ramp' moves from VDD to 2 VDD."""
     lines, nodes = [], []
     for pin, value in zip("dgsb", voltages):
@@ -328,16 +376,16 @@ def fixture(name, kind, w, l, fingers, voltages):
             lines.append(f"V{name} {name}_{pin} 0 pwl(0 {{vdd}} 1n {{vdd}} 2n {{2*vdd}})")
         else:
             lines.append(f"V{name}_{pin} {name}_{pin} 0 {{{value}}}")
-    return lines + [device(name, kind, w, l, fingers, *nodes)]
+    return lines + device_lines([(name, kind, w, l, fingers, *nodes)], parts)
 
 
-def device_deck(corner_, vpump):
+def device_deck(corner_, vpump, parts=None):
     """On-resistance and node charge runs at one corner, with the high pump node at vpump."""
     lines = [f"* device data at {corner_.name}", header(corner_).rstrip(), f".param drop={DROP:g} vpump={vpump:g}"]
     for position, (kind, w, l, fingers, *voltages) in BIASES.items():
-        lines += fixture(position, kind, w, l, fingers, voltages)
+        lines += fixture(position, kind, w, l, fingers, voltages, parts)
     for load, (kind, w, l, fingers, *voltages) in NODE_LOADS.items():
-        lines += fixture(load, kind, w, l, fingers, voltages)
+        lines += fixture(load, kind, w, l, fingers, voltages, parts)
     for index, side in enumerate(CAP_SIDES):
         lines.append(f"Vcap{index} cap{index} 0 pwl(0 0 1n 0 2n 1)")
         lines.append(f"Xcap{index} cap{index} 0 cap_cmim w={side:g}u l={side:g}u")
@@ -455,14 +503,14 @@ def ns(seconds):
     return f"{seconds * 1e9:.6g}n"
 
 
-def shifter_deck(shifter, output_width, corner_, vdd, vout, tag, period):
+def shifter_deck(shifter, output_width, corner_, vdd, vout, tag, period, parts=None):
     lines = [f"* level shifter {tag}", header(corner_, vdd).rstrip(), f".param vout={vout:g}",
              "Vout vout 0 {vout}", "Vls vout vls 0",
              f"Vp p1 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})",
              f"Vpb pb1 0 pulse({{vdd}} 0 {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})"]
-    lines += [device(*entry) for entry in shifter.devices(1)]
-    lines += ["Vgate g1 gm 0", device("MP", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, "vout", "gm", "vout", "vout"),
-              f"CwG g1 0 {WIRING['G']:.6g}"]
+    switch = ("MP", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, "vout", "gm", "vout", "vout")
+    lines += device_lines(shifter.devices(1) + [switch], parts)
+    lines += ["Vgate g1 gm 0", f"CwG g1 0 {WIRING['G']:.6g}"]
     lines += threshold_lines(vout)
     lines += [".control", "set num_threads=1"]
     lines += threshold_control(vout) + [f"let off_level = {vout:g} - vth", 'set off_level = "$&off_level"']
@@ -593,8 +641,12 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
     return found
 
 
-def drive_from(values, vdd, driver_w, latch=False):
-    """The Drive of one drive-side run's figures; None, for an edge that never came, gives an unusable one."""
+def drive_from(values, vdd, driver_w, latch=False, node=0.0):
+    """The Drive of one drive-side run's figures; None, for an edge that never came, gives an unusable one.
+
+    The chains' own loss is what the drive side draws beyond the charge that the charge switches
+    pass on to VOUT, less the charge of both pump nodes of the run's own pump (node, F), which the
+    prediction counts for each size on its own."""
     if values is None:
         # the gate phase has vanished or a switch never turns on
         return Drive(0.0, 0.0, 0.0, driver_w, 0.0, 0.0, -math.inf, -math.inf)
@@ -603,7 +655,7 @@ def drive_from(values, vdd, driver_w, latch=False):
     return Drive(
         conduct=conduct,
         clock_energy=abs(values["q_clock"]) * vdd,
-        driver_energy=(abs(values["q_drive"]) - abs(values["q_fly1"]) - abs(values["q_fly2"])) * vdd,
+        driver_energy=(abs(values["q_drive"]) - abs(values["q_charge"])) * vdd - 2 * node * vdd ** 2,
         driver_w=driver_w,
         vout_charge=0.0 if latch else abs(values["q_vout"]),
         gate_charge=0.0 if latch else abs(values["q_gate1"]) + abs(values["q_gate2"]),
@@ -628,20 +680,46 @@ def gate_instances(devices):
     return found
 
 
+GATE_MEMBERS = {"inverter": ("N", "P"), "nor2": ("NA", "NB", "PA", "PB")}
+
+
+def drawn_gates(devices):
+    """gate_instances of the gates drawn as the library's gates, those whose devices all have one finger."""
+    fingers = {entry[0]: entry[4] for entry in devices}
+    return [(gate, name, nodes) for gate, name, nodes in gate_instances(devices)
+            if all(fingers[f"{name}_{member}"] == 1 for member in GATE_MEMBERS[gate])]
+
+
 def gate_lines(devices, parasitics):
-    """Capacitors of each gate's own layout, as its test cell's extraction measures it, between its nodes."""
+    """Capacitors of each drawn gate's own layout, as its test cell's extraction measures it, between its nodes."""
     lines = []
-    for gate, name, nodes in gate_instances(devices):
+    for gate, name, nodes in drawn_gates(devices):
         for index, ((first, second), farads) in enumerate(sorted(parasitics[gate].items())):
             if farads > 0 and nodes[first] != nodes[second]:
                 lines.append(f"Cg{name}_{index} {nodes[first]} {nodes[second]} {farads:.6g}")
     return lines
 
 
+def part_lines(devices, parts):
+    """Capacitors of each part's own layout: a drawn gate's from its test cell, every other device's
+    scaled per finger and width from the test cells of its switch, its guard ring on ground."""
+    lines = gate_lines(devices, parts.gates)
+    gated = {f"{name}_{member}" for gate, name, _ in drawn_gates(devices) for member in GATE_MEMBERS[gate]}
+    for name, kind, w, _, fingers, d, g, s, b, *_ in devices:
+        if name in gated:
+            continue
+        nodes = {"D": d, "G": g, "S": s, "B": b, "GR": "0"}
+        found = switch_capacitors(parts.switches, kind, w, fingers)
+        for index, ((first, second), farads) in enumerate(sorted(found.items())):
+            if farads > 0 and nodes[first] != nodes[second]:
+                lines.append(f"Cd{name}_{index} {nodes[first]} {nodes[second]} {farads:.6g}")
+    return lines
+
+
 def wiring_nets():
     """(net, kind of budget) of every net between the parts of cp_doubler."""
     found = []
-    for kind in ("D", "B", "P", "PB", "G", "N"):
+    for kind in ("D", "B", "P", "PB", "G", "N", "W"):
         found += [(f"{kind}{index}", kind) for index in (1, 2)]
     return found + [("VOUT", "VOUT")]
 
@@ -650,43 +728,94 @@ def wiring_lines(latch=False):
     """Capacitors of the wiring budget on the drive side's nets between parts."""
     lines = []
     for index in (1, 2):
-        nets = {"D": f"f{index}", "B": f"b{index}", "N": f"n{index}"}
+        nets = {"D": f"f{index}", "B": f"b{index}", "N": f"n{index}", "W": f"w{index}"}
         if not latch:
             nets.update({"P": f"p{index}", "PB": f"pb{index}", "G": f"g{index}"})
         lines += [f"Cw{kind}{index} {net} 0 {WIRING[kind]:.6g}" for kind, net in nets.items()]
     return lines
 
 
+def logic_levels(devices, fixed):
+    """{node: high} of the inputs in fixed and of every lv gate's node that follows from them."""
+    levels = dict(fixed)
+    gates = gate_instances(devices)
+    for _ in range(len(gates) + 1):
+        changed = False
+        for gate, _, nodes in gates:
+            inputs = [levels.get(nodes["A"])] + ([levels.get(nodes["B"])] if gate == "nor2" else [])
+            found = {}
+            if True in inputs:
+                found[nodes["Y"]] = False
+            elif None not in inputs:
+                found[nodes["Y"]] = True
+            if gate == "nor2" and inputs[0] is False:
+                found[nodes["X"]] = True
+            for node, value in found.items():
+                if levels.get(node, value) != value:
+                    raise SizingError(f"the start state has {node} both high and low")
+                if node not in levels:
+                    levels[node] = value
+                    changed = True
+        if not changed:
+            break
+    return levels
+
+
+def start_lines(devices, vdd, vout, latch=False):
+    """The state before the first clock edge, which every run of the sweeps reaches in steady state.
+
+    The clock is low, so the first phase and its bottom plate are high and its output switch
+    conducts. The pump nodes and VOUT are held there for the operating point, and every gate
+    node is given its level, so the operating point starts from the answer."""
+    levels = logic_levels(devices, {"clk": False})
+    guesses = {node: vdd if high else 0.0 for node, high in levels.items() if node != "clk"}
+    plates = {}
+    for index in (1, 2):
+        if f"b{index}" not in levels:
+            raise SizingError(f"the start state leaves bottom plate b{index} unknown")
+        plates[index] = levels[f"b{index}"]
+        if not latch:
+            if f"p{index}" not in levels:
+                raise SizingError(f"the start state leaves gate phase p{index} unknown")
+            on = levels[f"p{index}"]
+            guesses.update({f"g{index}": 0.0 if on else vout, f"hb{index}": 0.0 if on else vout,
+                            f"h{index}": vout if on else 0.0})
+    held = {f"n{index}": vout if plates[index] else vdd for index in (1, 2)}
+    held.update({"w1": vout, "w2": vout, "vpo": vout})
+    return [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(guesses.items())),
+            ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(held.items()))]
+
+
 def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_level, latch=False,
-               charge_width=CHARGE[1], out=OUT_REFERENCE, load=LOAD_REFERENCE, parasitics=None):
+               charge_width=CHARGE[1], out=OUT_REFERENCE, load=LOAD_REFERENCE, parts=None):
     lines = [f"* drive side {tag}", header(corner_, vdd).rstrip(), f".param vout={vout:g}",
              "Vck vck 0 {vdd}", "Vdr vdr 0 {vdd}", "Vch vch 0 {vdd}", "Vout vout 0 {vout}", "Vls vout vls 0",
              f"Cout vpo 0 {out:.6g}", f"Iload vpo 0 {load:.6g}",
              f"Vclk clk 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})"]
-    lines += [device(*entry[:9]) for entry in devices]
 
     # The pump core, on its own output capacitor and load, precharged to the VOUT that supplies
     # the level shifters. Each bottom plate then lifts its pump node as in the block, so it rises
     # and falls at the block's pace. A flying capacitor to ground made every plate edge, and so
     # the conduction time, far too slow.
+    core = []
     for index, other in ((1, 2), (2, 1)):
         node, well = f"n{index}", f"w{index}"
         gate = f"n{other}" if latch else f"gm{index}"
-        lines += [f"Vfly{index} b{index} bf{index} 0", f"Cfly{index} bf{index} {node} {fly:.6g}",
-                  device(f"MN{index}", "hv_nmos", charge_width, 0.6, CHARGE_FINGERS, node, f"n{other}", "vch", "0"),
-                  device(f"MP{index}", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, node, gate, "vpo", well),
-                  device(f"MW{index}A", "hv_pmos", WELL_W, 0.5, 1, well, "vpo", node, well),
-                  device(f"MW{index}B", "hv_pmos", WELL_W, 0.5, 1, well, node, "vpo", well)]
+        lines += [f"Vfly{index} b{index} bf{index} 0", f"Cfly{index} bf{index} {node} {fly:.6g}"]
+        core += [(f"MN{index}", "hv_nmos", charge_width, 0.6, CHARGE_FINGERS, node, f"n{other}", "vch", "0"),
+                 (f"MP{index}", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, node, gate, "vpo", well),
+                 (f"MW{index}A", "hv_pmos", WELL_W, 0.5, 1, well, "vpo", node, well),
+                 (f"MW{index}B", "hv_pmos", WELL_W, 0.5, 1, well, node, "vpo", well)]
         if not latch:
             lines.append(f"Vgate{index} g{index} gm{index} 0")
+    lines += device_lines(list(devices) + core, parts)
     lines += wiring_lines(latch)
-    if parasitics:
-        lines += gate_lines(devices, parasitics)
-    lines.append(".ic v(n1)={vdd} v(n2)={vdd} v(w1)={vout} v(w2)={vout} v(vpo)={vout}")
 
-    # start from zero, because the operating point of the latch and long chains may not converge
+    # start from the state before a clock edge, so no run of a sweep starts where the pump never is
+    lines += start_lines(devices, vdd, vout, latch)
+
     lines += [".control", "set num_threads=1", f'set off_level = "{off_level:.6g}"',
-              f"tran {DRIVE_STEP} {ns(START + 3.1 * period)} uic"]
+              f"tran {DRIVE_STEP} {ns(START + 3.1 * period)}"]
     fall = PLATE_FALL * vdd
     names = ["q_clock", "q_drive"]
     for index, other in ((1, 2), (2, 1)):
@@ -749,11 +878,9 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
     window = f"from={ns(START + 2 * period)} to={ns(START + 3 * period)}"
     lines += [f"meas tran q_clock integ i(Vck) {window}", f"meas tran q_drive integ i(Vdr) {window}"]
 
-    # charge that each bottom plate pushes into its flying capacitor as it rises
-    for index in (1, 2):
-        lines += [f"let up{index} = (i(Vfly{index}) + abs(i(Vfly{index}))) / 2",
-                  f"meas tran q_fly{index} integ up{index} {window}"]
-        names.append(f"q_fly{index}")
+    # charge that the charge switches pass, which the plates then push on to VOUT
+    lines += [f"meas tran q_charge integ i(Vch) {window}"]
+    names.append("q_charge")
     if not latch:
         lines += [f"meas tran q_vout integ i(Vls) {window}"]
         names.append("q_vout")
@@ -761,16 +888,14 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
     return "\n".join(lines), names
 
 
-def delay_deck(corner_, vdd, tag, period, cells=6, p=DELAY_P, parasitics=None):
+def delay_deck(corner_, vdd, tag, period, cells=6, p=DELAY_P, parts=None):
     lines = [f"* delay cells {tag}", header(corner_, vdd).rstrip(), "Vck vck 0 {vdd}",
              f"Vin in 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})"]
     nodes = ["in", "a0"] + [f"a{cell}" for cell in range(1, cells + 1)]
     devices = inverter("IN", "in", "a0", "vck")
     for cell in range(1, cells + 1):
         devices += inverter(f"DL{cell}", nodes[cell], nodes[cell + 1], "vck", DELAY_N, p)
-    lines += [device(*entry[:9]) for entry in devices]
-    if parasitics:
-        lines += gate_lines(devices, parasitics)
+    lines += device_lines(devices, parts)
     lines += [".control", "set num_threads=1", f"tran 20p {ns(START + 2 * period)}",
               f"meas tran rise_from when v(a2)={vdd / 2:g} rise=2",
               f"meas tran rise_to when v(a{cells})={vdd / 2:g} rise=2",
@@ -887,7 +1012,7 @@ class Drive:
     """What the drive-side run gives at one corner, for its own driver width."""
     conduct: float  # s, each output switch's conduction time per period
     clock_energy: float  # J per period
-    driver_energy: float  # J per period beyond charging the flying capacitors, both chains
+    driver_energy: float  # J per period of both chains, beyond the charge passed on to VOUT and the pump nodes
     driver_w: float
     vout_charge: float  # C per period drawn from VOUT by both level shifters
     gate_charge: float  # C per period of both output gates
@@ -929,12 +1054,22 @@ def fast_resistance(pump, data):
             + on_resistance(data, "pull_up", 2 * pump.driver_w) + on_resistance(data, "pull_down", pump.driver_w))
 
 
-def predict(pump, data, drive, spec, corner_, plates=True):
+PLATES = ("measured", "limits", "none")
+
+
+def plate_shares(spec, plates):
+    """(bottom, top) share of C: as measured and widened for the buses, at the rows' limits, or none."""
+    if plates not in PLATES:
+        raise SizingError(f"plates {plates!r} is not one of {', '.join(PLATES)}")
+    return {"measured": (spec.bottom_share, spec.top_share), "limits": (spec.bottom_limit, spec.top_limit),
+            "none": (0.0, 0.0)}[plates]
+
+
+def predict(pump, data, drive, spec, corner_, plates="measured"):
     vdd, clock, load = corner_.vdd, spec.clock, spec.load
     fly = pump.fly.capacitance(data)
     out = pump.out.capacitance(data)
-    bottom = spec.bottom_share if plates else 0.0
-    top = spec.top_share if plates else 0.0
+    bottom, top = plate_shares(spec, plates)
     node = node_capacitance(pump, data)
 
     # VOUT, with the level shifters' current on top of the load
@@ -1006,12 +1141,13 @@ class Condition:
 
 
 class Sizer:
-    def __init__(self, spec, workers, say=print, parasitics=None):
+    def __init__(self, spec, workers, say=print, parts=None):
         self.spec = spec
         self.workers = workers
         self.say = say
-        self.parasitics = parasitics
-        self.data = {}
+        self.parts = parts
+        self.data = {}  # as drawn: split fingers and each part's own capacitance
+        self.bare = {}  # as the schematic has the devices
         self.vout_guess = {}
         self.levels = {}
 
@@ -1032,12 +1168,18 @@ class Sizer:
         names = SIZING_CORNERS
         vpump = self.spec.vout_min + VOUT_MARGIN + DROP
         self.say(f"switches biased with the high pump node at {vpump:g} V, the VOUT aimed at plus the drop")
-        results = self.run([(f"device_{name}", device_deck(corner(self.spec, name), vpump), device_names())
-                            for name in names])
-        for name, values in zip(names, results):
+        jobs = [(f"device_{name}", device_deck(corner(self.spec, name), vpump, self.parts), device_names())
+                for name in names]
+        jobs += [(f"device_{name}_schematic", device_deck(corner(self.spec, name), vpump), device_names())
+                 for name in names]
+        results = self.run(jobs)
+        for name, values, bare in zip(names, results, results[len(names):]):
             self.data[name] = device_data(values, corner(self.spec, name))
+            self.bare[name] = device_data(bare, corner(self.spec, name))
             self.say(f"device data at {name}: " + ", ".join(
-                f"{position} {value:.0f} ohm um" for position, value in self.data[name].ron.items()))
+                f"{position} {value:.0f} ohm um" for position, value in self.data[name].ron.items())
+                + ", pump node " + ", ".join(f"{load} {value * 1e15:.2f} fF/um"
+                                             for load, value in self.data[name].node.items()))
         guess = Pump(False, Array(2, 2, 57.5), Array(2, 2, 75.0), 60.0, 20.0, 20.0)
         for name in names:
             drive = Drive(0.6 * self.spec.period / 2, 0.0, 0.0, 20.0, 0.0, 0.0)
@@ -1074,7 +1216,7 @@ class Sizer:
                     corner_ = corner(spec, name)
                     tag = f"shifter_w{width}_c{index}_{name}"
                     jobs.append((tag, shifter_deck(candidate, width, corner_, spec.vdd, self.vout_guess[name], tag,
-                                                       spec.period),
+                                                       spec.period, self.parts),
                                  ["q_vout"]))
                     keys.append((width, index))
         for key, values in zip(keys, self.run(jobs)):
@@ -1097,7 +1239,7 @@ class Sizer:
                 for condition in conditions:
                     tag = f"shifter_w{width}_c{index}_{condition.tag}"
                     jobs.append((tag, shifter_deck(candidate, width, condition.corner, condition.vdd, condition.vout,
-                                                   tag, spec.period), ["ton_ns", "toff_ns"]))
+                                                   tag, spec.period, self.parts), ["ton_ns", "toff_ns"]))
                     keys.append(width)
             results = run_all_tolerant(jobs, self.workers)
             for width in batch:
@@ -1147,7 +1289,7 @@ class Sizer:
     def delay_cells(self, p=DELAY_P):
         pairs = sorted({(condition.corner.name, condition.vdd) for condition in self.lead_conditions()})
         jobs = [(f"delay_{name}_{vdd:g}V", delay_deck(corner(self.spec, name), vdd, name, self.spec.period, p=p,
-                                                      parasitics=self.parasitics), ["cell_ns"])
+                                                      parts=self.parts), ["cell_ns"])
                 for name, vdd in pairs]
         return {pair: values["cell_ns"] * 1e-9 for pair, values in zip(pairs, self.run(jobs))}
 
@@ -1164,13 +1306,15 @@ class Sizer:
                 tag = f"drive_{'latch_' if latch else ''}{key}_{name}"
                 deck, names = drive_deck(devices, corner(self.spec, name), self.spec.vdd, self.vout_guess[name],
                                          fly, output_w, tag, self.spec.period, levels[(name, self.vout_guess[name])],
-                                         latch, charge_width, parasitics=self.parasitics if drawn else None)
+                                         latch, charge_width, parts=self.parts if drawn else None)
                 jobs.append((tag, deck, names))
                 keys.append((key, name))
         found = {}
         for (key, name), values in zip(keys, run_all_tolerant(jobs, self.workers)):
-            _, _, driver_w, _, _ = setups[key]
-            found.setdefault(key, {})[name] = drive_from(values, self.spec.vdd, driver_w, latch)
+            _, _, driver_w, output_w, _ = setups[key]
+            data = self.data if drawn else self.bare
+            node = node_capacitance(Pump(latch, None, None, charge_width, output_w, driver_w), data[name])
+            found.setdefault(key, {})[name] = drive_from(values, self.spec.vdd, driver_w, latch, node)
         return found
 
     def settled_drives(self, setups):
@@ -1206,7 +1350,7 @@ class Sizer:
             tag = f"lead_f{timing.fall}_r{timing.rise}_{condition.tag}"
             deck, names = drive_deck(devices, condition.corner, condition.vdd, condition.vout, fly, output_w, tag,
                                      self.spec.period, levels[(condition.corner.name, condition.vout)],
-                                     charge_width=charge_width, parasitics=self.parasitics)
+                                     charge_width=charge_width, parts=self.parts)
             jobs.append((tag, deck, names))
         found, delays = {}, {}
         for condition, values in zip(self.lead_conditions(), run_all_tolerant(jobs, self.workers)):
@@ -1231,7 +1375,7 @@ class Sizer:
         supplies = sorted({spec.vdd_low, spec.vdd, spec.vdd_high})
         corners = {vdd: dataclasses.replace(typical, vdd=vdd) for vdd in supplies}
         vpump = spec.vout_min + VOUT_MARGIN + DROP
-        results = self.run([(f"device_tt_{vdd:g}V", device_deck(corners[vdd], vpump * vdd / spec.vdd),
+        results = self.run([(f"device_tt_{vdd:g}V", device_deck(corners[vdd], vpump * vdd / spec.vdd, self.parts),
                              device_names()) for vdd in supplies])
         data = {vdd: device_data(values, corners[vdd]) for vdd, values in zip(supplies, results)}
 
@@ -1243,10 +1387,10 @@ class Sizer:
             tag = f"drive_supply_{vdd:g}V"
             jobs.append((tag,) + drive_deck(devices, corners[vdd], vdd, held[vdd], fly, pump.output_w, tag,
                                             spec.period, levels[("tt", held[vdd])], charge_width=pump.charge_w,
-                                            parasitics=self.parasitics))
+                                            parts=self.parts))
         found = {}
         for vdd, values in zip(supplies, run_all_tolerant(jobs, self.workers)):
-            drive = drive_from(values, vdd, pump.driver_w)
+            drive = drive_from(values, vdd, pump.driver_w, node=node_capacitance(pump, data[vdd]))
             if not drive.usable:
                 raise SizingError(f"the drive side misses its timing at tt and VDD {vdd:g} V")
             found[vdd] = predict(pump, data[vdd], drive, spec, corners[vdd])
@@ -1284,8 +1428,10 @@ def fly_arrays():
     return [Array(2, 2, side) for side in UNIT_SIDES]
 
 
-def out_arrays():
-    return sorted((Array(rows, columns, side) for rows, columns in OUTPUT_ARRAYS for side in UNIT_SIDES),
+def out_arrays(fly):
+    """Output capacitors from the smallest, each within the arrays' area beside two of the flying capacitor."""
+    found = [Array(rows, columns, side) for rows, columns in OUTPUT_ARRAYS for side in UNIT_SIDES]
+    return sorted((array for array in found if 2 * fly.area + array.area <= ARRAYS_MAX),
                   key=lambda array: (array.area, array.rows, array.columns))
 
 
@@ -1306,7 +1452,7 @@ def optimise(spec, data, drives, output_w):
                            for name in SIZING_CORNERS)
                 if slow > PLATE_TAU_SHARE * spec.period / 2:
                     continue
-                for out in out_arrays():
+                for out in out_arrays(fly):
                     pump = Pump(False, fly, out, float(charge_w), float(output_w), driver_w)
                     found = {name: predict(pump, data[name], drives[driver_w][name], spec, corner(spec, name))
                              for name in SIZING_CORNERS}
@@ -1380,16 +1526,18 @@ class Result:
     supplies: dict  # {vdd: Prediction} of cp_doubler at tt
     gates: dict  # {gate: (least, greatest)} delay in s over the lead conditions
     thresholds: dict  # {delay cell PMOS width: {corner name: threshold in V}}
-    parasitics_run: str  # the signoff run that the gates' drawn capacitance came from
+    runs: dict  # {what was measured: the signoff run it came from}
 
 
-def size(spec, workers, say=functools.partial(print, flush=True), parasitics_path=GATE_PARASITICS):
-    try:
-        run, parasitics = read_gate_parasitics(parasitics_path)
-    except ParasiticsError as error:
-        raise SizingError(f"gate parasitics: {error}") from None
-    sizer = Sizer(spec, workers, say, parasitics)
-    say(f"gates with their drawn capacitance from {parasitics_path} ({run})")
+def size(spec, workers, say=functools.partial(print, flush=True), parasitics_path=GATE_PARASITICS,
+         switches_path=SWITCH_PARASITICS):
+    parts = read_parts(parasitics_path, switches_path)
+    sizer = Sizer(spec, workers, say, parts)
+    say(f"gates with their drawn capacitance from {parasitics_path} ({parts.runs[0]}), other devices from "
+        f"{switches_path} ({parts.runs[1]}), each split into its fingers")
+    say(f"plate parasitics {spec.bottom_share * 100:.3f} % (bottom) and {spec.top_share * 100:.3f} % (top) of C, "
+        f"the array's worst corner widened for the buses ({spec.plates_run}); a second prediction at the rows' "
+        f"limits of {spec.bottom_limit * 100:g} % and {spec.top_limit * 100:g} %")
     say(f"sizing at {', '.join(SIZING_CORNERS)}: VDD {spec.vdd:g} V, {spec.load * 1e6:g} uA, "
         f"{spec.clock / 1e6:g} MHz; targets VOUT >= {spec.vout_min:g} V, ripple <= {spec.ripple_max * 1e3:g} mV, "
         f"efficiency >= {spec.efficiency_min:g} %")
@@ -1499,7 +1647,7 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
             raise SizingError(f"{block}: the schematic's drive side misses its timing at a sizing corner")
 
     # the output capacitor again, because the final delay line moves the conduction time
-    for out in out_arrays():
+    for out in out_arrays(pump.fly):
         trial = dataclasses.replace(pump, out=out)
         found = [predict(trial, sizer.data[name], final[name], spec, corner(spec, name)) for name in SIZING_CORNERS]
         if all(value.ripple <= RIPPLE_SHARE * spec.ripple_max for value in found):
@@ -1509,24 +1657,26 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
         raise SizingError(f"no output capacitor keeps the ripple within {RIPPLE_SHARE * spec.ripple_max * 1e3:g} mV "
                           "with the final drive side")
     say(f"output capacitor with the final drive side: {pump.out.rows} x {pump.out.columns} of {pump.out.side:g} um")
+    # as drawn with the measured plates, which picked the sizes, at the rows' limits, and as the schematic
+    cases = {"measured": (sizer.data, final, latch_drive), "limits": (sizer.data, final, latch_drive),
+             "none": (sizer.bare, bare, latch_bare)}
     predictions = {}
-    for plates, drive in ((True, final), (False, bare)):
+    for plates, (data, drive, _) in cases.items():
         predictions[("cp_doubler", plates)] = {
-            name: predict(pump, sizer.data[name], drive[name], spec, corner(spec, name), plates)
-            for name in SIZING_CORNERS}
-    whole = predictions[("cp_doubler", True)]
+            name: predict(pump, data[name], drive[name], spec, corner(spec, name), plates) for name in SIZING_CORNERS}
+    whole = predictions[("cp_doubler", "measured")]
     target = whole[worse({name: whole[name].vout_min for name in whole})].vout_min
     latch, _ = size_latch(spec, sizer.data, latch_drive, pump, target)
-    for plates, drive in ((True, latch_drive), (False, latch_bare)):
+    for plates, (data, _, drive) in cases.items():
         predictions[("cp_latch_doubler", plates)] = {
-            name: predict(latch, sizer.data[name], drive[name], spec, corner(spec, name), plates)
-            for name in SIZING_CORNERS}
+            name: predict(latch, data[name], drive[name], spec, corner(spec, name), plates) for name in SIZING_CORNERS}
     nest = max(nest, (max(worst_on, worst_off) + LEAD))
     supplies = sizer.supply_predictions(pump, timing, shifter, chosen)
     say("VOUT at tt over the supply range: " + ", ".join(
         f"{supplies[vdd].vout_avg:.3f} V at {vdd:g} V" for vdd in sorted(supplies)))
+    runs = {"gate_parasitics": parts.runs[0], "switch_parasitics": parts.runs[1], "plate_parasitics": spec.plates_run}
     return Result(spec, pump, latch, timing, shifter, nest, worst_on, worst_off, leads, sweep, predictions, supplies,
-                  gates, thresholds, run)
+                  gates, thresholds, runs)
 
 
 # reports
@@ -1546,13 +1696,21 @@ def figures(prediction):
             "ripple_mv": prediction.ripple * 1e3, "efficiency_pct": prediction.efficiency}
 
 
+PREDICTIONS = (("measured", "predicted"), ("limits", "predicted_at_limits"), ("none", "predicted_without_plates"))
+
+
 def write_toml(result):
     spec = result.spec
     lines = ["# Generated by design/doubler/sizing.py from signoff/doubler.limits.toml; run make sizing, never edit.",
              "", "[operating_point]", f"vdd_v = {number(spec.vdd)}", f"vdd_range_v = [{number(spec.vdd_low)}, "
              f"{number(spec.vdd_high)}]", f"load_ua = {number(spec.load * 1e6)}", f"clock_mhz = {number(spec.clock / 1e6)}",
              f"sizing_corners = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in SIZING_CORNERS)}]",
-             f"plate_bottom_pct = {number(spec.bottom_share * 100)}", f"plate_top_pct = {number(spec.top_share * 100)}"]
+             f"plate_bottom_pct = {number(spec.bottom_share * 100)}", f"plate_top_pct = {number(spec.top_share * 100)}",
+             f"plate_bottom_limit_pct = {number(spec.bottom_limit * 100)}",
+             f"plate_top_limit_pct = {number(spec.top_limit * 100)}",
+             f"arrays_max_um2 = {number(ARRAYS_MAX)}", "",
+             "# the signoff runs whose measurements the sizing read", "[operating_point.runs]"]
+    lines += [f'{key} = "{value}"' for key, value in sorted(result.runs.items())]
 
     for block, pump in (("cp_doubler", result.pump), ("cp_latch_doubler", result.latch)):
         lines += ["", f"[{block}.sizes]", f"output_switch_w_um = {number(pump.output_w)}",
@@ -1573,7 +1731,7 @@ def write_toml(result):
               f"{number(spec.threshold[1] - THRESHOLD_MARGIN)}]",
               "threshold_v = {" + ", ".join(f"{name} = {number(value)}"
                                              for name, value in result.thresholds[chosen].items()) + "}",
-              f'gate_parasitics = "{result.parasitics_run}"']
+              ]
     lines += ["", "# wire capacitance of each net between the parts, fF, from the floorplan sketch", "[cp_doubler.wiring_ff]"]
     lines += [f"{net} = {number(WIRING[kind] * 1e15)}" for net, kind in wiring_nets()]
     lines += ["", f"# least and greatest delay of both edges over the lead conditions, the inverter {GATE_CELL} "
@@ -1586,7 +1744,7 @@ def write_toml(result):
               f"vdd_v = [{', '.join(number(vdd) for vdd in supplies)}]",
               f"vout_avg_v = [{', '.join(number(result.supplies[vdd].vout_avg) for vdd in supplies)}]"]
     for block in ("cp_doubler", "cp_latch_doubler"):
-        for plates, label in ((True, "predicted"), (False, "predicted_without_plates")):
+        for plates, label in PREDICTIONS:
             for name, prediction in result.predictions[(block, plates)].items():
                 lines += ["", f"[{block}.{label}.{name}]"]
                 lines += [f"{key} = {number(value)}" for key, value in figures(prediction).items()]
@@ -1650,8 +1808,9 @@ def reports(result):
     """The printed tables and the generated reStructuredText, from the same rows."""
     text, rst = [], [".. Generated by design/doubler/sizing.py (make sizing); never edit.", ""]
     for block in ("cp_doubler", "cp_latch_doubler"):
-        for plates, label in ((True, "with plate parasitics and drawn gates"),
-                              (False, "as the schematic, without plate parasitics or drawn gates")):
+        for plates, label in (("measured", "as drawn, with the measured plate parasitics"),
+                              ("limits", "as drawn, with the plate parasitics at the rows' limits"),
+                              ("none", "as the schematic, without plate parasitics or drawn capacitance")):
             headers = ["figure"] + list(SIZING_CORNERS)
             rows = report_rows(result, block, plates)
             text += [f"{block}, {label}", table(headers, rows), ""]
@@ -1680,6 +1839,10 @@ def main(argv=None):
     parser.add_argument("--tables", type=Path, default=TABLES, help="reStructuredText tables to write")
     parser.add_argument("--gate-parasitics", type=Path, default=GATE_PARASITICS,
                         help="the gate test cells' drawn capacitance")
+    parser.add_argument("--switch-parasitics", type=Path, default=SWITCH_PARASITICS,
+                        help="the switch test cells' drawn capacitance per finger and width")
+    parser.add_argument("--plate-parasitics", type=Path, default=PLATE_PARASITICS,
+                        help="the capacitor array's measured plate parasitics")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
     options = parser.parse_args(argv)
     if options.jobs < 1:
@@ -1688,8 +1851,9 @@ def main(argv=None):
         if path.is_dir():
             parser.error(f"{path} is a folder, not a file")
     try:
-        spec = read_spec(options.limits, options.primitive_limits)
-        result = size(spec, options.jobs, parasitics_path=options.gate_parasitics)
+        spec = read_spec(options.limits, options.primitive_limits, plates_path=options.plate_parasitics)
+        result = size(spec, options.jobs, parasitics_path=options.gate_parasitics,
+                      switches_path=options.switch_parasitics)
         for block, pump in (("cp_doubler", result.pump), ("cp_latch_doubler", result.latch)):
             validate(block, block_devices(pump, result.timing, result.shifter))
         sizing_text = write_toml(result)

@@ -9,7 +9,7 @@ On a fresh machine, from a clone of this repository:
     make
     make test
 
-`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/`, writes every bench deck into `build/benches/` and netlists both doublers into `build/netlists/`. `make test` runs the pytest suite, the ring check on every switch and gate test cell, the sign-off of the primitives and of the doubler, and then holds the fresh extraction of the gate test cells to the drawn capacitance that the sizing assumes (`make parasitics-check`).
+`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/`, writes every bench deck into `build/benches/` and netlists both doublers into `build/netlists/`. `make test` runs the pytest suite, the ring check on every switch and gate test cell, the sign-off of the primitives and of the doubler, and then holds the primitives' fresh run to what the sizing assumes: the gate and switch test cells' extraction to their drawn capacitance (`make parasitics-check`, `make switch-parasitics-check`) and the capacitor array's plate parasitics to the measured values (`make plates-check`).
 
 The build needs these tools on the machine:
 
@@ -44,8 +44,11 @@ The limits files in `signoff/` are copies of the locked specification. `make loc
 | `make signoff` | runs `signoff run signoff/primitives.toml` and then `signoff run signoff/doubler.toml` |
 | `make rings` | runs the ring check on the switch test cells |
 | `make netlists` | netlists both doublers with xschem and holds each netlist to `sizing.toml` |
-| `make compare` | runs the pump bench on the schematic at tt and ss_hot and holds to it the sizing's figures as the schematic has the block, without plate terms or the gates' drawn capacitance |
+| `make compare` | runs the pump bench on the schematic and on the extraction stand-in at tt and ss_hot, and holds to them the sizing's figures as the schematic has the block and with the measured plates |
+| `make standin` | runs the pump bench on the extraction stand-in (split fingers, wiring budgets, plate parasitics, each part's drawn capacitance) at every corner; `PLATES=limits` puts the plates at the rows' limits |
 | `make parasitics` | writes `design/doubler/gate_parasitics.toml`, the gate test cells' drawn capacitance that the sizing reads, from the extraction of the last `signoff run signoff/primitives.toml` |
+| `make switch-parasitics` | writes `design/doubler/switch_parasitics.toml`, the switch test cells' drawn capacitance per finger and width, from the same extraction |
+| `make plates` | writes `design/doubler/plate_parasitics.toml`, the capacitor array's worst-corner plate parasitics from the last primitives run, which the sizing takes times 1.5 |
 | `make schematics` | draws the doublers' schematics again from `sizing.toml`, where a count of cells, stages or units changed |
 | `make sizing` | sizes both doublers with ngspice and rewrites `design/doubler/sizing.toml` and `doc/sizing_tables.rst` (`JOBS=N` runs N simulations side by side) |
 | `make bench` | times the generators and counts their shapes; gates nothing |
