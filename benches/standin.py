@@ -32,7 +32,6 @@ MODELS = {"sg13_lv_nmos": "lv_nmos", "sg13_lv_pmos": "lv_pmos", "sg13_hv_nmos": 
 CAPACITOR = "cap_cmim"
 FLYING = ("C1", "C2")
 OPEN_PORTS = ("VDD", "VSS", "CLK")  # ports of cp_doubler that carry no wiring budget
-GATE_DEVICES = {"inverter": ("_N", "_P"), "nor2": ("_NA", "_NB", "_PA", "_PB")}
 PERIMETER_F = 40e-18  # F/um, the sidewall term of the kit's cmim model
 FIGURES = ("vout_min_v", "vout_avg_v", "ripple_mv", "efficiency_pct", "drift_mv")
 LEAD = "turnoff_lead_ns"
@@ -263,25 +262,9 @@ def plate_lines(lines, blocks, sizing, plates):
 
 # part capacitance
 
-def gates(devices):
-    """{gate name: (gate, {pin: node}, [device names])} of the lv gates found by the sizing's rule."""
-    return {name: (gate, nodes, [name + suffix for suffix in GATE_DEVICES[gate]])
-            for gate, name, nodes in doubler_sizing.gate_instances(devices)}
-
-
-def capacitor_lines(label, nodes, capacitance, where):
-    found = []
-    for (first, second), farads in sorted(capacitance.items()):
-        if not number(farads) or farads < 0:
-            raise StandinError(f"{where}: the capacitance {first} {second} of {label} is {farads!r}")
-        if farads > 0 and nodes[first].upper() != nodes[second].upper():
-            found.append(f"Cd_{label}_{first}_{second} {nodes[first]} {nodes[second]} {farads:.6g}")
-    return found
-
-
 def part_lines(block, devices, switch_model, gate_model):
-    """Drawn capacitance of each device of one subcircuit: a gate of one-finger devices from its test cell,
-    every other device from the switch model at its own width and finger count."""
+    """Drawn capacitance of each device of one subcircuit, by the sizing's rule: a gate of one-finger
+    devices from its test cell, every other device from the switch model at its own width and fingers."""
     listed = []
     for element in devices:
         if element.model.lower() not in MODELS:
@@ -290,34 +273,10 @@ def part_lines(block, devices, switch_model, gate_model):
             raise StandinError(f"device {element.name} in {block.name} has {len(element.nodes)} nodes, not D G S B")
         listed.append((element.name[1:], MODELS[element.model.lower()], micrometres(element, "w", block.name),
                        micrometres(element, "l", block.name), fingers(element, block.name), *element.nodes))
-    found = []
-    single = {entry[0]: entry[4] == 1 for entry in listed}
-
-    # take each gate of one-finger devices from its test cell
-    covered = set()
-    for name, (gate, nodes, members) in gates(listed).items():
-        if not all(single[member] for member in members):
-            continue
-        if gate not in gate_model:
-            raise StandinError(f"the gate parasitics hold no {gate}")
-        found += capacitor_lines(name, nodes, gate_model[gate], block.name)
-        covered.update(members)
-
-    # take every other device from the switch model
-    for name, kind, width, _, count, *nodes in listed:
-        if name in covered:
-            continue
-        try:
-            capacitance = switch_parasitics.capacitors(switch_model, kind, width, count)
-        except (ValueError, KeyError, TypeError) as error:
-            raise StandinError(f"device X{name} in {block.name}: {error}") from None
-        # A guard ring sits on a supply, so its pin goes to ground.
-        found += capacitor_lines(name, dict(zip(("D", "G", "S", "B", "GR"), nodes + ["0"])), capacitance,
-                                 f"device X{name} in {block.name}")
-
-    names = [line.split()[0] for line in found]
-    if len(set(name.upper() for name in names)) != len(names):
-        raise StandinError(f"two part capacitors of {block.name} share a name")
+    try:
+        found = doubler_sizing.part_lines(listed, doubler_sizing.Parts(gate_model, switch_model, ()))
+    except doubler_sizing.SizingError as error:
+        raise StandinError(f"{error} in {block.name}") from None
     return ["* drawn capacitance of the parts"] + found if found else []
 
 

@@ -381,10 +381,12 @@ def test_drive_deck_holds_each_gates_drawn_capacitance_on_its_nets(spec):
     devices = sizing.drive_side(sizing.Timing(3), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
     deck, _ = sizing.drive_deck(devices, corner, 1.2, 2.15, 15e-12, 10.0, "gates", 50e-9, 1.4, parts=parts)
     capacitors = {}
+    drawn = {name for _, name, _ in sizing.drawn_gates(devices)}
     for words in (line.split() for line in deck.splitlines()):
-        if words and words[0].startswith("Cg"):
-            gate = words[0][2:].rsplit("_", 1)[0]
-            capacitors.setdefault(gate, {})[tuple(sorted(words[1:3]))] = float(words[3])
+        # a part's capacitor is Cd_<part>_<pin>_<pin>
+        part = words[0][3:].rsplit("_", 2)[0] if words and words[0].startswith("Cd_") else None
+        if part in drawn:
+            capacitors.setdefault(part, {})[tuple(sorted(words[1:3]))] = float(words[3])
     print({gate: len(found) for gate, found in capacitors.items()})
 
     # the second delay cell of the first line, from d1_1 to d1_2 on the bottom-plate driver's supply
@@ -406,12 +408,13 @@ def test_drive_deck_holds_each_gates_drawn_capacitance_on_its_nets(spec):
     assert not any(name.startswith("LS") for name in capacitors)
     assert len([gate for gate, _, _ in gates if gate == "nor2"]) == 4
     assert "DRV1_1" in capacitors and "DRV1_5" not in capacitors
+    assert [line for line in deck.splitlines() if line.startswith("Cd_DRV1_5_N_D_S ")]
 
 
 def test_drive_deck_without_parasitics_has_no_gate_capacitors(spec):
     devices = sizing.drive_side(sizing.Timing(2), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
     deck, _ = sizing.drive_deck(devices, sizing.corner(spec, "tt"), 1.2, 2.15, 15e-12, 10.0, "bare", 50e-9, 1.4)
-    assert not [line for line in deck.splitlines() if line.startswith(("Cg", "Cd"))]
+    assert not [line for line in deck.splitlines() if line.startswith("Cd_")]
     assert not [line for line in deck.splitlines() if "_f1 " in line]
 
 

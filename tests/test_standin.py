@@ -303,7 +303,7 @@ def test_plate_share_just_under_one_is_written():
 
 def test_kind_missing_from_the_switch_model_fails_naming_the_device():
     model = {kind: value for kind, value in SWITCH.items() if kind != "hv_pmos"}
-    with pytest.raises(standin.StandinError, match=r"device XLS_P in level_shifter: .*hv_pmos"):
+    with pytest.raises(standin.StandinError, match=r"device XLS_P: .*hv_pmos.* in level_shifter"):
         deck(switch_model=model)
 
 

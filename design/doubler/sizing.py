@@ -694,10 +694,17 @@ def gate_lines(devices, parasitics):
     """Capacitors of each drawn gate's own layout, as its test cell's extraction measures it, between its nodes."""
     lines = []
     for gate, name, nodes in drawn_gates(devices):
-        for index, ((first, second), farads) in enumerate(sorted(parasitics[gate].items())):
-            if farads > 0 and nodes[first] != nodes[second]:
-                lines.append(f"Cg{name}_{index} {nodes[first]} {nodes[second]} {farads:.6g}")
+        if gate not in parasitics:
+            raise SizingError(f"the gate parasitics hold no {gate}")
+        lines += capacitor_lines(name, nodes, parasitics[gate])
     return lines
+
+
+def capacitor_lines(name, nodes, capacitance):
+    """Capacitors Cd_<part>_<pin>_<pin> between the nodes of a part's pins, none within one net."""
+    return [f"Cd_{name}_{first}_{second} {nodes[first]} {nodes[second]} {farads:.6g}"
+            for (first, second), farads in sorted(capacitance.items())
+            if farads > 0 and nodes[first].upper() != nodes[second].upper()]
 
 
 def part_lines(devices, parts):
@@ -708,11 +715,11 @@ def part_lines(devices, parts):
     for name, kind, w, _, fingers, d, g, s, b, *_ in devices:
         if name in gated:
             continue
-        nodes = {"D": d, "G": g, "S": s, "B": b, "GR": "0"}
-        found = switch_capacitors(parts.switches, kind, w, fingers)
-        for index, ((first, second), farads) in enumerate(sorted(found.items())):
-            if farads > 0 and nodes[first] != nodes[second]:
-                lines.append(f"Cd{name}_{index} {nodes[first]} {nodes[second]} {farads:.6g}")
+        try:
+            found = switch_capacitors(parts.switches, kind, w, fingers)
+        except SwitchParasiticsError as error:
+            raise SizingError(f"device X{name}: {error}") from None
+        lines += capacitor_lines(name, {"D": d, "G": g, "S": s, "B": b, "GR": "0"}, found)
     return lines
 
 
