@@ -70,7 +70,7 @@ Two changes of the block moved these figures before the second attempt. They are
 
 The start-up pull-down of each level shifter (see Start-up in the doubler's guide) cost 0.11 points at tt and 0.05 points at ss_hot on the schematic (80.60% and 77.87%).
 
-The sizing script then took in the wiring budget and ran its drive side on the real pump core (see Wiring budget and Models in Doubler sizing). Its conduction time grew from 16.0 to 20.4 ns at tt and from 12.4 to 18.5 ns at ss_hot, so its ripple fell and smaller capacitors met the ripple target. It now picks a 15 um output switch, 70 um charge switches, a 15/30 um driver, flying capacitors of 2 x 2 units of 50 um and an output capacitor of 2 x 2 units of 55 um, with three delay cells and no sense cells. The chains' loss now leaves out the charge that the plates push through the flying capacitors, which the conduction row already counts.
+The sizing script then took in the wiring budget and ran its drive side on the real pump core (see Wiring budget and Models in Doubler sizing). Its conduction time grew from 16.0 to 20.4 ns at tt and from 12.4 to 18.5 ns at ss_hot, so its ripple fell and smaller capacitors met the ripple target. It then picked a 15 um output switch, 70 um charge switches, a 15/30 um driver, flying capacitors of 2 x 2 units of 50 um and an output capacitor of 2 x 2 units of 55 um, with three delay cells and no sense cells. The chains' loss then left out the charge that the plates push through the flying capacitors, a form that attempt 2 replaced.
 
 .. list-table:: Efficiency after the resizing (%)
    :header-rows: 1
@@ -90,14 +90,14 @@ The sizing script then took in the wiring budget and ran its drive side on the r
 
 The stress bench then moved the drive side again (see Stress in the doubler's guide): buffers after the weak cells that drove NOR inputs, a shorter first cell in each delay line and dead-time loop, and four delay cells. On that revision the schematic gives 79.14% at tt and 77.18% at ss_hot, and the sizing 78.68% and 77.45% without plates, 70.31% and 69.84% with them at their limits. The output capacitor is 2 x 2 units of 55 um.
 
-After the first resizing, the prediction with the plates at their limits rose by 0.7 and 0.5 points, because the smaller flying capacitors carry less plate loss, while the schematic, which has no plate parasitics, lost 1.5 and 1.2 points to the larger droop. The least schematic figure is now 76.52% at ff_hot. The losses are in the tables of Doubler sizing.
+After the first resizing, the prediction with the plates at their limits rose by 0.7 and 0.5 points, because the smaller flying capacitors carry less plate loss, while the schematic, which has no plate parasitics, lost 1.5 and 1.2 points to the larger droop. The least schematic figure was then 76.52% at ff_hot. The losses are in the tables of Doubler sizing.
 
 The next attempt is the second of the plan: sizes chosen with the plate parasitics as the array measures them, held to the extraction stand-in.
 
 Attempt 2: sizes with the measured plates, held to the stand-in
 ---------------------------------------------------------------
 
-The stand-in of the revision that added the load step and stress benches read 71.79% at ss_hot with split fingers and the plates at the measured values times 1.5, without each part's drawn capacitance. The sizing had picked its capacitors with the plates at the rows' limits, three times what the array measures. In this attempt the sizing picks every size with the measured plates times 1.5 (0.980% and 0.162% of C), and its runs split every device into its fingers and hold each part's drawn capacitance, so it sees the device count and capacitance that the stand-in has. Its chains' loss is now the drive side's charge beyond what the charge switches pass on (see Losses in Doubler sizing), which closed a gap of about 12 uW at tt against the stand-in. The units of the three arrays may take 0.05 mm2.
+The stand-in of the revision that added the load step and stress benches read 71.79% at ss_hot with split fingers and the plates at the measured values times 1.5, without each part's drawn capacitance. The sizing had picked its capacitors with the plates at the rows' limits, three times what the array measures. In this attempt the sizing picks every size with the measured plates times 1.5 (0.980% and 0.162% of C), and its runs split every device into its fingers and hold each part's drawn capacitance, so it sees the device count and capacitance that the stand-in has. Its chains' loss becomes the drive side's charge beyond what the charge switches pass on (see Losses in Doubler sizing), which closed a gap of about 12 uW at tt against the stand-in. The units of the three arrays may take 0.05 mm2.
 
 It picks a 20 um output switch, 70 um charge switches, a 10/20 um bottom-plate driver, flying capacitors of 2 x 2 units of 57.5 um and an output capacitor of 2 x 3 units of 47.5 um, with three delay cells and no sense cells. The arrays' units take 0.0400 mm2 (13,225 um2 for each flying capacitor and 13,538 um2 for CO).
 
