@@ -1,6 +1,7 @@
 """Extraction stand-in of the pump bench"""
 
 import copy
+import os
 import re
 import subprocess
 import tomllib
@@ -13,7 +14,7 @@ standin = load("benches/standin.py")
 compare = load("design/doubler/compare.py")
 
 BENCH = ROOT / "build" / "benches" / "pump.sp"
-SIGNOFF_RUNS = ROOT / "build" / "signoff" / "doubler" / "spec" / "pump"
+HEADERS = ROOT / "tests" / "fixtures" / "signoff_headers"
 PLATES = {"bottom": 0.0098, "top": 0.0016}
 
 # a switch model whose figures are easy to work out: C = per finger x fingers + per um x width
@@ -313,9 +314,8 @@ def test_header_follows_signoff_at_every_corner():
     corners = standin.corners()
     assert set(corners) == {"tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"}
     for name, corner in corners.items():
-        path = SIGNOFF_RUNS / name / "run.sp"
-        assert path.is_file(), f"{path} is missing: signoff run signoff/doubler.toml writes it"
-        signoff = [line.rstrip() for line in path.read_text().splitlines()[:11]]
+        text = (HEADERS / f"{name}.sp").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+        signoff = [line.rstrip() for line in text.splitlines()]
         assert standin.header(corner).splitlines() == signoff
 
 

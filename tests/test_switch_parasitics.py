@@ -327,16 +327,11 @@ def test_write_without_run_fails(cases, tmp_path):
         run("write", "--netlists", str(cases / "netlists"), "--file", str(tmp_path / "out.toml"))
 
 
-# the committed file
+# the committed file; make switch-parasitics-check holds it to the fresh extraction after signoff
 
-def test_committed_file_covers_today_extractions(capsys):
-    netlists = parasitics.NETLISTS
-    assert netlists.is_dir(), f"{netlists} is missing: make signoff writes it"
+def test_committed_file_reads_back_with_every_kind_and_pair():
     run_name, models = parasitics.read(COMMITTED)
     print(run_name)
     assert run_name.startswith("signoff run signoff/primitives.toml on ")
     assert set(models) == set(parasitics.KINDS)
-    rows = parasitics.compare(models, netlists, parasitics.CELLS)
-    assert len(rows) == 4 * 2 * 10
-    assert not [row for row in rows if row[5]]
-    assert run("check") == 0
+    assert all(len(pairs) == 10 for pairs in models.values())
