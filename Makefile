@@ -31,7 +31,7 @@ NETLISTS := $(BLOCKS:%=build/netlists/%.spice)
 # xschem in batch with the kit's set-up; its own HOME, since it needs a .xschem folder there
 XSCHEM_BATCH = HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all venv cells benches sizing schematics netlists compare standin test pytest rings signoff parasitics \
+.PHONY: all venv cells benches sizing schematics netlists compare standin reverse test pytest rings signoff parasitics \
 	parasitics-check plates plates-check switch-parasitics switch-parasitics-check bench budget lock clean
 
 all: cells benches netlists
@@ -71,6 +71,10 @@ compare: all
 PLATES ?= measured
 standin: all
 	$(PY) benches/standin.py --plates $(PLATES) --jobs $(JOBS)
+
+# the charge switches' reverse current while the bottom plates share, at ss_hot and ff_cold; STANDIN=1 on the stand-in
+reverse: all
+	$(PY) benches/reverse_current.py --jobs $(JOBS) $(if $(STANDIN),--standin)
 
 # redraw the schematics where the sizing changed a count of cells, stages or units
 schematics: $(STAMP)

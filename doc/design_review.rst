@@ -288,8 +288,8 @@ The schematic of the revision that added the load step and stress benches was me
      - Covered by
    * - M1
      - On the stand-in with the plates at the measured values times 1.5 and split fingers, efficiency was 71.79% at ss_hot, under the row. The sizing had picked its capacitors with the plates at the rows' limits, and larger capacitors bought nothing once their plates were counted.
-     - The sizing picks its sizes with the measured plates times 1.5 and is held to the stand-in. The margin is to come from charge reuse of the bottom plates, attempt 3 of the efficiency study.
-     - in part: ``make standin``, ``make compare`` and attempt 2 of the efficiency study. With each part's drawn capacitance added, the stand-in reads at least 67.93% at ss_hot for the sizes of attempt 2, and its neighbours no more than 68.00%. The row stays in ``signoff/pending``.
+     - The sizing picks its sizes with the measured plates times 1.5 and is held to the stand-in. Larger capacitors alone buy nothing: on the stand-in of the revision that added attempt 2 (scratch copies of ``sizing.toml``, ``make standin``), flying units of 52.5 to 62.5 um and charge switches of 50 to 80 um read 67.76 to 68.00% at ss_hot against 67.93% for the pick, because the plates of a larger capacitor cost what its lower droop saves. The fix is charge reuse of the bottom plates (attempt 3 of the efficiency study): the plates share their charge before each edge, which halves what the plates and the pump nodes cost.
+     - in part: ``make standin``, ``make compare`` and attempts 2 to 4 of the efficiency study. With the plates' sharing the stand-in reads at least 68.83% at ss_hot (``make standin`` on the revision that added attempt 3), 0.90 points more than attempt 2, and 65.57% with the plates at the rows' limits, 2.62 points more. The row stays in ``signoff/pending`` with that figure.
    * - M2
      - With the plates at the rows' limits the sizing read 69.84% at ss_hot against 67.96% on the stand-in, 1.9 points high, and its runs held no junction capacitance of split fingers.
      - The sizing's device and drive-side runs split every device into its fingers and hold each part's drawn capacitance, and its prediction with the measured plates is held to the stand-in within 1.5 points at tt and ss_hot. The chains' loss is taken as the drive side's charge beyond what the charge switches pass on, which closed a gap of about 12 uW at tt.

@@ -41,9 +41,12 @@ Parts
    * - clock driver
      - ``clock_driver``, with ``phases`` and two ``gate_phase``
      - the non-overlapping plate phases D1 and D2 from CLK, and the gate phases P1 and P2 with their complements
+   * - plate sharing
+     - ``plate_share``
+     - a line of long-channel sg13_lv delay cells for each phase, the inverters that give each delayed phase r and its enable U1 or U2, and the sharing switch: two sg13_lv NMOS in series between B1 and B2, gated by the NOR of both delayed phases and by the NOR of both drivers' pull-down gates BD1 and BD2
    * - bottom-plate driver
      - ``bottom_driver``, one for each of B1 and B2
-     - a line of long-channel sg13_lv delay cells and a tapered chain of sg13_lv inverters on VDD
+     - an output stage on VDD whose PMOS and NMOS are driven apart, so it can let its plate go: the PMOS from its own phase's enable (UP) through a tapered chain of two sg13_lv inverters, the NMOS from the other phase's enable (DN) through a chain of three, its gate brought out as BD
    * - level shifter
      - ``level_shifter``, one for each output switch
      - a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, an sg13_hv inverter on VOUT that drives the output gate, whose pull-up ``LS_BP`` sits in the output switch's well W, and an sg13_hv NMOS (``LS_NS``) from the output gate to VSS driven by the gate phase
@@ -54,12 +57,12 @@ Parts
      - ``pump_core`` (``latch_pump_core`` in the rival)
      - C1, C2 and CO as arrays of cap_cmim units, MN1, MN2, MP1 and MP2
 
-``cp_latch_doubler`` uses ``phases`` directly and the same ``bottom_driver``, and its output switches' gates are tied to the opposite pump nodes inside ``latch_pump_core``. The delay line sits in ``bottom_driver`` beside its chain, so the long wire from the clock driver to each bottom-plate driver carries the plate phase from a NOR gate of ``phases``, and no long-channel delay cell drives more than the next cell of its line.
+``cp_latch_doubler`` uses ``phases`` directly and the same ``plate_share`` and ``bottom_driver``, and its output switches' gates are tied to the opposite pump nodes inside ``latch_pump_core``. The delay lines sit in ``plate_share``, so the wires from the clock driver carry the plate phases from the NOR gates of ``phases``, the long wires U1 and U2 to the drivers are driven by a 1/2 um inverter, and no long-channel delay cell drives more than the next cell of its line.
 
 Phases
 ------
 
-Each gate phase must sit inside its bottom-plate phase on both edges. An output switch then turns on only once its pump node has risen, and turns off before the node falls, so no charge flows back from VOUT. The gate phase falls as soon as its clock phase falls, a delay line ahead of the bottom plate, and rises only after the bottom plate has been seen high. The table gives the edges of one clock period in their order. The second half of the period is the same with 1 and 2 exchanged.
+Each gate phase must sit inside its bottom-plate phase on both edges. An output switch then turns on only once its pump node has risen, and turns off before the node falls, so no charge flows back from VOUT. The gate phase falls as soon as its clock phase falls, a delay line ahead of the bottom plate, and rises only after the bottom plate has been seen high. Between the plates' edges both drivers let their plates go and the sharing switch joins B1 and B2, so each plate, and the pump node that it carries, moves towards half VDD on the other's charge before its driver takes it the rest of the way (see Plate sharing in Doubler sizing). The output and charge switches are off while the plates share. The table gives the edges of one clock period in their order in time. The second half of the period is the same with 1 and 2 exchanged.
 
 .. list-table::
    :header-rows: 1
@@ -72,20 +75,26 @@ Each gate phase must sit inside its bottom-plate phase on both edges. An output 
      - CLK, through the NOR gate NO1
    * - P1 falls
      - D1, through PI1 and the NOR gate PN1
-   * - G1 rises to VOUT, MP1 turns off
-     - P1, through the level shifter
-   * - B1 starts to fall
-     - D1, through the delay line and the bottom-plate chain, at least 0.5 ns after G1 is one threshold below VOUT
    * - D2 rises
      - D1, through the two dead-time cells and the NOR gate NO2
-   * - B2 rises
-     - D2, through the delay line and the bottom-plate chain
+   * - G1 rises to VOUT, MP1 turns off
+     - P1, through the level shifter
+   * - U1 rises, and the first gate of the sharing switch closes
+     - D1, through its delay line in ``plate_share``, RJ1 and RI1; the gate is the NOR RG of both delayed phases
+   * - B1's pull-up and B2's pull-down let go
+     - U1, through the two stages of the pull-up chain and the three of the pull-down chain
+   * - the sharing switch closes, B1 starts to fall and B2 to rise towards half VDD
+     - BD2 low, through the NOR RK; at least 0.5 ns after G1 is one threshold below VOUT
+   * - U2 falls, and the sharing switch opens
+     - D2, through its delay line, RJ2 and RI2; the switch opens through RG as soon as the delayed phase rises
+   * - B2 rises to VDD and B1 falls to VSS
+     - U2, through B2's pull-up chain and B1's pull-down chain, after the switch has opened
    * - P2 rises
      - B2, seen high by the inverter SE2, through PN2
    * - G2 falls, MP2 turns on
      - P2, through the level shifter
 
-In the quick transient of ``tests/test_schematics.py`` on 45896d3 (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on 1.29 ns after its bottom plate has risen through VDD/2 and turns off at least 1.43 ns before its bottom plate starts to fall. VOUT averages 2.1844 V over the 40th period. The schematic's gates carry none of their drawn capacitance, which the sizing's delay line is set for, so its leads are shorter than the sizing's and than the extraction's will be.
+In the quick transient of ``tests/test_schematics.py`` on the revision that added the plates' sharing (tt, VOUT precharged to 2.1 V, 100 uA, 40 periods), each output switch turns on at least 1.36 ns after its bottom plate has risen through VDD/2 and turns off at least 1.58 ns before its bottom plate starts to fall. VOUT averages 2.2291 V over the 40th period. The schematic's gates carry none of their drawn capacitance, which the sizing's delay line is set for, so its leads are shorter than the sizing's and than the extraction's will be.
 
 Start-up
 --------
@@ -94,7 +103,7 @@ From 0 V the first bottom-plate edges lift N1 and N2, the charge switches start 
 
 Without it the block stalls at ss -40 C and VDD 1.08 V with 100 uA. The output gate then floats and follows its pump node through the output switch's gate capacitance, and sits near VOUT while the node is high. The output switch acts as a diode from the pump node to VOUT, which needs about 1.25 V across it for 100 uA at ss -40 C. VOUT stays near 0.65 V, below the level shifters' threshold, while the precharged pump settles at 1.6 V there.
 
-The table gives the start from 0 V on the schematic of the revision that brought the wiring budget, from ``signoff sim signoff/doubler.toml startup --schematic --at vdd=1.08,1.2,1.32`` and the same with ``--at iload=20u``, with the startup bench at 30 precharged periods and 45 from 0 V at 100 ps steps. With today's shorter bench the start ratio at ss -40 C and VDD 1.08 V reads 99.54%. The start ratio is the mean VOUT over the last 5 periods of the start as a share of the precharged mean at the same corner and supply.
+The table gives the start from 0 V on the schematic of the revision that added the plates' sharing, from ``signoff sim signoff/doubler.toml startup --schematic --at vdd=1.08,1.2,1.32``, the same with ``--at iload=20u`` (at 1.2 V, and at 1.08 V for the ``startup_low_supply`` row) and with ``--at iload=20u --at vdd=1.32``. The start ratio is the mean VOUT over the last 5 periods of the start as a share of the precharged mean at the same corner and supply.
 
 .. list-table:: Start from 0 V at 100 uA and at 20 uA: t90 (us) and start ratio (%)
    :header-rows: 1
@@ -107,46 +116,48 @@ The table gives the start from 0 V on the schematic of the revision that brought
      - 1.2 V, 20 uA
      - 1.32 V, 20 uA
    * - tt
-     - 0.45, 100.00
-     - 0.30, 100.00
-     - 0.24, 100.00
-     - 0.32, 100.00
-     - 0.24, 100.00
-     - 0.19, 100.00
+     - 0.47, 99.95
+     - 0.31, 99.99
+     - 0.24, 99.98
+     - 0.32, 99.98
+     - 0.24, 99.98
+     - 0.21, 99.97
    * - ss_hot
-     - 0.52, 100.00
-     - 0.35, 100.00
-     - 0.27, 100.00
+     - 0.52, 99.91
      - 0.34, 100.00
      - 0.27, 100.00
-     - 0.22, 100.00
-   * - ss_cold
-     - 0.50, 99.86
-     - 0.42, 100.00
-     - 0.29, 100.00
-     - 0.43, 100.00
-     - 0.29, 100.00
-     - 0.24, 100.00
-   * - ff_hot
-     - 0.32, 100.00
-     - 0.24, 100.00
-     - 0.20, 100.00
-     - 0.24, 100.00
-     - 0.20, 100.00
-     - 0.19, 100.00
-   * - ff_cold
-     - 0.37, 100.00
-     - 0.26, 100.00
-     - 0.21, 100.00
+     - 0.35, 100.00
      - 0.27, 100.00
-     - 0.21, 100.00
-     - 0.19, 100.00
+     - 0.22, 99.98
+   * - ss_cold
+     - 0.62, 99.26
+     - 0.42, 99.96
+     - 0.29, 99.98
+     - 0.45, 99.94
+     - 0.30, 99.98
+     - 0.24, 99.98
+   * - ff_hot
+     - 0.30, 99.99
+     - 0.24, 99.98
+     - 0.20, 99.97
+     - 0.24, 99.99
+     - 0.21, 99.98
+     - 0.19, 99.97
+   * - ff_cold
+     - 0.36, 99.99
+     - 0.26, 99.98
+     - 0.21, 99.97
+     - 0.29, 99.98
+     - 0.22, 99.98
+     - not read (see below)
+
+Every start from 0 V works. At ff -40 C, VDD 1.32 V and 20 uA the precharged part of the run, which gives the settled VOUT that t90 and the start ratio are read against, stopped at 282 ns with "timestep too small" at D1, so neither figure was read there; the start from 0 V in the same run went through and ended at 2.579 V, beside 2.563 to 2.575 V at the other corners at that supply and load. A rerun of that precharged deck with a 20 ps step limit ran to 283 ns without a stop, so the stop is the simulator's at the bench's 200 ps step, not a stall of the block. The ``startup`` rows run at 1.2 V and at 1.08 V and are not affected.
 
 At ss -40 C and 100 uA the supply was stepped by 20 mV in the same bench (``--corner ss_cold --at vdd=0.96,...,1.06``). With the pull-down the block starts, at a start ratio of at least 98%, down to 1.00 V (99.97%, settling at 1.195 V), and stalls at 0.98 V (53.5%). For the same sizes without the pull-down, a deck of the netlist with ``LS_NS`` removed, run outside the benches for 60 periods from 0 V, stalls at 1.08 V (0.67 V) and starts from 1.10 V (1.707 V, as from a precharge). The pull-down therefore moves the lowest starting supply from 1.10 to 1.00 V, 80 mV under the specification's 1.08 V. On the sizes of the revision that first drew it, the same search gave 1.12 V without and 1.04 V with it.
 
 The pull-down cost 0.11 points of efficiency at tt (80.71% before, 80.60% after) and 0.05 points at ss 125 C (77.92% and 77.87%), from the pump bench on the schematic before and after it was drawn, on the sizes of that revision.
 
-``cp_latch_doubler`` has no level shifters, and its output gates are the opposite pump nodes, so they swing only by VDD. In a run of this revision's netlist from 0 V at ss -40 C and VDD 1.08 V with 100 uA, outside the benches, it does not start: the load draws VOUT down to -0.81 V after 80 periods. Precharged to 1.8 V it settles at 1.56 V. It starts from 0 V at the same corner at VDD 1.2 V with 100 uA (2.14 V) and at VDD 1.08 V with 20 uA (2.07 V).
+``cp_latch_doubler`` has no level shifters, and its output gates are the opposite pump nodes, so they swing only by VDD. In a run of the netlist of the revision before the plates' sharing, from 0 V at ss -40 C and VDD 1.08 V with 100 uA, outside the benches, it does not start: the load draws VOUT down to -0.81 V after 80 periods. Precharged to 1.8 V it settles at 1.56 V. It starts from 0 V at the same corner at VDD 1.2 V with 100 uA (2.14 V) and at VDD 1.08 V with 20 uA (2.07 V).
 
 Benches
 -------
@@ -218,7 +229,7 @@ The stress bench reads every terminal of every device. ``benches/stress_probes.p
 Stress
 ------
 
-The stress bench found four couplings past the rails on the schematic, and three were mended in the drive side. The table gives the figures after the mends, with the sizes of attempt 2 of the efficiency study, from ``signoff run signoff/doubler.toml`` on the revision that added that attempt.
+The stress bench found four couplings past the rails on the schematic, and three were mended in the drive side. The table gives the figures after the mends, with the sizes and the plates' sharing of attempt 3 of the efficiency study, from ``signoff run signoff/doubler.toml`` on the revision that added that attempt.
 
 .. list-table:: Stress rows on the schematic, worst over the corners
    :header-rows: 1
@@ -230,8 +241,8 @@ The stress bench found four couplings past the rails on the schematic, and three
      - Where
    * - ``stress_hv``
      - 3.3 V
-     - 2.99 V
-     - 3.25 V
+     - 2.97 V
+     - 3.22 V
      - ``LS_BP`` gate to its well W at no load, at ss -40 C
    * - ``stress_lv``
      - 1.65 V
@@ -241,16 +252,16 @@ The stress bench found four couplings past the rails on the schematic, and three
    * - ``well_forward``
      - 0.3 V
      - 0.47 V
-     - 0.47 V
+     - 0.50 V
      - a pump node ahead of its well (``MWA``) at the first plate edges of the start from 0 V
 
 The mends were these:
 
 - A weak long-channel cell drove a NOR input. The NOR's series PMOS couples its inner node into that input whenever the other input switches, and the sense inverter's output swung to -0.52 V (1.84 V across ``SE_P`` at VDD 1.32 V). A pair of gate-sized inverters now sits after the sense inverter and after the dead-time cells.
 - The first delay cell of each line took the fast edge of the plate phase, and its output rose 0.36 V over VDD. That cell and the first dead-time cell now have 0.5 um channels.
-- A rising pump node kicks its output gate up through the output switch's gate-drain capacitance, by 0.31 V over VOUT in steady state and 0.9 V at a start, which forward-biased the drain of the buffer's pull-up ``LS_BP`` in a well at VOUT. ``LS_BP`` now sits in the output switch's well W, the higher of the pump node and VOUT. This took its gate-to-well voltage to 3.28 V at VDD 1.32 V, 20 mV under the limit. With the sizes of attempt 2 (a 20 um output switch and a 10/20 um bottom-plate driver) it reads 3.25 V, 54 mV under, still less than the 100 mV that the review asks for before the layout, so the extraction must be watched there.
+- A rising pump node kicks its output gate up through the output switch's gate-drain capacitance, by 0.31 V over VOUT in steady state and 0.9 V at a start, which forward-biased the drain of the buffer's pull-up ``LS_BP`` in a well at VOUT. ``LS_BP`` now sits in the output switch's well W, the higher of the pump node and VOUT. This took its gate-to-well voltage to 3.28 V at VDD 1.32 V, 20 mV under the limit. With the sizes of attempt 2 (a 20 um output switch and a 10/20 um bottom-plate driver) it read 3.25 V, 54 mV under, and with the plates' sharing of attempt 3 it reads 3.22 V at ss -40 C, 83 mV under, still less than the 100 mV that the review asks for before the layout, so the extraction must be watched there.
 
-Two rows stay unmet. At VDD 1.32 V even a gate-sized stage kicks the output of a long-channel cell by about 0.38 V, and the 1.65 V limit leaves only 0.33 V above a 1.32 V rail. The cells need load capacitance or another form. At the first plate edges of a start from 0 V a pump node rises by VDD before the well switches lift the well, and the well lags by up to 0.47 V. In steady state it lags by at most 0.25 V. Well switches of 6 um cut the start-up figure to 0.39 V, but raised the hv stress to 3.38 V, so they stay at 2 um.
+Two rows stay unmet. At VDD 1.32 V even a gate-sized stage kicks the output of a long-channel cell by about 0.38 V, and the 1.65 V limit leaves only 0.33 V above a 1.32 V rail. The cells need load capacitance or another form. At the first plate edges of a start from 0 V a pump node rises by VDD before the well switches lift the well, and the well lags by up to 0.47 V at VDD 1.2 V and 0.50 V at 1.32 V, both at ss -40 C. In steady state it lags by at most 0.25 V. Well switches of 6 um cut the start-up figure to 0.39 V, but raised the hv stress to 3.38 V, so they stay at 2 um.
 
 Note that the kit's process specification gives 3.3 V and 1.65 V as limits of VGS (sections HV-NMOS, HV-PMOS, NMOS and PMOS, the first two at 27 C and the least rated length), and the rows hold them between any two terminals. ``tests/test_kit_limits.py`` reads both from the kit's copy of that document and fails when either differs from the locked rows.
 
@@ -361,7 +372,7 @@ The planned doubler run on the extraction is then 45 pump runs (5 corners, 30 mi
 Figures
 -------
 
-The table gives the figures on the schematic from ``signoff run signoff/doubler.toml`` on the revision that added attempt 2 of the efficiency study, beside the sizing's prediction as the schematic has the block, without plate parasitics or the parts' drawn capacitance.
+The table gives the figures on the schematic from ``signoff run signoff/doubler.toml`` on the revision that added attempt 3 of the efficiency study (charge reuse of the bottom plates), beside the sizing's prediction as the schematic has the block, without plate parasitics or the parts' drawn capacitance.
 
 .. include:: doubler_figures.rst
 

@@ -223,4 +223,198 @@ At ss_hot the block delivers 214.6 uW in the sizing's count and may draw 298 uW 
 
 The 60 um charge switch reads 0.07 points more than the pick, which is below what the sizing's model resolves (it is 1.15 points high at ss_hot), so the pick stands. The neighbourhood is flat to within 0.24 points, and no choice of sizes alone reaches the row.
 
-Charge reuse of the bottom plates, attempt 3, joins B1 and B2 while both drivers are released, so each plate and the pump node it carries move halfway on the other's charge. It reaches the bottom plates (10.1 uW), the pump nodes' device capacitance (12.8 uW), the top plates (1.7 uW) and the part of the chains' loss that charges their output stages' drains, and returns about half of them, some 12 to 14 uW or about 3 points at ss_hot. That leaves the row about a point short at ss_hot on the stand-in, and the plan's 2 points of margin need the next-largest losses as well: the clock driver's long-channel cells with their crowbar current (13.8 uW) and the level shifters (19.3 uW with the output gates). The conduction loss, 25.4 uW, is set by the droop that the VOUT row allows.
+Attempt 2 then estimated that charge reuse of the bottom plates, attempt 3, would return about half of the bottom plates' loss (10.1 uW), the pump nodes' device capacitance (12.8 uW), the top plates (1.7 uW) and the chains' output drains, some 12 to 14 uW or about 3 points at ss_hot, and that the row would still be about a point short at ss_hot on the stand-in.
+
+Attempt 3: charge reuse of the bottom plates
+--------------------------------------------
+
+Before a plate falls and the other rises, both bottom-plate drivers let their plates go and a switch joins B1 and B2, so each plate, and the pump node on its capacitor, moves towards half VDD on the other's charge; then the drivers take each plate the rest of the way (see Plate sharing in Doubler sizing, and Phases in the doubler's guide). Each driver's output stage is driven apart, its PMOS from its own phase's enable through two stages and its NMOS from the other phase's enable through three. The sharing switch is two sg13_lv NMOS in series between the plates, one gated by the NOR of both delayed phases, the other by the NOR of both pull-downs' gates. ``make sizing`` sweeps the switch from 2 x 2 to 2 x 16 um and picks 2 x 8 um; the rising plate reaches 46.9% of VDD at tt and 48.1% at ss_hot on the other's charge. The sweep of the other sizes with the sharing in place kept the 20 um output switch, the 10/20 um driver and flying capacitors of 2 x 2 units of 57.5 um, widened the charge switches from 70 to 80 um, and changed the output capacitor to 2 x 2 units of 60 um. The arrays' units take 0.0408 mm2.
+
+The first form of the sharing, a transmission gate driven by a chain of logic that gated each driver's enable by the sharing and waited for every output device, cost about as much as it saved. The drive-side run at ss_hot, each part on its own supply, read 0.55 pC per period in that logic (about 13 uW), against 0.71 pC that the sharing saved in the same deck, switch closed against switch held open. The form kept has six small gates beside the delay lines, and the drive side with it (a 2 x 4 um switch in that scratch run) draws 0.16 pC per period less than that of attempt 2 at ss_hot in the same run with the plates on B and N (1.43 against 1.60 pC beyond the charge that the charge switches pass on).
+
+.. list-table:: Efficiency (%) of attempt 3. Stand-in: ``make standin`` and ``make standin PLATES=limits``; sizing: ``make sizing``; schematic: ``signoff run signoff/doubler.toml``; each on the revision that added this attempt; attempt 2 from the table above
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - stand-in, measured plates
+     - 70.82
+     - 68.83
+     - 70.48
+     - 69.19
+     - 71.52
+   * - the same, attempt 2
+     - 69.98
+     - 67.93
+     - 70.01
+     - 68.14
+     - 70.69
+   * - sizing, measured plates
+     - 71.16
+     - 70.07
+     -
+     -
+     -
+   * - stand-in, plates at the rows' limits
+     - 67.13
+     - 65.57
+     - 66.68
+     - 65.60
+     - 67.38
+   * - the same, attempt 2
+     - 64.43
+     - 62.95
+     - 64.48
+     - 62.40
+     - 64.66
+   * - sizing, plates at the rows' limits
+     - 67.53
+     - 66.83
+     -
+     -
+     -
+   * - schematic
+     - 80.57
+     - 79.28
+     - 80.46
+     - 79.07
+     - 80.99
+   * - the same, attempt 2
+     - 80.41
+     - 78.96
+     - 80.40
+     - 78.80
+     - 80.95
+
+.. list-table:: VOUT and ripple of attempt 3 (the same runs)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - stand-in, VOUT minimum, measured plates (V)
+     - 2.165
+     - 2.080
+     - 2.127
+     - 2.176
+     - 2.206
+   * - stand-in, ripple, measured plates (mV)
+     - 51.5
+     - 65.7
+     - 58.6
+     - 46.5
+     - 45.9
+   * - stand-in, VOUT minimum, plates at the limits (V)
+     - 2.149
+     - 2.061
+     - 2.102
+     - 2.161
+     - 2.192
+   * - stand-in, ripple, plates at the limits (mV)
+     - 51.5
+     - 66.0
+     - 58.5
+     - 46.5
+     - 45.8
+   * - schematic, VOUT minimum (V)
+     - 2.200
+     - 2.150
+     - 2.173
+     - 2.210
+     - 2.229
+   * - schematic, ripple (mV)
+     - 41.7
+     - 45.1
+     - 47.2
+     - 36.8
+     - 39.7
+
+The sharing gains 0.47 to 1.05 points on the stand-in with the measured plates and 2.2 to 3.2 points with the plates at the rows' limits, where there is more to share. The row is still missed at every corner on the stand-in, by 3.17 points at ss_hot, its worst, and the plan's 74% by 5.17. The sizing's prediction with the measured plates is 0.34 points high at tt and 1.24 at ss_hot. On the schematic, which has no plate parasitics, the gain is 0.04 to 0.32 points.
+
+.. list-table:: Losses at ss_hot, the worst corner, as the sizing counts them with the measured plates (uW, as power drawn at the input), before and after the sharing
+   :header-rows: 1
+
+   * - Loss
+     - attempt 2
+     - attempt 3
+   * - conduction, (2 VDD less VOUT) I
+     - 25.35
+     - 24.62
+   * - bottom-plate drivers, with the delay lines and the sharing switch and its gates
+     - 13.06
+     - 20.50
+   * - clock driver
+     - 13.77
+     - 13.97
+   * - level shifters, the rest
+     - 9.77
+     - 9.78
+   * - output gates
+     - 9.55
+     - 9.56
+   * - pump node devices
+     - 12.78
+     - 7.43
+   * - bottom plates
+     - 10.10
+     - 5.25
+   * - top plates
+     - 1.67
+     - 0.87
+   * - all
+     - 96.05
+     - 91.98
+   * - of which given back by the sharing
+     - 
+     - 12.53
+
+The sharing gives back 12.5 uW of the plates' and pump nodes' loss at ss_hot in the sizing's count, as attempt 2 estimated, but the drive side that lets the plates go costs 7.4 uW more than the single chain of attempt 2: both chains of each driver, the enable wires U1 and U2 to both drivers and BD1 and BD2 back (their wiring budgets are 30 and 20 fF), and the sharing switch's gates. The net is 4.1 uW, about 1 point.
+
+The charge switches conduct back into VDD while the plates share by at most 252 uA, and return at most 23 fC in one sharing. ``benches/reverse_current.py`` runs the pump bench with a 0 V source in series with each charge switch's VDD side and reads, over window B, the greatest current from the pump node into VDD while both gates of the sharing switch are above half VDD, and the charge that it returns in the worst sharing:
+
+.. list-table:: Reverse current of the charge switches during the sharing (``make reverse`` and ``make reverse STANDIN=1`` on the revision that added this attempt; 12 sharings in window B)
+   :header-rows: 1
+
+   * - Run
+     - MN1 (uA)
+     - MN1 (fC)
+     - MN2 (uA)
+     - MN2 (fC)
+   * - schematic, ss_hot
+     - 57.4
+     - 11.9
+     - 61.1
+     - 13.7
+   * - schematic, ff_cold
+     - 78.4
+     - 12.9
+     - 252.2
+     - 23.4
+   * - stand-in, ss_hot
+     - 37.4
+     - 16.4
+     - 40.7
+     - 16.0
+   * - stand-in, ff_cold
+     - 58.1
+     - 17.3
+     - 62.6
+     - 17.7
+
+Each charge switch passes about 2.6 pC a period at 100 uA, so the charge that flows back in a sharing is under 1% of it. In the last four sharings of the schematic's run at ff_cold the peak comes within 0.1 ns of the switch closing in seven of eight cases.
+
+Attempt 4: the clock driver's dead-time cells
+---------------------------------------------
+
+The clock driver is the next-largest loss at ss_hot after the conduction and the drive side. A run of the drive side at ss_hot with each gate of the clock driver on its own supply read 582 fC per period in all: 92 fC in each phase NOR, which drives D1 or D2 with its 40 fF budget, 43 fC in each gate phase's NOR, and 13 to 20 fC in each of the other 19 gates, the long-channel dead-time cells ``DT1B`` and ``DT2B`` 14.6 fC each. No gate has a crowbar current that stands out; the loss is the count of gates and their drawn capacitance. The one change with a saving of its own is the dead-time loop: its long-channel cell sets the gap in which the plates now share. With the loop's four cells made gate-sized, with 0.5 um channels in the first two, the clock driver drew 0.55 against 0.58 pC per period, but the sharing shrank from 1.57 to 0.84 ns at tt and 2.19 to 1.11 ns at ss_hot, the plates ended 0.25 V apart instead of 0.08 to 0.10 V, and the drive side drew 1.57 against 1.45 pC at tt (1.49 against 1.42 at ss_hot), 2.2 uW more at tt in all. With only two gate-sized cells in the loop the drive-side run at tt gave no sharing figures (the pull-down's take-over after a sharing was never found), and that form was not pursued. The change was not kept. These runs were scratch copies of ``design/doubler/sizing.py`` with 2 x 8 um sharing switches, three delay cells and the pick's other sizes.
+
+The level shifters and output gates together cost 19.3 uW at ss_hot. Their gate charge is set by the output switch, which the sweep picks for the least total loss, and their contention was removed in attempt 1. No further change of them was made in this issue.
+
+After the four attempts the least efficiency on the stand-in is 68.83% at ss_hot, 3.17 points under the row and 5.17 under the 74% the plan asks for before the layout. The row stays in ``signoff/pending`` with that figure.

@@ -7,7 +7,7 @@ Run it with::
 
     make sizing
 
-It runs about 375 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). Every device in them is split into one device per finger and carries its own drawn capacitance, as the extraction will have it. With eight side by side, the fresh run of ``tests/test_sizing.py`` on the revision that wrote the present files took about 3 min 10 s from its first run to its last. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
+It runs about 380 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). Every device in them is split into one device per finger and carries its own drawn capacitance, as the extraction will have it. With eight side by side, the fresh run of ``tests/test_sizing.py`` on the revision that wrote the present files took about 3 min 10 s from its first run to its last. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
 
 Operating point and targets
 ---------------------------
@@ -53,13 +53,13 @@ Most of the ripple is the gap term, so it rests on the conduction time, which th
    * - conduction
      - (2 VDD less VOUT) I
    * - bottom and top plates
-     - C_plate VDD^2 f for each plate of each flying capacitor
+     - C_plate VDD^2 f for each plate of each flying capacitor, less the share that the plates' sharing gives back (see Plate sharing)
    * - pump node devices
-     - the device capacitance on each pump node, charged by VDD once per period
+     - the device capacitance on each pump node, charged by VDD once per period, less the same share
    * - output gates and level shifters
      - 2 VDD times the current that the level shifters draw from VOUT, split into the output gates' own charge and the rest
    * - bottom-plate drivers
-     - the drive side's charge per period beyond the charge that the charge switches pass on to VOUT, less both pump nodes' device charge, at VDD
+     - the drive side's charge per period beyond the charge that the charge switches pass on to VOUT, less both pump nodes' device charge and both flying capacitors' plate parasitics, each less the share that the sharing gives back, at VDD; this holds the delay lines, the sharing switch and its gates, and both chains of each driver
    * - clock driver
      - the clock driver's energy per period
 
@@ -70,9 +70,9 @@ Level shifter and gate phases
 
 Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate. The buffer keeps the pair small, so little current flows while the pair fights its inputs. A 0.3/0.6 um sg13_hv NMOS from the output gate to VSS, driven by the gate phase itself, lets the block start from 0 V (see Start-up in the doubler's guide). The buffer's pull-up sits in the output switch's well (see Stress in the doubler's guide). It is part of every level shifter run below, so its load on the output gate is in the delays. For each output switch width the script tries nine sizes, from the least charge drawn at tt and ss_hot upwards, and keeps the first whose turn-on delay (gate phase up to the output gate at half VOUT) and turn-off delay (gate phase down to the output gate at VOUT less one threshold) are both within an eighth of the period less the 0.5 ns lead. Each size is run at ss_hot and ss_cold at VDD 1.08 and 1.32 V, each with VOUT at 2 VDD and at 2 VDD less 0.45 V, the distance of the VOUT row below 2 VDD at 1.2 V.
 
-The clock driver makes two non-overlapping phases from CLK with two NOR gates. Two long-channel inverters in each feedback set the dead time between the bottom-plate phases. Each phase reaches its bottom-plate chain through a line of long-channel delay cells, and its gate phase is the NOR of the inverted phase and the inverted bottom plate. A gate phase therefore falls as soon as its phase falls, a line's delay before the plate. It rises only once the plate is seen high by an inverter with a weak pull-down, followed by as many pairs of short delay cells as the turn-on needs (none with the present sizes).
+The clock driver makes two non-overlapping phases from CLK with two NOR gates. Two long-channel inverters in each feedback set the dead time between the bottom-plate phases, in which the plates share their charge (see Plate sharing). Each phase reaches its bottom-plate driver through a line of long-channel delay cells, and its gate phase is the NOR of the inverted phase and the inverted bottom plate. A gate phase therefore falls as soon as its phase falls, a line's delay before the plate. It rises only once the plate is seen high by an inverter with a weak pull-down, followed by as many pairs of short delay cells as the turn-on needs (none with the present sizes).
 
-The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers), then takes cells away again while that still holds, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires 0.5 ns between the bottom-plate phases at every condition. The same runs time both edges of the delay cell ``DL1_02`` and of the phase NOR ``NO1`` into their loads, and ``[cp_doubler.gate_delays]`` keeps the least and greatest of each over the conditions. The primitives' delay rows took their windows from these figures on the revision that added the rows, before the runs held the gates' drawn capacitance, and keep them.
+The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers), then takes cells away again while that still holds, and after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires at every condition that the sharing switch and a driver never conduct within 0.05 ns of each other (see Plate sharing). The same runs time both edges of the delay cell ``DL1_02`` and of the phase NOR ``NO1`` into their loads, and ``[cp_doubler.gate_delays]`` keeps the least and greatest of each over the conditions. The primitives' delay rows took their windows from these figures on the revision that added the rows, before the runs held the gates' drawn capacitance, and keep them.
 
 Drawn parts
 -----------
@@ -90,7 +90,8 @@ The layout adds wire capacitance on every net that runs between the parts, and t
 
 - C1 and C2 as mirror images either side of a central spine about 40 um wide, each a 2 x 2 array about 105 um square;
 - in the spine, from the top, the charge switches, the output and well switches, and each level shifter with its ``gate_phase`` beside it;
-- each ``bottom_driver`` (the delay line and the chain) in a strip along the outer edge of its array, on the array's Metal5 sheet;
+- each ``bottom_driver`` (its two chains and the output stage) in a strip along the outer edge of its array, on the array's Metal5 sheet;
+- ``plate_share`` (both delay lines, the sharing switch and its two gates) in the spine between the arrays' inner edges, where both Metal5 sheets reach it;
 - CO below the spine and the arrays, and ``phases`` in a strip of sg13_lv gates along the bottom edge, under the spine.
 
 The capacitance per um is taken from the kit's Magic extraction rules: a 0.2 um Metal2 wire over substrate has 18.2 aF/um2 and 34.8 aF/um of fringe on each side, about 0.073 fF/um, and TopMetal1 has 5.6 aF/um2 and 37.4 aF/um.
@@ -104,12 +105,22 @@ The capacitance per um is taken from the kit's Magic extraction rules: a 0.2 um 
      - Estimate (fF)
      - Budget (fF)
    * - D1, D2
-     - from ``phases`` at the bottom edge up the spine to its ``gate_phase``, and across under the array to the ``bottom_driver`` at its outer edge
-     - Metal2, 150 um and 320 um
-     - 34
+     - from ``phases`` at the bottom edge up the spine to its ``gate_phase`` and to ``plate_share``
+     - Metal2, 150 um and 100 um
+     - 18
      - 40
+   * - U1, U2
+     - from ``plate_share`` in the spine across under both arrays to both ``bottom_driver`` strips, the pull-up of one and the pull-down of the other
+     - Metal2, 300 um
+     - 22
+     - 30
+   * - BD1, BD2
+     - the pull-down's gate from its ``bottom_driver`` back under the array to ``plate_share``
+     - Metal2, 130 um
+     - 9.5
+     - 20
    * - B1, B2
-     - the chain's output onto its Metal5 sheet, and from the sheet's spine edge to the sense inverter of ``gate_phase``
+     - the driver's output onto its Metal5 sheet, and from the sheet's spine edge to the sense inverter of ``gate_phase`` and the sharing switch
      - Metal5 stub and Metal2, 20 um
      - 2
      - 10
@@ -141,7 +152,7 @@ The capacitance per um is taken from the kit's Magic extraction rules: a 0.2 um 
 
 The top plates' own parasitic is the ``cap_array_top_parasitic`` row and the bottom plates' the ``cap_array_bottom_parasitic`` row, so the N and B budgets hold only the wire beyond the plates. The N budget joins the pump node's device capacitance in the models, and the VOUT budget costs nothing in them, because VOUT barely moves in a period.
 
-The delay line before each bottom-plate chain sits in ``bottom_driver``, beside its chain. D1 and D2 then carry the plate phases from the NOR gates of ``phases``, and no long-channel delay cell drives more than the next cell of its line.
+Both delay lines sit in ``plate_share`` in the spine. D1 and D2 then carry the plate phases from the NOR gates of ``phases``, no long-channel delay cell drives more than the next cell of its line, and the long wires U1 and U2 to both drivers are driven by an inverter of 1/2 um.
 
 Start state
 -----------
@@ -162,9 +173,20 @@ With the measured plates a larger flying capacitor gains about as much in droop 
 
 Each output switch's well is held by a pair of 2/0.5 um sg13_hv PMOS well switches, the same in both doublers, because they carry only the well's own charge.
 
-The latch-type doubler keeps the flying and output capacitors, charge switches and bottom-plate drivers, and gets the narrowest output switch (in steps of 5 um, ten fingers) whose VOUT minimum at the worse corner reaches that of ``cp_doubler``. Its drive side is the same clock driver without the delay lines, gate phases and level shifters.
+The latch-type doubler keeps the flying and output capacitors, charge switches, bottom-plate drivers and plate sharing, and gets the narrowest output switch (in steps of 5 um, ten fingers) whose VOUT minimum at the worse corner reaches that of ``cp_doubler``. Its drive side is the same clock driver without the delay lines, gate phases and level shifters.
 
 Note that the latch model leaves out the current that flows back from VOUT through an output switch while both pump nodes are low in the dead time and while they cross. Its efficiency is therefore an upper bound. In the Feasibility runs (the table of decks) the latch-type deck reached 75.0% against 77.3% for the four-phase deck, although only the second pays for level shifters.
+
+Plate sharing
+-------------
+
+Before a plate falls and the other rises, both bottom-plate drivers let go and a switch joins B1 and B2, so each plate, and the pump node that it carries, moves towards half VDD on the other's charge; then the drivers take each plate the rest of the way. Each driver's output devices are driven apart: the pull-up from its own phase's enable through an even count of stages, the pull-down from the other phase's enable through an odd count, one more than the pull-up's, so the pull-down is the last to let go. ``plate_share`` holds both delay lines, a small inverter and a 1/2 um inverter after each, which give the delayed phase r and its enable U, and the sharing switch: two sg13_lv NMOS in series between the plates. One is gated by the NOR of both delayed phases, so a phase that rises opens the switch one NOR's delay after its enable starts, a chain's delay before its driver takes a plate. The other is gated by the NOR of both pull-downs' gates, so the switch closes only once they have let go. The output and charge switches are off through the sharing, because the gate phase falls a delay line ahead of the plate.
+
+The sharing's saving enters the models through one share: the level that the rising plate has reached, as a share of VDD, where the sharing ends, read in each drive-side run. The plates' and the pump nodes' losses are counted at one less that share, and the drive-side runs hold the flying capacitors' plate parasitics (the measured values times 1.5) on B and N, so the chains' loss is taken with the same share. With the plates joined to exactly half VDD this gives back C VDD^2 f / 2 of each plate's C VDD^2 f, which ``tests/test_sizing.py`` holds to a drive-side run with 200 fF on each bottom plate. The loss tables give the saving on a row of its own, ``saved_by_sharing_uw`` in ``sizing.toml``.
+
+The switch's width is swept from 2 to 16 um for each of its two NMOS, on the chosen driver and delay line, and the highest efficiency at the worse of tt and ss_hot is taken among the widths that keep at least 0.05 ns between the switch and a conducting driver (each gate at half VDD) and bring the plates within 10% of VDD of each other as the sharing ends, at both sizing corners. A narrower switch leaves the plates apart, a wider one costs gate charge. The delay line is then set as above, and every lead condition must keep the 0.05 ns; how near the plates come there is reported in the table of the drive timing, and at ss -40 C and VDD 1.08 V the plates end 26 to 27% of VDD apart, which costs only saving. ``[cp_doubler.sharing]`` in ``sizing.toml`` holds the switch, the least sharing time and dead time over the lead conditions and the share at each sizing corner.
+
+A plate that stops near half VDD may cross it more than once. The drive-side runs therefore start each plate phase where the plate reaches 80% of VDD, and the pump bench's lead (``design/doubler/nest.py``) takes a phase only where the plate reaches that level, from its last rise through half VDD before it.
 
 Results
 -------

@@ -151,6 +151,28 @@ def test_nest_check_on_its_cases(tmp_path):
         assert nest.main(arguments) == nested, name
 
 
+def test_plates_that_share_make_one_phase_each_with_the_lead_of_plain_plates(tmp_path):
+    found = {}
+    for name, text in (("plain", nest_cases.NESTED), ("shared", nest_cases.SHARED)):
+        path = tmp_path / f"{name}.dat"
+        path.write_text(text)
+        times, columns = nest.read_table(path)
+        found[name] = [nest.switch_nest(times, columns[f"B{index}"], columns[f"G{index}"], columns["VOUT"],
+                                        nest_cases.VDD, nest_cases.VTH) for index in (1, 2)]
+    for plain, shared in zip(found["plain"], found["shared"]):
+        # the shared plate crosses half VDD three or more times at each stop, yet makes one phase a period
+        assert len(shared) == len(plain) >= 3
+        for (plain_rise, plain_on, plain_lead), (shared_rise, shared_on, shared_lead) in zip(plain, shared):
+            assert shared_lead == pytest.approx(plain_lead, abs=0.1e-9)
+            # the rise is the last upward crossing of half VDD at the stop, 1.775 ns into the plate's half,
+            # and the gate turns on at the same time as with plain plates
+            assert shared_rise % (nest_cases.PERIOD / 2) == pytest.approx(1.775e-9, abs=0.03e-9)
+            assert shared_rise + shared_on == pytest.approx(plain_rise + plain_on, abs=0.03e-9)
+    # a plate that never reaches PLATE_UP of VDD makes no phase
+    times = [index * 1e-9 for index in range(60)]
+    assert nest.plate_phases(times, [0.0 if index % 20 < 10 else 0.7 for index in range(60)], 1.2) == []
+
+
 def test_nest_check_refuses_a_garbled_table(tmp_path):
     path = tmp_path / "garbled.dat"
     path.write_text("0 1 2\n")
@@ -252,13 +274,26 @@ def test_bad_supply_table_is_refused(supply, message):
         schematics.bench(table)
 
 
-def test_delay_line_is_drawn_in_the_bottom_plate_driver():
+def test_delay_lines_are_drawn_in_the_plate_sharing_part():
     table = schematics.read_sizing()
     cells = schematics.counts(table)["delay"]
     found = schematics.subcircuits(netlist("cp_doubler"))
-    in_driver = [words[0] for words in found["bottom_driver"][1] if words[0].startswith("XDL_")]
-    in_gate = [words[0] for words in found["gate_phase"][1] if words[0].startswith("XDL_")]
-    assert len(in_driver) == 2 * cells and not in_gate
+    delay = lambda part: [words[0] for words in found[part][1] if re.match(r"XDL\d?_", words[0])]
+    # both lines, each an NMOS and a PMOS per cell
+    assert len(delay("plate_share")) == 2 * 2 * cells
+    assert not delay("bottom_driver") and not delay("gate_phase")
+
+
+def test_sharing_switch_joins_the_plates_and_each_driver_takes_both_enables():
+    found = schematics.subcircuits(netlist("cp_doubler"))
+    switch = {words[0]: words[1:5] for words in found["plate_share"][1] if words[0] in ("XMSA", "XMSB")}
+    assert switch == {"XMSA": ["B1", "rg", "sx", "VSS"], "XMSB": ["B2", "rk", "sx", "VSS"]}
+    ports, lines = found["cp_doubler"]
+    drivers = {words[0]: words[1:-1] for words in lines if words[-1] == "bottom_driver"}
+    order = found["bottom_driver"][0]
+    pins = {name: dict(zip(order, nets)) for name, nets in drivers.items()}
+    assert pins["xdriver1"] == {"UP": "U1", "DN": "U2", "B": "B1", "BD": "BD1", "VDD": "VDD", "VSS": "VSS"}
+    assert pins["xdriver2"] == {"UP": "U2", "DN": "U1", "B": "B2", "BD": "BD2", "VDD": "VDD", "VSS": "VSS"}
 
 
 # bench decks carry the block's real sizes

@@ -1,5 +1,6 @@
 """Doubler sizing script"""
 
+import dataclasses
 import os
 import re
 import shutil
@@ -269,7 +270,8 @@ def test_output_switch_cut_tenfold_keeps_its_finger_width(committed):
 def test_both_doublers_share_capacitors_charge_switches_and_drivers(committed):
     def shared(block):
         return {device["name"]: device for device in committed[block]["device"]
-                if device["name"][:2] in ("C1", "C2", "CO", "MN") or device["name"].startswith(("DRV", "DL"))}
+                if device["name"][:2] in ("C1", "C2", "CO", "MN")
+                or device["part"] in ("bottom-plate driver", "plate sharing")}
     assert shared("cp_doubler") == shared("cp_latch_doubler")
     names = {device["name"] for device in committed["cp_latch_doubler"]["device"]}
     assert not any(name.startswith(("LS", "SE", "PN")) for name in names)
@@ -329,10 +331,11 @@ def test_charge_switch_is_read_with_its_gate_at_the_high_pump_node(spec, ss_hot_
 
 def test_wiring_budget_names_every_net_between_the_parts(committed):
     budget = committed["cp_doubler"]["wiring_ff"]
-    nets = ["D1", "D2", "B1", "B2", "P1", "P2", "PB1", "PB2", "G1", "G2", "N1", "N2", "W1", "W2", "VOUT"]
+    nets = ["D1", "D2", "U1", "U2", "BD1", "BD2", "B1", "B2", "P1", "P2", "PB1", "PB2", "G1", "G2", "N1", "N2", "W1",
+            "W2", "VOUT"]
     assert sorted(budget) == sorted(nets)
     assert all(value > 0 for value in budget.values())
-    assert budget["D1"] == budget["D2"] and budget["G1"] == budget["G2"]
+    assert budget["D1"] == budget["D2"] and budget["G1"] == budget["G2"] and budget["U1"] == budget["U2"]
 
 
 def test_drive_deck_loads_every_net_with_its_budget(spec):
@@ -341,9 +344,10 @@ def test_drive_deck_loads_every_net_with_its_budget(spec):
     deck, _ = sizing.drive_deck(devices, corner, 1.2, 2.15, 15e-12, 10.0, "budget", 50e-9, 1.4)
     capacitors = {words[1]: float(words[3]) for words in (line.split() for line in deck.splitlines())
                   if words and words[0].startswith("Cw")}
-    for net, kind in (("f1", "D"), ("b2", "B"), ("p1", "P"), ("pb2", "PB"), ("g1", "G"), ("n2", "N"), ("w1", "W")):
+    for net, kind in (("f1", "D"), ("u2", "U"), ("bd1", "BD"), ("b2", "B"), ("p1", "P"), ("pb2", "PB"), ("g1", "G"),
+                      ("n2", "N"), ("w1", "W")):
         assert capacitors[net] == pytest.approx(sizing.WIRING[kind], rel=1e-5, abs=0)
-    assert len(capacitors) == 14
+    assert len(capacitors) == 18
 
 
 def test_latch_drive_deck_has_no_gate_phase_budgets(spec):
@@ -351,13 +355,13 @@ def test_latch_drive_deck_has_no_gate_phase_budgets(spec):
     devices = sizing.drive_side(sizing.Timing(2), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0, latch=True)
     deck, _ = sizing.drive_deck(devices, corner, 1.2, 2.15, 15e-12, 10.0, "budget", 50e-9, 1.4, latch=True)
     nets = {line.split()[1] for line in deck.splitlines() if line.startswith("Cw")}
-    assert nets == {"f1", "f2", "b1", "b2", "n1", "n2", "w1", "w2"}
+    assert nets == {"f1", "f2", "u1", "u2", "bd1", "bd2", "b1", "b2", "n1", "n2", "w1", "w2"}
 
 
-def test_delay_line_sits_in_the_bottom_plate_driver():
+def test_delay_line_sits_in_the_plate_sharing_part():
     devices = sizing.drive_side(sizing.Timing(3), sizing.Shifter(2.0, 0.5, 0.3, 0.5), 10.0)
     parts = {entry[-1] for entry in devices if entry[0].startswith("DL")}
-    assert parts == {"bottom-plate driver"}
+    assert parts == {"plate sharing"}
     assert len([entry for entry in devices if entry[0].startswith("DL1_")]) == 2 * 3
 
 
@@ -406,9 +410,10 @@ def test_drive_deck_holds_each_gates_drawn_capacitance_on_its_nets(spec):
     gates = sizing.drawn_gates(devices)
     assert sorted(capacitors) == sorted(name for _, name, _ in gates)
     assert not any(name.startswith("LS") for name in capacitors)
-    assert len([gate for gate, _, _ in gates if gate == "nor2"]) == 4
-    assert "DRV1_1" in capacitors and "DRV1_5" not in capacitors
-    assert [line for line in deck.splitlines() if line.startswith("Cd_DRV1_5_N_D_S ")]
+    # the phase NORs, the gate phases' NORs and the sharing switch's two
+    assert len([gate for gate, _, _ in gates if gate == "nor2"]) == 6
+    assert "DRU1_1" in capacitors and "DRV1_PU" not in capacitors
+    assert [line for line in deck.splitlines() if line.startswith("Cd_DRV1_PU_D_S ")]
 
 
 def test_drive_deck_without_parasitics_has_no_gate_capacitors(spec):
@@ -640,18 +645,143 @@ def test_limit_plates_cost_what_a_hand_calculation_of_the_plate_loss_says(commit
     vdd, clock = point["vdd_v"], point["clock_mhz"] * 1e6
     more = (point["plate_bottom_limit_pct"] - point["plate_bottom_pct"]
             + point["plate_top_limit_pct"] - point["plate_top_pct"]) / 100
-    hand = 2 * more * capacitance * vdd ** 2 * clock
-    print(f"C_fly {capacitance * 1e12:.2f} pF, {more * 100:.3f} % more of it on the plates: {hand * 1e6:.2f} uW")
+    # each plate rises part of its way on the other plate's charge, the share that the sizing read at tt
+    kept = 1 - committed["cp_doubler"]["sharing"]["reuse_pct"]["tt"] / 100
+    hand = 2 * more * capacitance * vdd ** 2 * clock * kept
+    print(f"C_fly {capacitance * 1e12:.2f} pF, {more * 100:.3f} % more of it on the plates, {kept:.1%} of their "
+          f"charge from the drivers: {hand * 1e6:.2f} uW")
 
     measured = committed["cp_doubler"]["predicted"]["tt"]
     limits = committed["cp_doubler"]["predicted_at_limits"]["tt"]
     plates = lambda found: found["losses_uw"]["bottom_plates"] + found["losses_uw"]["top_plates"]
     assert (plates(limits) - plates(measured)) * 1e-6 == pytest.approx(hand, rel=0.10)
 
-    # the efficiency falls by that loss over the input, VOUT I over VOUT I plus the losses
-    delivered = measured["vout_avg_v"] * point["load_ua"] * 1e-6
+    # The efficiency falls by that loss over the input, VOUT I over VOUT I plus the losses, and by the
+    # larger top plate's droop, which takes (VOUT less VOUT at the limits) I from the output into the
+    # conduction loss; the droop is the sizing's own figure.
+    load = point["load_ua"] * 1e-6
+    delivered = measured["vout_avg_v"] * load
     drawn = delivered / (measured["efficiency_pct"] / 100)
-    expected = measured["efficiency_pct"] - 100 * delivered / (drawn + hand)
+    lower = limits["vout_avg_v"] * load
+    expected = measured["efficiency_pct"] - 100 * lower / (drawn + hand)
     print(f"efficiency {measured['efficiency_pct']:.2f} % with the measured plates, "
-          f"{limits['efficiency_pct']:.2f} % at the limits, {expected:.2f} points less from the plate loss alone")
+          f"{limits['efficiency_pct']:.2f} % at the limits, {expected:.2f} points less from the plate loss "
+          f"and the droop of {(measured['vout_avg_v'] - limits['vout_avg_v']) * 1e3:.1f} mV")
     assert measured["efficiency_pct"] - limits["efficiency_pct"] == pytest.approx(expected, rel=0.10)
+
+
+# the bottom plates' sharing
+
+def committed_drive(committed):
+    """(Timing, Shifter, driver width) of the committed sizes."""
+    block = committed["cp_doubler"]
+    widths = {device["name"]: device["w_um"] for device in block["device"] if "w_um" in device}
+    timing = sizing.Timing(block["timing"]["delay_cells"], block["timing"]["sense_delay_cells"],
+                           ("lv_pmos", block["delay_cell"]["pmos_w_um"], 2.0, 1), block["sharing"]["switch_w_um"])
+    shifter = sizing.Shifter(widths["LS1_N"], widths["LS1_P"], widths["LS1_BN"], widths["LS1_BP"])
+    return timing, shifter, block["sizes"]["driver_pull_down_w_um"]
+
+
+def written_devices(deck):
+    """(name, kind, w, l, fingers, d, g, s, b) of the device lines of a deck written without parts."""
+    kinds = {kind.model: kind_name for kind_name, kind in sizing.KINDS.items()}
+    found = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[5] in kinds:
+            found.append((words[0][1:], kinds[words[5]], 0.0, 0.0, 1) + tuple(words[1:5]))
+    return found
+
+
+def test_drive_deck_joins_the_plates_and_lets_both_drivers_go_while_they_share(spec, committed):
+    timing, shifter, driver_w = committed_drive(committed)
+    deck, _ = sizing.drive_deck(sizing.drive_side(timing, shifter, driver_w), sizing.corner(spec, "tt"), 1.2, 2.15,
+                                15e-12, 20.0, "sharing", 50e-9, 1.55)
+    devices = written_devices(deck)
+    nodes = {entry[0]: entry[5:] for entry in devices}
+    # two NMOS in series between the plates, one gated by the phases, one by both pull-downs
+    assert nodes["MSA"] == ("b1", "rg", "sx", "0") and nodes["MSB"] == ("b2", "rk", "sx", "0")
+
+    # both phases low: both gates of the switch high, every output device off, neither plate driven
+    levels = sizing.logic_levels(devices, {"f1": False, "f2": False})
+    assert levels["rg"] is True and levels["rk"] is True
+    assert levels["bu1"] is levels["bu2"] is True and levels["bd1"] is levels["bd2"] is False
+    assert "b1" not in levels and "b2" not in levels
+
+    # one phase high, in either order of the phases: its plate up, the other down, the switch open
+    for high, low in (("1", "2"), ("2", "1")):
+        levels = sizing.logic_levels(devices, {f"f{high}": True, f"f{low}": False})
+        assert levels["rg"] is False and levels["rk"] is False
+        assert levels[f"b{high}"] is True and levels[f"b{low}"] is False
+        assert levels[f"bu{high}"] is False and levels[f"bd{low}"] is True
+
+
+def test_sharing_saves_half_of_one_plates_loss_as_a_hand_calculation_says(spec, ss_hot_data, committed):
+    # the committed drive side at ss_hot with 200 fF on each bottom plate and nothing else of the plates
+    corner = sizing.corner(spec, "ss_hot")
+    timing, shifter, driver_w = committed_drive(committed)
+    fly = sizing.Array(2, 2, 57.5)
+    plate = 200e-15
+    share = plate / fly.capacitance(ss_hot_data)
+    deck, names = sizing.drive_deck(sizing.drive_side(timing, shifter, driver_w), corner, corner.vdd, 2.15,
+                                    fly.capacitance(ss_hot_data), 20.0, "test_sharing_ss_hot", spec.period, 1.55,
+                                    charge_width=70.0, plates=(share, 0.0))
+    drive = sizing.drive_from(sizing.ngspice("test_sharing_ss_hot", deck, names), corner.vdd, driver_w)
+    plated = dataclasses.replace(spec, bottom_share=share, top_share=0.0)
+    pump = sizing.Pump(False, fly, sizing.Array(2, 3, 47.5), 70.0, 20.0, driver_w)
+    found = sizing.predict(pump, ss_hot_data, drive, plated, corner)
+    without = sizing.predict(pump, ss_hot_data, dataclasses.replace(drive, reuse=0.0), plated, corner)
+    saved = (without.losses["bottom plates"] - found.losses["bottom plates"]) / 2
+    hand = plate * corner.vdd ** 2 * spec.clock / 2
+    print(f"rising plate at {drive.reuse:.1%} of VDD after {drive.sharing * 1e9:.2f} ns of sharing: "
+          f"{saved * 1e6:.3f} uW saved on each plate, {hand * 1e6:.3f} uW from C VDD^2 f / 2")
+    assert saved == pytest.approx(hand, rel=0.10)
+
+
+@pytest.mark.parametrize("rise, message", [(-0.01, "outside 0 to VDD"), (1.21, "outside 0 to VDD")])
+def test_a_rising_plate_outside_the_rails_is_refused(rise, message):
+    values = {"rise1_v": 0.6, "rise2_v": 2 * rise - 0.6}
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.shared_share(values, 1.2)
+
+
+def sharing_stand_in(rg, rk, let_go, take_over):
+    """A deck of ideal sources with the sharing's edges at known times (ns, each a 0.1 ns ramp whose
+    midpoint crosses VDD/2 0.05 ns after its start), read by the drive deck's own sharing lines."""
+    ramp = lambda name, node, times, low, high: (
+        f"V{name} {node} 0 pwl(0 {low} " + " ".join(
+            f"{time}n {a} {time + 0.1:g}n {b}" for time, (a, b) in zip(times, [(low, high), (high, low)][:len(times)]))
+        + ")")
+    lines = ["* sharing stand-in",
+             ramp("rg", "rg", rg, 0, 1.2), ramp("rk", "rk", rk, 0, 1.2),
+             ramp("bu1", "bu1", [let_go[0]], 0, 1.2), ramp("bd2", "bd2", [let_go[1]], 1.2, 0),
+             ramp("bd1", "bd1", [take_over[0]], 0, 1.2), ramp("bu2", "bu2", [take_over[1]], 1.2, 0),
+             "Vb1 b1 0 pwl(0 1.2 12.6n 1.2 13.6n 0.65 20n 0.65)", "Vb2 b2 0 pwl(0 0 12.6n 0 13.6n 0.55 20n 0.55)",
+             ".control", "set num_threads=1", "tran 10p 20n", "let from = 10e-9", 'set start = "$&from"']
+    found, names = sizing.sharing_lines(1, 2, 1.2)
+    return "\n".join(lines + found + [".endc", ".end", ""]), names
+
+
+@pytest.mark.parametrize("rg, rk, let_go, take_over", [
+    ((12.0, 14.0), (12.5, 15.0), (12.2, 12.3), (14.4, 14.3)),
+    # the other gate the later to close and the earlier to open, and the other device the later to let go
+    ((12.5, 14.0), (12.0, 15.0), (12.3, 12.2), (14.3, 14.4)),
+    ((12.0, 15.0), (12.5, 14.0), (12.3, 12.2), (14.4, 14.3)),
+])
+def test_sharing_is_read_on_a_stand_in_whose_edges_are_known(rg, rk, let_go, take_over):
+    deck, names = sharing_stand_in(rg, rk, let_go, take_over)
+    values = sizing.ngspice("test_sharing_stand_in", deck, names)
+    # joined from the later rise, 12.55 ns, to the earlier fall, 14.05 ns; let go at 12.35 ns, taken over
+    # at 14.35 ns; the plates at 0.65 and 0.55 V as the sharing ends
+    assert values["sharing1_ns"] == pytest.approx(1.5, abs=0.02)
+    assert values["dead1_ns"] == pytest.approx(0.2, abs=0.02)
+    assert values["rise1_v"] == pytest.approx(0.55, abs=0.005)
+    assert values["gap1_v"] == pytest.approx(0.10, abs=0.005)
+
+
+def test_a_sharing_switch_that_never_closes_gives_no_figures_and_an_unusable_drive():
+    deck, names = sharing_stand_in((12.0, 14.0), (), (12.2, 12.3), (14.4, 14.3))
+    with pytest.raises(sizing.MissingValue):
+        sizing.ngspice("test_sharing_never", deck, names)
+    drive = sizing.drive_from(None, 1.2, 10.0)
+    assert not drive.usable and not drive.shares(1.2)

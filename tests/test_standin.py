@@ -126,10 +126,10 @@ def test_bottom_plate_follows_the_cap_corner():
 
 def test_hv_switch_takes_the_switch_model_at_its_whole_size():
     written = blocks(deck())["pump_core"]
-    # MN1 is 70 um in 10 fingers: D-S 0.1 fF x 10 + 0.09 fF/um x 70 um = 7.3 fF
-    assert "Cd_MN1_D_S N1 VDD 7.3e-15" in written
-    # D-G 0.05 x 10 + 0.02 x 70 = 1.9 fF, and the guard ring on ground
-    assert "Cd_MN1_D_G N1 N2 1.9e-15" in written
+    # MN1 is 80 um in 10 fingers: D-S 0.1 fF x 10 + 0.09 fF/um x 80 um = 8.2 fF
+    assert "Cd_MN1_D_S N1 VDD 8.2e-15" in written
+    # D-G 0.05 x 10 + 0.02 x 80 = 2.1 fF, and the guard ring on ground
+    assert "Cd_MN1_D_G N1 N2 2.1e-15" in written
     assert "Cd_MN1_G_GR N2 0 1e-16" in written
 
 
@@ -152,13 +152,13 @@ def test_every_device_has_part_capacitors():
 
 def test_one_finger_gates_take_the_gate_file_and_wide_stages_the_switch_model():
     written = blocks(deck())["bottom_driver"]
-    # DL_01 is an inverter of one-finger devices: its input IN, output d_1
-    assert "Cd_DL_01_A_Y IN d_1 4.7e-16" in written
-    assert "Cd_DL_01_A_VSS IN VSS 2.11e-15" in written
-    # DRV_2 has a two-finger PMOS, so both of its devices take the switch model
-    assert not [line for line in written if line.startswith("Cd_DRV_2_A_")]
-    assert [line for line in written if line.startswith("Cd_DRV_2_N_D_S ")]
-    assert [line for line in written if line.startswith("Cd_DRV_2_P_D_S ")]
+    # DRU_1 is an inverter of one-finger devices: its input UP, output bu_1
+    assert "Cd_DRU_1_A_Y UP bu_1 4.7e-16" in written
+    assert "Cd_DRU_1_A_VSS UP VSS 2.11e-15" in written
+    # DRU_2 has a two-finger PMOS, so both of its devices take the switch model
+    assert not [line for line in written if line.startswith("Cd_DRU_2_A_")]
+    assert [line for line in written if line.startswith("Cd_DRU_2_N_D_S ")]
+    assert [line for line in written if line.startswith("Cd_DRU_2_P_D_S ")]
 
 
 def test_nor_gate_takes_the_gate_file_on_its_inner_node():

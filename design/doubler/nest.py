@@ -7,6 +7,8 @@ from pathlib import Path
 
 # share of VDD below its peak at which a bottom plate is taken to start falling, as in the sizing
 PLATE_FALL = 0.05
+# share of VDD that a bottom plate must reach for a high phase, as in the sizing
+PLATE_UP = 0.8
 
 
 class NestError(RuntimeError):
@@ -22,6 +24,30 @@ def crossings(times, values, level, rising):
     return found
 
 
+def plate_phases(times, plate, vdd):
+    """[(rise, fall)] in s of each whole high phase of a bottom plate: from its last rise through
+    half VDD before it reaches PLATE_UP of VDD to its first fall through half VDD after that.
+
+    A plate that shares its charge with the other plate stops near half VDD on its way up and on
+    its way down, where it may cross half VDD more than once; only a plate driven high makes a phase."""
+    found = []
+    rises = crossings(times, plate, vdd / 2, True)
+    falls = crossings(times, plate, vdd / 2, False)
+    ups = crossings(times, plate, PLATE_UP * vdd, True)
+    after = -math.inf
+    for up in ups:
+        if up <= after:
+            continue
+        before = [rise for rise in rises if after < rise <= up]
+        later = [fall for fall in falls if fall > up]
+        if not later:
+            break
+        after = later[0]
+        if before:
+            found.append((before[-1], after))
+    return found
+
+
 def switch_nest(times, plate, gate, vout, vdd, vth):
     """[(rise, onset, lead)] in s for each whole bottom-plate phase of one output switch.
 
@@ -30,13 +56,7 @@ def switch_nest(times, plate, gate, vout, vdd, vth):
     the plate's start of fall; a negative value is an edge the wrong way round.
     Either is None where the gate never crosses near the phase."""
     found = []
-    rises = crossings(times, plate, vdd / 2, True)
-    falls = crossings(times, plate, vdd / 2, False)
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        if not later:
-            break
-        fall = later[0]
+    for rise, fall in plate_phases(times, plate, vdd):
         half = (fall - rise) / 2
 
         # the plate starts to fall where it last leaves its peak of this phase; an

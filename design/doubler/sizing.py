@@ -44,7 +44,10 @@ VOUT_MARGIN = 0.10  # V over the vout row, for mismatch, extraction and the load
 RIPPLE_SHARE = 0.75  # of the ripple row
 LEAD = 0.5e-9  # s, least turn-off lead of an output switch before its bottom plate falls
 LEAD_MARGIN = 0.3e-9  # s, kept over the lead with the wiring budgets in place, for the extraction's split fingers
-DEAD = 0.5e-9  # s, least time with both bottom plates low, so the charge switches never conduct back into VDD
+DEAD = 0.05e-9  # s, least time between the plates' sharing switch and a driver that conducts, each gate at VDD/2
+SHARE_GAP = 0.1  # share of VDD, greatest difference between the plates as their sharing ends
+SHARE_WIDTHS = (2.0, 4.0, 8.0, 16.0)  # um, each of the sharing switch's two NMOS in series
+ENABLE = (("lv_nmos", 1.0, 0.13, 1), ("lv_pmos", 2.0, 0.13, 1))  # the inverter that drives a delayed phase to both drivers
 DROP = 0.1  # V across a conducting switch in the on-resistance runs
 START, EDGE = 5e-9, 0.2e-9  # first clock edge and edge time of the runs' sources
 DRIVE_STEP = "50p"  # largest time step of the drive-side runs
@@ -103,7 +106,8 @@ ARRAYS_MAX = 50000.0  # um2, the units of both flying capacitors and the output 
 
 # Wire capacitance of each net between the parts, F, from the floorplan sketch in the
 # sizing guide. Each net of a pair (D1 and D2, and so on) has the budget of its kind.
-WIRING = {"D": 40e-15, "B": 10e-15, "P": 5e-15, "PB": 5e-15, "G": 5e-15, "N": 15e-15, "W": 10e-15, "VOUT": 30e-15}
+WIRING = {"D": 40e-15, "U": 30e-15, "BD": 20e-15, "B": 10e-15, "P": 5e-15, "PB": 5e-15, "G": 5e-15, "N": 15e-15,
+          "W": 10e-15, "VOUT": 30e-15}
 MORE_CELLS = 6  # delay cells that may be added to the first estimate of the nest
 PLATE_TAU_SHARE = 0.1  # longest time constant of a bottom plate's rise, as a share of the half period
 
@@ -552,20 +556,27 @@ def nor2(name, a, b, node_out, supply):
             (f"{name}_PB",) + pull_up + (node_out, b, f"{name.lower()}_x", supply)]
 
 
-def chain_stages(stages, driver_w):
-    """Bottom-plate driver stages from a gate-sized input to the final pull-down and pull-up."""
-    ratio = (driver_w / GATE_N[1]) ** (1 / (stages - 1))
-    found = []
-    for index in range(stages):
-        width = GATE_N[1] * ratio ** index if index < stages - 1 else driver_w
-        found.append((sized("lv_nmos", width, 0.13), sized("lv_pmos", 2 * width, 0.13)))
-    return found
+def taper(stages, load_w):
+    """Inverters (NMOS, PMOS) of a chain from a gate-sized input into a gate of load_w um in all."""
+    ratio = (load_w / (GATE_N[1] + GATE_P[1])) ** (1 / stages)
+    return [(sized("lv_nmos", GATE_N[1] * ratio ** index, 0.13), sized("lv_pmos", GATE_P[1] * ratio ** index, 0.13))
+            for index in range(stages)]
 
 
-def chain_length(delay_cells, driver_w):
-    """Stage count, with one more where needed so each bottom plate follows its phase."""
-    least = max(2, math.ceil(math.log(driver_w / GATE_N[1]) / math.log(TAPER) - 1e-9) + 1)
-    return least + (least + delay_cells) % 2
+def release_chains(driver_w):
+    """(pull-up stages, pull-down stages) of a bottom-plate driver whose output devices are driven apart.
+
+    Both chains take the enable, low while its phase is high. The pull-up's PMOS gate follows it
+    through an even count of stages; the pull-down's NMOS gate takes its complement through an odd
+    count. The pull-down's chain is the longer, so its gate, which the sharing switch waits for, is
+    the last of the two to let go."""
+    up_load, down_load = 2 * driver_w, driver_w
+    least = lambda load: max(1, math.ceil(math.log(load / (GATE_N[1] + GATE_P[1])) / math.log(TAPER) - 1e-9))
+    up = least(up_load)
+    up += up % 2
+    down = max(least(down_load), up + 1)
+    down += 1 - down % 2
+    return taper(up, up_load), taper(down, down_load)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -575,6 +586,7 @@ class Timing:
     fall: int
     rise: int = 0
     delay_p: tuple = DELAY_P  # the delay cell's PMOS
+    share_w: float = 4.0  # um, each of the two NMOS in series that join the bottom plates
 
     def later_fall(self):
         return dataclasses.replace(self, fall=self.fall + 1)
@@ -610,23 +622,47 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
 
     taps = timing.fall
     for index in (1, 2):
-        # Delay line from the phase to its bottom-plate chain. It sits in the bottom-plate
-        # driver, so the long wire to it carries the phase from a NOR gate and no delay cell
-        # drives more than its neighbour.
+        # Delay line from the phase towards its plate. It sits in the plate-sharing part, so the long
+        # wire to it carries the phase from a NOR gate and no delay cell drives more than its neighbour.
         line = [f"f{index}"] + [f"d{index}_{cell}" for cell in range(1, taps + 1)]
         # the first cell takes the phase's fast edge, which would lift a long channel's output past VDD
         for cell in range(1, taps + 1):
             n, p = (STEP_N, STEP_P) if cell == 1 else (DELAY_N, timing.delay_p)
-            add("bottom-plate driver", inverter(f"DL{index}_{cell:02d}", line[cell - 1], line[cell], drive, n, p))
+            add("plate sharing", inverter(f"DL{index}_{cell:02d}", line[cell - 1], line[cell], drive, n, p))
+        # The delayed phase r, high while the phase is, from a small inverter after the line (two where
+        # the line keeps the phase's sense), which alone takes a long-channel cell's slow edge; its
+        # complement u, the enable that the long wire carries to both drivers, from a wider one.
+        if taps % 2:
+            add("plate sharing", inverter(f"RJ{index}", line[-1], f"r{index}", drive))
+        else:
+            add("plate sharing", inverter(f"RH{index}", line[-1], f"y{index}", drive))
+            add("plate sharing", inverter(f"RJ{index}", f"y{index}", f"r{index}", drive))
+        add("plate sharing", inverter(f"RI{index}", f"r{index}", f"u{index}", drive, *ENABLE))
 
-        # bottom-plate chain
-        stages = chain_stages(chain_length(taps, driver_w), driver_w)
-        nodes = [line[-1]] + [f"b{index}_{stage}" for stage in range(1, len(stages))] + [f"b{index}"]
-        for stage, (n, p) in enumerate(stages, start=1):
-            add("bottom-plate driver", inverter(f"DRV{index}_{stage}", nodes[stage - 1], nodes[stage], drive, n, p))
-        if latch:
-            continue
+    # The sharing switch: two NMOS in series between the plates. One conducts while neither delayed
+    # phase is high, so a phase that rises opens the switch one NOR's delay after its delayed phase,
+    # while its enable is only starting down the chains that take the plates. The other conducts once both pull-downs have let go; the
+    # pull-ups, through their shorter chains, have let go before them.
+    add("plate sharing", nor2("RG", "r1", "r2", "rg", drive))
+    add("plate sharing", nor2("RK", "bd1", "bd2", "rk", drive))
+    width = timing.share_w
+    add("plate sharing", [("MSA",) + sized("lv_nmos", width, 0.13) + ("b1", "rg", "sx", "0"),
+                          ("MSB",) + sized("lv_nmos", width, 0.13) + ("b2", "rk", "sx", "0")])
 
+    up_stages, down_stages = release_chains(driver_w)
+    for index, other in ((1, 2), (2, 1)):
+        # bottom-plate driver: the pull-up from its own phase's enable, the pull-down from the other's
+        nodes = [f"u{index}"] + [f"bu{index}_{stage}" for stage in range(1, len(up_stages))] + [f"bu{index}"]
+        for stage, (n, p) in enumerate(up_stages, start=1):
+            add("bottom-plate driver", inverter(f"DRU{index}_{stage}", nodes[stage - 1], nodes[stage], drive, n, p))
+        nodes = [f"u{other}"] + [f"bd{index}_{stage}" for stage in range(1, len(down_stages))] + [f"bd{index}"]
+        for stage, (n, p) in enumerate(down_stages, start=1):
+            add("bottom-plate driver", inverter(f"DRD{index}_{stage}", nodes[stage - 1], nodes[stage], drive, n, p))
+        add("bottom-plate driver", [(f"DRV{index}_PU",) + sized("lv_pmos", 2 * driver_w, 0.13)
+                                    + (f"b{index}", f"bu{index}", drive, drive),
+                                    (f"DRV{index}_PD",) + sized("lv_nmos", driver_w, 0.13)
+                                    + (f"b{index}", f"bd{index}", "0", "0")])
+    for index in range(1, 3 if not latch else 1):
         # gate phase: from the plate seen high until the phase falls, ahead of the plate
         seen = [f"s{index}_0"] + [f"s{index}_{cell}" for cell in range(1, timing.rise + 1)]
         add("clock driver", inverter(f"SE{index}", f"b{index}", seen[0], clock, SENSE_N, SENSE_P))
@@ -641,27 +677,43 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
     return found
 
 
-def drive_from(values, vdd, driver_w, latch=False, node=0.0):
+def drive_from(values, vdd, driver_w, latch=False, node=0.0, plate=0.0):
     """The Drive of one drive-side run's figures; None, for an edge that never came, gives an unusable one.
 
     The chains' own loss is what the drive side draws beyond the charge that the charge switches
-    pass on to VOUT, less the charge of both pump nodes of the run's own pump (node, F), which the
-    prediction counts for each size on its own."""
+    pass on to VOUT, less what the prediction counts for each size on its own: the charge of both
+    pump nodes (node, F, each) and of both flying capacitors' plate parasitics in the run's deck
+    (plate, F, each), less the share of it that the plates' sharing gives back."""
     if values is None:
         # the gate phase has vanished or a switch never turns on
-        return Drive(0.0, 0.0, 0.0, driver_w, 0.0, 0.0, -math.inf, -math.inf)
+        return Drive(0.0, 0.0, 0.0, driver_w, 0.0, 0.0, -math.inf, -math.inf, dead=-math.inf)
     conduct = (min(values["conduct1_ns"], values["conduct2_ns"]) if not latch
                else min(values["high1_ns"], values["high2_ns"])) * 1e-9
+    shared = "rise1_v" in values
+    reuse = shared_share(values, vdd) if shared else 0.0
     return Drive(
         conduct=conduct,
         clock_energy=abs(values["q_clock"]) * vdd,
-        driver_energy=(abs(values["q_drive"]) - abs(values["q_charge"])) * vdd - 2 * node * vdd ** 2,
+        driver_energy=(abs(values["q_drive"]) - abs(values["q_charge"])) * vdd
+        - 2 * (node + plate) * vdd ** 2 * (1 - reuse),
         driver_w=driver_w,
         vout_charge=0.0 if latch else abs(values["q_vout"]),
         gate_charge=0.0 if latch else abs(values["q_gate1"]) + abs(values["q_gate2"]),
         onset=math.inf if latch else min(values["onset1_ns"], values["onset2_ns"]) * 1e-9,
         lead=math.inf if latch else min(values["lead1_ns"], values["lead2_ns"]) * 1e-9,
+        reuse=reuse,
+        sharing=min(values["sharing1_ns"], values["sharing2_ns"]) * 1e-9 if shared else 0.0,
+        dead=min(values["dead1_ns"], values["dead2_ns"]) * 1e-9 if shared else math.inf,
+        gap=max(values["gap1_v"], values["gap2_v"]) if shared else 0.0,
     )
+
+
+def shared_share(values, vdd):
+    """Share of VDD that the rising plate reaches on the other's charge, the mean of both sharings."""
+    level = (values["rise1_v"] + values["rise2_v"]) / 2
+    if not 0 <= level <= vdd:
+        raise SizingError(f"a rising plate reads {level:.4g} V at the end of its sharing, outside 0 to VDD {vdd:g} V")
+    return level / vdd
 
 
 def gate_instances(devices):
@@ -726,34 +778,54 @@ def part_lines(devices, parts):
 def wiring_nets():
     """(net, kind of budget) of every net between the parts of cp_doubler."""
     found = []
-    for kind in ("D", "B", "P", "PB", "G", "N", "W"):
+    for kind in ("D", "U", "BD", "B", "P", "PB", "G", "N", "W"):
         found += [(f"{kind}{index}", kind) for index in (1, 2)]
     return found + [("VOUT", "VOUT")]
 
 
-def wiring_lines(latch=False):
-    """Capacitors of the wiring budget on the drive side's nets between parts."""
+def wiring_lines(latch=False, nodes=None):
+    """Capacitors of the wiring budget on the drive side's nets between parts; with nodes, only on those
+    of its nets that the devices have, so a drive side of an earlier form gets no floating capacitor."""
     lines = []
     for index in (1, 2):
-        nets = {"D": f"f{index}", "B": f"b{index}", "N": f"n{index}", "W": f"w{index}"}
+        nets = {"D": f"f{index}", "U": f"u{index}", "BD": f"bd{index}", "B": f"b{index}", "N": f"n{index}",
+                "W": f"w{index}"}
         if not latch:
             nets.update({"P": f"p{index}", "PB": f"pb{index}", "G": f"g{index}"})
-        lines += [f"Cw{kind}{index} {net} 0 {WIRING[kind]:.6g}" for kind, net in nets.items()]
+        lines += [f"Cw{kind}{index} {net} 0 {WIRING[kind]:.6g}" for kind, net in nets.items()
+                  if nodes is None or net in nodes]
     return lines
 
 
+def driver_instances(devices):
+    """[(name, {pin: node})] of the output stages whose pull-up X_PU and pull-down X_PD are driven apart."""
+    by_name = {entry[0]: entry for entry in devices}
+    return [(name[:-3], {"UP": entry[6], "DOWN": by_name[name[:-3] + "_PD"][6], "Y": entry[5]})
+            for name, entry in by_name.items() if name.endswith("_PU") and name[:-3] + "_PD" in by_name]
+
+
 def logic_levels(devices, fixed):
-    """{node: high} of the inputs in fixed and of every lv gate's node that follows from them."""
+    """{node: high} of the inputs in fixed and of every lv gate's node that follows from them.
+
+    An output stage driven apart sets its node only while one of its devices conducts."""
     levels = dict(fixed)
-    gates = gate_instances(devices)
+    gates = gate_instances(devices) + [("driver", name, nodes) for name, nodes in driver_instances(devices)]
     for _ in range(len(gates) + 1):
         changed = False
         for gate, _, nodes in gates:
-            inputs = [levels.get(nodes["A"])] + ([levels.get(nodes["B"])] if gate == "nor2" else [])
             found = {}
+            if gate == "driver":
+                up, down = levels.get(nodes["UP"]), levels.get(nodes["DOWN"])
+                if up is False and down is False:
+                    found[nodes["Y"]] = True
+                elif up is True and down is True:
+                    found[nodes["Y"]] = False
+                inputs = []
+            else:
+                inputs = [levels.get(nodes["A"])] + ([levels.get(nodes["B"])] if gate == "nor2" else [])
             if True in inputs:
                 found[nodes["Y"]] = False
-            elif None not in inputs:
+            elif inputs and None not in inputs:
                 found[nodes["Y"]] = True
             if gate == "nor2" and inputs[0] is False:
                 found[nodes["X"]] = True
@@ -793,8 +865,42 @@ def start_lines(devices, vdd, vout, latch=False):
             ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(held.items()))]
 
 
+def sharing_lines(index, other, vdd):
+    """(control lines, figure names) of the sharing that ends plate index's phase, read from $start on.
+
+    Both devices that held the plates let go, the switch joins the plates, and the other phase's devices
+    take over once it has let go. An edge that never comes fails its measure, and the run gives no figures."""
+    lines = [
+        # the switch conducts from the later of its gates' rises to the earlier of their falls
+        f"meas tran rg{index}_on when v(rg)={vdd / 2:g} rise=1 td=$start",
+        f"meas tran rk{index}_on when v(rk)={vdd / 2:g} rise=1 td=$start",
+        f"let share{index}_on = (rg{index}_on + rk{index}_on + abs(rg{index}_on - rk{index}_on)) / 2",
+        f'set share_on = "$&share{index}_on"',
+        f"meas tran rg{index}_off when v(rg)={vdd / 2:g} fall=1 td=$share_on",
+        f"meas tran rk{index}_off when v(rk)={vdd / 2:g} fall=1 td=$share_on",
+        f"let share{index}_off = (rg{index}_off + rk{index}_off - abs(rg{index}_off - rk{index}_off)) / 2",
+        f'set share_off = "$&share{index}_off"',
+        f"meas tran up{index}_off when v(bu{index})={vdd / 2:g} rise=1 td=$start",
+        f"meas tran down{other}_off when v(bd{other})={vdd / 2:g} fall=1 td=$start",
+        f"meas tran down{index}_on when v(bd{index})={vdd / 2:g} rise=1 td=$share_off",
+        f"meas tran up{other}_on when v(bu{other})={vdd / 2:g} fall=1 td=$share_off",
+        f"meas tran rise{index}_v find v(b{other}) at=$share_off",
+        f"meas tran fall{index}_v find v(b{index}) at=$share_off",
+        f"let sharing{index}_ns = (share{index}_off - share{index}_on) * 1e9",
+        # the later of two times is (a + b + |a - b|) / 2, the earlier (a + b - |a - b|) / 2
+        f"let let_go = (up{index}_off + down{other}_off + abs(up{index}_off - down{other}_off)) / 2",
+        f"let take_over = (down{index}_on + up{other}_on - abs(down{index}_on - up{other}_on)) / 2",
+        f"let open{index}_ns = (share{index}_on - let_go) * 1e9",
+        f"let close{index}_ns = (take_over - share{index}_off) * 1e9",
+        f"let dead{index}_ns = (open{index}_ns + close{index}_ns - abs(open{index}_ns - close{index}_ns)) / 2",
+        f"let gap{index}_v = abs(fall{index}_v - rise{index}_v)",
+        f"print sharing{index}_ns dead{index}_ns rise{index}_v gap{index}_v",
+    ]
+    return lines, [f"sharing{index}_ns", f"dead{index}_ns", f"rise{index}_v", f"gap{index}_v"]
+
+
 def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_level, latch=False,
-               charge_width=CHARGE[1], out=OUT_REFERENCE, load=LOAD_REFERENCE, parts=None):
+               charge_width=CHARGE[1], out=OUT_REFERENCE, load=LOAD_REFERENCE, parts=None, plates=(0.0, 0.0)):
     lines = [f"* drive side {tag}", header(corner_, vdd).rstrip(), f".param vout={vout:g}",
              "Vck vck 0 {vdd}", "Vdr vdr 0 {vdd}", "Vch vch 0 {vdd}", "Vout vout 0 {vout}", "Vls vout vls 0",
              f"Cout vpo 0 {out:.6g}", f"Iload vpo 0 {load:.6g}",
@@ -816,7 +922,12 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
         if not latch:
             lines.append(f"Vgate{index} g{index} gm{index} 0")
     lines += device_lines(list(devices) + core, parts)
-    lines += wiring_lines(latch)
+    lines += wiring_lines(latch, {node for entry in list(devices) + core for node in entry[5:9]})
+    # each flying capacitor's plate parasitics, as shares of its capacitance
+    bottom, top = plates
+    for index in (1, 2):
+        lines += [f"Cpb{index} b{index} 0 {bottom * fly:.6g}"] if bottom > 0 else []
+        lines += [f"Cpt{index} n{index} 0 {top * fly:.6g}"] if top > 0 else []
 
     # start from the state before a clock edge, so no run of a sweep starts where the pump never is
     lines += start_lines(devices, vdd, vout, latch)
@@ -825,31 +936,35 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
               f"tran {DRIVE_STEP} {ns(START + 3.1 * period)}"]
     fall = PLATE_FALL * vdd
     names = ["q_clock", "q_drive"]
+    shared = any(entry[0] == "MSA" for entry in devices)
     for index, other in ((1, 2), (2, 1)):
-        # events of one whole bottom-plate phase after the first period
-        lines += [f"meas tran b{index}_rise when v(b{index})={vdd / 2:g} rise=1 td={ns(START + period)}",
-                  f'set start = "$&b{index}_rise"',
+        # Events of one whole bottom-plate phase after the first period. The phase starts where the
+        # plate reaches PLATE_UP of VDD, because a plate that shares its charge stops near half VDD
+        # on its way up and on its way down and may cross it there more than once.
+        lines += [f"meas tran b{index}_up when v(b{index})={PLATE_UP * vdd:g} rise=1 td={ns(START + period)}",
+                  f'set start = "$&b{index}_up"',
                   f"meas tran b{index}_down when v(b{index})={vdd / 2:g} fall=1 td=$start",
                   f'set down = "$&b{index}_down"',
                   f"meas tran b{index}_top max v(b{index}) from=$start to=$down",
                   f"let fall_level = b{index}_top - {fall:g}", 'set fall_level = "$&fall_level"',
                   # the plate starts to fall where it last leaves its peak, as the pump bench reads it;
                   # a bump as the chain switches, or a sag while it delivers, sets no earlier start
-                  f"let above{index} = time * (v(b{index}) ge fall_level) * (time ge b{index}_rise)"
+                  f"let above{index} = time * (v(b{index}) ge fall_level) * (time ge b{index}_up)"
                   f" * (time le b{index}_down)",
                   f"let b{index}_fall = vecmax(above{index})",
-                  f"let early = b{index}_rise - {period / 4:g}", 'set early = "$&early"',
-                  # a plate on its pump node rises within one time step, so count from before the edge
-                  f"meas tran b{index}_up when v(b{index})={PLATE_UP * vdd:g} rise=1 td=$early",
-                  f"meas tran b{index}_next when v(b{other})={vdd / 2:g} rise=1 td=$down",
-                  f"let high{index}_ns = (b{index}_down - b{index}_rise) * 1e9",
-                  f"let dead{index}_ns = (b{index}_next - b{index}_down) * 1e9",
-                  f"print high{index}_ns dead{index}_ns"]
-        names += [f"high{index}_ns", f"dead{index}_ns"]
+                  f"let early = b{index}_up - {period / 4:g}", 'set early = "$&early"',
+                  f"let high{index}_ns = (b{index}_down - b{index}_up) * 1e9",
+                  f"print high{index}_ns"]
+        names += [f"high{index}_ns"]
+        if shared:
+            found, measured = sharing_lines(index, other, vdd)
+            lines += found
+            names += measured
         if not latch:
-            lines += [f"meas tran p{index}_on when v(p{index})={vdd / 2:g} rise=1 td=$start",
+            # the gate phase may rise before the plate reaches PLATE_UP of VDD, so its turn-on is sought from early
+            lines += [f"meas tran p{index}_on when v(p{index})={vdd / 2:g} rise=1 td=$early",
                       f"meas tran p{index}_off when v(p{index})={vdd / 2:g} fall=1 td=$start",
-                      f"meas tran g{index}_on when v(g{index})={vout / 2:g} fall=1 td=$start",
+                      f"meas tran g{index}_on when v(g{index})={vout / 2:g} fall=1 td=$early",
                       f"meas tran g{index}_start when v(g{index})=$off_level fall=1 td=$early",
                       f"meas tran g{index}_off when v(g{index})=$off_level rise=1 td=$start",
                       f"let lead{index}_ns = (b{index}_fall - g{index}_off) * 1e9",
@@ -1025,10 +1140,18 @@ class Drive:
     gate_charge: float  # C per period of both output gates
     onset: float = math.inf  # s from a bottom plate's rise to PLATE_UP of VDD to its output switch's turn-on
     lead: float = math.inf  # s from the output switch's turn-off to its bottom plate's fall
+    reuse: float = 0.0  # share of VDD that a rising plate reaches on the other's charge
+    sharing: float = math.inf  # s, least time that the plates are joined
+    dead: float = math.inf  # s, least time between the joined plates and a driver that conducts
+    gap: float = 0.0  # V, greatest difference between the plates as the sharing ends
 
     @property
     def usable(self):
         return self.onset > 0 and self.lead >= LEAD and self.conduct > 0
+
+    def shares(self, vdd):
+        """The plates' sharing keeps its drivers apart and brings the plates together."""
+        return self.dead >= DEAD and self.gap <= SHARE_GAP * vdd
 
 
 LOSSES = ("conduction", "bottom plates", "top plates", "pump node devices", "output gates",
@@ -1042,6 +1165,7 @@ class Prediction:
     ripple: float
     efficiency: float  # %
     losses: dict  # W
+    saved: float = 0.0  # W of the plates' and pump nodes' losses that their sharing gives back
 
 
 def node_capacitance(pump, data):
@@ -1087,11 +1211,16 @@ def predict(pump, data, drive, spec, corner_, plates="measured"):
             + on_resistance(data, "pull_up", 2 * pump.driver_w))
     swing, above = ripple(load, spec.period / 2, drive.conduct, path, fly, out)
 
-    losses = {
-        "conduction": (2 * vdd - vout_avg) * load,
+    # each plate rises part of its way on the other's charge, which its driver then need not give
+    kept = 1 - drive.reuse
+    shared = {
         "bottom plates": 2 * plate_loss(bottom, fly, vdd, clock),
         "top plates": 2 * plate_loss(top, fly, vdd, clock),
         "pump node devices": 2 * node * vdd ** 2 * clock,
+    }
+    losses = {
+        "conduction": (2 * vdd - vout_avg) * load,
+        **{key: value * kept for key, value in shared.items()},
         "output gates": 2 * vdd * drive.gate_charge * clock,
         "level shifters": 2 * vdd * (drive.vout_charge - drive.gate_charge) * clock,
         "bottom-plate drivers": drive.driver_energy * pump.driver_w / drive.driver_w * clock,
@@ -1099,7 +1228,7 @@ def predict(pump, data, drive, spec, corner_, plates="measured"):
     }
     delivered = vout_avg * load
     efficiency = 100 * delivered / (delivered + sum(losses.values())) if delivered > 0 else 0.0
-    return Prediction(vout_avg, vout_avg - above, swing, efficiency, losses)
+    return Prediction(vout_avg, vout_avg - above, swing, efficiency, losses, sum(shared.values()) * drive.reuse)
 
 
 def verdicts(prediction, spec):
@@ -1313,16 +1442,23 @@ class Sizer:
                 tag = f"drive_{'latch_' if latch else ''}{key}_{name}"
                 deck, names = drive_deck(devices, corner(self.spec, name), self.spec.vdd, self.vout_guess[name],
                                          fly, output_w, tag, self.spec.period, levels[(name, self.vout_guess[name])],
-                                         latch, charge_width, parts=self.parts if drawn else None)
+                                         latch, charge_width, parts=self.parts if drawn else None,
+                                         plates=self.plates(drawn))
                 jobs.append((tag, deck, names))
                 keys.append((key, name))
         found = {}
         for (key, name), values in zip(keys, run_all_tolerant(jobs, self.workers)):
-            _, _, driver_w, output_w, _ = setups[key]
+            _, _, driver_w, output_w, fly = setups[key]
             data = self.data if drawn else self.bare
             node = node_capacitance(Pump(latch, None, None, charge_width, output_w, driver_w), data[name])
-            found.setdefault(key, {})[name] = drive_from(values, self.spec.vdd, driver_w, latch, node)
+            found.setdefault(key, {})[name] = drive_from(values, self.spec.vdd, driver_w, latch, node,
+                                                         sum(self.plates(drawn)) * fly)
         return found
+
+    def plates(self, drawn=True):
+        """(bottom, top) plate parasitics of the drive-side decks, as shares of C: as measured where
+        the devices are as drawn, none as the schematic has them."""
+        return (self.spec.bottom_share, self.spec.top_share) if drawn else (0.0, 0.0)
 
     def settled_drives(self, setups):
         """As drives, with delay cells added to each setup until both sizing corners keep the nest."""
@@ -1348,8 +1484,9 @@ class Sizer:
         return found, setups
 
     def leads(self, timing, shifter, driver_w, output_w, fly, charge_width=CHARGE[1]):
-        """({condition tag: (least turn-off lead, least onset, least dead time)}, {condition tag: {gate delay: s}}),
-        times in s, over the lead conditions."""
+        """({condition tag: (least turn-off lead, least onset, least dead time, least sharing time, greatest gap
+        between the plates as a share of VDD)}, {condition tag: {gate delay: s}}), times in s, over the lead
+        conditions."""
         devices = drive_side(timing, shifter, driver_w)
         jobs = []
         levels = self.off_levels((condition.corner.name, condition.vout) for condition in self.lead_conditions())
@@ -1357,7 +1494,7 @@ class Sizer:
             tag = f"lead_f{timing.fall}_r{timing.rise}_{condition.tag}"
             deck, names = drive_deck(devices, condition.corner, condition.vdd, condition.vout, fly, output_w, tag,
                                      self.spec.period, levels[(condition.corner.name, condition.vout)],
-                                     charge_width=charge_width, parts=self.parts)
+                                     charge_width=charge_width, parts=self.parts, plates=self.plates())
             jobs.append((tag, deck, names))
         found, delays = {}, {}
         for condition, values in zip(self.lead_conditions(), run_all_tolerant(jobs, self.workers)):
@@ -1366,7 +1503,9 @@ class Sizer:
                                   f"{condition.tag}: the gate phase is too short there")
             found[condition.tag] = (min(values["lead1_ns"], values["lead2_ns"]) * 1e-9,
                                     min(values["onset1_ns"], values["onset2_ns"]) * 1e-9,
-                                    min(values["dead1_ns"], values["dead2_ns"]) * 1e-9)
+                                    min(values["dead1_ns"], values["dead2_ns"]) * 1e-9,
+                                    min(values["sharing1_ns"], values["sharing2_ns"]) * 1e-9,
+                                    max(values["gap1_v"], values["gap2_v"]) / condition.vdd)
             delays[condition.tag] = {name: values[name] * 1e-9 for name in
                                                ("nor_fall_ns", "nor_rise_ns", "cell_rise_ns", "cell_fall_ns")
                                                if name in values}
@@ -1394,10 +1533,11 @@ class Sizer:
             tag = f"drive_supply_{vdd:g}V"
             jobs.append((tag,) + drive_deck(devices, corners[vdd], vdd, held[vdd], fly, pump.output_w, tag,
                                             spec.period, levels[("tt", held[vdd])], charge_width=pump.charge_w,
-                                            parts=self.parts))
+                                            parts=self.parts, plates=self.plates()))
         found = {}
         for vdd, values in zip(supplies, run_all_tolerant(jobs, self.workers)):
-            drive = drive_from(values, vdd, pump.driver_w, node=node_capacitance(pump, data[vdd]))
+            drive = drive_from(values, vdd, pump.driver_w, node=node_capacitance(pump, data[vdd]),
+                               plate=sum(self.plates()) * fly)
             if not drive.usable:
                 raise SizingError(f"the drive side misses its timing at tt and VDD {vdd:g} V")
             found[vdd] = predict(pump, data[vdd], drive, spec, corners[vdd])
@@ -1534,6 +1674,8 @@ class Result:
     gates: dict  # {gate: (least, greatest)} delay in s over the lead conditions
     thresholds: dict  # {delay cell PMOS width: {corner name: threshold in V}}
     runs: dict  # {what was measured: the signoff run it came from}
+    shares: dict  # {sharing switch width: (meets the sharing's conditions, {corner: Prediction})}
+    drive: dict  # {corner: Drive} of the chosen sizes as drawn
 
 
 def size(spec, workers, say=functools.partial(print, flush=True), parasitics_path=GATE_PARASITICS,
@@ -1602,18 +1744,46 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
         f"output capacitor {pump.out.rows} x {pump.out.columns} of {pump.out.side:g} um")
     timing = cells_for[pump.driver_w]
 
+    # the sharing switch: the best worse-corner efficiency among the widths whose sharing keeps
+    # the drivers apart and brings the plates together at both sizing corners; a tie to the narrower
+    setups = {f"s{share:g}": (dataclasses.replace(timing, share_w=share), shifter, pump.driver_w, float(width),
+                              reference) for share in SHARE_WIDTHS}
+    by_share = sizer.drives(setups, charge_width=pump.charge_w)
+    shares = {}
+    for share in SHARE_WIDTHS:
+        drive = by_share[f"s{share:g}"]
+        found = {name: predict(pump, sizer.data[name], drive[name], spec, corner(spec, name)) for name in SIZING_CORNERS}
+        met = all(value.usable and value.shares(spec.vdd) for value in drive.values())
+        shares[share] = (met, drive, found)
+        say(f"sharing switch 2 x {share:g} um: " + ", ".join(
+            f"{name} {found[name].efficiency:.2f} %, sharing {drive[name].sharing * 1e9:.2f} ns, "
+            f"dead {drive[name].dead * 1e9:.2f} ns, plates {drive[name].gap:.3f} V apart"
+            for name in SIZING_CORNERS) + ("" if met else " (misses the sharing's conditions)"))
+    scores = {share: found[worse({name: found[name].efficiency for name in found})].efficiency
+              for share, (met, _, found) in shares.items() if met}
+    if not scores:
+        raise SizingError(f"no sharing switch of {', '.join(f'{share:g}' for share in SHARE_WIDTHS)} um keeps "
+                          f"{DEAD * 1e9:g} ns between it and the drivers and brings the plates within "
+                          f"{SHARE_GAP:.0%} of VDD at both sizing corners")
+    timing = dataclasses.replace(timing, share_w=max(sorted(scores), key=lambda share: scores[share]))
+    say(f"chosen sharing switch: 2 x {timing.share_w:g} um")
+
     # delay cells until every lead condition keeps the lead and the late turn-on
     chosen = pump.fly.capacitance(sizer.data["tt"])
     target = LEAD + LEAD_MARGIN
 
     def judge(timing):
         leads, delays = sizer.leads(timing, shifter, pump.driver_w, pump.output_w, chosen, pump.charge_w)
-        least = min(lead for lead, _, _ in leads.values())
-        onset = min(value for _, value, _ in leads.values())
+        least = min(value[0] for value in leads.values())
+        onset = min(value[1] for value in leads.values())
         say(f"{timing.fall} delay cells before the plates, {timing.rise} after: least turn-off lead "
             f"{least * 1e9:.2f} ns, least turn-on after the plate {onset * 1e9:.2f} ns")
-        if min(dead for _, _, dead in leads.values()) < DEAD:
-            raise SizingError(f"the bottom-plate phases are less than {DEAD * 1e9:g} ns apart at a lead condition")
+        # the drivers kept apart from the sharing switch everywhere; how near the plates come is the
+        # sharing switch's choice at the sizing corners, and is only reported here
+        for tag, (_, _, dead, _, _) in sorted(leads.items()):
+            if dead < DEAD:
+                raise SizingError(f"the sharing switch and a driver conduct less than {DEAD * 1e9:g} ns apart "
+                                  f"at {tag}: {dead * 1e9:.3f} ns")
         return leads, least, onset, delays
 
     for attempt in range(MORE_CELLS + 1):
@@ -1683,7 +1853,8 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
         f"{supplies[vdd].vout_avg:.3f} V at {vdd:g} V" for vdd in sorted(supplies)))
     runs = {"gate_parasitics": parts.runs[0], "switch_parasitics": parts.runs[1], "plate_parasitics": spec.plates_run}
     return Result(spec, pump, latch, timing, shifter, nest, worst_on, worst_off, leads, sweep, predictions, supplies,
-                  gates, thresholds, runs)
+                  gates, thresholds, runs, {share: (met, found) for share, (met, _, found) in shares.items()},
+                  {name: final[name] for name in SIZING_CORNERS})
 
 
 # reports
@@ -1730,7 +1901,17 @@ def write_toml(result):
               f"turnoff_lead_min_ns = {number(LEAD * 1e9)}",
               f"ton_worst_ns = {number(result.worst_on * 1e9, 3)}", f"toff_worst_ns = {number(result.worst_off * 1e9, 3)}",
               f"ton_max_ns = {number((result.nest - LEAD) * 1e9, 3)}", f"toff_max_ns = {number((result.nest - LEAD) * 1e9, 3)}",
-              f"turnoff_lead_ns = {number(min(lead for lead, _, _ in result.leads.values()) * 1e9, 3)}"]
+              f"turnoff_lead_ns = {number(min(value[0] for value in result.leads.values()) * 1e9, 3)}"]
+    lines += ["", "# the bottom plates' sharing before each plate edge, over the lead conditions, and the share of VDD",
+              "# that a rising plate reaches on the other's charge at each sizing corner",
+              "[cp_doubler.sharing]", f"switch_w_um = {number(result.timing.share_w)}",
+              f"sharing_min_ns = {number(min(value[3] for value in result.leads.values()) * 1e9, 3)}",
+              f"dead_min_ns = {number(min(value[2] for value in result.leads.values()) * 1e9, 3)}",
+              f"dead_least_ns = {number(DEAD * 1e9)}",
+              f"plates_apart_max_pct = {number(max(value[4] for value in result.leads.values()) * 100, 3)}",
+              f"plates_apart_limit_pct = {number(SHARE_GAP * 100)}",
+              "reuse_pct = {" + ", ".join(f"{name} = {number(drive.reuse * 100)}"
+                                         for name, drive in result.drive.items()) + "}"]
     chosen = result.timing.delay_p[1]
     lines += ["", "# the delay cell's PMOS, the narrowest that keeps the cell's threshold within the window at every corner",
               "[cp_doubler.delay_cell]", f"pmos_w_um = {number(chosen)}",
@@ -1756,6 +1937,7 @@ def write_toml(result):
                 lines += ["", f"[{block}.{label}.{name}]"]
                 lines += [f"{key} = {number(value)}" for key, value in figures(prediction).items()]
                 lines += [f"met = {{{', '.join(f'{key} = {str(met).lower()}' for key, met in verdicts(prediction, spec).items())}}}"]
+                lines += [f"saved_by_sharing_uw = {number(prediction.saved * 1e6)}"]
                 lines += ["[" + f"{block}.{label}.{name}.losses_uw]"]
                 lines += [f"{key.replace(' ', '_').replace('-', '_')} = {number(value * 1e6)}"
                           for key, value in prediction.losses.items()]
@@ -1788,6 +1970,7 @@ def report_rows(result, block, plates):
             ["ripple (mV)"] + [f"{found[name].ripple * 1e3:.1f}" for name in SIZING_CORNERS],
             ["efficiency (%)"] + [f"{found[name].efficiency:.2f}" for name in SIZING_CORNERS]]
     rows += [[f"{loss} (uW)"] + [f"{found[name].losses[loss] * 1e6:.2f}" for name in SIZING_CORNERS] for loss in LOSSES]
+    rows += [["saved by the plates' sharing (uW)"] + [f"{found[name].saved * 1e6:.2f}" for name in SIZING_CORNERS]]
     rows += [["targets met"] + [", ".join(key for key, met in verdicts(found[name], result.spec).items() if met) or "none"
                                 for name in SIZING_CORNERS]]
     return rows
@@ -1824,15 +2007,24 @@ def reports(result):
             rst += [rst_table(f"{block}, {label}", headers, rows), ""]
     text += ["output switch sweep (driver 20/40 um)", table(SWEEP_HEADERS, sweep_rows(result)), ""]
     rst += [rst_table("Output switch sweep", SWEEP_HEADERS, sweep_rows(result)), ""]
+    share_headers = ["sharing switch, two NMOS in series (um)", "meets the sharing's conditions"] + [
+        f"efficiency {name} (%)" for name in SIZING_CORNERS]
+    share_rows = [[f"2 x {share:g}", "yes" if met else "no"]
+                  + [f"{found[name].efficiency:.2f}" for name in SIZING_CORNERS]
+                  for share, (met, found) in sorted(result.shares.items())]
+    text += ["sharing switch sweep", table(share_headers, share_rows), ""]
+    rst += [rst_table("Sharing switch sweep", share_headers, share_rows), ""]
     corners = list(result.spec.corners)
     threshold_rows = [[f"{width:g}"] + [f"{result.thresholds[width][name]:.3f}" for name in corners]
                       for width in sorted(result.thresholds)]
     threshold_headers = ["delay cell PMOS (um)"] + [f"{name} (V)" for name in corners]
     text += ["delay cell threshold", table(threshold_headers, threshold_rows), ""]
     rst += [rst_table("Delay cell threshold", threshold_headers, threshold_rows), ""]
-    leads = [[tag, f"{lead * 1e9:.2f}", f"{onset * 1e9:.2f}", f"{dead * 1e9:.2f}"]
-             for tag, (lead, onset, dead) in result.leads.items()]
-    lead_headers = ["condition", "turn-off lead (ns)", f"turn-on after plate at {PLATE_UP:.0%} (ns)", "dead time (ns)"]
+    leads = [[tag, f"{lead * 1e9:.2f}", f"{onset * 1e9:.2f}", f"{sharing * 1e9:.2f}", f"{dead * 1e9:.2f}",
+              f"{gap * 100:.1f}"]
+             for tag, (lead, onset, dead, sharing, gap) in result.leads.items()]
+    lead_headers = ["condition", "turn-off lead (ns)", f"turn-on after plate at {PLATE_UP:.0%} (ns)", "sharing (ns)",
+                    "dead time (ns)", "plates apart (% of VDD)"]
     text += ["drive timing of the chosen sizes", table(lead_headers, leads), ""]
     rst += [rst_table("Drive timing of the chosen sizes", lead_headers, leads), ""]
     return "\n".join(text), "\n".join(rst)

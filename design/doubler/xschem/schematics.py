@@ -44,7 +44,7 @@ def read_sizing(path=SIZING):
 
 def key(name):
     """Size key of a device: its name without the phase index of a part drawn twice."""
-    for pattern, replace in ((r"^(DRV|LS|DL|SE|SD|SB|PI|PN|PB)[12]", r"\1"), (r"^M([NPW])[12]", r"M\1"),
+    for pattern, replace in ((r"^(DRV|DRU|DRD|LS|DL|SE|SD|SB|PI|PN|PB|RH|RI|RJ)[12]", r"\1"), (r"^M([NPW])[12]", r"M\1"),
                              (r"^C[12]$", "CF")):
         if re.match(pattern, name):
             return re.sub(pattern, replace, name)
@@ -138,7 +138,8 @@ def counts(table):
     return {
         "delay": len([name for name in names if re.match(r"DL1_\d+_N$", name)]),
         "sense": len([name for name in names if re.match(r"SD1_\d+_N$", name)]),
-        "stages": len([name for name in names if re.match(r"DRV1_\d+_N$", name)]),
+        "up": len([name for name in names if re.match(r"DRU1_\d+_N$", name)]),
+        "down": len([name for name in names if re.match(r"DRD1_\d+_N$", name)]),
         "fly": units["CF"], "out": units["CO"],
     }
 
@@ -326,16 +327,17 @@ def pin_position(ports, pin):
 
 
 def inverter(sheet, name, node_in, node_out, supply="VDD", ground="VSS"):
-    sheet.mos(f"{name}_N", "lv_nmos", f"{name}_N", node_out, node_in, ground, ground)
-    sheet.mos(f"{name}_P", "lv_pmos", f"{name}_P", node_out, node_in, supply, supply)
+    size = key(name)
+    sheet.mos(f"{name}_N", "lv_nmos", f"{size}_N", node_out, node_in, ground, ground)
+    sheet.mos(f"{name}_P", "lv_pmos", f"{size}_P", node_out, node_in, supply, supply)
 
 
 def nor2(sheet, name, a, b, node_out):
-    inner = f"{name.lower()}_x"
-    sheet.mos(f"{name}_NA", "lv_nmos", f"{name}_NA", node_out, a, "VSS", "VSS")
-    sheet.mos(f"{name}_NB", "lv_nmos", f"{name}_NB", node_out, b, "VSS", "VSS")
-    sheet.mos(f"{name}_PA", "lv_pmos", f"{name}_PA", inner, a, "VDD", "VDD")
-    sheet.mos(f"{name}_PB", "lv_pmos", f"{name}_PB", node_out, b, inner, "VDD")
+    inner, size = f"{name.lower()}_x", key(name)
+    sheet.mos(f"{name}_NA", "lv_nmos", f"{size}_NA", node_out, a, "VSS", "VSS")
+    sheet.mos(f"{name}_NB", "lv_nmos", f"{size}_NB", node_out, b, "VSS", "VSS")
+    sheet.mos(f"{name}_PA", "lv_pmos", f"{size}_PA", inner, a, "VDD", "VDD")
+    sheet.mos(f"{name}_PB", "lv_pmos", f"{size}_PB", node_out, b, inner, "VDD")
 
 
 def phases():
@@ -383,16 +385,45 @@ def clock_driver(parts):
     return sheet
 
 
-def bottom_driver(count):
-    sheet = Sheet("Bottom-plate driver: delay line and inverter chain on VDD")
-    for net, direction in (("IN", "in"), ("B", "out"), ("VDD", "inout"), ("VSS", "inout")):
+def plate_share(count):
+    sheet = Sheet("Plate sharing: delay lines, the sharing phase and the switch that joins the bottom plates")
+    for net, direction in (("D1", "in"), ("D2", "in"), ("BD1", "in"), ("BD2", "in"), ("U1", "out"), ("U2", "out"),
+                           ("B1", "inout"), ("B2", "inout"), ("VDD", "inout"), ("VSS", "inout")):
         sheet.port(net, direction)
-    line = ["IN"] + [f"d_{cell}" for cell in range(1, count["delay"] + 1)]
-    for cell in range(1, count["delay"] + 1):
-        inverter(sheet, f"DL_{cell:02d}", line[cell - 1], line[cell])
-    nodes = [line[-1]] + [f"b_{stage}" for stage in range(1, count["stages"])] + ["B"]
-    for stage in range(1, count["stages"] + 1):
-        inverter(sheet, f"DRV_{stage}", nodes[stage - 1], nodes[stage])
+    taps = count["delay"]
+    for index in (1, 2):
+        line = [f"D{index}"] + [f"d{index}_{cell}" for cell in range(1, taps + 1)]
+        for cell in range(1, taps + 1):
+            inverter(sheet, f"DL{index}_{cell:02d}", line[cell - 1], line[cell])
+        # the delayed phase r from a small inverter (two where the line keeps the phase's sense), and
+        # from a wider one the enable U, low while the phase is high, to both drivers
+        if taps % 2:
+            inverter(sheet, f"RJ{index}", line[-1], f"r{index}")
+        else:
+            inverter(sheet, f"RH{index}", line[-1], f"y{index}")
+            inverter(sheet, f"RJ{index}", f"y{index}", f"r{index}")
+        inverter(sheet, f"RI{index}", f"r{index}", f"U{index}")
+    # the sharing switch, two NMOS in series: one while neither phase is high, one while neither pull-down conducts
+    nor2(sheet, "RG", "r1", "r2", "rg")
+    nor2(sheet, "RK", "BD1", "BD2", "rk")
+    sheet.mos("MSA", "lv_nmos", "MSA", "B1", "rg", "sx", "VSS")
+    sheet.mos("MSB", "lv_nmos", "MSB", "B2", "rk", "sx", "VSS")
+    return sheet
+
+
+def bottom_driver(count):
+    sheet = Sheet("Bottom-plate driver: pull-up and pull-down driven apart, so the plate can be let go")
+    for net, direction in (("UP", "in"), ("DN", "in"), ("B", "out"), ("BD", "out"), ("VDD", "inout"),
+                           ("VSS", "inout")):
+        sheet.port(net, direction)
+    nodes = ["UP"] + [f"bu_{stage}" for stage in range(1, count["up"])] + ["bu"]
+    for stage in range(1, count["up"] + 1):
+        inverter(sheet, f"DRU_{stage}", nodes[stage - 1], nodes[stage])
+    nodes = ["DN"] + [f"bd_{stage}" for stage in range(1, count["down"])] + ["BD"]
+    for stage in range(1, count["down"] + 1):
+        inverter(sheet, f"DRD_{stage}", nodes[stage - 1], nodes[stage])
+    sheet.mos("DRV_PU", "lv_pmos", "DRV_PU", "B", "bu", "VDD", "VDD")
+    sheet.mos("DRV_PD", "lv_nmos", "DRV_PD", "B", "BD", "VSS", "VSS")
     return sheet
 
 
@@ -453,9 +484,11 @@ def top(latch, parts):
     else:
         nets = {net: net for net in ("CLK", "B1", "B2", "D1", "D2", "P1", "PB1", "P2", "PB2")}
         sheet.part("xclock", "clock_driver", parts["clock_driver"], {**nets, **supplies})
-    for index in (1, 2):
+    sheet.part("xshare", "plate_share", parts["plate_share"],
+               {**{net: net for net in ("D1", "D2", "BD1", "BD2", "U1", "U2", "B1", "B2")}, **supplies})
+    for index, other in ((1, 2), (2, 1)):
         sheet.part(f"xdriver{index}", "bottom_driver", parts["bottom_driver"],
-                   {"IN": f"D{index}", "B": f"B{index}", **supplies})
+                   {"UP": f"U{index}", "DN": f"U{other}", "B": f"B{index}", "BD": f"BD{index}", **supplies})
         if not latch:
             sheet.part(f"xshifter{index}", "level_shifter", parts["level_shifter"],
                        {"P": f"P{index}", "PB": f"PB{index}", "G": f"G{index}", "VOUT": "VOUT", "VSS": "VSS",
@@ -488,6 +521,7 @@ def sheets(table):
     count = counts(table)
     parts = {
         "phases": phases(), "gate_phase": gate_phase(count), "bottom_driver": bottom_driver(count),
+        "plate_share": plate_share(count),
         "level_shifter": level_shifter(), "well_bias": well_bias(),
         "pump_core": pump_core(count, False), "latch_pump_core": pump_core(count, True),
     }

@@ -46,6 +46,7 @@ The limits files in `signoff/` are copies of the locked specification. `make loc
 | `make netlists` | netlists both doublers with xschem and holds each netlist to `sizing.toml` |
 | `make compare` | runs the pump bench on the schematic and on the extraction stand-in at tt and ss_hot, and holds to them the sizing's figures as the schematic has the block and with the measured plates |
 | `make standin` | runs the pump bench on the extraction stand-in (split fingers, wiring budgets, plate parasitics, each part's drawn capacitance) at every corner; `PLATES=limits` puts the plates at the rows' limits |
+| `make reverse` | runs the pump bench at ss_hot and ff_cold and prints the greatest current that each charge switch passes back into VDD while the bottom plates share; `STANDIN=1` runs it on the extraction stand-in |
 | `make parasitics` | writes `design/doubler/gate_parasitics.toml`, the gate test cells' drawn capacitance that the sizing reads, from the extraction of the last `signoff run signoff/primitives.toml` |
 | `make switch-parasitics` | writes `design/doubler/switch_parasitics.toml`, the switch test cells' drawn capacitance per finger and width, from the same extraction |
 | `make plates` | writes `design/doubler/plate_parasitics.toml`, the capacitor array's worst-corner plate parasitics from the last primitives run, which the sizing takes times 1.5 |
