@@ -9,6 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "design" / "doubler"))
+import nest  # noqa: E402
 import standin  # noqa: E402
 
 from rampcell import output  # noqa: E402
@@ -61,27 +63,7 @@ def deck(bench_text):
 
 def read_waves(path):
     """(times, {column: values}) of the wrdata file: time and value pairs of MN1, MN2, rg and rk."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReverseError(f"waveform file {path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise ReverseError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != 2 * len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise ReverseError(f"{path}:{number}: {len(values)} numbers, not the {2 * len(COLUMNS)} of "
-                               f"{len(COLUMNS)} time and value pairs")
-        rows.append(values)
-    if len(rows) < 3:
-        raise ReverseError(f"{path}: {len(rows)} rows, too few to judge")
-    times = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ReverseError(f"{path}: times do not rise")
-    return times, {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(COLUMNS)}
+    return nest.read_pairs(path, COLUMNS, ReverseError)
 
 
 def sharing_windows(times, columns, vdd, start, end):

@@ -87,29 +87,36 @@ def verdict(phases):
     return min(onsets) > 0 and min(leads) > 0, min(onsets), min(leads)
 
 
-def read_table(path):
-    """Columns of an ngspice wrdata file: time and value pairs of time, B1, G1, B2, G2, VOUT."""
+def read_pairs(path, names, error=None):
+    """(times, {name: values}) of an ngspice wrdata file of one time and value pair for each name;
+    error is the exception class to raise, NestError where left out."""
+    error = error or NestError
     path = Path(path)
     if not path.is_file():
-        raise NestError(f"waveform file {path} is missing")
+        raise error(f"waveform file {path} is missing")
     rows = []
+    width = 2 * len(names)
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
         try:
             values = [float(word) for word in line.split()]
         except ValueError:
-            raise NestError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != 10 or not all(math.isfinite(value) for value in values):
-            raise NestError(f"{path}:{number}: {len(values)} numbers, not the 10 of five time and value pairs")
+            raise error(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != width or not all(math.isfinite(value) for value in values):
+            raise error(f"{path}:{number}: {len(values)} numbers, not the {width} of {len(names)} time and value pairs")
         rows.append(values)
     if len(rows) < 3:
-        raise NestError(f"{path}: {len(rows)} rows, too few to judge")
+        raise error(f"{path}: {len(rows)} rows, too few to judge")
     times = [row[0] for row in rows]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise NestError(f"{path}: times do not rise")
-    return times, {name: [row[index] for row in rows] for name, index in
-                   (("B1", 1), ("G1", 3), ("B2", 5), ("G2", 7), ("VOUT", 9))}
+        raise error(f"{path}: times do not rise")
+    return times, {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(names)}
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file: time and value pairs of B1, G1, B2, G2 and VOUT."""
+    return read_pairs(path, ("B1", "G1", "B2", "G2", "VOUT"))
 
 
 def main(argv=None):
