@@ -277,7 +277,7 @@ Until the layout exists, the pump bench is also run on a stand-in for its extrac
 
 It runs the deck at the five corners of the specification, one ngspice thread each and as many at once as ``JOBS``, prints VOUT, ripple, efficiency and the turn-off lead, and writes them to ``build/standin/measured/figures.toml``. ``--leave-out`` drops one kind of capacitor or the split, for a study of what each costs. The capacitors never enter a schematic, a layout or a signoff run. The stand-in refuses a budget net that the block lacks and a net between the parts that has no budget, each by name.
 
-.. list-table:: Stand-in of the pump bench at 100 uA (``make standin`` on the revision that added this section)
+.. list-table:: Stand-in of the pump bench at 100 uA (``make standin`` on the revision that added attempt 3 of the efficiency study, the plates' sharing)
    :header-rows: 1
 
    * - Corner
@@ -287,37 +287,37 @@ It runs the deck at the five corners of the specification, one ngspice thread ea
      - Efficiency (%)
      - Turn-off lead (ns)
    * - tt
-     - 2.163
+     - 2.165
      - 2.199
-     - 54.3
-     - 69.98
-     - 2.84
+     - 51.5
+     - 70.82
+     - 3.47
    * - ss_hot
-     - 2.077
-     - 2.118
-     - 68.7
-     - 67.93
-     - 4.11
+     - 2.080
+     - 2.120
+     - 65.7
+     - 68.83
+     - 4.87
    * - ss_cold
-     - 2.122
-     - 2.163
-     - 61.6
-     - 70.01
-     - 2.75
+     - 2.127
+     - 2.166
+     - 58.6
+     - 70.48
+     - 3.45
    * - ff_hot
      - 2.176
-     - 2.208
-     - 49.1
-     - 68.14
-     - 3.25
+     - 2.207
+     - 46.5
+     - 69.19
+     - 3.79
    * - ff_cold
      - 2.206
-     - 2.239
-     - 48.4
-     - 70.69
-     - 2.13
+     - 2.237
+     - 45.9
+     - 71.52
+     - 2.63
 
-The efficiency row is missed at every corner, by 4.07 points at ss_hot (see Efficiency study). A stand-in run at tt costs about 25 CPU-seconds.
+The efficiency row is missed at every corner, by 3.17 points at ss_hot (see Efficiency study). The five corners of that run took 149 CPU-seconds, about 30 for each.
 
 ``make compare`` holds the sizing's prediction with the measured plates to the stand-in at tt and ss_hot (droop within 10%, ripple within 25%, efficiency within 1.5 points), beside its comparison of the prediction as the schematic has the block with the schematic.
 

@@ -7,7 +7,7 @@ Run it with::
 
     make sizing
 
-It runs about 380 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). Every device in them is split into one device per finger and carries its own drawn capacitance, as the extraction will have it. With eight side by side, the fresh run of ``tests/test_sizing.py`` on the revision that wrote the present files took about 3 min 10 s from its first run to its last. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
+It runs about 380 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). Every device in them is split into one device per finger and carries its own drawn capacitance, as the extraction will have it. With eight side by side, the fresh run of ``tests/test_sizing.py`` on the revision that added attempt 2 of the efficiency study took about 3 min 10 s from its first run to its last; the sharing switch's sweep of attempt 3 adds eight runs. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
 
 Operating point and targets
 ---------------------------
