@@ -1,7 +1,6 @@
 """Reverse current of the charge switches while the bottom plates share"""
 
 import argparse
-import concurrent.futures
 import math
 import re
 import sys
@@ -155,14 +154,7 @@ def main(argv=None):
         standin.run(table[name], text, folder)
         return judge(folder, table[name]["vdd"])
 
-    results, errors = {}, []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        futures = {name: pool.submit(one, name) for name in chosen}
-        for name, future in futures.items():
-            try:
-                results[name] = future.result()
-            except (ReverseError, standin.StandinError, OSError) as error:
-                errors.append(f"{name}: {error}")
+    results, errors = standin.run_corners(chosen, one, options.jobs, (ReverseError, standin.StandinError, OSError))
     if errors:
         print(f"reverse_current: {errors[0]}", file=sys.stderr)
         return 1

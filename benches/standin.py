@@ -437,6 +437,20 @@ def run(corner, deck_text, folder):
     return found
 
 
+def run_corners(names, one, jobs, failures=(StandinError, OSError)):
+    """({name: one(name)}, [messages]) of the corners run side by side, jobs at once; a run that raises
+    one of failures leaves its message and no result."""
+    results, errors = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(one, name) for name in names}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except failures as error:
+                errors.append(f"{name}: {error}")
+    return results, errors
+
+
 # command line
 
 def read_toml(path):
@@ -533,14 +547,7 @@ def main(argv=None):
         print(f"  {name}: efficiency {values['efficiency_pct']:.2f} %", flush=True)
         return values
 
-    results, errors = {}, []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        futures = {name: pool.submit(one, name) for name in chosen}
-        for name, future in futures.items():
-            try:
-                results[name] = future.result()
-            except (StandinError, OSError) as error:
-                errors.append(str(error))
+    results, errors = run_corners(chosen, one, options.jobs)
     if errors:
         print(f"standin: {errors[0]}" + (f" ({len(errors) - 1} more failed)" if len(errors) > 1 else ""),
               file=sys.stderr)

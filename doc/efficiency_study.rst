@@ -377,7 +377,7 @@ The sharing gains 0.47 to 1.05 points on the stand-in with the measured plates a
 
 The sharing gives back 12.5 uW of the plates' and pump nodes' loss at ss_hot in the sizing's count, as attempt 2 estimated, but the drive side that lets the plates go costs 7.4 uW more than the single chain of attempt 2: both chains of each driver, the enable wires U1 and U2 to both drivers and BD1 and BD2 back (their wiring budgets are 30 and 20 fF), and the sharing switch's gates. The net is 4.1 uW, about 1 point.
 
-The charge switches conduct back into VDD while the plates share by at most 252 uA, and return at most 23 fC in one sharing. ``benches/reverse_current.py`` runs the pump bench with a 0 V source in series with each charge switch's VDD side and reads, over window B, the greatest current from the pump node into VDD while both gates of the sharing switch are above half VDD, and the charge that it returns in the worst sharing:
+The charge switches conduct back into VDD while the plates share by at most 87 uA, and return at most 17.6 fC in one sharing. ``benches/reverse_current.py`` runs the pump bench with a 0 V source in series with each charge switch's VDD side and reads, over window B, the greatest current from the pump node into VDD while both gates of the sharing switch are above half VDD, and the charge that it returns in the worst sharing:
 
 .. list-table:: Reverse current of the charge switches during the sharing (``make reverse`` and ``make reverse STANDIN=1`` on the revision that added this attempt; 12 sharings in window B)
    :header-rows: 1
@@ -391,12 +391,12 @@ The charge switches conduct back into VDD while the plates share by at most 252 
      - 57.4
      - 11.9
      - 61.1
-     - 13.7
+     - 11.8
    * - schematic, ff_cold
      - 78.4
      - 12.9
-     - 252.2
-     - 23.4
+     - 87.0
+     - 10.7
    * - stand-in, ss_hot
      - 37.4
      - 16.4
@@ -404,11 +404,11 @@ The charge switches conduct back into VDD while the plates share by at most 252 
      - 16.0
    * - stand-in, ff_cold
      - 58.1
-     - 17.3
+     - 17.2
      - 62.6
-     - 17.7
+     - 17.6
 
-Each charge switch passes about 2.6 pC a period at 100 uA, so the charge that flows back in a sharing is under 1% of it. In the last four sharings of the schematic's run at ff_cold the peak comes within 0.1 ns of the switch closing in seven of eight cases.
+Each charge switch passes about 2.6 pC a period at 100 uA, so the charge that flows back in a sharing is under 1% of it. In the schematic's run at ff_cold the peak of 18 of the 24 switch-and-sharing pairs comes within 0.1 ns of the switch closing; on the stand-in, 6 of 24.
 
 Attempt 4: the clock driver's dead-time cells
 ---------------------------------------------
