@@ -96,7 +96,7 @@ build/netlists/%.spice: build/xschem/%_sizes.tcl $(SCHEMATICS)
 	$(PY) $(XSCHEM_DIR)/schematics.py check $* $@
 
 # the stress bench's probe lines, for every device of the block's schematic
-build/benches/stress_probes.control: build/netlists/cp_doubler.spice benches/stress_probes.py
+build/benches/stress_probes.control: build/netlists/cp_doubler.spice benches/stress_probes.py signoff/doubler.limits.toml
 	$(PY) benches/stress_probes.py $< $@
 
 build/xschem/bench.tcl: design/doubler/sizing.toml $(XSCHEM_DIR)/schematics.py $(STAMP)

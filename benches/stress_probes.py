@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from itertools import combinations
 from pathlib import Path
 
@@ -18,6 +19,7 @@ MODELS = {
 FIGURES = ("hv_max_v", "lv_max_v", "well_forward_v")
 TERMINALS = "dgsb"
 GROUND = ("0", "gnd")
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "doubler.limits.toml"
 
 # ngspice splits a name at any other character inside an expression (v(a-b) reads a, then b)
 NET = re.compile(r"^[A-Za-z0-9_#.]+$")
@@ -28,7 +30,31 @@ UNREAD = 1000
 
 
 class ProbeError(RuntimeError):
-    """A netlist whose devices cannot be probed."""
+    """A netlist whose devices cannot be probed, or a limits file without the stress rows."""
+
+
+def limits(path=LIMITS, bench="stress"):
+    """{figure: the least max over the specification's rows on it}, for every stress figure."""
+    path = Path(path)
+    if not path.is_file():
+        raise ProbeError(f"limits file {path} is missing")
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise ProbeError(f"{path}: {error}") from None
+    found = {}
+    for row in rows:
+        figure = row.get("figure", "")
+        if isinstance(figure, str) and figure.startswith(f"{bench}.") and "max" in row:
+            value = row["max"]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise ProbeError(f"{path}: row {row.get('name', '?')} has a max of {value!r}, not a positive number")
+            name = figure.split(".", 1)[1]
+            found[name] = min(found.get(name, value), float(value))
+    missing = [figure for figure in FIGURES if figure not in found]
+    if missing:
+        raise ProbeError(f"{path}: no row holds {', '.join(f'{bench}.{figure}' for figure in missing)} to a max")
+    return found
 
 
 def statements(text):
@@ -155,11 +181,15 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def control(kept, found, title):
-    """The .control block of the stress figures, with every device and its nodes listed above it."""
+def control(kept, found, title, bounds):
+    """The .control block of the stress figures, with every device and its nodes listed above it.
+
+    bounds is {figure: limit in V}; every pair over its figure's limit is echoed with its value and time."""
     lines = [f"* {title}",
              f"* A probe whose node is missing from the run reads {UNREAD} V and names its device.",
-             "* Each node pair is probed once, under the first device on it. The devices and their nodes:"]
+             "* Each node pair is probed once, under the first device on it. Every pair over its row's limit",
+             "* is echoed with its device, terminals, value and time, so a second one is never hidden.",
+             "* The devices and their nodes:"]
     for path, model, nodes in kept:
         lines.append(f"* {path} {model} " + " ".join(f"{terminal}={node}" for terminal, node in zip(TERMINALS, nodes)))
     lines.append(".control")
@@ -179,6 +209,13 @@ def control(kept, found, title):
                       f"if stress_probe > {figure}",
                       f"  let {figure} = stress_probe",
                       f'  setcs {where} = "{path} {terminals}"',
+                      "end",
+                      f"if stress_probe > {bounds[figure]:g}",
+                      # the last time point at the pair's greatest value; -1 where the node is missing
+                      "  let stress_at = -1",
+                      f"  let stress_at = vecmax(time * (({difference}) ge stress_probe)) * 1e9",
+                      f'  echo "stress over limit: {figure} {path} {terminals} $&stress_probe V at $&stress_at ns, '
+                      f'limit {bounds[figure]:g} V"',
                       "end"]
         lines.append(f'echo "{figure}: ${where}"')
     lines += ["", f"print {' '.join(FIGURES)}", ".endc", ""]
@@ -195,10 +232,17 @@ def main(argv=None):
     parser.add_argument("--instance", default="xdut", help="the block's instance in the testbench")
     parser.add_argument("--ports", default="vdd,0,clk,vout",
                         help="testbench nets on the block's ports, in port order, comma separated")
+    parser.add_argument("--limits", type=Path, default=LIMITS,
+                        help="specification table whose stress rows set the limits that every pair is held to")
     options = parser.parse_args(argv)
     ports = [net.strip() for net in options.ports.split(",")]
 
-    # read the block
+    # read the limits and the block
+    try:
+        bounds = limits(options.limits)
+    except ProbeError as error:
+        print(f"stress_probes: {error}", file=sys.stderr)
+        return 1
     if not options.netlist.is_file():
         print(f"stress_probes: {options.netlist} is missing", file=sys.stderr)
         return 1
@@ -211,7 +255,7 @@ def main(argv=None):
     # write the block whole, or keep what was there
     found = pairs(kept)
     title = f"Stress figures of {options.top} as {options.instance}, from {options.netlist.name}"
-    output.write_text(options.out, control(kept, found, title))
+    output.write_text(options.out, control(kept, found, title, bounds))
 
     # report the counts
     counts = {figure: len(found[figure]) for figure in FIGURES}

@@ -3,7 +3,7 @@ Cross-coupled doubler
 
 ``cp_doubler`` pumps the 1.2 V core supply to about 2.1 V at 100 uA. It follows the cross-coupled scheme of the LTPS cross-coupled DC-DC converter paper, section 3, in which the output PMOS gates swing from 0 to VOUT rather than from VDD to 2 VDD. Its rival ``cp_latch_doubler`` is the latch-type doubler of the same paper, section 2, with the same capacitors, charge switches and bottom-plate drivers.
 
-Two flying capacitors C1 and C2 carry the pump nodes N1 and N2 on their top plates. Their bottom plates B1 and B2 are driven between VSS and VDD in opposite phase, so each pump node moves between VDD and 2 VDD. The cross-coupled sg13_hv NMOS charge switches MN1 and MN2 recharge each node from VDD while the other node is high. The sg13_hv PMOS output switches MP1 and MP2 pass each node to VOUT while it is high, and the output capacitor CO holds VOUT. Each output gate (G1, G2) is driven from 0 to VOUT by a level shifter supplied from VOUT. The well of each output switch is held at the higher of its pump node and VOUT by two cross-connected sg13_hv PMOS well switches.
+Two flying capacitors C1 and C2 carry the pump nodes N1 and N2 on their top plates. Their bottom plates B1 and B2 are driven between VSS and VDD in opposite phase, so each pump node moves between VDD and 2 VDD. The cross-coupled sg13_hv NMOS charge switches MN1 and MN2 recharge each node from VDD while the other node is high. The sg13_hv PMOS output switches MP1 and MP2 pass each node to VOUT while it is high, and the output capacitor CO holds VOUT. Each output gate (G1, G2) is driven from 0 to VOUT by a level shifter supplied from VOUT. The well of each output switch is held at the higher of its pump node and VOUT by two cross-connected sg13_hv PMOS well switches, and a small capacitor to VDD lifts it with the supply.
 
 Ports
 -----
@@ -52,7 +52,7 @@ Parts
      - a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, an sg13_hv inverter on VOUT that drives the output gate, whose pull-up ``LS_BP`` sits in the output switch's well W, and an sg13_hv NMOS (``LS_NS``) from the output gate to VSS driven by the gate phase
    * - well bias
      - ``well_bias``, one for each output switch
-     - the two cross-connected well switches
+     - the two cross-connected well switches, the one from the pump node (``MWA``) the wider, and a capacitor from the well to VDD
    * - pump core
      - ``pump_core`` (``latch_pump_core`` in the rival)
      - C1, C2 and CO as arrays of cap_cmim units, MN1, MN2, MP1 and MP2
@@ -229,7 +229,7 @@ The stress bench reads every terminal of every device. ``benches/stress_probes.p
 Stress
 ------
 
-The stress bench found four couplings past the rails on the schematic, and three were mended in the drive side. The table gives the figures after the mends, with the sizes and the plates' sharing of attempt 3 of the efficiency study, from ``signoff run signoff/doubler.toml`` on the revision that added that attempt.
+The stress bench holds every terminal pair of every device to its row. The table gives the worst pair over the corners at each supply, from ``signoff run signoff/doubler.toml`` on the revision that mended the dead-time cells and the wells.
 
 .. list-table:: Stress rows on the schematic, worst over the corners
    :header-rows: 1
@@ -241,27 +241,83 @@ The stress bench found four couplings past the rails on the schematic, and three
      - Where
    * - ``stress_hv``
      - 3.3 V
-     - 2.97 V
-     - 3.22 V
-     - ``LS_BP`` gate to its well W at no load, at ss -40 C
+     - 2.90 V
+     - 3.15 V
+     - ``LS_P`` drain hb against VOUT at ss -40 C and 1.32 V, where the buffer's pull-up ``LS_BP`` read 3.22 V before the mends
    * - ``stress_lv``
      - 1.65 V
-     - 1.56 V
-     - 1.72 V
-     - the output of a long-channel dead-time cell (``DT1B``, ``DT2B``) against the next stage
+     - 1.44 V
+     - 1.59 V
+     - a bottom plate 0.27 V over VDD at 4.6 ns of the start from 0 V, at ff 125 C and 1.32 V (``SE_N`` gate to source); the restart of ``RK`` at the end of the supply's ramp reads 1.58 V at ss -40 C
    * - ``well_forward``
      - 0.3 V
-     - 0.47 V
-     - 0.50 V
-     - a pump node ahead of its well (``MWA``) at the first plate edges of the start from 0 V
+     - 0.43 V
+     - 0.45 V
+     - a pump node ahead of its well (``MWA``) at the second and third plate edges of the start from 0 V
 
-The mends were these:
+.. list-table:: ``well_forward_v`` on the schematic (V), the well switch ``MWA`` at every corner
+   :header-rows: 1
+
+   * - VDD
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - 1.2 V
+     - 0.383
+     - 0.379
+     - 0.314
+     - 0.411
+     - 0.431
+   * - 1.32 V
+     - 0.410
+     - 0.399
+     - 0.371
+     - 0.454
+     - 0.452
+
+A row prints only its worst pair, so the bench also echoes every pair over its row's limit with its device, terminals, value and the time of its peak, as a line ``stress over limit: FIGURE DEVICE PAIR VALUE V at TIME ns, limit LIMIT V``. ``benches/stress_probes.py`` reads the limits from the stress rows of the specification's table, and a missing or garbled table stops it. On the revision above the only pairs echoed are the junctions of ``MWA`` in both wells, at every corner. Before the mends the echo named, at VDD 1.32 V and ss -40 C, the dead-time cells (``DT1B_P`` and ``DT2B_P`` drain over VDD by up to 0.36 V, and 1.70 V across ``DT1C``), the second cells of both delay lines (``DL1_02_P`` drain 0.32 V over VDD) and ``MWA`` (0.50 V during the supply's ramp), and at tt and VDD 1.2 V the level shifter's ``LS_P`` (hb 0.32 V over VOUT at the first clock edge).
+
+The mends, from the earliest, were these:
 
 - A weak long-channel cell drove a NOR input. The NOR's series PMOS couples its inner node into that input whenever the other input switches, and the sense inverter's output swung to -0.52 V (1.84 V across ``SE_P`` at VDD 1.32 V). A pair of gate-sized inverters now sits after the sense inverter and after the dead-time cells.
-- The first delay cell of each line took the fast edge of the plate phase, and its output rose 0.36 V over VDD. That cell and the first dead-time cell now have 0.5 um channels.
-- A rising pump node kicks its output gate up through the output switch's gate-drain capacitance, by 0.31 V over VOUT in steady state and 0.9 V at a start, which forward-biased the drain of the buffer's pull-up ``LS_BP`` in a well at VOUT. ``LS_BP`` now sits in the output switch's well W, the higher of the pump node and VOUT. This took its gate-to-well voltage to 3.28 V at VDD 1.32 V, 20 mV under the limit. With the sizes of attempt 2 (a 20 um output switch and a 10/20 um bottom-plate driver) it read 3.25 V, 54 mV under, and with the plates' sharing of attempt 3 it reads 3.22 V at ss -40 C, 83 mV under, still less than the 100 mV that the review asks for before the layout, so the extraction must be watched there.
+- A rising pump node kicks its output gate up through the output switch's gate-drain capacitance, by 0.31 V over VOUT in steady state and 0.9 V at a start, which forward-biased the drain of the buffer's pull-up ``LS_BP`` in a well at VOUT. ``LS_BP`` sits in the output switch's well W, the higher of the pump node and VOUT.
+- The long-channel dead-time cells ``DT1B`` and ``DT2B`` kicked their own outputs from -0.39 to +1.68 V at VDD 1.32 V. The kick is the charge of the cell's own channels, which leaves them into an output that carries only the next inverter's gate, whenever the cell's input switches. Each cell now has a short pull-up and a PMOS capacitor from its output to VDD (``DT1E``, ``DT2E``), which the sizing picks (see Doubler sizing), and its output stays within 0.1 V of the rails. The phases' gap in which the plates share is kept at 0.7 ns or more.
+- The first cell of each delay line has 1 um channels in place of 0.5 um, so its edge no longer kicks the second cell's output 0.32 V over VDD.
+- Each well has a 4.5 x 4.5 um cap_cmim capacitor to VDD (``CW``, about 31 fF), and the switch from the pump node ``MWA`` is 8 um in four fingers in place of 2 um. The capacitor lifts the well with the supply's ramp and holds it between the first edges, and it keeps the well from following the pump node's overshoot, which set the hv stress of ``LS_BP``, so that pair is no longer the worst and the row's worst fell from 3.22 to 3.15 V.
 
-Two rows stay unmet. At VDD 1.32 V even a gate-sized stage kicks the output of a long-channel cell by about 0.38 V, and the 1.65 V limit leaves only 0.33 V above a 1.32 V rail. The cells need load capacitance or another form. At the first plate edges of a start from 0 V a pump node rises by VDD before the well switches lift the well, and the well lags by up to 0.47 V at VDD 1.2 V and 0.50 V at 1.32 V, both at ss -40 C. In steady state it lags by at most 0.25 V. Well switches of 6 um cut the start-up figure to 0.39 V, but raised the hv stress to 3.38 V, so they stay at 2 um.
+``well_forward`` stays unmet. Three attempts were recorded on the stress bench at every corner at VDD 1.2 and 1.32 V, on scratch copies of the schematic netlist of the revision before the mends with the capacitor written as an ideal element. Where the table gives two figures they are the worst ``well_forward_v`` and ``hv_max_v``.
+
+.. list-table:: Attempts on the well bias
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst ``well_forward_v``, ``hv_max_v``
+     - What it showed
+   * - before
+     - well switches of 2 um
+     - 0.503 V (ss -40 C, 1.32 V, 4.2 ns), 3.218 V
+     - the pump node follows its plate during the supply's ramp and at the first edges, and the well follows at about half of it until a well switch conducts
+   * - 1
+     - ``MWA`` of 6 and of 12 um
+     - 0.502 V, 3.237 V; 0.503 V, 3.264 V
+     - the later edges of the start fall under 0.4 V, but during the ramp no switch conducts below its threshold, and the well follows the pump node's peaks, so the hv stress rises (the earlier note gave 0.39 and 3.38 V for both switches at 6 um)
+   * - 2
+     - a capacitor from the well to VDD, 20 to 120 fF, with ``MWA`` of 2 to 24 um
+     - 0.60 V, 3.160 V with 40 fF and 2 um; 0.435 V, 3.161 V with 30 fF and 8 um; 0.381 V, 3.203 V with 30 fF and 24 um
+     - the ramp and the first edges are mended, but the capacitor loads the well against the plate's rise after the sharing, which lifts the still floating pump node by half VDD in about 0.1 ns; kept at 31 fF and 8 um
+   * - 3
+     - ``MWA``'s gate on the other pump node, with 30 fF
+     - 0.380 V with 2 um, 0.392 V with 6 um, 0.55 V without the capacitor
+     - with its gate on VOUT, ``MWA`` also pulls the well down to the pump node while VOUT is low; a gate on the other pump node stops that, but the fast edge stays
+   * - beside them
+     - a third switch from VDD to the well, its gate on VOUT
+     - 0.47 V at 2 ns
+     - its own source junction at VDD is the one forward-biased during the ramp
+
+The mends together cost 0.27 points of efficiency at tt and 0.31 at ss 125 C on the schematic, and 0.42 and 0.51 points on the extraction stand-in (see Stress mends in the efficiency study). A well that outruns 0.3 V only at the start needs its pump nodes' first edges slowed or the wells precharged from a supply that is above the pump node at every instant, and the block has neither.
 
 Note that the kit's process specification gives 3.3 V and 1.65 V as limits of VGS (sections HV-NMOS, HV-PMOS, NMOS and PMOS, the first two at 27 C and the least rated length), and the rows hold them between any two terminals. ``tests/test_kit_limits.py`` reads both from the kit's copy of that document and fails when either differs from the locked rows.
 
@@ -277,7 +333,7 @@ Until the layout exists, the pump bench is also run on a stand-in for its extrac
 
 It runs the deck at the five corners of the specification, one ngspice thread each and as many at once as ``JOBS``, prints VOUT, ripple, efficiency and the turn-off lead, and writes them to ``build/standin/measured/figures.toml``. ``--leave-out`` drops one kind of capacitor or the split, for a study of what each costs. The capacitors never enter a schematic, a layout or a signoff run. The stand-in refuses a budget net that the block lacks and a net between the parts that has no budget, each by name.
 
-.. list-table:: Stand-in of the pump bench at 100 uA (``make standin`` on the revision that added attempt 3 of the efficiency study, the plates' sharing)
+.. list-table:: Stand-in of the pump bench at 100 uA (``make standin`` on the revision that mended the stress rows)
    :header-rows: 1
 
    * - Corner
@@ -287,37 +343,37 @@ It runs the deck at the five corners of the specification, one ngspice thread ea
      - Efficiency (%)
      - Turn-off lead (ns)
    * - tt
-     - 2.165
-     - 2.199
-     - 51.5
-     - 70.82
-     - 3.47
+     - 2.163
+     - 2.196
+     - 50.3
+     - 70.40
+     - 4.27
    * - ss_hot
-     - 2.080
-     - 2.120
-     - 65.7
-     - 68.83
-     - 4.87
+     - 2.071
+     - 2.109
+     - 65.8
+     - 68.32
+     - 6.00
    * - ss_cold
-     - 2.127
-     - 2.166
-     - 58.6
-     - 70.48
-     - 3.45
+     - 2.125
+     - 2.163
+     - 57.1
+     - 70.13
+     - 4.16
    * - ff_hot
-     - 2.176
-     - 2.207
-     - 46.5
-     - 69.19
-     - 3.79
-   * - ff_cold
-     - 2.206
-     - 2.237
+     - 2.173
+     - 2.202
      - 45.9
-     - 71.52
-     - 2.63
+     - 68.89
+     - 4.73
+   * - ff_cold
+     - not read
+     -
+     -
+     -
+     -
 
-The efficiency row is missed at every corner, by 3.17 points at ss_hot (see Efficiency study). The five corners of that run took 149 CPU-seconds, about 30 for each.
+The efficiency row is missed at every corner read, by 3.68 points at ss_hot (see Efficiency study). At ff -40 C the run of this revision stopped at its initial time point with "timestep too small" at the clock's input inverter ``clkb``, the node of the start-up stop that the crossings are to mend. In scratch copies of that deck the run went through with either the dead-time cells' capacitors or the wells' capacitors taken out (70.78 and 70.98%), which points at the search for the operating point rather than at the block. On the revision before the stress mends the stand-in read 70.82, 68.83, 70.48, 69.19 and 71.52% in the order of the table, with leads of 3.47, 4.87, 3.45, 3.79 and 2.63 ns.
 
 ``make compare`` holds the sizing's prediction with the measured plates to the stand-in at tt and ss_hot (droop within 10%, ripple within 25%, efficiency within 1.5 points), beside its comparison of the prediction as the schematic has the block with the schematic.
 
@@ -372,7 +428,7 @@ The planned doubler run on the extraction is then 45 pump runs (5 corners, 30 mi
 Figures
 -------
 
-The table gives the figures on the schematic from ``signoff run signoff/doubler.toml`` on the revision that added attempt 3 of the efficiency study (charge reuse of the bottom plates), beside the sizing's prediction as the schematic has the block, without plate parasitics or the parts' drawn capacitance.
+The table gives the figures on the schematic from ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, beside the sizing's prediction as the schematic has the block, without plate parasitics or the parts' drawn capacitance.
 
 .. include:: doubler_figures.rst
 

@@ -50,6 +50,15 @@ def errors(log):
     return [line for line in log.splitlines() if re.match(r"\s*(error|warning)", line, re.IGNORECASE)]
 
 
+OVER = re.compile(r"^stress over limit: (\w+) (\S+) (\S+) (\S+) V at (\S+) ns, limit (\S+) V$", re.MULTILINE)
+
+
+def echoed(log):
+    """[(figure, device, terminals, value, ns, limit)] of the echoes of pairs over their limits."""
+    return [(figure, device, terminals, float(value), float(ns), float(limit))
+            for figure, device, terminals, value, ns, limit in OVER.findall(log)]
+
+
 # one order and the other
 ORDERS = [pytest.param(False, id="stressed_first"), pytest.param(True, id="stressed_last")]
 
@@ -200,3 +209,74 @@ def test_block_netlist_has_every_device_probed(tmp_path):
     assert not errors(log), errors(log)
     assert all(0 < figures[figure] < stress_probes.UNREAD for figure in ("hv_max_v", "lv_max_v"))
     assert all(where[figure].split()[0] in dict(listed) for figure in ("hv_max_v", "lv_max_v"))
+
+
+# every pair over its row's limit is echoed, not only the worst
+
+def lv_pair(name, peak, at):
+    """An lv NMOS whose drain peaks at `peak` V over its grounded source at `at` ns, gate at 0.8 V."""
+    return ([f"XM{name} d{name} g{name} VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1"],
+            [f"Vd{name} d{name} VSS pwl(0 0 {at - 0.5}n 0 {at}n {peak} {at + 0.5}n 0)", f"Vg{name} g{name} VSS 0.8"])
+
+
+@pytest.mark.parametrize("reverse", ORDERS)
+def test_two_pairs_over_the_limit_are_both_echoed(tmp_path, reverse):
+    first, second = lv_pair("A", 1.80, 1.0), lv_pair("B", 1.70, 3.0)
+    devices, sources = (second, first) if reverse else (first, second)
+    figures, where, written, log = probe(tmp_path, block(devices[0] + sources[0], devices[1] + sources[1]))
+    assert not errors(log), errors(log)
+    found = sorted(echoed(log), key=lambda entry: entry[1])
+    assert [entry[:3] for entry in found] == [("lv_max_v", "xdut.XMA", "d-s"), ("lv_max_v", "xdut.XMB", "d-s")]
+    assert [entry[3] for entry in found] == pytest.approx([1.80, 1.70], abs=1e-3)
+    assert [entry[4] for entry in found] == pytest.approx([1.0, 3.0], abs=0.02)
+    assert all(entry[5] == 1.65 for entry in found)
+    assert figures["lv_max_v"] == pytest.approx(1.80, abs=1e-3) and where["lv_max_v"] == "xdut.XMA d-s"
+
+
+def test_pair_under_the_limit_is_not_echoed(tmp_path):
+    devices, sources = lv_pair("A", 1.60, 1.0)
+    figures, _, _, log = probe(tmp_path, block(devices, sources))
+    assert figures["lv_max_v"] == pytest.approx(1.60, abs=1e-3)
+    assert echoed(log) == []
+
+
+@pytest.mark.parametrize("model, high, low, level, figure, limit", [
+    ("sg13_hv_nmos", 3.31, 3.29, 0.0, "hv_max_v", 3.3),
+    ("sg13_lv_nmos", 1.66, 1.64, 0.0, "lv_max_v", 1.65),
+    ("sg13_hv_pmos", 3.31, 3.29, 3.0, "well_forward_v", 0.3),
+])
+def test_pair_just_past_its_limit_is_echoed_and_one_just_under_is_not(tmp_path, model, high, low, level, figure,
+                                                                       limit):
+    # for the well, a drain over a well held at 3 V: 0.31 V forward against 0.29 V
+    well = "wp" if level else "VSS"
+    devices = [f"XMP dp VSS VSS {well} {model} w=1u l=1u ng=1 m=1",
+               f"XMQ dq VSS VSS {well} {model} w=1u l=1u ng=1 m=1"]
+    sources = [f"Vdp dp VSS pwl(0 0 1n {high} 2n 0)", f"Vdq dq VSS pwl(0 0 2n {low} 3n 0)"]
+    if level:
+        sources.append(f"Vwp wp VSS {level}")
+    _, _, _, log = probe(tmp_path, block(devices, sources))
+    found = [entry for entry in echoed(log) if entry[0] == figure]
+    assert [entry[1] for entry in found] == ["xdut.XMP"]
+    assert found[0][3] == pytest.approx(high - level, abs=1e-3) and found[0][5] == limit
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("[[spec]\nname = 'x'\n", "limits.toml"),
+    ("[[spec]]\nname = 'stress_hv'\nfigure = 'stress.hv_max_v'\nmax = 3.3\n", "stress.lv_max_v, stress.well_forward_v"),
+    ("[[spec]]\nname = 'stress_hv'\nfigure = 'stress.hv_max_v'\nmax = 'high'\n", "max of 'high'"),
+])
+def test_bad_limits_file_fails_and_writes_nothing(tmp_path, capsys, text, message):
+    (tmp_path / "block.spice").write_text(GOOD)
+    (tmp_path / "stress.control").write_text("earlier\n")
+    limits = tmp_path / "limits.toml"
+    if text is not None:
+        limits.write_text(text)
+    assert stress_probes.main([str(tmp_path / "block.spice"), str(tmp_path / "stress.control"),
+                               "--limits", str(limits)]) == 1
+    assert message in capsys.readouterr().err
+    assert (tmp_path / "stress.control").read_text() == "earlier\n"
+
+
+def test_limits_come_from_the_specification():
+    assert stress_probes.limits() == {"hv_max_v": 3.3, "lv_max_v": 1.65, "well_forward_v": 0.3}

@@ -81,11 +81,24 @@ DELAY_P = ("lv_pmos", 0.3, 2.0, 1)  # the narrowest of DELAY_P_WIDTHS
 DELAY_P_WIDTHS = tuple(round(0.3 + 0.05 * step, 2) for step in range(7))
 THRESHOLD_MARGIN = 0.02  # V kept inside the delay cell's threshold row, for the mismatch of its one pair
 DEAD_N = ("lv_nmos", 0.15, 1.5, 1)
-DEAD_P = ("lv_pmos", 0.3, 1.5, 1)
+# The dead-time cell's pull-up is short, since its edge sets no time. A long channel's charge kicked
+# the cell's output 0.35 V past either rail whenever its input switched.
+DEAD_P = ("lv_pmos", 0.3, 0.13, 1)
+# A PMOS capacitor from the dead-time cell's output to VDD takes up the charge of the cell's own
+# channels, so its output stays within KICK of the rails. The narrowest that does so, and that keeps
+# the phases GAP apart for the plates' sharing, is taken.
+DEAD_LOAD_L = 1.0  # um
+DEAD_LOAD_WIDTHS = (0.3, 0.5, 0.75, 1.0, 1.5, 2.0)  # um
+KICK = 0.1  # V, greatest excursion of the dead-time cell's output past either rail, at every corner at the top supply
+GAP = 0.7e-9  # s, least gap between the phases at every corner at the top supply
 SENSE_N = ("lv_nmos", 0.15, 2.0, 1)  # weak pull-down, so the plate is seen high late in its rise
 SENSE_P = ("lv_pmos", 2.0, 0.13, 1)
 STEP_N = ("lv_nmos", 0.15, 0.5, 1)
 STEP_P = ("lv_pmos", 0.3, 0.5, 1)
+# First cell of each delay line. With 0.5 um channels its edge kicked the next cell's output 0.32 V
+# over VDD at ss -40 C and VDD 1.32 V, forward-biasing that cell's PMOS drain; 1 um halves the edge.
+LINE_STEP_N = ("lv_nmos", 0.15, 1.0, 1)
+LINE_STEP_P = ("lv_pmos", 0.3, 1.0, 1)
 SHIFTER_CORES = ((1.0, 0.3), (2.0, 0.5), (4.0, 1.0))  # input NMOS, load PMOS, um
 BUFFER_SHARES = (20, 10, 5)  # output switch width over the buffer PMOS width
 SHIFTER_NMOS_L, SHIFTER_PMOS_L = 0.6, 0.5
@@ -93,7 +106,13 @@ SHIFTER_NMOS_L, SHIFTER_PMOS_L = 0.6, 0.5
 # shifters' threshold, at a start from 0 V, the output gate would float and follow its pump
 # node, and the output switch would conduct in both phases.
 START_PULL_DOWN_W = 0.3
-WELL_W = 2.0  # um, each well switch, the same in both doublers; it carries only its well's charge
+# Well bias, the same in both doublers. At a start from 0 V a pump node's edge outruns its well, so
+# the switch from the pump node is wide, and a capacitor from the well to VDD lifts the well with the
+# supply's ramp and holds it up between the first edges. The capacitor also keeps the well from
+# following the pump node's overshoot, which set the hv stress of the buffer's pull-up.
+WELL_PUMP_W = 8.0  # um, MWA, from the pump node
+WELL_OUT_W = 2.0  # um, MWB, from VOUT; it carries only its well's charge
+WELL_CAP_SIDE = 4.5  # um, one cap_cmim unit, about 31 fF
 
 # the delay cell whose delays the primitives' inverter rows hold; its load is the next cell of its line
 GATE_CELL = "DL1_02"
@@ -587,6 +606,7 @@ class Timing:
     rise: int = 0
     delay_p: tuple = DELAY_P  # the delay cell's PMOS
     share_w: float = 4.0  # um, each of the two NMOS in series that join the bottom plates
+    dead_load_w: float = 0.0  # um, the PMOS capacitor on each dead-time cell's output; none at 0
 
     def later_fall(self):
         return dataclasses.replace(self, fall=self.fall + 1)
@@ -594,6 +614,28 @@ class Timing:
     def later_rise(self):
         # in pairs, so the detector's sense is kept
         return dataclasses.replace(self, rise=self.rise + 2)
+
+
+def phase_devices(clock, dead_load_w, dead_p=DEAD_P):
+    """Devices of the input inverter and the non-overlapping phases f1 and f2, as (name, kind, w, l, fingers,
+    d, g, s, b)."""
+    found = inverter("CK", "clk", "clkb", clock)
+    found += nor2("NO1", "clk", "f2d", "f1", clock)
+    found += nor2("NO2", "clkb", "f1d", "f2", clock)
+
+    # two delay cells in each feedback set the dead time between the bottom-plate phases
+    for index in (1, 2):
+        found += inverter(f"DT{index}A", f"f{index}", f"f{index}x", clock, STEP_N, STEP_P)
+        found += inverter(f"DT{index}B", f"f{index}x", f"f{index}y", clock, DEAD_N, dead_p)
+        if dead_load_w:
+            found.append((f"DT{index}E",) + sized("lv_pmos", dead_load_w, DEAD_LOAD_L) + (clock, f"f{index}y", clock,
+                                                                                            clock))
+
+        # A weak long-channel cell never drives a NOR input. The NOR's series PMOS couples its
+        # inner node into that input, which the weak cell lets swing 0.5 V past the rails.
+        found += inverter(f"DT{index}C", f"f{index}y", f"f{index}z", clock)
+        found += inverter(f"DT{index}D", f"f{index}z", f"f{index}d", clock)
+    return found
 
 
 def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
@@ -605,20 +647,7 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
     def add(part, entries):
         found.extend(entry + (part,) for entry in entries)
 
-    # input inverter and non-overlapping phases f1 and f2
-    add("clock driver", inverter("CK", "clk", "clkb", clock))
-    add("clock driver", nor2("NO1", "clk", "f2d", "f1", clock))
-    add("clock driver", nor2("NO2", "clkb", "f1d", "f2", clock))
-
-    # two delay cells in each feedback set the dead time between the bottom-plate phases
-    for index in (1, 2):
-        add("clock driver", inverter(f"DT{index}A", f"f{index}", f"f{index}x", clock, STEP_N, STEP_P))
-        add("clock driver", inverter(f"DT{index}B", f"f{index}x", f"f{index}y", clock, DEAD_N, DEAD_P))
-
-        # A weak long-channel cell never drives a NOR input. The NOR's series PMOS couples its
-        # inner node into that input, which the weak cell lets swing 0.5 V past the rails.
-        add("clock driver", inverter(f"DT{index}C", f"f{index}y", f"f{index}z", clock))
-        add("clock driver", inverter(f"DT{index}D", f"f{index}z", f"f{index}d", clock))
+    add("clock driver", phase_devices(clock, timing.dead_load_w))
 
     taps = timing.fall
     for index in (1, 2):
@@ -627,7 +656,7 @@ def drive_side(timing, shifter, driver_w, latch=False, supplies=("vck", "vdr")):
         line = [f"f{index}"] + [f"d{index}_{cell}" for cell in range(1, taps + 1)]
         # the first cell takes the phase's fast edge, which would lift a long channel's output past VDD
         for cell in range(1, taps + 1):
-            n, p = (STEP_N, STEP_P) if cell == 1 else (DELAY_N, timing.delay_p)
+            n, p = (LINE_STEP_N, LINE_STEP_P) if cell == 1 else (DELAY_N, timing.delay_p)
             add("plate sharing", inverter(f"DL{index}_{cell:02d}", line[cell - 1], line[cell], drive, n, p))
         # The delayed phase r, high while the phase is, from a small inverter after the line (two where
         # the line keeps the phase's sense), which alone takes a long-channel cell's slow edge; its
@@ -917,8 +946,8 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
         lines += [f"Vfly{index} b{index} bf{index} 0", f"Cfly{index} bf{index} {node} {fly:.6g}"]
         core += [(f"MN{index}", "hv_nmos", charge_width, 0.6, CHARGE_FINGERS, node, f"n{other}", "vch", "0"),
                  (f"MP{index}", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, node, gate, "vpo", well),
-                 (f"MW{index}A", "hv_pmos", WELL_W, 0.5, 1, well, "vpo", node, well),
-                 (f"MW{index}B", "hv_pmos", WELL_W, 0.5, 1, well, node, "vpo", well)]
+                 (f"MW{index}A",) + sized("hv_pmos", WELL_PUMP_W, 0.5) + (well, "vpo", node, well),
+                 (f"MW{index}B",) + sized("hv_pmos", WELL_OUT_W, 0.5) + (well, node, "vpo", well)]
         if not latch:
             lines.append(f"Vgate{index} g{index} gm{index} 0")
     lines += device_lines(list(devices) + core, parts)
@@ -1028,6 +1057,45 @@ def delay_deck(corner_, vdd, tag, period, cells=6, p=DELAY_P, parts=None):
     return "\n".join(lines)
 
 
+DEAD_NAMES = ["kick1_v", "kick2_v", "gap1_ns", "gap2_ns"]
+
+
+def dead_deck(corner_, vdd, tag, period, load_w, dead_p=DEAD_P):
+    """The phases with their dead-time cells, each phase loaded as in the block, as the schematic has the
+    devices: how far each dead-time cell's output goes past either rail, and the phases' gap, where one
+    phase has fallen and the other not yet risen."""
+    lines = [f"* dead-time cells {tag}", header(corner_, vdd).rstrip(), "Vck vck 0 {vdd}",
+             f"Vclk clk 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})"]
+    devices = phase_devices("vck", load_w, dead_p)
+    for index in (1, 2):
+        # each phase drives its wire, the first cell of its delay line and its gate phase's inverter
+        devices += inverter(f"LD{index}", f"f{index}", f"l{index}", "vck", LINE_STEP_N, LINE_STEP_P)
+        devices += inverter(f"LG{index}", f"f{index}", f"m{index}", "vck")
+        lines.append(f"CwD{index} f{index} 0 {WIRING['D']:.6g}")
+    lines += device_lines(devices)
+    window = f"from={ns(START + period)} to={ns(START + 3 * period)}"
+    half = f"{vdd / 2:g}"
+    lines += [".control", "set num_threads=1", f"tran 10p {ns(START + 3 * period)}"]
+    for index in (1, 2):
+        lines += [f"meas tran top{index} max v(f{index}y) {window}", f"meas tran bottom{index} min v(f{index}y) {window}",
+                  f"let over{index} = top{index} - {vdd:g}", f"let under{index} = 0 - bottom{index}",
+                  f"let kick{index}_v = (over{index} + under{index} + abs(over{index} - under{index})) / 2"]
+    lines += [f"meas tran down1 when v(f1)={half} fall=2", f"meas tran up2 when v(f2)={half} rise=2",
+              f"meas tran down2 when v(f2)={half} fall=2", f"meas tran up1 when v(f1)={half} rise=2",
+              "let gap1_ns = (up2 - down1) * 1e9", "let gap2_ns = (up1 - down2) * 1e9",
+              "print " + " ".join(DEAD_NAMES), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def narrowest_load(found, kick=KICK, gap=GAP):
+    """The narrowest load whose cells keep their outputs within kick of the rails and the phases at least
+    gap apart at every corner, from {load width: {corner name: (kick, gap)}}; None where none does."""
+    for width in sorted(found):
+        if found[width] and all(each <= kick and apart >= gap for each, apart in found[width].values()):
+            return width
+    return None
+
+
 def cell_threshold_deck(corner_, p, tag):
     """The delay cell's input where its output crosses VDD/2, in a DC sweep of that input itself."""
     lines = [f"* delay cell threshold {tag}", header(corner_).rstrip(), "Vdd vdd 0 {vdd}", "Vin a 0 0"]
@@ -1125,8 +1193,14 @@ class Pump:
     driver_w: float  # final pull-down; its pull-up is twice as wide
 
     @property
-    def well_w(self):
-        return WELL_W
+    def well_pump(self):
+        """MWA: (w, fingers)"""
+        return sized("hv_pmos", WELL_PUMP_W, 0.5)[1:4:2]
+
+    @property
+    def well_out(self):
+        """MWB: (w, fingers)"""
+        return sized("hv_pmos", WELL_OUT_W, 0.5)[1:4:2]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -1172,7 +1246,7 @@ def node_capacitance(pump, data):
     """Device and wiring capacitance on one pump node, F."""
     node = data.node
     found = (node["charge_drain"] + node["charge_gate"]) * pump.charge_w
-    found += node["output_drain"] * (pump.output_w + pump.well_w) + node["output_gate"] * pump.well_w
+    found += node["output_drain"] * (pump.output_w + pump.well_pump[0]) + node["output_gate"] * pump.well_out[0]
     if pump.latch:
         found += node["output_gate"] * pump.output_w
     return found + WIRING["N"]
@@ -1422,6 +1496,29 @@ class Sizer:
         raise SizingError(f"no delay cell PMOS up to {DELAY_P_WIDTHS[-1]:g} um keeps its threshold within "
                           f"{low + THRESHOLD_MARGIN:g} to {high - THRESHOLD_MARGIN:g} V at every corner")
 
+    def dead_load(self):
+        """(load width, {width: {corner name: (kick, gap)}}): the narrowest PMOS capacitor on the dead-time
+        cells' outputs that keeps them within KICK of the rails and the phases GAP apart at every corner
+        at the top supply, tried from the narrowest, with the gap in s."""
+        vdd = self.spec.vdd_high
+        tried = {}
+        for width in DEAD_LOAD_WIDTHS:
+            names = list(self.spec.corners)
+            jobs = [(f"dead_w{width:g}_{name}", dead_deck(corner(self.spec, name), vdd, f"w{width:g}_{name}",
+                                                             self.spec.period, width), DEAD_NAMES) for name in names]
+            tried[width] = {name: (max(values["kick1_v"], values["kick2_v"]),
+                                   min(values["gap1_ns"], values["gap2_ns"]) * 1e-9)
+                            for name, values in zip(names, self.run(jobs))}
+            if narrowest_load({width: tried[width]}) == width:
+                return width, tried
+        widest = tried[DEAD_LOAD_WIDTHS[-1]]
+        worst = max(widest, key=lambda name: widest[name][0])
+        shortest = min(widest, key=lambda name: widest[name][1])
+        raise SizingError(f"no dead-time load up to {DEAD_LOAD_WIDTHS[-1]:g} um keeps the cell's output within "
+                          f"{KICK:g} V of the rails and the phases {GAP * 1e9:g} ns apart at every corner at VDD "
+                          f"{vdd:g} V: with the widest, {widest[worst][0]:.3f} V at {worst} and "
+                          f"{widest[shortest][1] * 1e9:.3f} ns at {shortest}")
+
     def delay_cells(self, p=DELAY_P):
         pairs = sorted({(condition.corner.name, condition.vdd) for condition in self.lead_conditions()})
         jobs = [(f"delay_{name}_{vdd:g}V", delay_deck(corner(self.spec, name), vdd, name, self.spec.period, p=p,
@@ -1637,9 +1734,12 @@ def block_devices(pump, timing, shifter):
                 ("MP1", "hv_pmos", pump.output_w, 0.5, OUTPUT_FINGERS), ("MP2", "hv_pmos", pump.output_w, 0.5, OUTPUT_FINGERS)]
     for name, kind, w, l, fingers in switches:
         entries.append({"name": name, "part": "pump core", "kind": kind, "w_um": w, "l_um": l, "fingers": fingers})
-    for name in ("MW1A", "MW1B", "MW2A", "MW2B"):
-        entries.append({"name": name, "part": "well bias", "kind": "hv_pmos", "w_um": pump.well_w, "l_um": 0.5,
-                        "fingers": 1})
+    for index in (1, 2):
+        for name, (w, fingers) in ((f"MW{index}A", pump.well_pump), (f"MW{index}B", pump.well_out)):
+            entries.append({"name": name, "part": "well bias", "kind": "hv_pmos", "w_um": w, "l_um": 0.5,
+                            "fingers": fingers})
+        entries.append({"name": f"CW{index}", "part": "well bias", "kind": "cap_cmim", "rows": 1, "columns": 1,
+                        "unit_w_um": WELL_CAP_SIDE, "unit_l_um": WELL_CAP_SIDE})
     for name, kind, w, l, fingers, *_nodes, part in drive_side(timing, shifter, pump.driver_w, pump.latch):
         entries.append({"name": name, "part": part, "kind": kind, "w_um": w, "l_um": l, "fingers": fingers})
     return entries
@@ -1676,6 +1776,7 @@ class Result:
     runs: dict  # {what was measured: the signoff run it came from}
     shares: dict  # {sharing switch width: (meets the sharing's conditions, {corner: Prediction})}
     drive: dict  # {corner: Drive} of the chosen sizes as drawn
+    dead: dict  # {dead-time load width: {corner name: (kick in V, gap in s)}} of the widths tried
 
 
 def size(spec, workers, say=functools.partial(print, flush=True), parasitics_path=GATE_PARASITICS,
@@ -1694,6 +1795,10 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
 
     # the delay cell's PMOS for its threshold, then a level shifter and nest for every output switch width
     delay_p, thresholds = sizer.delay_pmos()
+    dead_w, dead = sizer.dead_load()
+    kicks, gaps = zip(*dead[dead_w].values())
+    say(f"dead-time cell load {dead_w:g}/{DEAD_LOAD_L:g} um: output within {max(kicks):.3f} V of the rails at VDD "
+        f"{spec.vdd_high:g} V, phases' gap {min(gaps) * 1e9:.2f} to {max(gaps) * 1e9:.2f} ns over the corners")
     shifters_ = sizer.size_shifters(OUTPUT_WIDTHS)
     cell_delay = sizer.delay_cells(delay_p)
     shortest = min(cell_delay.values())
@@ -1705,7 +1810,8 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
         nests[width] = math.ceil((max(worst_on, worst_off) + LEAD) * 1e10 - 1e-6) / 1e10
         # cells for the nest at each supply and corner of the shifter's runs
         cells = max(math.ceil((delay + LEAD) / cell_delay[key] - 1e-9) for key, delay in each.items())
-        setups[f"w{width}"] = (Timing(cells, delay_p=delay_p), shifter, PULL_DOWN[1], float(width), reference)
+        setups[f"w{width}"] = (Timing(cells, delay_p=delay_p, dead_load_w=dead_w), shifter, PULL_DOWN[1],
+                               float(width), reference)
     drives, setups = sizer.settled_drives(setups)
 
     # the sweep
@@ -1802,6 +1908,27 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
         if least < target or onset < 0:
             break
         timing, leads, delays = fewer, found, fewer_delays
+
+    # The schematic's gates carry none of their drawn capacitance, so its delay line is the faster.
+    # Cells go back in until the schematic's drive side keeps its timing too, because signoff holds
+    # the schematic to the lead rows until the layout exists.
+    def schematic(timing):
+        setup = {"final_schematic": (timing, shifter, pump.driver_w, pump.output_w, chosen)}
+        return (sizer.drives(setup, charge_width=pump.charge_w, drawn=False)["final_schematic"],
+                sizer.drives(setup, charge_width=pump.charge_w, latch=True, drawn=False)["final_schematic"])
+
+    for attempt in range(MORE_CELLS + 1):
+        bare, latch_bare = schematic(timing)
+        missed = [block for block, drive in (("cp_doubler", bare), ("cp_latch_doubler", latch_bare))
+                  if not all(value.usable for value in drive.values())]
+        if not missed:
+            break
+        if attempt == MORE_CELLS:
+            raise SizingError(f"{missed[0]}: the schematic's drive side misses its timing at a sizing corner "
+                              f"with {timing.fall} delay cells")
+        say(f"{timing.fall} delay cells leave the schematic's drive side short of its timing at a sizing corner")
+        timing = timing.later_fall()
+        leads, least, onset, delays = judge(timing)
     gates = gate_windows(delays)
 
     # final figures with the chosen driver, and the latch-type rival
@@ -1813,15 +1940,6 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
     for block, drive in (("cp_doubler", final), ("cp_latch_doubler", latch_drive)):
         if not all(value.usable for value in drive.values()):
             raise SizingError(f"{block}: the drive side of the chosen sizes misses its timing at a sizing corner")
-
-    # the same drive side as the schematic has it, without the gates' drawn capacitance, for the
-    # prediction that a schematic simulation is held to
-    schematic_setup = {"final_schematic": (timing, shifter, pump.driver_w, pump.output_w, chosen)}
-    bare = sizer.drives(schematic_setup, charge_width=pump.charge_w, drawn=False)["final_schematic"]
-    latch_bare = sizer.drives(schematic_setup, charge_width=pump.charge_w, latch=True, drawn=False)["final_schematic"]
-    for block, drive in (("cp_doubler", bare), ("cp_latch_doubler", latch_bare)):
-        if not all(value.usable for value in drive.values()):
-            raise SizingError(f"{block}: the schematic's drive side misses its timing at a sizing corner")
 
     # the output capacitor again, because the final delay line moves the conduction time
     for out in out_arrays(pump.fly):
@@ -1854,7 +1972,7 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
     runs = {"gate_parasitics": parts.runs[0], "switch_parasitics": parts.runs[1], "plate_parasitics": spec.plates_run}
     return Result(spec, pump, latch, timing, shifter, nest, worst_on, worst_off, leads, sweep, predictions, supplies,
                   gates, thresholds, runs, {share: (met, found) for share, (met, _, found) in shares.items()},
-                  {name: final[name] for name in SIZING_CORNERS})
+                  {name: final[name] for name in SIZING_CORNERS}, dead)
 
 
 # reports
@@ -1893,7 +2011,8 @@ def write_toml(result):
     for block, pump in (("cp_doubler", result.pump), ("cp_latch_doubler", result.latch)):
         lines += ["", f"[{block}.sizes]", f"output_switch_w_um = {number(pump.output_w)}",
                   f"charge_switch_w_um = {number(pump.charge_w)}", f"driver_pull_down_w_um = {number(pump.driver_w)}",
-                  f"well_switch_w_um = {number(pump.well_w)}",
+                  f"well_switch_w_um = {{pump = {number(pump.well_pump[0])}, out = {number(pump.well_out[0])}}}",
+                  f"well_capacitor_um2 = {number(WELL_CAP_SIDE ** 2)}",
                   f"flying_capacitor_um2 = {number(pump.fly.area)}", f"output_capacitor_um2 = {number(pump.out.area)}"]
     lines += ["", "[cp_doubler.timing]",
               f"nest_ns = {number(result.nest * 1e9, 3)}", f"delay_cells = {result.timing.fall}",
@@ -1920,6 +2039,14 @@ def write_toml(result):
               "threshold_v = {" + ", ".join(f"{name} = {number(value)}"
                                              for name, value in result.thresholds[chosen].items()) + "}",
               ]
+    load = result.timing.dead_load_w
+    lines += ["", "# the PMOS capacitor on each dead-time cell's output, the narrowest that keeps the output within",
+              "# the kick of the rails at every corner at the top supply, and the phases' least gap",
+              "[cp_doubler.dead_cell]", f"load_w_um = {number(load)}", f"load_l_um = {number(DEAD_LOAD_L)}",
+              f"kick_limit_v = {number(KICK)}", f"gap_least_ns = {number(GAP * 1e9)}",
+              "kick_v = {" + ", ".join(f"{name} = {number(kick)}" for name, (kick, _) in result.dead[load].items()) + "}",
+              "gap_ns = {" + ", ".join(f"{name} = {number(gap * 1e9)}" for name, (_, gap) in result.dead[load].items())
+              + "}"]
     lines += ["", "# wire capacitance of each net between the parts, fF, from the floorplan sketch", "[cp_doubler.wiring_ff]"]
     lines += [f"{net} = {number(WIRING[kind] * 1e15)}" for net, kind in wiring_nets()]
     lines += ["", f"# least and greatest delay of both edges over the lead conditions, the inverter {GATE_CELL} "
@@ -2020,6 +2147,11 @@ def reports(result):
     threshold_headers = ["delay cell PMOS (um)"] + [f"{name} (V)" for name in corners]
     text += ["delay cell threshold", table(threshold_headers, threshold_rows), ""]
     rst += [rst_table("Delay cell threshold", threshold_headers, threshold_rows), ""]
+    dead_rows = [[f"{width:g}"] + [f"{result.dead[width][name][0]:.3f}" for name in corners]
+                 + [f"{min(gap for _, gap in result.dead[width].values()) * 1e9:.2f}"] for width in sorted(result.dead)]
+    dead_headers = ["dead-time load (um)"] + [f"kick {name} (V)" for name in corners] + ["least gap (ns)"]
+    text += [f"dead-time cell at VDD {result.spec.vdd_high:g} V", table(dead_headers, dead_rows), ""]
+    rst += [rst_table(f"Dead-time cell at VDD {result.spec.vdd_high:g} V", dead_headers, dead_rows), ""]
     leads = [[tag, f"{lead * 1e9:.2f}", f"{onset * 1e9:.2f}", f"{sharing * 1e9:.2f}", f"{dead * 1e9:.2f}",
               f"{gap * 100:.1f}"]
              for tag, (lead, onset, dead, sharing, gap) in result.leads.items()]

@@ -45,7 +45,7 @@ def read_sizing(path=SIZING):
 def key(name):
     """Size key of a device: its name without the phase index of a part drawn twice."""
     for pattern, replace in ((r"^(DRV|DRU|DRD|LS|DL|SE|SD|SB|PI|PN|PB|RH|RI|RJ)[12]", r"\1"), (r"^M([NPW])[12]", r"M\1"),
-                             (r"^C[12]$", "CF")):
+                             (r"^C[12]$", "CF"), (r"^CW[12]$", "CW")):
         if re.match(pattern, name):
             return re.sub(pattern, replace, name)
     return name
@@ -350,6 +350,8 @@ def phases():
     for index in (1, 2):
         inverter(sheet, f"DT{index}A", f"F{index}", f"f{index}x")
         inverter(sheet, f"DT{index}B", f"f{index}x", f"f{index}y")
+        # a PMOS capacitor from the dead-time cell's output to VDD
+        sheet.mos(f"DT{index}E", "lv_pmos", f"DT{index}E", "VDD", f"f{index}y", "VDD", "VDD")
         inverter(sheet, f"DT{index}C", f"f{index}y", f"f{index}z")
         inverter(sheet, f"DT{index}D", f"f{index}z", f"f{index}d")
     return sheet
@@ -444,10 +446,12 @@ def level_shifter():
 
 def well_bias():
     sheet = Sheet("Well bias: the output switch's well at the higher of its pump node and VOUT")
-    for net, direction in (("N", "inout"), ("VOUT", "inout"), ("W", "out")):
+    for net, direction in (("N", "inout"), ("VOUT", "inout"), ("W", "out"), ("VDD", "inout")):
         sheet.port(net, direction)
     sheet.mos("MWA", "hv_pmos", "MWA", "W", "VOUT", "N", "W")
     sheet.mos("MWB", "hv_pmos", "MWB", "W", "N", "VOUT", "W")
+    # the well's capacitor to VDD, which lifts it with the supply
+    sheet.cap("CW", "CW", "W", "VDD")
     return sheet
 
 
@@ -493,7 +497,8 @@ def top(latch, parts):
             sheet.part(f"xshifter{index}", "level_shifter", parts["level_shifter"],
                        {"P": f"P{index}", "PB": f"PB{index}", "G": f"G{index}", "VOUT": "VOUT", "VSS": "VSS",
                         "W": f"W{index}"})
-        sheet.part(f"xwell{index}", "well_bias", parts["well_bias"], {"N": f"N{index}", "VOUT": "VOUT", "W": f"W{index}"})
+        sheet.part(f"xwell{index}", "well_bias", parts["well_bias"],
+                   {"N": f"N{index}", "VOUT": "VOUT", "W": f"W{index}", "VDD": "VDD"})
     core = "latch_pump_core" if latch else "pump_core"
     nets = {net: net for net, _ in parts[core].ports}
     sheet.part("xcore", core, parts[core], nets)

@@ -19,3 +19,6 @@ T {VOUT} -55 14 0 0 0.2 0.2 {}
 L 4 80 0 60 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=W dir=out}
 T {W} 55 -6 0 1 0.2 0.2 {}
+L 4 80 20 60 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=VDD dir=inout}
+T {VDD} 55 14 0 1 0.2 0.2 {}
