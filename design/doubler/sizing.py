@@ -96,7 +96,7 @@ SENSE_P = ("lv_pmos", 2.0, 0.13, 1)
 STEP_N = ("lv_nmos", 0.15, 0.5, 1)
 STEP_P = ("lv_pmos", 0.3, 0.5, 1)
 # First cell of each delay line. With 0.5 um channels its edge kicked the next cell's output 0.32 V
-# over VDD at ss -40 C and VDD 1.32 V, forward-biasing that cell's PMOS drain; 1 um halves the edge.
+# over VDD at ss -40 C and VDD 1.32 V, forward-biasing that cell's PMOS drain; with 1 um, 0.23 V.
 LINE_STEP_N = ("lv_nmos", 0.15, 1.0, 1)
 LINE_STEP_P = ("lv_pmos", 0.3, 1.0, 1)
 SHIFTER_CORES = ((1.0, 0.3), (2.0, 0.5), (4.0, 1.0))  # input NMOS, load PMOS, um
@@ -1500,10 +1500,9 @@ class Sizer:
         """(load width, {width: {corner name: (kick, gap)}}): the narrowest PMOS capacitor on the dead-time
         cells' outputs that keeps them within KICK of the rails and the phases GAP apart at every corner
         at the top supply, tried from the narrowest, with the gap in s."""
-        vdd = self.spec.vdd_high
+        vdd, names = self.spec.vdd_high, list(self.spec.corners)
         tried = {}
         for width in DEAD_LOAD_WIDTHS:
-            names = list(self.spec.corners)
             jobs = [(f"dead_w{width:g}_{name}", dead_deck(corner(self.spec, name), vdd, f"w{width:g}_{name}",
                                                              self.spec.period, width), DEAD_NAMES) for name in names]
             tried[width] = {name: (max(values["kick1_v"], values["kick2_v"]),
