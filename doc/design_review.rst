@@ -320,16 +320,16 @@ The same review flattened the stress runs apart from the probe writer, which gav
    * - M4
      - A second forward-biased junction was hidden behind the worst: the PMOS drain of the dead-time cell ``DT2B`` over VDD by 0.36 V at ss -40 C and VDD 1.32 V (0.33 V at tt), past the 0.3 V row, which no figure showed because each row prints only its worst pair.
      - The stress bench echoes every pair over its row's limit with its device, terminals, value and time, with the limits read from the specification's table, and the dead-time cells are mended with the lv stress.
-     - the echo tests of ``tests/test_stress_probes.py`` (two pairs over the limit in both orders, one under, one just past and one just under each limit, a missing or garbled table); ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, where the echo names only the junctions of ``MWA``
+     - the echo tests of ``tests/test_stress_probes.py`` (two pairs over the limit in both orders, one under, one just past and one just under each limit, a missing or garbled table); ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, where the echo names the junctions of ``MWA`` and, at ss -40 C and VDD 1.2 V, ``LS_P`` at the first clock edge of the start
    * - M5
      - The gate of the level shifter's buffer PMOS ``LS_BP`` sat 3.282 V from its well at ss -40 C and VDD 1.32 V, 20 mV under the limit, before the charge reuse of the bottom plates, and 3.218 V after it.
      - A capacitor from each well to VDD keeps the well from following its pump node's overshoot, so the hv stress keeps 100 mV on the schematic.
-     - ``stress_hv`` in ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows: at most 3.154 V, at ss -40 C and VDD 1.32 V (``LS_P`` drain against VOUT), 146 mV under the limit
+     - ``stress_hv`` in ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows: at most 3.153 V, at ss -40 C and VDD 1.32 V (``LS_P`` drain against VOUT), 147 mV under the limit
    * - ``stress_lv``
      - The long-channel dead-time cells kicked their outputs from -0.39 to +1.68 V at VDD 1.32 V, 1.72 V across the next inverter at tt, and the second cell of each delay line read 1.64 V with its PMOS drain 0.32 V over VDD.
-     - A short pull-up and a PMOS capacitor on each dead-time cell, the narrowest that keeps its output within 0.1 V of the rails, which the sizing picks; 1 um channels in the first cell of each delay line.
-     - met on the schematic in ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, at most 1.590 V at ff 125 C and VDD 1.32 V (a bottom plate over VDD early in the start from 0 V), 60 mV under the limit, short of the 100 mV aimed at; the dead-time load's tests in ``tests/test_sizing.py``. The row stays in ``signoff/pending`` until the layout exists.
+     - A short pull-up and a PMOS capacitor on each dead-time cell, the narrowest that keeps its output within 0.1 V of the rails, which the sizing picks; 0.75 um channels in the first cell of each delay line.
+     - met on the schematic in ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, at most 1.593 V at ff 125 C and VDD 1.32 V (a bottom plate over VDD early in the start from 0 V), 57 mV under the limit, short of the 100 mV aimed at; the dead-time load's tests in ``tests/test_sizing.py``. The row stays in ``signoff/pending`` until the layout exists.
    * - ``well_forward``
      - At the first plate edges of the start from 0 V a pump node rose by VDD before its well switch lifted the well: 0.50 V at ss -40 C and VDD 1.32 V, during the supply's ramp.
      - A capacitor from each well to VDD and a wider switch from the pump node; three attempts are recorded under Stress in the doubler's guide.
-     - unmet: at most 0.454 V at ff 125 C and VDD 1.32 V in ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, at the plate's rise after the first sharings of the start; in ``signoff/pending`` with its attempts
+     - unmet: at most 0.456 V at ff 125 C and VDD 1.32 V in ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, at the plate's rise after the first sharings of the start; in ``signoff/pending`` with its attempts

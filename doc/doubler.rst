@@ -198,7 +198,7 @@ A measurement file reads the lengths of its run from ``.csparam`` values that th
      - VOUT precharged to the sizing's mean VOUT at tt for the supply, 8 settling periods, then windows A and B of 6 periods each (1 us in all), 100 ps steps
      - ``vout_min_v``, ``vout_avg_v``, ``ripple_mv``, ``efficiency_pct``, ``drift_mv``, ``turnoff_lead_ns``
    * - startup
-     - 25 precharged periods, whose last 5 give the settled VOUT, then 36 periods from every node at 0 V, 200 ps steps
+     - 25 precharged periods, whose last 5 give the settled VOUT, then 36 periods from every node at 0 V, 100 ps steps
      - ``t90_us``, ``vout_end_v``, ``start_ratio_pct``
    * - levelshift
      - VOUT held by a source at the precharge of the other benches, 6 periods; delays on the last whole period
@@ -214,7 +214,7 @@ The pump figures are taken over window B. ``vout_avg_v`` is the mean VOUT, ``vou
 
 ``make benches`` netlists each testbench with the same sizes as ``make netlists``, so the deck's own copies of the block's subcircuits carry real sizes, and it fails a deck that still holds an unresolved size (``w=?``). signoff puts its own netlist in place of those copies, while a deck run by ngspice on its own, with the kit's models before it, uses them. On 30c7499, at tt, the three decks on their own gave signoff's figures to the printed digit (pump: 2.1418 V, 55.20 mV, 79.07%, a lead of 2.915 ns; startup: t90 0.296 us; level shifter at VDD 1.08 V: 1.270 and 1.854 ns), and ``tests/test_schematics.py`` holds the level shifter deck to it on every revision.
 
-The pump, startup, load step and level shifter benches set ``.nodeset`` on D1, D2, N1 and N2, because the operating point of the whole block failed without it at ss -40 C. The level shifter bench took it on 45896d3, when a shorter delay line and a five-stage chain left its operating point at ss -40 C and VDD 1.08 V unsolved. The startup bench integrates with Gear's method, because on the same revision the trapezoidal rule lost its time step on the clock input's inverter at ff 125 C and VDD 1.08 V. At tt Gear moves t90 by 0.3 ns and VOUT by 0.4 mV, and costs about 28% more CPU time in that bench.
+The pump, startup, load step and level shifter benches set ``.nodeset`` on D1, D2, N1 and N2, because the operating point of the whole block failed without it at ss -40 C. The level shifter bench took it on 45896d3, when a shorter delay line and a five-stage chain left its operating point at ss -40 C and VDD 1.08 V unsolved. The startup bench integrates with Gear's method, because on the same revision the trapezoidal rule lost its time step on the clock input's inverter at ff 125 C and VDD 1.08 V. At tt Gear moves t90 by 0.3 ns and VOUT by 0.4 mV, and costs about 28% more CPU time in that bench. Its steps are at most 100 ps, as in the pump bench, since the revision that mended the stress rows, where at 200 ps ngspice lost its time step in the precharged run at tt and VDD 1.2 V, 859 ns in, while the plates shared. On that deck run alone the finer step took 63 CPU-seconds, and t90 and the start ratio came out as at 150 ps to 0.2 ns and 0.01 points.
 
 Every figure is printed in every run. Where a lead has no gate edge, or VOUT never reaches 0.9 of its settled value, the figure is printed past its limit (-1000 ns, 1e6 us) with a line that says why, so a broken block fails its rows and the run is never void. A precharged run that settles at 0 V or below gives a t90 of 1e6 us and a start ratio of 0, because every VOUT lies above 0.9 of a negative value.
 
@@ -241,18 +241,18 @@ The stress bench holds every terminal pair of every device to its row. The table
      - Where
    * - ``stress_hv``
      - 3.3 V
-     - 2.90 V
+     - 2.91 V
      - 3.15 V
      - ``LS_P`` drain hb against VOUT at ss -40 C and 1.32 V, where the buffer's pull-up ``LS_BP`` read 3.22 V before the mends
    * - ``stress_lv``
      - 1.65 V
-     - 1.44 V
+     - 1.45 V
      - 1.59 V
-     - a bottom plate 0.27 V over VDD at 4.6 ns of the start from 0 V, at ff 125 C and 1.32 V (``SE_N`` gate to source); the restart of ``RK`` at the end of the supply's ramp reads 1.58 V at ss -40 C
+     - a bottom plate 0.27 V over VDD early in the start from 0 V, at ff 125 C and 1.32 V (``SE_N`` gate to source); the second cell of a delay line reads 1.59 V at ss -40 C
    * - ``well_forward``
      - 0.3 V
-     - 0.43 V
-     - 0.45 V
+     - 0.40 V
+     - 0.46 V
      - a pump node ahead of its well (``MWA``) at the second and third plate edges of the start from 0 V
 
 .. list-table:: ``well_forward_v`` on the schematic (V), the well switch ``MWA`` at every corner
@@ -265,26 +265,26 @@ The stress bench holds every terminal pair of every device to its row. The table
      - ff_hot
      - ff_cold
    * - 1.2 V
-     - 0.383
      - 0.379
-     - 0.314
-     - 0.411
-     - 0.431
-   * - 1.32 V
-     - 0.410
+     - 0.358
+     - 0.328
      - 0.399
-     - 0.371
-     - 0.454
-     - 0.452
+     - 0.402
+   * - 1.32 V
+     - 0.401
+     - 0.396
+     - 0.380
+     - 0.456
+     - 0.445
 
-A row prints only its worst pair, so the bench also echoes every pair over its row's limit with its device, terminals, value and the time of its peak, as a line ``stress over limit: FIGURE DEVICE PAIR VALUE V at TIME ns, limit LIMIT V``. ``benches/stress_probes.py`` reads the limits from the stress rows of the specification's table, and a missing or garbled table stops it. On the revision above the only pairs echoed are the junctions of ``MWA`` in both wells, at every corner. Before the mends the echo named, at VDD 1.32 V and ss -40 C, the dead-time cells (``DT1B_P`` and ``DT2B_P`` drain over VDD by up to 0.36 V, and 1.70 V across ``DT1C``), the second cells of both delay lines (``DL1_02_P`` drain 0.32 V over VDD) and ``MWA`` (0.50 V during the supply's ramp), and at tt and VDD 1.2 V the level shifter's ``LS_P`` (hb 0.32 V over VOUT at the first clock edge).
+A row prints only its worst pair, so the bench also echoes every pair over its row's limit with its device, terminals, value and the time of its peak, as a line ``stress over limit: FIGURE DEVICE PAIR VALUE V at TIME ns, limit LIMIT V``. ``benches/stress_probes.py`` reads the limits from the stress rows of the specification's table, and a missing or garbled table stops it. On the revision above the pairs echoed are the junctions of ``MWA`` in both wells, at every corner, and at ss -40 C and VDD 1.2 V the level shifter's ``LS_P`` (hb 0.314 V over VOUT at 5.2 ns, at the first clock edge of the start). Before the mends the echo named, at VDD 1.32 V and ss -40 C, the dead-time cells (``DT1B_P`` and ``DT2B_P`` drain over VDD by up to 0.36 V, and 1.70 V across ``DT1C``), the second cells of both delay lines (``DL1_02_P`` drain 0.32 V over VDD) and ``MWA`` (0.50 V during the supply's ramp), and at tt and VDD 1.2 V the level shifter's ``LS_P`` (hb 0.32 V over VOUT at the first clock edge).
 
 The mends, from the earliest, were these:
 
 - A weak long-channel cell drove a NOR input. The NOR's series PMOS couples its inner node into that input whenever the other input switches, and the sense inverter's output swung to -0.52 V (1.84 V across ``SE_P`` at VDD 1.32 V). A pair of gate-sized inverters now sits after the sense inverter and after the dead-time cells.
 - A rising pump node kicks its output gate up through the output switch's gate-drain capacitance, by 0.31 V over VOUT in steady state and 0.9 V at a start, which forward-biased the drain of the buffer's pull-up ``LS_BP`` in a well at VOUT. ``LS_BP`` sits in the output switch's well W, the higher of the pump node and VOUT.
 - The long-channel dead-time cells ``DT1B`` and ``DT2B`` kicked their own outputs from -0.39 to +1.68 V at VDD 1.32 V. The kick is the charge of the cell's own channels, which leaves them into an output that carries only the next inverter's gate, whenever the cell's input switches. Each cell now has a short pull-up and a PMOS capacitor from its output to VDD (``DT1E``, ``DT2E``), which the sizing picks (see Doubler sizing), and its output stays within 0.1 V of the rails. The phases' gap in which the plates share is kept at 0.7 ns or more.
-- The first cell of each delay line has 1 um channels in place of 0.5 um, so its edge no longer kicks the second cell's output 0.32 V over VDD.
+- The first cell of each delay line has 0.75 um channels in place of 0.5 um, so its edge kicks the second cell's output 0.27 V over VDD in place of 0.32 V.
 - Each well has a 4.5 x 4.5 um cap_cmim capacitor to VDD (``CW``, about 31 fF), and the switch from the pump node ``MWA`` is 8 um in four fingers in place of 2 um. The capacitor lifts the well with the supply's ramp and holds it between the first edges, and it keeps the well from following the pump node's overshoot, which set the hv stress of ``LS_BP``, so that pair is no longer the worst and the row's worst fell from 3.22 to 3.15 V.
 
 ``well_forward`` stays unmet. Three attempts were recorded on the stress bench at every corner at VDD 1.2 and 1.32 V, on scratch copies of the schematic netlist of the revision before the mends with the capacitor written as an ideal element. Where the table gives two figures they are the worst ``well_forward_v`` and ``hv_max_v``.
@@ -317,7 +317,7 @@ The mends, from the earliest, were these:
      - 0.47 V at 2 ns
      - its own source junction at VDD is the one forward-biased during the ramp
 
-The mends together cost 0.27 points of efficiency at tt and 0.31 at ss 125 C on the schematic, and 0.42 and 0.51 points on the extraction stand-in (see Stress mends in the efficiency study). A well that outruns 0.3 V only at the start needs its pump nodes' first edges slowed or the wells precharged from a supply that is above the pump node at every instant, and the block has neither.
+The mends together cost 0.15 points of efficiency at tt and 0.29 at ss 125 C on the schematic, and 0.29 and 0.33 points on the extraction stand-in (see Stress mends in the efficiency study). A well that outruns 0.3 V only at the start needs its pump nodes' first edges slowed or the wells precharged from a supply that is above the pump node at every instant, and the block has neither.
 
 Note that the kit's process specification gives 3.3 V and 1.65 V as limits of VGS (sections HV-NMOS, HV-PMOS, NMOS and PMOS, the first two at 27 C and the least rated length), and the rows hold them between any two terminals. ``tests/test_kit_limits.py`` reads both from the kit's copy of that document and fails when either differs from the locked rows.
 
@@ -343,37 +343,37 @@ It runs the deck at the five corners of the specification, one ngspice thread ea
      - Efficiency (%)
      - Turn-off lead (ns)
    * - tt
-     - 2.163
+     - 2.162
      - 2.196
-     - 50.3
-     - 70.40
-     - 4.27
+     - 51.8
+     - 70.53
+     - 3.83
    * - ss_hot
-     - 2.071
-     - 2.109
-     - 65.8
-     - 68.32
-     - 6.00
+     - 2.074
+     - 2.113
+     - 67.1
+     - 68.50
+     - 5.40
    * - ss_cold
-     - 2.125
+     - 2.124
      - 2.163
-     - 57.1
-     - 70.13
-     - 4.16
+     - 58.7
+     - 70.22
+     - 3.77
    * - ff_hot
      - 2.173
-     - 2.202
-     - 45.9
-     - 68.89
-     - 4.73
+     - 2.203
+     - 47.0
+     - 69.03
+     - 4.21
    * - ff_cold
-     - not read
-     -
-     -
-     -
-     -
+     - 2.205
+     - 2.236
+     - 45.8
+     - 71.22
+     - 2.93
 
-The efficiency row is missed at every corner read, by 3.68 points at ss_hot (see Efficiency study). At ff -40 C the run of this revision stopped at its initial time point with "timestep too small" at the clock's input inverter ``clkb``, the node of the start-up stop that the crossings are to mend. In scratch copies of that deck the run went through with either the dead-time cells' capacitors or the wells' capacitors taken out (70.78 and 70.98%), which points at the search for the operating point rather than at the block. On the revision before the stress mends the stand-in read 70.82, 68.83, 70.48, 69.19 and 71.52% in the order of the table, with leads of 3.47, 4.87, 3.45, 3.79 and 2.63 ns.
+The efficiency row is missed at every corner, by 3.50 points at ss_hot (see Efficiency study). On the revision before the stress mends the stand-in read 70.82, 68.83, 70.48, 69.19 and 71.52% in the order of the table, with leads of 3.47, 4.87, 3.45, 3.79 and 2.63 ns. A form of the mends with 1 um channels in the delay lines' first cells stopped at ff -40 C at its initial time point with "timestep too small" at the clock's input inverter ``clkb``, and went through in scratch copies with either the dead-time cells' or the wells' capacitors taken out, which points at the search for the operating point rather than at the block.
 
 ``make compare`` holds the sizing's prediction with the measured plates to the stand-in at tt and ss_hot (droop within 10%, ripple within 25%, efficiency within 1.5 points), beside its comparison of the prediction as the schematic has the block with the schematic.
 

@@ -422,7 +422,7 @@ After the four attempts the least efficiency on the stand-in is 68.83% at ss_hot
 Stress mends
 ------------
 
-The stress rows took four changes of the drive side and the well bias (see Stress in the doubler's guide): a short pull-up and a PMOS capacitor on each dead-time cell, 1 um channels in the first cell of each delay line, and in each well bias a capacitor to VDD and a switch from the pump node of 8 um. They are not an attempt of this study, and each costs efficiency. The first cell's longer channels slow the line. Two cells would keep the lead as drawn but not on the schematic at the sizing corners, so the line keeps its three cells, and the sizing's least lead grew from 2.59 to 3.21 ns. The dead-time capacitor keeps the phases' gap at 0.7 ns or more, while the sharing time fell from 1.15 to 0.80 ns at the least and the rising plate's share from 46.85 to 44.22% at tt. The wider well switch adds its junction to each pump node. The first cell's two edges also differ by about 0.3 ns more than the 0.5 um cell's, which the sharing's window loses. The test that holds the saving of one plate to C VDD^2 f / 2 now reads 2.54 against 2.88 uW at ss 125 C, 12% under, because the rising plate stops at 44.1% of VDD after 0.91 ns of sharing, and it stays in the tests as a listed miss. A first cell with a 0.45 um PMOS brings the edges back within 0.22 ns of each other, at the cost of a kick of 0.28 V over VDD in the next cell (scratch runs, not kept).
+The stress rows took four changes of the drive side and the well bias (see Stress in the doubler's guide): a short pull-up and a PMOS capacitor on each dead-time cell, 0.75 um channels in the first cell of each delay line, and in each well bias a capacitor to VDD and a switch from the pump node of 8 um. They are not an attempt of this study, and each costs efficiency. The first cell's longer channels slow the line. Two cells would keep the lead as drawn but not on the schematic at the sizing corners, so the line keeps its three cells, and the sizing's least lead grew from 2.59 to 2.86 ns. Through the line the two edges of the phase also differ by 0.12 to 0.14 ns more than with the 0.5 um cell (a scratch run of the line alone at tt, ss 125 C and ff -40 C), which the sharing's window loses: the least sharing time fell from 1.15 to 0.97 ns and the rising plate's share at tt from 46.85 to 45.70%. The dead-time capacitor keeps the phases' gap at 0.7 ns or more, and the wider well switch adds its junction to each pump node.
 
 .. list-table:: Efficiency before and after the stress mends (%)
    :header-rows: 1
@@ -440,11 +440,11 @@ The stress rows took four changes of the drive side and the well bias (see Stres
      - 79.07
      - 80.99
    * - schematic, after
-     - 80.30
-     - 78.97
-     - 80.14
-     - 78.76
-     - 80.88
+     - 80.42
+     - 78.99
+     - 80.28
+     - 78.83
+     - 81.02
    * - stand-in, measured plates, before
      - 70.82
      - 68.83
@@ -452,18 +452,18 @@ The stress rows took four changes of the drive side and the well bias (see Stres
      - 69.19
      - 71.52
    * - stand-in, measured plates, after
-     - 70.40
-     - 68.32
-     - 70.13
-     - 68.89
-     - not read
+     - 70.53
+     - 68.50
+     - 70.22
+     - 69.03
+     - 71.22
    * - sizing, measured plates, before and after
-     - 71.16, 70.68
-     - 70.07, 69.82
+     - 71.16, 70.90
+     - 70.07, 69.96
      -
      -
      -
 
-The schematic's figures are from ``signoff run signoff/doubler.toml`` and the stand-in's from ``make standin``, before on the revision that added attempt 3 and after on the revision that mended the stress rows, whose stand-in stopped at ff -40 C (see Extraction stand-in in the doubler's guide). In scratch runs of the pump bench on the schematic of the revision before, with one change at a time, the dead-time cell with its capacitor moved the efficiency by +0.02 points at tt and -0.08 at ss 125 C, the line's first cell of 1 um by -0.17 and -0.22 with the line's three cells kept, and the well's capacitor of 30 fF with a 12 um switch by -0.12 and -0.14.
+The schematic's figures are from ``signoff run signoff/doubler.toml`` and the stand-in's from ``make standin``, before on the revision that added attempt 3 and after on the revision that mended the stress rows. In scratch runs of the pump bench on the schematic of the revision before, with one change at a time, the dead-time cell with its capacitor moved the efficiency by +0.02 points at tt and -0.08 at ss 125 C, a first line cell of 1 um by -0.17 and -0.22 and one of 0.75 um by +0.03 and -0.10 with the line's three cells kept, and the well's capacitor of 30 fF with a 12 um switch by -0.12 and -0.14.
 
-The least efficiency on the stand-in is now 68.32% at ss_hot, 3.68 points under the row. The best figure of the study stays 68.83%, on the revision before the mends.
+The least efficiency on the stand-in is now 68.50% at ss_hot, 3.50 points under the row. The best figure of the study stays 68.83%, on the revision before the mends.

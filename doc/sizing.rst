@@ -74,7 +74,7 @@ The clock driver makes two non-overlapping phases from CLK with two NOR gates. T
 
 The second cell of each dead-time loop (``DT1B``, ``DT2B``) times the gap with a 0.15/1.5 um NMOS. Its pull-up is a short 0.3/0.13 um PMOS, because that edge sets no time, and a PMOS capacitor of 1 um channel length from its output to VDD (``DT1E``, ``DT2E``) takes up the charge of the cell's channels as its input switches. Without it the output of the long-channel cell that came before was kicked 0.35 V past either rail, which the stress bench read as 1.72 V across the next inverter and as the cell's PMOS drain forward-biased over VDD (see Stress in the doubler's guide). The script runs the phases alone, with the block's loads on them and the devices as the schematic has them, at every corner of the table at VDD 1.32 V, for capacitors of 0.3 to 2 um width, and keeps the narrowest that holds each cell's output within 0.1 V of the rails and the phases at least 0.7 ns apart at every corner. The gap is the one that the plates' sharing was sized in before the change (0.73 ns at ff -40 C and VDD 1.32 V), and 0.5 um would keep the kick but shorten the gap to 0.65 ns. ``[cp_doubler.dead_cell]`` in ``sizing.toml`` holds the choice, and the table ``Dead-time cell`` in ``doc/sizing_tables.rst`` every width tried. A test holds the deck's figure for the cell that came before to the stress bench's (0.35 against 0.40 V at tt and VDD 1.32 V).
 
-The first cell of each delay line has 1 um channels, as it takes the phase's fast edge. With 0.5 um it passed that edge on fast enough to kick the second cell's output 0.32 V over VDD at ss -40 C and VDD 1.32 V.
+The first cell of each delay line has 0.75 um channels, as it takes the phase's fast edge. With 0.5 um it passed that edge on fast enough to kick the second cell's output 0.32 V over VDD at ss -40 C and VDD 1.32 V, forward-biasing that cell's PMOS drain past the 0.3 V row; with 0.75 um the kick is 0.27 V. With 1 um it was 0.23 V, but the second cell then read 2.843 ns in the primitives' ``inverter_delay`` bench at ss 125 C, over the row's 2.841 ns, and through the line the phase's two edges drew 0.25 to 0.3 ns further apart than with 0.5 um, which the plates' sharing lost.
 
 The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers), then takes cells away again while that still holds, and puts cells back until the drive side as the schematic has it, without the drawn capacitance and so with a faster line, keeps the 0.5 ns lead at the sizing corners too, because signoff holds the schematic to the lead rows until the layout exists. Cells go in after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires at every condition that the sharing switch and a driver never conduct within 0.05 ns of each other (see Plate sharing). The same runs time both edges of the delay cell ``DL1_02`` and of the phase NOR ``NO1`` into their loads, and ``[cp_doubler.gate_delays]`` keeps the least and greatest of each over the conditions. The primitives' delay rows took their windows from these figures on the revision that added the rows, before the runs held the gates' drawn capacitance, and keep them.
 

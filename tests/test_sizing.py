@@ -491,7 +491,7 @@ def test_delay_line_cells_take_the_chosen_pmos():
     lengths = {entry[0]: entry[3] for entry in devices}
     # the first cell of each line is the line's step cell, the others the delay cell
     assert widths["DL1_02_P"] == widths["DL2_03_P"] == 0.45 and widths["DL1_01_P"] == sizing.LINE_STEP_P[1]
-    assert lengths["DL1_01_N"] == lengths["DL2_01_P"] == 1.0
+    assert lengths["DL1_01_N"] == lengths["DL2_01_P"] == 0.75
 
 
 class FakeSizer(sizing.Sizer):
@@ -719,9 +719,6 @@ def test_drive_deck_joins_the_plates_and_lets_both_drivers_go_while_they_share(s
         assert levels[f"bu{high}"] is False and levels[f"bd{low}"] is True
 
 
-# Listed miss: with the stress mends the rising plate reaches 44.1% of VDD in 0.91 ns of sharing at ss 125 C,
-# so the saving reads 2.54 against 2.88 uW, 12% under the hand calculation's half of VDD.
-@pytest.mark.xfail(reason="listed miss: the sharing stops at 44% of VDD at ss_hot since the stress mends", strict=False)
 def test_sharing_saves_half_of_one_plates_loss_as_a_hand_calculation_says(spec, ss_hot_data, committed):
     # the committed drive side at ss_hot with 200 fF on each bottom plate and nothing else of the plates
     corner = sizing.corner(spec, "ss_hot")

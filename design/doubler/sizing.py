@@ -96,9 +96,10 @@ SENSE_P = ("lv_pmos", 2.0, 0.13, 1)
 STEP_N = ("lv_nmos", 0.15, 0.5, 1)
 STEP_P = ("lv_pmos", 0.3, 0.5, 1)
 # First cell of each delay line. With 0.5 um channels its edge kicked the next cell's output 0.32 V
-# over VDD at ss -40 C and VDD 1.32 V, forward-biasing that cell's PMOS drain; with 1 um, 0.23 V.
-LINE_STEP_N = ("lv_nmos", 0.15, 1.0, 1)
-LINE_STEP_P = ("lv_pmos", 0.3, 1.0, 1)
+# over VDD at ss -40 C and VDD 1.32 V, forward-biasing that cell's PMOS drain; with 0.75 um, 0.27 V.
+# Longer channels slow the next cell past the primitives' inverter_delay row.
+LINE_STEP_N = ("lv_nmos", 0.15, 0.75, 1)
+LINE_STEP_P = ("lv_pmos", 0.3, 0.75, 1)
 SHIFTER_CORES = ((1.0, 0.3), (2.0, 0.5), (4.0, 1.0))  # input NMOS, load PMOS, um
 BUFFER_SHARES = (20, 10, 5)  # output switch width over the buffer PMOS width
 SHIFTER_NMOS_L, SHIFTER_PMOS_L = 0.6, 0.5
@@ -1877,7 +1878,8 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
     chosen = pump.fly.capacitance(sizer.data["tt"])
     target = LEAD + LEAD_MARGIN
 
-    def judge(timing):
+    def judge(timing, refuse=True):
+        """(leads, least lead, least onset, gate delays, whether the drivers keep apart from the sharing switch)."""
         leads, delays = sizer.leads(timing, shifter, pump.driver_w, pump.output_w, chosen, pump.charge_w)
         least = min(value[0] for value in leads.values())
         onset = min(value[1] for value in leads.values())
@@ -1887,12 +1889,14 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
         # sharing switch's choice at the sizing corners, and is only reported here
         for tag, (_, _, dead, _, _) in sorted(leads.items()):
             if dead < DEAD:
+                if not refuse:
+                    return leads, least, onset, delays, False
                 raise SizingError(f"the sharing switch and a driver conduct less than {DEAD * 1e9:g} ns apart "
                                   f"at {tag}: {dead * 1e9:.3f} ns")
-        return leads, least, onset, delays
+        return leads, least, onset, delays, True
 
     for attempt in range(MORE_CELLS + 1):
-        leads, least, onset, delays = judge(timing)
+        leads, least, onset, delays, _ = judge(timing)
         if least >= target and onset >= 0:
             break
         timing = timing.later_fall() if least < target else timing
@@ -1900,11 +1904,12 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
     else:
         raise SizingError(f"no delay line up to {timing} keeps a {target * 1e9:g} ns turn-off lead and a late turn-on")
 
-    # then as few cells as keep it, because each spare cell turns the output switch off early
+    # then as few cells as keep it, because each spare cell turns the output switch off early; a line
+    # too short to keep the drivers apart from the sharing switch is one cell too few, not a failure
     while timing.fall > 0:
         fewer = dataclasses.replace(timing, fall=timing.fall - 1)
-        found, least, onset, fewer_delays = judge(fewer)
-        if least < target or onset < 0:
+        found, least, onset, fewer_delays, apart = judge(fewer, refuse=False)
+        if least < target or onset < 0 or not apart:
             break
         timing, leads, delays = fewer, found, fewer_delays
 
@@ -1927,7 +1932,7 @@ def size(spec, workers, say=functools.partial(print, flush=True), parasitics_pat
                               f"with {timing.fall} delay cells")
         say(f"{timing.fall} delay cells leave the schematic's drive side short of its timing at a sizing corner")
         timing = timing.later_fall()
-        leads, least, onset, delays = judge(timing)
+        leads, least, onset, delays, _ = judge(timing)
     gates = gate_windows(delays)
 
     # final figures with the chosen driver, and the latch-type rival
