@@ -563,6 +563,11 @@ def sized(kind, width, length, finger=2.0):
     return (kind, round(each * count, 3), length, count)
 
 
+# the well switches as (kind, w, l, fingers): MWA from the pump node, MWB from VOUT
+WELL_PUMP = sized("hv_pmos", WELL_PUMP_W, 0.5)
+WELL_OUT = sized("hv_pmos", WELL_OUT_W, 0.5)
+
+
 def inverter(name, node_in, node_out, supply, n=GATE_N, p=GATE_P):
     return [(f"{name}_N",) + n + (node_out, node_in, "0", "0"),
             (f"{name}_P",) + p + (node_out, node_in, supply, supply)]
@@ -947,8 +952,8 @@ def drive_deck(devices, corner_, vdd, vout, fly, output_width, tag, period, off_
         lines += [f"Vfly{index} b{index} bf{index} 0", f"Cfly{index} bf{index} {node} {fly:.6g}"]
         core += [(f"MN{index}", "hv_nmos", charge_width, 0.6, CHARGE_FINGERS, node, f"n{other}", "vch", "0"),
                  (f"MP{index}", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, node, gate, "vpo", well),
-                 (f"MW{index}A",) + sized("hv_pmos", WELL_PUMP_W, 0.5) + (well, "vpo", node, well),
-                 (f"MW{index}B",) + sized("hv_pmos", WELL_OUT_W, 0.5) + (well, node, "vpo", well)]
+                 (f"MW{index}A",) + WELL_PUMP + (well, "vpo", node, well),
+                 (f"MW{index}B",) + WELL_OUT + (well, node, "vpo", well)]
         if not latch:
             lines.append(f"Vgate{index} g{index} gm{index} 0")
     lines += device_lines(list(devices) + core, parts)
@@ -1193,16 +1198,6 @@ class Pump:
     output_w: float
     driver_w: float  # final pull-down; its pull-up is twice as wide
 
-    @property
-    def well_pump(self):
-        """MWA: (w, fingers)"""
-        return sized("hv_pmos", WELL_PUMP_W, 0.5)[1:4:2]
-
-    @property
-    def well_out(self):
-        """MWB: (w, fingers)"""
-        return sized("hv_pmos", WELL_OUT_W, 0.5)[1:4:2]
-
 
 @dataclasses.dataclass(frozen=True)
 class Drive:
@@ -1247,7 +1242,7 @@ def node_capacitance(pump, data):
     """Device and wiring capacitance on one pump node, F."""
     node = data.node
     found = (node["charge_drain"] + node["charge_gate"]) * pump.charge_w
-    found += node["output_drain"] * (pump.output_w + pump.well_pump[0]) + node["output_gate"] * pump.well_out[0]
+    found += node["output_drain"] * (pump.output_w + WELL_PUMP[1]) + node["output_gate"] * WELL_OUT[1]
     if pump.latch:
         found += node["output_gate"] * pump.output_w
     return found + WIRING["N"]
@@ -1735,9 +1730,8 @@ def block_devices(pump, timing, shifter):
     for name, kind, w, l, fingers in switches:
         entries.append({"name": name, "part": "pump core", "kind": kind, "w_um": w, "l_um": l, "fingers": fingers})
     for index in (1, 2):
-        for name, (w, fingers) in ((f"MW{index}A", pump.well_pump), (f"MW{index}B", pump.well_out)):
-            entries.append({"name": name, "part": "well bias", "kind": "hv_pmos", "w_um": w, "l_um": 0.5,
-                            "fingers": fingers})
+        for name, (kind, w, l, fingers) in ((f"MW{index}A", WELL_PUMP), (f"MW{index}B", WELL_OUT)):
+            entries.append({"name": name, "part": "well bias", "kind": kind, "w_um": w, "l_um": l, "fingers": fingers})
         entries.append({"name": f"CW{index}", "part": "well bias", "kind": "cap_cmim", "rows": 1, "columns": 1,
                         "unit_w_um": WELL_CAP_SIDE, "unit_l_um": WELL_CAP_SIDE})
     for name, kind, w, l, fingers, *_nodes, part in drive_side(timing, shifter, pump.driver_w, pump.latch):
@@ -2015,7 +2009,7 @@ def write_toml(result):
     for block, pump in (("cp_doubler", result.pump), ("cp_latch_doubler", result.latch)):
         lines += ["", f"[{block}.sizes]", f"output_switch_w_um = {number(pump.output_w)}",
                   f"charge_switch_w_um = {number(pump.charge_w)}", f"driver_pull_down_w_um = {number(pump.driver_w)}",
-                  f"well_switch_w_um = {{pump = {number(pump.well_pump[0])}, out = {number(pump.well_out[0])}}}",
+                  f"well_switch_w_um = {{pump = {number(WELL_PUMP[1])}, out = {number(WELL_OUT[1])}}}",
                   f"well_capacitor_um2 = {number(WELL_CAP_SIDE ** 2)}",
                   f"flying_capacitor_um2 = {number(pump.fly.area)}", f"output_capacitor_um2 = {number(pump.out.area)}"]
     lines += ["", "[cp_doubler.timing]",
