@@ -11,10 +11,9 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 CELLS := test_switch_hv_nmos test_switch_hv_pmos test_switch_lv_nmos test_switch_lv_pmos \
 	test_switch_lv_nmos_0p15 test_switch_hv_pmos_0p30 test_switch_lv_pmos_0p42 test_switch_hv_nmos_0p44 \
-	test_tap_ring_p test_tap_ring_n test_cap_array test_inverter test_nor2
+	test_tap_ring_p test_tap_ring_n test_cap_array test_inverter test_nor2 test_route
 BENCHES := ron_hv_nmos ron_hv_pmos ron_lv_nmos ron_lv_pmos cap_array inverter nor2
 
-RING_CELLS := $(filter test_switch_% test_inverter test_nor2,$(CELLS))
 JOBS ?= $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -28,13 +27,21 @@ XSCHEM_DIR := design/doubler/xschem
 SCHEMATICS := $(wildcard $(XSCHEM_DIR)/*.sch $(XSCHEM_DIR)/*.sym)
 NETLISTS := $(BLOCKS:%=build/netlists/%.spice)
 
+# the doubler's parts drawn so far, each a cell of its own with its sub-schematic's netlist
+PARTS := pump_core well_bias
+PART_GDS := $(PARTS:%=build/gds/%.gds)
+PART_NETLISTS := $(PARTS:%=build/netlists/%.spice)
+
+RING_CELLS := $(filter test_switch_% test_inverter test_nor2 test_route,$(CELLS)) $(PARTS)
+
 # xschem in batch with the kit's set-up; its own HOME, since it needs a .xschem folder there
 XSCHEM_BATCH = HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all venv cells benches sizing schematics netlists compare standin reverse test pytest rings signoff parasitics \
-	parasitics-check plates plates-check switch-parasitics switch-parasitics-check bench budget lock clean
+.PHONY: all venv cells benches layout sizing schematics netlists compare standin reverse test pytest rings signoff parasitics \
+	parasitics-check plates plates-check switch-parasitics switch-parasitics-check pins pins-check pictures bench budget \
+	lock clean
 
-all: cells benches netlists
+all: cells benches netlists layout
 
 venv: $(STAMP)
 
@@ -80,7 +87,13 @@ reverse: all
 schematics: $(STAMP)
 	$(PY) $(XSCHEM_DIR)/schematics.py draw
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(PART_NETLISTS)
+
+layout: $(PART_GDS)
+
+# one run draws every part from the sizing
+$(PART_GDS) &: $(STAMP) design/doubler/layout.py $(wildcard rampcell/*.py) design/doubler/sizing.toml
+	$(PY) design/doubler/layout.py --out build/gds
 
 .SECONDARY: $(BLOCKS:%=build/xschem/%_sizes.tcl)
 
@@ -94,6 +107,15 @@ build/netlists/%.spice: build/xschem/%_sizes.tcl $(SCHEMATICS)
 	  -o $(CURDIR)/build/netlists $*.sch > $(CURDIR)/build/xschem/$*.out 2>&1
 	! grep -i "error\|not found" build/xschem/$*.out
 	$(PY) $(XSCHEM_DIR)/schematics.py check $* $@
+
+# a part's netlist, written by xschem from its sub-schematic with cp_doubler's sizes
+$(PART_NETLISTS): build/netlists/%.spice: build/xschem/cp_doubler_sizes.tcl $(SCHEMATICS)
+	mkdir -p build/xschem/home/.xschem build/netlists
+	rm -f $@
+	cd $(XSCHEM_DIR) && $(XSCHEM_BATCH) --tcl 'set undo_type memory; set top_is_subckt 1; source $(CURDIR)/$<' \
+	  -o $(CURDIR)/build/netlists $*.sch > $(CURDIR)/build/xschem/$*.out 2>&1
+	! grep -i "error\|not found" build/xschem/$*.out
+	$(PY) $(XSCHEM_DIR)/schematics.py resolved $@
 
 # the stress bench's probe lines, for every device of the block's schematic
 build/benches/stress_probes.control: build/netlists/cp_doubler.spice benches/stress_probes.py signoff/doubler.limits.toml
@@ -113,13 +135,14 @@ build/benches/%.sp: benches/xschem/%.sch build/xschem/bench.tcl build/xschem/cp_
 	test -s $@
 	$(PY) $(XSCHEM_DIR)/schematics.py resolved $@
 
-test: pytest rings signoff parasitics-check plates-check switch-parasitics-check
+test: pytest rings signoff parasitics-check plates-check switch-parasitics-check pins-check
 
 pytest: all
 	$(PY) -m pytest -v
 
-# ring check on every switch and gate test cell; a tap ring's cell has no guard ring by design
-rings: cells
+# ring check on every switch and gate test cell and every part of the doubler drawn so far; a tap
+# ring's cell has no guard ring by design
+rings: cells layout
 	@status=0; for cell in $(RING_CELLS); do \
 	  $(PY) -m rampcell.check.rings build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
@@ -152,6 +175,19 @@ switch-parasitics-check: signoff
 switch-parasitics: $(STAMP)
 	$(PY) -m rampcell.check.switch_parasitics write \
 	  --run "signoff run signoff/primitives.toml on $$(git rev-parse --short HEAD)"
+
+# the pump core's extracted pins, never over the stand-in's capacitance of the part unless listed as pending
+pins-check: signoff
+	$(PY) -m rampcell.check.pin_capacitance check
+
+# the capacitance on each net of the pump core's last extraction
+PUMP_NETS := B1 B2 N1 N2 G1 G2 VOUT
+pins: $(STAMP)
+	$(PY) -m rampcell.check.net_capacitance table build/signoff/doubler/netlists/pump_core.spice pump_core $(PUMP_NETS)
+
+# pictures of the parts for the guide, from the built GDS, named by the revision that drew them
+pictures: layout
+	$(PY) design/doubler/pictures.py --out doc/images $(PARTS)
 
 bench: $(STAMP)
 	$(PY) cells/benchmark.py

@@ -5,7 +5,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from rampcell import KitError, cap_array, inverter, kit, nor2, switch, tap_ring
+import klayout.db as db
+
+from rampcell import KitError, cap_array, draw, inverter, kit, nor2, route, switch, tap_ring
 from rampcell.tap_ring import well_margin
 from rampcell.output import folder, replace
 
@@ -25,9 +27,11 @@ TEST_CELLS = {
     "test_cap_array": lambda name: ringed_array(name),
     "test_inverter": lambda name: inverter(**gate_sizes(["DL1_02_N"], ["DL1_02_P"]), name=name),
     "test_nor2": lambda name: nor2(**gate_sizes(["NO1_NA", "NO1_NB"], ["NO1_PA", "NO1_PB"]), name=name),
+    "test_route": lambda name: routed_switch(name),
 }
 RING_GAP = 1.0  # um from the array's Metal5 to its ptap ring
 DEVICE_GAP = 0.5  # um from a small device's metal to its tap ring, as switch leaves it
+WIRE_WIDTHS = {"Metal2": 0.3, "Metal3": 0.3, "Metal4": 0.3, "Metal5": 0.3, "TopMetal1": 2.5, "TopMetal2": 2.0}
 SIZING = Path(__file__).resolve().parents[1] / "design" / "doubler" / "sizing.toml"
 BLOCK = "cp_doubler"
 
@@ -101,6 +105,88 @@ def ringed_array(name):
     cell = cap_array(2, 2, 50, 50, name=name)
     outline = cell.dbbox().enlarged(RING_GAP, RING_GAP)
     tap_ring("ptap", (outline.left, outline.bottom, outline.right, outline.top), cell=cell, pin="VSS")
+    return cell
+
+
+def pin_boxes(cell):
+    """{label: pin box in um} of a cell's own Metal1 and Metal2 pins."""
+    found = {}
+    for metal in ("Metal1", "Metal2"):
+        boxes = [shape.dbox for shape in draw.shapes(cell, f"{metal}.pin").each()]
+        for shape in draw.shapes(cell, f"{metal}.text").each():
+            text = shape.dtext
+            found[text.string] = next(box for box in boxes if box.contains(text.position()))
+    return found
+
+
+def around(point, width, height=None):
+    """Edges in um of a box of a width and height centred on a point."""
+    height = width if height is None else height
+    x, y = point
+    return (x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def routed_switch(name):
+    """One small hv NMOS in its rings, with D G S B brought up to TopMetal1 pads."""
+    cell = kit.new_cell(name)
+    device = switch("hv_nmos", 4, 0.6, 2, layout=cell.layout(), name=f"{name}_switch")
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    pins = pin_boxes(device)
+    outline = device.dbbox()
+    pads = {}
+
+    # run the drain out on Metal2 and stack it to TopMetal1 above the rings
+    drain = pins["D"].center()
+    pad = (drain.x, outline.top + 2.5)
+    route.wire(cell, "Metal2", (drain.x, drain.y), pad, 1.0)
+    pads["D"] = around(pad, 3.0)
+    route.via_stack(cell, pads["D"], "Metal2", "TopMetal1")
+
+    # lift the source to Metal3 on its bus, then stack it to TopMetal1 below the rings
+    bus = pins["S"]
+    source = bus.center()
+    route.via_stack(cell, (bus.left, bus.bottom, bus.right, bus.top), "Metal2", "Metal3")
+    pad = (source.x, outline.bottom - 2.5)
+    route.wire(cell, "Metal3", (source.x, source.y), pad, 1.0)
+    pads["S"] = around(pad, 3.0)
+    route.via_stack(cell, pads["S"], "Metal3", "TopMetal1")
+
+    # strap a row of Via1 stacks on the body ring's lower side, then stack it to the right
+    body = pins["B"].center()
+    row = [around((body.x + offset, body.y), 0.9, pins["B"].height()) for offset in (-1.5, 0.0, 1.5)]
+    for box in row:
+        route.via_stack(cell, box, "Metal1", "Metal2")
+    route.strap(cell, "Metal2", row, pins["B"].height(), body.y)
+    pad = (outline.right + 2.5, body.y)
+    route.wire(cell, "Metal2", (body.x + 1.5, body.y), pad, 0.5)
+    pads["B"] = around(pad, 3.0)
+    route.via_stack(cell, pads["B"], "Metal2", "TopMetal1")
+
+    # take the gate onto Metal2 beside its left bar
+    # Stop the stack 0.22 um short of the source column: the bar itself is 0.18 um from it, under Mn.b.
+    bar = pins["G"]
+    gate = (bar.left - 0.3, bar.center().y - 0.15, bar.right - 0.04, bar.center().y + 0.15)
+    route.via_stack(cell, gate, "Metal1", "Metal2")
+
+    # climb a metal at a time, up to TopMetal2 and back down to a TopMetal1 pad
+    # The TopMetal1 boxes and the wire between them are one width, since a narrower wire leaves notches under TM1.b.
+    x, y = outline.left - 1.0, bar.center().y
+    steps = [((x, y), 1.0), ((x - 1.5, y - 1.5), 1.0), ((x - 3.0, y - 3.0), 1.0), ((x - 5.0, y - 5.0), 2.5),
+             ((x - 5.0, y - 8.5), 2.5)]
+    pad = (x - 0.5, y - 8.5)
+    route.wire(cell, "Metal2", ((gate[0] + gate[2]) / 2, y), (x, y), 0.3)
+    for index, (point, side) in enumerate(steps):
+        lower, upper = route.METALS[index + 1], route.METALS[index + 2]
+        route.via_stack(cell, around(point, side), lower, upper)
+        following = steps[index + 1][0] if index + 1 < len(steps) else pad
+        route.wire(cell, upper, point, following, WIRE_WIDTHS[upper])
+    pads["G"] = around(pad, 2.0)
+    route.via_stack(cell, pads["G"], "TopMetal1", "TopMetal2")
+
+    # label the pads, and the guard ring again in the top cell
+    for label, box in pads.items():
+        draw.pin(cell, "TopMetal1", db.DBox(*box).to_itype(kit.DBU), label)
+    draw.pin(cell, "Metal1", pins["GR"].to_itype(kit.DBU), "GR")
     return cell
 
 

@@ -34,7 +34,9 @@ KINDS = {
 
 PINS = ("D", "G", "S", "B", "GR")
 GATE_ENDS = ("both", "source")
+PAD_SIDES = {None: (), "left": (0,), "right": (1,), "both": (0, 1)}
 SMALL_FINGER = 0.30  # um
+PAD = 1000  # nm, length of a gate pad along its bar
 
 
 def _number(name, value):
@@ -87,7 +89,7 @@ def _cell_name(kind, w, l, fingers):
 
 
 def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, ring_width=RING_WIDTH, rings=True,
-           gate="both"):
+           gate="both", gate_pads=None):
     """A wide switch of one SG13_dev PCell, w and l in um, with pins D G S B GR on metal.
 
     Source and drain fingers are strapped on Metal1 and Metal2 to buses below
@@ -96,11 +98,18 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
     rings=False the device is drawn with its pins D G S alone, for a cell that
     places its own ring around it. With gate="source" the gate is contacted
     only at its end under the source bus and joined on the left side alone, so
-    no gate metal runs beside a drain column or under the drain bus."""
+    no gate metal runs beside a drain column or under the drain bus. With
+    gate_pads "left", "right" or "both", those side bars of the gate also
+    carry Via1 and a Metal2 pad, which is the G pin, so a block can reach the
+    gate over the rings."""
     device = check(kind, w, l, fingers)
     check_width(ring_width)
     if gate not in GATE_ENDS:
         raise ValueError(f"gate {gate!r} is not one of {', '.join(map(repr, GATE_ENDS))}")
+    if gate_pads not in PAD_SIDES:
+        raise ValueError(f"gate_pads {gate_pads!r} is not one of {', '.join(map(repr, PAD_SIDES))}")
+    if gate == "source" and gate_pads in ("right", "both"):
+        raise ValueError(f"gate_pads {gate_pads!r}: a gate contacted at its source end has a left bar only")
 
     # buses no narrower than Metal2 allows, rings clear of thick oxide and implants
     least = {"strap": ("Mn.a", kit.rule("Mn_a")), "gap": ("TGO.b", kit.rule("TGO_b") + kit.rule("pSD_c1"))}
@@ -145,7 +154,9 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
     strip = nm["Cnt_a"] + 2 * nm["Cnt_d"]
     bottom_top = min(active.bottom - nm["Gat_c"], low - nm["M1_b"])
     top_bottom = max(active.top + nm["Gat_c"], high + nm["M1_b"])
-    side = straps[0].left - nm["M1_b"] - strip, straps[-1].right + nm["M1_b"] + strip
+    # A pad's Metal2 must keep Mn.b from the buses, which reach the outer straps' edges.
+    reach = max(nm["M1_b"], nm["Mn_b"]) if gate_pads else nm["M1_b"]
+    side = straps[0].left - reach - strip, straps[-1].right + reach + strip
     gate_metal = db.Region()
     # a strip at least one contact wide, where a single short gate is narrower
     left, right = gates[0].left, gates[-1].right
@@ -199,7 +210,17 @@ def switch(kind, w, l, fingers, *, layout=None, name=None, strap=1.0, gap=0.5, r
     # pins of the device
     draw.pin(cell, "Metal2", source_bus, "S")
     draw.pin(cell, "Metal2", drain_bus, "D")
-    draw.pin(cell, "Metal1", db.Box(side[0], bottom_top - strip, side[0] + strip, top_bottom + strip), "G")
+    bar_boxes = [db.Box(x0, bottom_top - strip, x0 + strip, top_bottom + strip) for x0 in bars]
+    if gate_pads:
+        # A short pad at the bar's middle runs beside the outer columns for as little as it can.
+        for bar in (bar_boxes[side] for side in PAD_SIDES[gate_pads]):
+            middle = draw.snap(bar.center().y)
+            pad = db.Box(bar.left, middle - PAD // 2, bar.right, middle + PAD // 2)
+            draw.rect(cell, "Metal2", pad)
+            draw.cut_array(cell, "Via1", pad, nm["V1_a"], nm["V1_b"], (pad.width() - nm["V1_a"]) // 2)
+            draw.pin(cell, "Metal2", pad, "G")
+    else:
+        draw.pin(cell, "Metal1", bar_boxes[0], "G")
     if not rings:
         return cell
 

@@ -11,7 +11,7 @@ from rampcell.check import rings
 ring_cases = load("tests/cases/ring_cases.py")
 
 PASSING = ["pass_hv_nmos", "pass_hv_pmos", "pass_lv_nmos", "pass_lv_pmos", "pass_pair", "pass_inner_body_net",
-           "pass_shared_nmos", "pass_shared_pmos"]
+           "pass_inner_body_net_placed", "pass_shared_nmos", "pass_shared_pmos"]
 
 # words of the line that fails each case
 FAILING = {

@@ -175,3 +175,48 @@ def test_unknown_gate_contact_is_refused():
     with pytest.raises(ValueError, match="gate 'drain' is not one of 'both', 'source'"):
         switch("lv_nmos", 1.0, 0.13, 1, layout=layout, gate="drain")
     assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", [("hv_nmos", 80, 0.6, 10), ("hv_pmos", 2, 0.5, 1)])
+def test_gate_pads_bring_the_gate_to_metal2_on_both_sides(kind, w, l, fingers):
+    print(f"drawing {kind} {w}/{l} um with gate pads")
+    cell = switch(kind, w, l, fingers, gate_pads="both", name=f"pads_{kind}")
+    plain = switch(kind, w, l, fingers, name=f"plain_{kind}")
+    layout = cell.layout()
+
+    # two Metal2 pins G, one each side of the buses, each over Via1 on the gate's Metal1
+    texts = [shape.text for shape in cell.shapes(layout.layer(*kit.layer("Metal2.text"))).each()
+             if shape.text.string == "G"]
+    pads = [shape.bbox() for shape in cell.shapes(layout.layer(*kit.layer("Metal2.pin"))).each()
+            if any(shape.bbox().contains(db.Point() + text.trans.disp) for text in texts)]
+    assert len(pads) == 2
+    buses = [shape.bbox() for shape in cell.shapes(layout.layer(*kit.layer("Metal2.pin"))).each()
+             if shape.bbox() not in pads]
+    assert pads[0].right < min(bus.left for bus in buses) and pads[1].left > max(bus.right for bus in buses)
+    cuts = region(cell, "Via1")
+    metal = region(cell, "Metal1")
+    for pad in pads:
+        under = cuts & db.Region(pad)
+        assert under.count() >= 1 and (under - metal).is_empty()
+
+    # without pads the gate stays a Metal1 pin and the cell keeps its size
+    assert "G" not in labels(plain, "Metal2") and "G" in labels(plain, "Metal1")
+    assert cell.bbox().height() == plain.bbox().height()
+
+
+def test_one_gate_pad_on_the_side_asked_for():
+    right = switch("hv_nmos", 80, 0.6, 10, gate_pads="right", name="pad_right")
+    left = switch("hv_nmos", 80, 0.6, 10, gate_pads="left", name="pad_left")
+    boxes = {}
+    for name, cell in (("right", right), ("left", left)):
+        layout = cell.layout()
+        texts = [shape.text for shape in cell.shapes(layout.layer(*kit.layer("Metal2.text"))).each()
+                 if shape.text.string == "G"]
+        assert len(texts) == 1
+        boxes[name] = texts[0].trans.disp.x
+    print(boxes)
+    assert boxes["left"] < boxes["right"]
+    with pytest.raises(ValueError, match="left bar only"):
+        switch("lv_nmos", 1, 0.13, 1, gate="source", gate_pads="right")
+    with pytest.raises(ValueError, match="gate_pads 'top'"):
+        switch("lv_nmos", 1, 0.13, 1, gate_pads="top")

@@ -83,7 +83,21 @@ class Nets:
     """Nets of a cell traced flat from tap diffusion up to TopMetal2, with the cell's own labels."""
 
     def __init__(self, cell):
+        # keep the labels of the cell itself only
+        # A subcell's own label says nothing about whether the block routes its ring.
         layout = cell.layout()
+        self.labels = []
+        for metal in METALS:
+            texts = cell.shapes(layout.layer(*kit.layer(f"{metal}.text"))).each(db.Shapes.STexts)
+            self.labels += [(metal, shape.text.string, db.Point() + shape.text.trans.disp) for shape in texts]
+
+        # trace a flat copy, so that a net drawn wholly inside a subcell is seen in the cell's coordinates
+        self.flat = db.Layout()
+        self.flat.dbu = layout.dbu
+        top = self.flat.create_cell(cell.name)
+        top.copy_tree(cell)
+        top.flatten(True)
+        layout, cell = self.flat, top
         extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
         def make(name):
@@ -105,13 +119,6 @@ class Nets:
         extractor.connect(stack[-1])
         extractor.extract_netlist()
         self.extractor = extractor
-
-        # keep the labels of the cell itself only
-        # A subcell's own label says nothing about whether the block routes its ring.
-        self.labels = []
-        for metal in METALS:
-            texts = cell.shapes(layout.layer(*kit.layer(f"{metal}.text"))).each(db.Shapes.STexts)
-            self.labels += [(metal, shape.text.string, db.Point() + shape.text.trans.disp) for shape in texts]
 
     def names(self, point):
         """Labels of the cell on the net of the tap diffusion at a point."""

@@ -179,13 +179,15 @@ def unlabelled(name):
     return cell
 
 
-def inner_body_net(labelled, name):
-    """A PMOS switch in a wrapper cell whose body ring is the inner net W1, labelled in the wrapper or not."""
+def inner_body_net(labelled, name, trans=None):
+    """A PMOS switch in a wrapper cell whose body ring is the inner net W1, labelled in the wrapper or not,
+    placed as given (default: where it was drawn)."""
     layout = kit.new_layout()
     inner = switch("hv_pmos", *SWITCHES["hv_pmos"], layout=layout, name=f"{name}_switch")
     cell = kit.new_cell(name, layout)
     cell.own_layout = layout
-    cell.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+    trans = trans or db.Trans()
+    cell.insert(db.CellInstArray(inner.cell_index(), trans))
 
     # copy the switch's labels to the wrapper, B renamed to W1 or left out
     # Draw W1 as a bare label with no pin shape, because it is an inner net and no port of the cell.
@@ -196,7 +198,7 @@ def inner_body_net(labelled, name):
                 if not labelled:
                     continue
                 text.string = "W1"
-            draw.shapes(cell, f"{metal}.text").insert(text)
+            draw.shapes(cell, f"{metal}.text").insert(text.transformed(trans))
     return cell
 
 
@@ -233,6 +235,8 @@ CASES |= {
     "unlabelled": unlabelled,
     "pass_inner_body_net": partial(inner_body_net, True),
     "inner_body_net_unlabelled": partial(inner_body_net, False),
+    # mirrored and moved, as the pump core places its output switches
+    "pass_inner_body_net_placed": partial(inner_body_net, True, trans=db.Trans(db.Trans.M0, 40000, 25000)),
     "beside": beside,
     "no_device": no_device,
     "empty": kit.new_cell,

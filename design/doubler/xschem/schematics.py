@@ -446,7 +446,7 @@ def level_shifter():
 
 def well_bias():
     sheet = Sheet("Well bias: the output switch's well at the higher of its pump node and VOUT")
-    for net, direction in (("N", "inout"), ("VOUT", "inout"), ("W", "out"), ("VDD", "inout")):
+    for net, direction in (("N", "inout"), ("VOUT", "inout"), ("W", "out"), ("VDD", "inout"), ("VSS", "inout")):
         sheet.port(net, direction)
     sheet.mos("MWA", "hv_pmos", "MWA", "W", "VOUT", "N", "W")
     sheet.mos("MWB", "hv_pmos", "MWB", "W", "N", "VOUT", "W")
@@ -498,7 +498,7 @@ def top(latch, parts):
                        {"P": f"P{index}", "PB": f"PB{index}", "G": f"G{index}", "VOUT": "VOUT", "VSS": "VSS",
                         "W": f"W{index}"})
         sheet.part(f"xwell{index}", "well_bias", parts["well_bias"],
-                   {"N": f"N{index}", "VOUT": "VOUT", "W": f"W{index}", "VDD": "VDD"})
+                   {"N": f"N{index}", "VOUT": "VOUT", "W": f"W{index}", **supplies})
     core = "latch_pump_core" if latch else "pump_core"
     nets = {net: net for net, _ in parts[core].ports}
     sheet.part("xcore", core, parts[core], nets)
