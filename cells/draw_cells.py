@@ -129,7 +129,7 @@ def around(point, width, height=None):
 def routed_switch(name):
     """One small hv NMOS in its rings, with D G S B brought up to TopMetal1 pads."""
     cell = kit.new_cell(name)
-    device = switch("hv_nmos", 4, 0.6, 2, layout=cell.layout(), name=f"{name}_switch")
+    device = switch("hv_nmos", 4, 0.6, 2, layout=cell.layout(), name=f"{name}_switch", gate_pads="left")
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     pins = pin_boxes(device)
     outline = device.dbbox()
@@ -162,11 +162,8 @@ def routed_switch(name):
     pads["B"] = around(pad, 3.0)
     route.via_stack(cell, pads["B"], "Metal2", "TopMetal1")
 
-    # take the gate onto Metal2 beside its left bar
-    # Stop the stack 0.22 um short of the source column: the bar itself is 0.18 um from it, under Mn.b.
+    # leave the gate's Metal2 pad on its left bar
     bar = pins["G"]
-    gate = (bar.left - 0.3, bar.center().y - 0.15, bar.right - 0.04, bar.center().y + 0.15)
-    route.via_stack(cell, gate, "Metal1", "Metal2")
 
     # climb a metal at a time, up to TopMetal2 and back down to a TopMetal1 pad
     # The TopMetal1 boxes and the wire between them are one width, since a narrower wire leaves notches under TM1.b.
@@ -174,7 +171,7 @@ def routed_switch(name):
     steps = [((x, y), 1.0), ((x - 1.5, y - 1.5), 1.0), ((x - 3.0, y - 3.0), 1.0), ((x - 5.0, y - 5.0), 2.5),
              ((x - 5.0, y - 8.5), 2.5)]
     pad = (x - 0.5, y - 8.5)
-    route.wire(cell, "Metal2", ((gate[0] + gate[2]) / 2, y), (x, y), 0.3)
+    route.wire(cell, "Metal2", (bar.center().x, y), (x, y), 0.3)
     for index, (point, side) in enumerate(steps):
         lower, upper = route.METALS[index + 1], route.METALS[index + 2]
         route.via_stack(cell, around(point, side), lower, upper)

@@ -333,3 +333,30 @@ The same review flattened the stress runs apart from the probe writer, which gav
      - At the first plate edges of the start from 0 V a pump node rose by VDD before its well switch lifted the well: 0.50 V at ss -40 C and VDD 1.32 V, during the supply's ramp.
      - A capacitor from each well to VDD and a wider switch from the pump node; three attempts are recorded under Stress in the doubler's guide.
      - unmet: at most 0.456 V at ff 125 C and VDD 1.32 V in ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, at the plate's rise after the first sharings of the start; in ``signoff/pending`` with its attempts
+
+Review of the layout and repair issues
+--------------------------------------
+
+One fresh reviewer read the plan and the draft issues for the repairs and the layout, with the test cells' extractions at hand. Three of its findings bear on the first parts of the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - The wiring budgets would have been held against whole nets, while the parts' own drawn capacitance already exceeds several budgets with no route at all: about 35 fF on each pump node against 15 fF, 7 fF on each output gate against 5 fF.
+     - The stand-in holds each part's own capacitance scaled from the test cells, each part's pins are held to the stand-in's values, and only the wire between parts is held to the budgets.
+     - in part: ``make pins-check``, a step of ``make test`` after ``make signoff``, holds B1, B2, N1, N2, G1, G2 and VOUT of the pump core's extraction to the stand-in's part capacitors on each pin (``rampcell/check/pin_capacitance.py``, with the cases of ``tests/test_net_capacitance.py``); G1, G2 and VOUT read over the stand-in and stand in ``signoff/pending`` with their figures (see Layout in the doubler's guide). Not built yet: the budgets held to the wire between parts, which needs the whole block.
+   * - P3
+     - Two tests would have checked what signoff checks: via enclosures in a unit test repeat DRC, and a test of the four port labels repeats LVS.
+     - The route helpers' unit test keeps cut counts, metals spanned and refusals, with enclosures left to DRC on a test cell, and the label test holds only the inner labels to the probe list.
+     - in part: ``tests/test_route.py`` counts the cuts of a stack of every adjacent pair and of Metal1 to TopMetal1 against hand counts, and checks the refusals, while the enclosures and spaces are DRC's on ``test_route`` in ``signoff run signoff/primitives.toml``. Not built yet: the label test of the whole block against the probe list.
+   * - P5
+     - ``well_bias`` had no VSS port, so its well switches' guard rings could not be routed to VSS inside the part, nor traced there by name.
+     - VSS joins its ports in both doublers' schematics, with the pump core's layout.
+     - ``well_bias`` has the ports N, VOUT, W, VDD and VSS in both doublers, its guard rings are joined on Metal1 and labelled VSS, and it matches its netlist in LVS with 3 devices and 5 ports in ``signoff run signoff/doubler.toml``; ``make rings`` passes both its devices on VSS.
+

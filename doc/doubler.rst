@@ -377,6 +377,112 @@ The efficiency row is missed at every corner, by 3.50 points at ss_hot (see Effi
 
 ``make compare`` holds the sizing's prediction with the measured plates to the stand-in at tt and ss_hot (droop within 10%, ripple within 25%, efficiency within 1.5 points), beside its comparison of the prediction as the schematic has the block with the schematic.
 
+Layout
+------
+
+The parts are drawn by ``design/doubler/layout.py`` (``make layout``, part of ``make``) from ``sizing.toml`` and the library alone, each as a cell with the name and ports of its sub-schematic, into ``build/gds/``. ``signoff/doubler.toml`` lists each drawn part as a cell with the netlist that xschem writes for its sub-schematic, so DRC, LVS and extraction judge it on its own before the block is assembled. The rows stay on ``cp_doubler``, which has no layout yet, so its benches still run the schematic. So far the pump core and the well bias are drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+     - Area (um2)
+     - DRC, LVS and extraction
+   * - ``pump_core``
+     - 292.16 x 243.80
+     - 71229
+     - clean, 16 devices and 11 ports match, 463.2 fF of wiring
+   * - ``well_bias``
+     - 21.68 x 19.72
+     - 427.5
+     - clean, 3 devices and 5 ports match, 24.4 fF of wiring
+
+The figures are from ``signoff run signoff/doubler.toml`` on 4788bfe, and ``make rings`` passes all four devices of the pump core and both of the well bias on that revision.
+
+Pump core
+~~~~~~~~~
+
+.. image:: images/pump_core.png
+   :width: 100%
+
+C1 and C2 are mirror images either side of a central spine 57.4 um wide, so both phases see the same wiring. Their top plates, the pump nodes N1 and N2, are on TopMetal1, and their bottom plates B1 and B2 on the Metal5 sheets under the arrays. B1 and B2 are brought out on each sheet's inner margin, facing the spine, beside the room of that plate's driver. CO sits above the spine with its bottom plate on VSS, so its bottom-plate parasitic costs nothing.
+
+.. image:: images/pump_core_spine.png
+   :width: 100%
+
+The switches sit in the spine, never under an array, so no via stack reaches through a bottom-plate sheet. Each phase has its output switch above its charge switch against the centre line, and phase 2 is the mirror image of phase 1. A pump node's TopMetal1 strap joins its array's top plate to both drains, and each charge switch's gate crosses the centre line on Metal3 to a stack under the other node's strap. The two crossings are 3 um apart in height, so the phases differ by that much. VOUT rises from each output switch's source on a TopMetal1 strap straight into CO's top plate.
+
+Each switch is drawn by ``switch`` with one gate pad (see the primitives' guide) and sits in its own body ring and guard ring. A Metal3 rail under the charge switches joins their sources and their n-well guard rings to VDD. Two Metal4 trunks along the spine's edges take the charge switches' body rings and the output switches' guard rings to VSS, and each trunk rises into CO's Metal5 sheet. The output switches' body rings are labelled W1 and W2, the nets of their wells.
+
+The spine leaves room at its foot for the parts that are drawn later. Each room holds the devices of its part drawn alone in their rings, as their test cells are, so the compact rows of a later part will need less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Room
+     - Size (um)
+     - Where
+   * - ``bottom_driver_1`` and ``_2``
+     - 13.0 x 60.9
+     - against each flying array's inner edge, beside its B pin
+   * - ``plate_share``
+     - 27.4 x 60.9
+     - between the two drivers
+   * - ``well_bias_1`` and ``_2``
+     - 21.7 x 19.7
+     - above the drivers, either side of the centre line
+
+``make pins`` prints the capacitance on each pin of the pump core's last extraction. Every capacitor on a pin counts, to ground or to another net. ``make pins-check``, a step of ``make test`` after ``make signoff``, holds each pin to the stand-in's capacitors of the part on it, which are scaled from the test cells (see Extraction stand-in). The coupling between the two plates of one capacitor (N1 to B1, N2 to B2, VOUT to VSS) moves with the capacitor and is no parasitic, so it is left out of both figures and shown apart. The wiring budgets of ``sizing.toml`` are for the wire between parts, and wait for the whole block.
+
+.. list-table:: Pins of the pump core, signoff run signoff/doubler.toml on 4788bfe
+   :header-rows: 1
+
+   * - Pin
+     - Extracted (fF)
+     - Own plates (fF)
+     - Stand-in (fF)
+     - Largest couplings (fF)
+   * - B1, B2
+     - 111.6
+     - 19.6
+     - 194.7
+     - VSS 111.6
+   * - N1
+     - 66.2
+     - 19.6
+     - 69.9
+     - VSS 31.5, VDD 17.1, N2 9.6, VOUT 5.0
+   * - N2
+     - 66.1
+     - 19.6
+     - 69.9
+     - VSS 31.4, VDD 17.0, N1 9.6, VOUT 5.0
+   * - G1, G2
+     - 9.2
+     - 0
+     - 8.2
+     - W 4.0, VOUT 2.9, N 1.9
+   * - VOUT
+     - 18.1
+     - 40.4
+     - 12.2
+     - N1 5.0, N2 5.0, G1 2.9, G2 2.9
+
+B1 and B2 carry 111.6 fF to the substrate, 0.56% of the array, against the 0.98% that the stand-in takes for the measured share with its buses. G1, G2 and VOUT read over the stand-in and stand in ``signoff/pending`` with their figures. Each gate's extra 1.06 fF is its Metal2 pad and its Metal3 way out over the rings, about 0.10 uW or 0.02 points at tt by the hand estimate that the check prints (the excess times VOUT squared at 20 MHz). VOUT's extra 5.9 fF is mostly the coupling of its TopMetal1 straps to the pump nodes' straps beside them, and VOUT is a DC node, so it costs no switching power.
+
+The kit's own KLayout LVS (``run_lvs.py`` with ``--combine_devices``, outside signoff) reported "netlists do not match" for both parts, and for the test cell ``test_switch_hv_nmos`` too, which signoff's LVS matches. That run was not taken further.
+
+Well bias
+~~~~~~~~~
+
+.. image:: images/well_bias.png
+   :width: 60%
+
+The pump-side switch ``MWA`` and the VOUT-side switch ``MWB`` sit side by side, each in its own rings, with their guard rings joined on Metal1 and labelled VSS. A Metal3 rail above them takes both drains and both body rings, the well W, and a stack at its end reaches the top plate of ``CW``, which sits above the rail with its bottom plate on VDD. Below the switches a Metal4 rail joins ``MWA``'s gate and ``MWB``'s source (VOUT), and under it a Metal3 rail joins ``MWA``'s source and ``MWB``'s gate (N).
+
+The pictures are drawn by ``design/doubler/pictures.py`` (``make pictures``) from the GDS of revision 4788bfe, and each PNG names its generator and revision in its text chunks. The script refuses to draw while the layout's sources differ from the committed revision.
+
 CPU budget
 ----------
 

@@ -65,6 +65,8 @@ In a block, an NMOS guard ring is tied to the positive supply and a PMOS guard r
 
 The keyword arguments are ``layout`` (a layout to draw into, otherwise a new one), ``name`` (the cell's name), ``strap`` (the width of the source and drain buses, 1.0 um, at least 0.2 um by Mn.a), ``gap`` (the space from the device to the body ring and between the rings, 0.5 um, at least 0.3 um by TGO.b with the ring's pSD), ``ring_width`` (0.5 um, at least 0.3 um by Cnt.c), ``rings`` (True; with False the device is drawn with its pins D G S alone, for a cell that places its own ring around it, as the tap ring test cells do) and ``gate`` (``"both"``; with ``"source"`` the gate is contacted only at its end under the source bus and joined on the left side alone, so no gate metal runs beside a drain column or under the drain bus, as the inverter draws its devices). A switch of every kind drawn with all three at their least was clean in the kit's KLayout DRC deck, run on its own outside signoff.
 
+The gate's Metal1 lies inside both rings, which are closed on Metal1, so a block cannot reach it on Metal1. With ``gate_pads`` set to ``"left"``, ``"right"`` or ``"both"``, the side bars named carry a 1 um Metal2 pad at their middle, on one Via1, and the pad is then the pin G. The side bars move out by 0.21 um (Mn.b) from the outer columns to make room for the pads, so a switch with pads is 0.06 um wider than one without. A gate contacted at its source end has a left bar only, so ``gate="source"`` takes ``"left"`` alone. The pump core and the well bias of the doubler draw their switches with one pad each.
+
 A wrong input raises ``ValueError`` with the rule that it breaks, before any shape is drawn:
 
 .. list-table::
@@ -141,6 +143,45 @@ A wrong input raises ``ValueError`` with the rule that it breaks, before any sha
      - MIM.g
 
 The least side is set by TM1.a rather than the kit's 1.14 um (MIM.a). Below 2.40 um the PCell fits one TopVia1 per row, and its top plate is then 1.26 um wide, under the 1.64 um that TM1.a allows. The kit's KLayout DRC deck (``run_drc.py --no_density``, outside signoff) found a 1.14 um unit in violation of TM1.a, and found nothing in arrays of 1 x 1 units of 2.40 um, 2 x 3 of 2.40 x 7.30 um, 2 x 5 of 20 x 40 um, 1 x 2 of 100 x 56.25 um and 3 x 3 of 75 x 75 um.
+
+route
+-----
+
+``rampcell.route`` places the metal that joins the primitives in a block. Every size is in micrometres, and every rule is read from the kit's tech file by name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Draws
+   * - ``via_stack(cell, box, bottom, top)``
+     - the box on every metal from ``bottom`` to ``top`` and the most cuts that fit between each pair, returned as ``{cut layer: count}``
+   * - ``plan(box, bottom, top)``
+     - nothing; the columns and rows of cuts that ``via_stack`` would draw
+   * - ``wire(cell, metal, start, end, width)``
+     - a wire from point to point, straight or with one corner (first along x, then along y), its ends square on the points
+   * - ``strap(cell, metal, pins, width, at)``
+     - a bar on the line ``at`` across a row of pin boxes, with each pin reached at its own width
+
+The metals run from Metal1 to TopMetal2, and a stack may start and end on any two of them. Each cut is drawn at its exact size with the larger enclosure of each metal on every side (V1.c1 and Mn.c1 for Via1 to Via4, TV1.c and TV1.d, TV2.c and TV2.d), and at the array space of V1.b1 or Vn.b1 where the plain space would give more than 3 x 3 cuts. A wrong input is refused with the rule that it breaks, before any shape is drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Rule named in the error
+   * - a metal that is not one of the seven
+     - unknown metal
+   * - a stack whose top is not above its bottom
+     - a via stack must rise
+   * - a wire, strap or stack box narrower than the metal's least width
+     - M1.a, Mn.a, TM1.a or TM2.a
+   * - a stack box too small for one cut with its enclosures
+     - V1.a or Vn.a
+   * - an edge or point off the 5 nm grid, or a width that does not centre on it
+     - grid
+
+Note that TopMetal1 and TopMetal2 are wider at their least (1.64 and 2.0 um) than their cuts need with enclosures (1.26 and 1.9 um), so a box too small for TopVia1 or TopVia2 is refused by TM1.a or TM2.a first. The test cell ``test_route`` holds a stack of every adjacent pair, and DRC holds the enclosures and spaces there.
 
 inverter
 --------
@@ -340,6 +381,10 @@ Test cells
      - the phase NOR ``NO1``, lv 0.5/0.13 and 2.0/0.13 um, in its rings
      - A B Y VDD VSS
      - ``nor2_threshold``, ``nor2_delay``
+   * - test_route
+     - hv NMOS 4/0.6 um in 2 fingers with a gate pad, each terminal brought up to a TopMetal1 pad by ``route``: the drain by one stack from Metal2, the source from Metal3, the body ring by a strap of three Via1 stacks, and the gate by a stack of every adjacent pair up to TopMetal2 and back down
+     - D G S B GR
+     -
 
 Each on-resistance bench biases its switch as it sits in the pump and reads the resistance with 10 mV across the channel. The table gives the figures on the extracted netlist with resistance (``parasitics = "rc"``) from ``signoff run signoff/primitives.toml``, and the schematic's figure at ss 125 C from ``signoff sim signoff/primitives.toml BENCH --schematic``, both run on this revision. The straps add 1 to 2 ohm. Note that the hv PMOS row's text gives 533 ohm for the schematic, where this run reads 516.8 ohm.
 
@@ -503,7 +548,7 @@ Every MOS device of the library must lie inside its body tap ring and a guard ri
 
    $ python -m rampcell.check.rings build/gds/test_switch_hv_pmos.gds test_switch_hv_pmos
 
-The check flattens the cell and finds each device as an Activ polygon under gate poly. Its kind comes from the n-well, and hv from ThickGateOx. Tap diffusion is Activ without a gate, ptap under pSD outside the n-well and ntap in the n-well without pSD. For each device the check looks for the innermost closed tap ring of its own kind around it (for a PMOS, in the device's own n-well), then for a closed ring of the other kind around that. Each ring must hold contacts under Metal1, and its net, traced through the metal stack, must carry a label of the checked cell itself. Labels of subcells do not count, because in a block they say nothing about whether the ring is routed.
+The check flattens the cell and finds each device as an Activ polygon under gate poly. Its kind comes from the n-well, and hv from ThickGateOx. Tap diffusion is Activ without a gate, ptap under pSD outside the n-well and ntap in the n-well without pSD. For each device the check looks for the innermost closed tap ring of its own kind around it (for a PMOS, in the device's own n-well), then for a closed ring of the other kind around that. Each ring must hold contacts under Metal1, and its net, traced through the metal stack, must carry a label of the checked cell itself. Labels of subcells do not count, because in a block they say nothing about whether the ring is routed. The nets are traced on a flat copy of the cell, so a ring that lies wholly inside a placed and mirrored subcell is still found on the label that the cell puts over it, as the pump core labels its output switches' wells W1 and W2.
 
 The check prints a line for each device and each ring, then a summary.
 
