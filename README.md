@@ -9,7 +9,7 @@ On a fresh machine, from a clone of this repository:
     make
     make test
 
-`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/`, writes every bench deck into `build/benches/` and netlists both doublers into `build/netlists/`. `make test` runs the pytest suite, the ring check on every switch and gate test cell, the sign-off of the primitives and of the doubler, and then holds the primitives' fresh run to what the sizing assumes: the gate and switch test cells' extraction to their drawn capacitance (`make parasitics-check`, `make switch-parasitics-check`) and the capacitor array's plate parasitics to the measured values (`make plates-check`).
+`make` creates a Python 3.11 virtual environment under `build/venv`, installs the package into it, draws every test cell into `build/gds/`, writes every bench deck into `build/benches/`, netlists both doublers and the parts drawn so far into `build/netlists/`, and draws those parts (the pump core and the well bias) into `build/gds/`. `make test` runs the pytest suite, the ring check on every switch and gate test cell and every drawn part, the sign-off of the primitives and of the doubler, and then holds the fresh runs to what the sizing assumes: the gate and switch test cells' extraction to their drawn capacitance (`make parasitics-check`, `make switch-parasitics-check`), the capacitor array's plate parasitics to the measured values (`make plates-check`) and the pump core's pins to the extraction stand-in (`make pins-check`).
 
 The build needs these tools on the machine:
 
@@ -30,7 +30,7 @@ The build needs these tools on the machine:
 | `rampcell/` | the library, its kit access and the ring check (`rampcell/check/`) |
 | `cells/` | the script that draws the test cells, and their SPICE schematics |
 | `benches/` | the scripts that write the primitives' bench decks, the doubler's xschem testbenches (`xschem/`) and their measurement files |
-| `design/doubler/` | the doubler's sizing script, the `sizing.toml` that it writes, the probe list and the xschem schematics (`xschem/`) |
+| `design/doubler/` | the doubler's sizing script, the `sizing.toml` that it writes, the probe list, the xschem schematics (`xschem/`) and the layout script of its parts |
 | `signoff/` | sign-off configurations, the locked limits files and the pending list |
 | `tests/` | pytest tests, with the scripts that draw their layouts in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the user guide of the primitives and the doubler, the doubler's sizing, the efficiency study and the design review table |
@@ -42,7 +42,10 @@ The limits files in `signoff/` are copies of the locked specification. `make loc
 | Target | Does |
 |---|---|
 | `make signoff` | runs `signoff run signoff/primitives.toml` and then `signoff run signoff/doubler.toml` |
-| `make rings` | runs the ring check on the switch test cells |
+| `make rings` | runs the ring check on the switch, gate and route test cells and on the doubler's drawn parts |
+| `make layout` | draws the doubler's parts from `sizing.toml` into `build/gds/` |
+| `make pins` | prints the capacitance on each pin of the pump core's last extraction |
+| `make pictures` | renders the drawn parts into `doc/images/`, named by the committed revision that drew them |
 | `make netlists` | netlists both doublers with xschem and holds each netlist to `sizing.toml` |
 | `make compare` | runs the pump bench on the schematic and on the extraction stand-in at tt and ss_hot, and holds to them the sizing's figures as the schematic has the block and with the measured plates |
 | `make standin` | runs the pump bench on the extraction stand-in (split fingers, wiring budgets, plate parasitics, each part's drawn capacitance) at every corner; `PLATES=limits` puts the plates at the rows' limits |
