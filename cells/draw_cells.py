@@ -110,13 +110,7 @@ def ringed_array(name):
 
 def pin_boxes(cell):
     """{label: pin box in um} of a cell's own Metal1 and Metal2 pins."""
-    found = {}
-    for metal in ("Metal1", "Metal2"):
-        boxes = [shape.dbox for shape in draw.shapes(cell, f"{metal}.pin").each()]
-        for shape in draw.shapes(cell, f"{metal}.text").each():
-            text = shape.dtext
-            found[text.string] = next(box for box in boxes if box.contains(text.position()))
-    return found
+    return {name: pin.to_dtype(kit.DBU) for _, name, pin in draw.pins(cell)}
 
 
 def around(point, width, height=None):

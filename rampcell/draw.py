@@ -50,5 +50,16 @@ def pin(cell, metal, box, name):
     shapes(cell, f"{metal}.text").insert(db.Text(name, db.Trans(box.center().x, box.center().y)))
 
 
+def pins(cell, metals=("Metal1", "Metal2")):
+    """[(metal, label, pin box in nm)] of a cell's own labelled pins on the given metals."""
+    found = []
+    for metal in metals:
+        boxes = [shape.bbox() for shape in shapes(cell, f"{metal}.pin").each()]
+        for shape in shapes(cell, f"{metal}.text").each(db.Shapes.STexts):
+            where = db.Point() + shape.text.trans.disp
+            found += [(metal, shape.text.string, pin) for pin in boxes if pin.contains(where)]
+    return found
+
+
 def region(cell, name):
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.layer(name))))

@@ -105,12 +105,8 @@ def device(cell, kind, width, length, fingers, gate="both"):
                    rings=False, strap=STRAP, gate=gate)
 
     # read the pin boxes, then clear the device's own pins and labels
-    boxes = {}
+    boxes = {name: pin for _, name, pin in draw.pins(drawn)}
     for metal in ("Metal1", "Metal2"):
-        pins = list(draw.shapes(drawn, f"{metal}.pin").each())
-        for text in draw.shapes(drawn, f"{metal}.text").each(db.Shapes.STexts):
-            where = db.Point() + text.text.trans.disp
-            boxes[text.text.string] = next(pin.bbox() for pin in pins if pin.bbox().contains(where))
         draw.shapes(drawn, f"{metal}.pin").clear()
         draw.shapes(drawn, f"{metal}.text").clear()
     return Device(drawn, boxes["G"], boxes["S"], boxes["D"])

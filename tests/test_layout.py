@@ -159,6 +159,10 @@ def test_rooms_of_the_later_parts_stay_empty(parts):
      'kind = "hv_pmos"\nw_um = 30.0', "MP1 and MP2 differ"),
     ('kind = "hv_nmos"\nw_um = 80.0', 'kind = "lv_nmos"\nw_um = 80.0', "where the layout draws hv_nmos"),
     ('unit_w_um = 60.0\nunit_l_um = 60.0', 'unit_w_um = 80.0\nunit_l_um = 80.0', "MIM.g"),
+    ('name = "CO"\npart = "pump core"\nkind = "cap_cmim"', 'name = "CO"\npart = "pump core"\nkind = "hv_nmos"',
+     "where the layout draws cap_cmim"),
+    ('name = "MSA"\npart = "plate sharing"\nkind = "lv_nmos"', 'name = "MSA"\npart = "plate sharing"\n'
+     'kind = "cap_cmim"', "a room holds only MOS devices"),
     ('name = "MW1B"\npart = "well bias"\nkind = "hv_pmos"\nw_um = 2.0', 'name = "MW1B"\npart = "well bias"\n'
      'kind = "hv_pmos"\nw_um = "wide"', "not a positive length"),
 ])

@@ -29,7 +29,7 @@ def um(*edges):
     return db.Box(*(kit.to_nm(edge) for edge in edges))
 
 
-# Cuts in a 2 x 2 um box, counted by hand from the kit's rules. Via1 to Via4 are
+# Cuts in a 2 x 2 um box, worked out from the kit's rules. Via1 to Via4 are
 # 0.19 um cuts kept 0.05 um inside the metal, so 1.9 um is left. At the plain 0.22 um space,
 # (1.9 + 0.22) / 0.41 gives 5 x 5, over the 3 x 3 of V1.b1 and Vn.b1, so the 0.29 um
 # array space applies: (1.9 + 0.29) / 0.48 gives 4 x 4. TopVia1 is 0.42 um with

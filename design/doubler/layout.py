@@ -11,6 +11,7 @@ import klayout.db as db
 
 from rampcell import KitError, cap_array, draw, kit, route, switch
 from rampcell.cap_array import check as check_array
+from rampcell.switch import KINDS as SWITCH_KINDS
 from rampcell.switch import check as check_switch
 from rampcell.output import folder, replace
 
@@ -18,8 +19,6 @@ ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "design" / "doubler" / "sizing.toml"
 BLOCK = "cp_doubler"
 PARTS = ("pump_core", "well_bias")
-PORTS = {"pump_core": ("VDD", "VSS", "VOUT", "B1", "B2", "G1", "G2", "W1", "W2", "N1", "N2"),
-         "well_bias": ("N", "VOUT", "W", "VDD", "VSS")}
 
 # spacing of the floorplan, um
 GAP = 2.0  # between the switches' rings, and from a stack to other metal of its layers
@@ -49,38 +48,32 @@ def read_sizing(path=SIZING):
     return {entry.get("name"): entry for entry in devices if isinstance(entry, dict)}, path
 
 
-def sized(devices, path, name):
-    """The keyword sizes of one device: a switch's or an array's, checked before anything is drawn."""
+def sized(devices, path, name, kind):
+    """The sizes of one device of the kind that the layout draws it as, a switch's (kind, w, l, fingers)
+    or an array's (rows, columns, unit_w, unit_l), checked before anything is drawn."""
     entry = devices.get(name)
     if entry is None:
         raise LayoutError(f"{path}: no device {name} in [[{BLOCK}.device]]")
-    if entry.get("kind") == "cap_cmim":
-        keys = ("rows", "columns", "unit_w_um", "unit_l_um")
-    else:
-        keys = ("kind", "w_um", "l_um", "fingers")
+    if entry.get("kind") != kind:
+        raise LayoutError(f"{path}: device {name} is {entry.get('kind')!r}, where the layout draws {kind}")
+    keys = ("rows", "columns", "unit_w_um", "unit_l_um") if kind == "cap_cmim" else ("kind", "w_um", "l_um", "fingers")
     missing = [key for key in keys if key not in entry]
     if missing:
         raise LayoutError(f"{path}: device {name} has no {', '.join(missing)}")
     values = tuple(entry[key] for key in keys)
     try:
-        (check_array if entry.get("kind") == "cap_cmim" else check_switch)(*values)
+        (check_array if kind == "cap_cmim" else check_switch)(*values)
     except ValueError as error:
         raise LayoutError(f"{path}: device {name}: {error}") from None
     return values
 
 
-def twins(devices, path, first, second):
+def twins(devices, path, first, second, kind):
     """The sizes of a device drawn twice, once for each phase, which must agree."""
-    one, other = sized(devices, path, first), sized(devices, path, second)
+    one, other = sized(devices, path, first, kind), sized(devices, path, second, kind)
     if one != other:
         raise LayoutError(f"{path}: {first} and {second} differ, where the layout draws them as mirror images")
     return one
-
-
-def expect(values, name, kind):
-    if values[0] != kind:
-        raise LayoutError(f"device {name} is {values[0]!r} in the sizing, where the layout draws {kind}")
-    return values
 
 
 # placed parts
@@ -103,14 +96,8 @@ class Placed:
     trans: db.DTrans
 
     def pins(self, name):
-        found = []
-        layout = self.cell.layout()
-        for metal in route.METALS:
-            texts = [shape.text for shape in self.cell.shapes(layout.layer(*kit.layer(f"{metal}.text"))).each()
-                     if shape.is_text() and shape.text.string == name]
-            for shape in self.cell.shapes(layout.layer(*kit.layer(f"{metal}.pin"))).each():
-                if any(shape.bbox().contains(db.Point(text.trans.disp.x, text.trans.disp.y)) for text in texts):
-                    found.append((metal, self.trans * shape.dbbox()))
+        found = [(metal, self.trans * pin.to_dtype(kit.DBU)) for metal, label, pin in draw.pins(self.cell, route.METALS)
+                 if label == name]
         if not found:
             raise KitError(f"{self.cell.name} has no pin {name}")
         return found
@@ -155,7 +142,7 @@ def side_of(ring, side):
 
 def label(cell, metal, where, name):
     """A port's pin shape and label in the part's own cell."""
-    draw.pin(cell, metal, db.Box(*(kit.to_nm(value) for value in edges(where))), name)
+    draw.pin(cell, metal, nm(where), name)
 
 
 def flipped(found, mirror):
@@ -179,7 +166,10 @@ def alone_area(devices, path, names):
     layout = kit.new_layout()
     total = 0.0
     for name in names:
-        kind, w, l, fingers = sized(devices, path, name)
+        kind = devices[name].get("kind")
+        if kind not in SWITCH_KINDS:
+            raise LayoutError(f"{path}: device {name} is {kind!r}, where a room holds only MOS devices")
+        kind, w, l, fingers = sized(devices, path, name, kind)
         total += switch(kind, w, l, fingers, layout=layout, name=f"alone_{name}").dbbox().area()
     return total
 
@@ -209,9 +199,9 @@ def middle(found, height):
 
 def well_bias(devices, path, index=1, layout=None):
     """One well switch pair MW<index>A and MW<index>B with its capacitor CW<index>."""
-    pump = expect(sized(devices, path, f"MW{index}A"), f"MW{index}A", "hv_pmos")
-    out = expect(sized(devices, path, f"MW{index}B"), f"MW{index}B", "hv_pmos")
-    capacitor = sized(devices, path, f"CW{index}")
+    pump = sized(devices, path, f"MW{index}A", "hv_pmos")
+    out = sized(devices, path, f"MW{index}B", "hv_pmos")
+    capacitor = sized(devices, path, f"CW{index}", "cap_cmim")
     cell = kit.new_cell("well_bias", layout)
     layout = cell.layout()
 
@@ -319,10 +309,10 @@ def spine(devices, path, switches, well, height):
 
 def pump_core(devices, path, layout=None, well=None):
     """The pump core and the rooms that it leaves in its spine; well is the well bias's box in um."""
-    fly = twins(devices, path, "C1", "C2")
-    out = sized(devices, path, "CO")
-    charge = expect(twins(devices, path, "MN1", "MN2"), "MN1", "hv_nmos")
-    output = expect(twins(devices, path, "MP1", "MP2"), "MP1", "hv_pmos")
+    fly = twins(devices, path, "C1", "C2", "cap_cmim")
+    out = sized(devices, path, "CO", "cap_cmim")
+    charge = twins(devices, path, "MN1", "MN2", "hv_nmos")
+    output = twins(devices, path, "MP1", "MP2", "hv_pmos")
     cell = kit.new_cell("pump_core", layout)
     layout = cell.layout()
     flying = cap_array(*fly, layout=layout, name="flying_array")
