@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "design" / "doubler"))
 import pump_post  # noqa: E402
-import sizing as doubler_sizing  # noqa: E402
+import sizing_parts  # noqa: E402
 import split_fingers  # noqa: E402
+from sizing_spec import SizingError  # noqa: E402
 
 from rampcell import output  # noqa: E402
 from rampcell.check import gate_parasitics, plate_parasitics, switch_parasitics  # noqa: E402
@@ -274,8 +275,8 @@ def part_lines(block, devices, switch_model, gate_model):
         listed.append((element.name[1:], MODELS[element.model.lower()], micrometres(element, "w", block.name),
                        micrometres(element, "l", block.name), fingers(element, block.name), *element.nodes))
     try:
-        found = doubler_sizing.part_lines(listed, doubler_sizing.Parts(gate_model, switch_model, ()))
-    except doubler_sizing.SizingError as error:
+        found = sizing_parts.part_lines(listed, sizing_parts.Parts(gate_model, switch_model, ()))
+    except SizingError as error:
         raise StandinError(f"{error} in {block.name}") from None
     return ["* drawn capacitance of the parts"] + found if found else []
 

@@ -9,13 +9,15 @@ from pathlib import Path
 
 import pytest
 
+import sizing_decks
+import sizing_runs
+import sizing_spec
 from cases import nest_cases
 from conftest import ROOT, load
 from rampcell.switch import switch
 
 schematics = load("design/doubler/xschem/schematics.py")
 nest = load("design/doubler/nest.py")
-sizing = load("design/doubler/sizing.py")
 
 CASES = ROOT / "tests" / "cases" / "netlists"
 XSCHEM = ROOT / "design" / "doubler" / "xschem"
@@ -181,15 +183,15 @@ def test_nest_check_refuses_a_garbled_table(tmp_path):
 
 
 def test_gate_phases_nest_in_a_quick_transient(tmp_path):
-    spec = sizing.read_spec()
-    corner = sizing.corner(spec, "tt")
-    vth = sizing.ngspice("test_threshold_tt", sizing.threshold_deck(corner, 2.1, "tt"), ["vth"])["vth"]
+    spec = sizing_spec.read_spec()
+    corner = sizing_spec.corner(spec, "tt")
+    vth = sizing_runs.ngspice("test_threshold_tt", sizing_decks.threshold_deck(corner, 2.1, "tt"), ["vth"])["vth"]
     period = spec.period
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), tmp_path)
     end = 40 * period + 5e-9
     (tmp_path / "quick.sp").write_text("\n".join([
         "* quick transient of cp_doubler at tt, VOUT precharged to 2.1 V",
-        sizing.header(corner).rstrip(),
+        sizing_decks.header(corner).rstrip(),
         f".include {NETLISTS / 'cp_doubler.spice'}",
         f"Vdd vdd 0 {corner.vdd:g}",
         f"Vclk clk 0 pulse(0 {corner.vdd:g} 5n 0.2n 0.2n {period / 2 * 1e9 - 0.2:g}n {period * 1e9:g}n)",
