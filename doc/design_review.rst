@@ -74,12 +74,12 @@ First review
      - A 20/0.5 um hv PMOS with its body at VSS reads about 33 ohm through its forward-biased source junction, against 545 ohm with the body at its source.
      - medium
      - Each body is biased where it sits in the pump.
-     - ``ron_hv_pmos`` biases the well at 2 VDD, with its source (``signoff run signoff/primitives.toml``), and ``tests/test_sizing.py`` holds the sizing script's on-resistance of that device at ss 125 C within 5% of a direct operating point.
+     - ``ron_hv_pmos`` biases the well at 2 VDD, with its source (``signoff run signoff/primitives.toml``), and ``tests/test_sizing_models.py`` holds the sizing script's on-resistance of that device at ss 125 C within 5% of a direct operating point.
    * - O3
      - Cutting a 20 um switch of 10 fingers to 2 um gives fingers of 0.2 um, under ``pmosHV_minW``, so the fault's build crashes.
      - medium
      - The fault cuts the finger count and keeps the finger width, and the schematic takes its sizes from ``sizing.toml``.
-     - in part: ``switch`` refuses a finger under ``pmosHV_minW`` and builds the faulted 2/0.5 um single-finger switch (``tests/test_switch.py``), and every output switch of ``sizing.toml`` has ten fingers, whose tenfold cut ``tests/test_sizing.py`` builds. The schematics take their sizes from ``sizing.toml`` at netlisting, and ``tests/test_schematics.py`` netlists a copy with the finger count cut tenfold and builds that switch. Not built yet: the fault entry.
+     - in part: ``switch`` refuses a finger under ``pmosHV_minW`` and builds the faulted 2/0.5 um single-finger switch (``tests/test_switch.py``), and every output switch of ``sizing.toml`` has ten fingers, whose tenfold cut ``tests/test_sizing_circuits.py`` builds. The schematics take their sizes from ``sizing.toml`` at netlisting, and ``tests/test_schematics.py`` netlists a copy with the finger count cut tenfold and builds that switch. Not built yet: the fault entry.
    * - O4
      - The sizing script counts plate losses that no schematic can hold, so it misses a 3-point efficiency window by construction.
      - medium
@@ -149,7 +149,7 @@ Layout plan review
    * - D1
      - With fingers split, plate parasitics as measured and wire on the nets between parts, efficiency is 71.35% at ss 125 C.
      - The last delay cell or a sized buffer sits in ``bottom_driver``, every net between parts has a capacitance budget, and the sizing predicts with the measured plate parasitics.
-     - in part: the whole delay line sits in ``bottom_driver``, so D1 and D2 are driven by the NOR gates of ``phases``, and every net between the parts has a budget in ``sizing.toml`` (D1 and D2 40 fF) that each drive-side run of the sizing carries (see Wiring budget in Doubler sizing, and ``tests/test_sizing.py``). Not built yet: the prediction with the plate parasitics measured on the test cell, and the test that holds the extraction's nets to their budgets.
+     - in part: the whole delay line sits in ``bottom_driver``, so D1 and D2 are driven by the NOR gates of ``phases``, and every net between the parts has a budget in ``sizing.toml`` (D1 and D2 40 fF) that each drive-side run of the sizing carries (see Wiring budget in Doubler sizing, and ``tests/test_sizing_decks.py``). Not built yet: the prediction with the plate parasitics measured on the test cell, and the test that holds the extraction's nets to their budgets.
    * - D2
      - 20 fF on P1, PB1, P2 and PB2 and 5 fF on G1 and G2 cut the turn-off lead at ff -40 C from 0.98 to 0.64 ns.
      - The gates that drive P and PB sit beside their level shifter, and the delay line keeps its margin with the wiring budget.
@@ -263,11 +263,11 @@ The primitives' signoff run on 30c7499 left three faults of the gates and of ``s
    * - G1
      - The delay cell's threshold read 0.476 V at ff 125 C, under the 0.48 V of ``inverter_threshold``, because its 0.3/2 um PMOS is weak against its 0.15/2 um NMOS there.
      - The sizing picks the delay cell's PMOS as the narrowest that keeps the threshold 20 mV inside the row at every corner (0.4 um). The bench's threshold sweep, which read 8 mV low through the driving cell at 1 mV steps, now steps 20 uV.
-     - ``inverter_threshold`` in ``signoff run signoff/primitives.toml`` on 45896d3, least 0.506 V at ff -40 C; the choice's cases in ``tests/test_sizing.py``, and the sizing's threshold against the bench at ff 125 C in the same file.
+     - ``inverter_threshold`` in ``signoff run signoff/primitives.toml`` on 45896d3, least 0.506 V at ff -40 C; the choice's cases in ``tests/test_sizing_sweeps.py``, and the sizing's threshold against the bench at ff 125 C in ``tests/test_sizing_decks.py``.
    * - G2
      - After extraction the delay cell took 3.65 ns at ss 125 C against the 2.841 ns of ``inverter_delay``. A and Y ran side by side, and 2.45 fF between them nearly doubled the cell's load. The sizing's drive-side runs held none of the gates' drawn capacitance.
      - ``inverter`` brings Y out at the far end of the drains from A and contacts each gate under its source bus only (0.46 fF from A to Y). The sizing's drive-side runs hold each gate's drawn capacitance from ``design/doubler/gate_parasitics.toml``, and ``make test`` fails a fresh extraction that reads more.
-     - ``inverter_delay`` in ``signoff run signoff/primitives.toml`` on 45896d3, at most 2.564 ns at ss 125 C; ``make parasitics-check``; ``tests/test_gate_parasitics.py``, and the deck test of ``tests/test_sizing.py``.
+     - ``inverter_delay`` in ``signoff run signoff/primitives.toml`` on 45896d3, at most 2.564 ns at ss 125 C; ``make parasitics-check``; ``tests/test_gate_parasitics.py``, and the deck test of ``tests/test_sizing_decks.py``.
    * - G3
      - ``switch`` drew the Metal1 source and drain columns of a finger under 0.43 um too small for M1.d (0.09 um2), and ``inverter`` and ``nor2`` widened their own columns to work round it.
      - ``switch`` lengthens such a column past its finger until it meets M1.d, and the gates draw their devices with it alone.
@@ -293,11 +293,11 @@ The schematic of the revision that added the load step and stress benches was me
    * - M2
      - With the plates at the rows' limits the sizing read 69.84% at ss_hot against 67.96% on the stand-in, 1.9 points high, and its runs held no junction capacitance of split fingers.
      - The sizing's device and drive-side runs split every device into its fingers and hold each part's drawn capacitance, and its prediction with the measured plates is held to the stand-in within 1.5 points at tt and ss_hot. The chains' loss is taken as the drive side's charge beyond what the charge switches pass on, which closed a gap of about 12 uW at tt.
-     - ``make compare`` on the revision that added this row: 69.98% against 69.98% at tt and 69.08% against 67.93% at ss_hot; ``test_tt_run_is_within_the_windows_of_the_sizings_prediction`` in ``tests/test_standin.py``; the hand calculation of the plate loss in ``tests/test_sizing.py``.
+     - ``make compare`` on the revision that added this row: 69.98% against 69.98% at tt and 69.08% against 67.93% at ss_hot; ``test_tt_run_is_within_the_windows_of_the_sizings_prediction`` in ``tests/test_standin.py``; the hand calculation of the plate loss in ``tests/test_sizing_models.py``.
    * - M3
      - With the measured plates the drive-side run ``drive_w30_ss_hot`` failed its first time step under ``uic``, and without ``uic`` the run ``lead_f3_r0_ss_cold_1.32V_2.190V`` failed its operating point, each stopping the sizing.
      - Every drive-side run starts from the state just before a clock edge in steady state, with each gate node set from the logic and the pump nodes held for the operating point.
-     - both decks in ``tests/cases/sizing/``, run as they were and from the start state in ``tests/test_sizing.py``, with the start state's own cases
+     - both decks in ``tests/cases/sizing/``, run as they were and from the start state in ``tests/test_sizing_runs.py``, with the start state's own cases
    * - item 5
      - The sizing took its plate parasitics from the rows' limits, and the committed file of measured values with its check after signoff, item 5 of "Sizing repairs before layout", had not been built, nor named in that issue's closing note.
      - As I3.
@@ -328,7 +328,7 @@ The same review flattened the stress runs apart from the probe writer, which gav
    * - ``stress_lv``
      - The long-channel dead-time cells kicked their outputs from -0.39 to +1.68 V at VDD 1.32 V, 1.72 V across the next inverter at tt, and the second cell of each delay line read 1.64 V with its PMOS drain 0.32 V over VDD.
      - A short pull-up and a PMOS capacitor on each dead-time cell, the narrowest that keeps its output within 0.1 V of the rails, which the sizing picks; 0.75 um channels in the first cell of each delay line.
-     - met on the schematic in ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, at most 1.593 V at ff 125 C and VDD 1.32 V (a bottom plate over VDD early in the start from 0 V), 57 mV under the limit, short of the 100 mV aimed at; the dead-time load's tests in ``tests/test_sizing.py``. The row stays in ``signoff/pending`` until the layout exists.
+     - met on the schematic in ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, at most 1.593 V at ff 125 C and VDD 1.32 V (a bottom plate over VDD early in the start from 0 V), 57 mV under the limit, short of the 100 mV aimed at; the dead-time load's choice in ``tests/test_sizing_sweeps.py`` and its deck in ``tests/test_sizing_decks.py``. The row stays in ``signoff/pending`` until the layout exists.
    * - ``well_forward``
      - At the first plate edges of the start from 0 V a pump node rose by VDD before its well switch lifted the well: 0.50 V at ss -40 C and VDD 1.32 V, during the supply's ramp.
      - A capacitor from each well to VDD and a wider switch from the pump node; three attempts are recorded under Stress in the doubler's guide.
@@ -360,3 +360,25 @@ One fresh reviewer read the plan and the draft issues for the repairs and the la
      - VSS joins its ports in both doublers' schematics, with the pump core's layout.
      - ``well_bias`` has the ports N, VOUT, W, VDD and VSS in both doublers, its guard rings are joined on Metal1 and labelled VSS, and it matches its netlist in LVS with 3 devices and 5 ports in ``signoff run signoff/doubler.toml``; ``make rings`` passes both its devices on VSS.
 
+
+Sizing run time
+---------------
+
+The loss audit after charge reuse and the review of the next attempts found two faults in the time that the sizing's fresh run takes in CI and in how a faster run would be committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - M10
+     - On a clean clone with an empty HOME under ``taskset -c 0,1``, ``.ci/run`` took 34 min 16 s before any extraction of the block, and the fresh run of the sizing took 884 s of pytest's 1,103 s.
+     - The sizing split by concern, with its fresh run within 300 s on two cores.
+     - in part: ``design/doubler/sizing.py`` and nine modules beside it, none over 600 lines and no function over 80 (see Doubler sizing), whose fresh run writes the committed files byte for byte (``tests/test_sizing.py``). Under ``taskset -c 0,1`` with ``JOBS=2`` the fresh run took 5 min 26 s and 147 ngspice runs on the revision that brought in the searches, against 13 min 13 s and 417 runs before, on the same machine. Unmet: the 300 s, by 26 s in that run.
+   * - Q5
+     - If the stand-in preferred the grid's pick, ``make sizing`` would still write the search's, and the fresh-run test would fail. A run cache keyed by the whole deck never hits across sweeps, because each title names its run.
+     - The search's bracket or tie rule is set until it returns the grid's pick, only what ``make sizing`` writes is committed, and runs are keyed by their deck without the title line.
+     - The searches of the output switch, the driver and the sharing switch pick the grid's sizes, and ``make sizing`` with them writes ``sizing.toml`` byte for byte as the grid did, so no stand-in run was needed. ``tests/test_sizing_pick.py`` holds the tie rule and the misses at the narrow end, ``tests/test_sizing_runs.py`` the run cache keyed by the deck without its title, and ``tests/test_sizing.py`` the committed files to a fresh run.

@@ -541,6 +541,6 @@ The table gives the figures on the schematic from ``signoff run signoff/doubler.
 Sizes
 -----
 
-The sizes come from ``design/doubler/sizing.toml``, which the sizing script writes (see Doubler sizing). The schematics in ``design/doubler/xschem/`` read them through ``tcleval()`` attributes when they are netlisted, from a Tcl file that ``make netlists`` writes from ``sizing.toml``. A changed width, length or finger count therefore reaches the netlist without redrawing. A changed count of delay cells, chain stages or capacitor units needs ``make schematics``, which draws the schematics again from ``sizing.toml``. ``make netlists`` then writes ``build/netlists/cp_doubler.spice`` and ``cp_latch_doubler.spice`` with xschem and holds each to ``sizing.toml``, device for device, and to the port list.
+The sizes come from ``design/doubler/sizing.toml``, which the sizing script writes (see Doubler sizing). The schematics in ``design/doubler/xschem/`` read them through ``tcleval()`` attributes when they are netlisted, from a Tcl file that ``make netlists`` writes from ``sizing.toml``. A changed width, length or finger count therefore reaches the netlist without redrawing. A changed count of delay cells, chain stages or capacitor units needs ``make schematics``, which draws the schematics again from ``sizing.toml``. ``make netlists`` then writes ``build/netlists/cp_doubler.spice`` and ``cp_latch_doubler.spice`` with xschem and holds each to ``sizing.toml``, device for device, and to the port list. The sizing writes the tables below together with ``sizing.toml``.
 
 .. include:: doubler_sizes.rst

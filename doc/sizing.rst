@@ -7,7 +7,37 @@ Run it with::
 
     make sizing
 
-It runs about 380 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). Every device in them is split into one device per finger and carries its own drawn capacitance, as the extraction will have it. With eight side by side, the fresh run of ``tests/test_sizing.py`` on the revision that added attempt 2 of the efficiency study took about 3 min 10 s from its first run to its last; the sharing switch's sweep of attempt 3 adds eight runs. It prints the tables below, writes ``sizing.toml`` and ``doc/sizing_tables.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
+It runs about 150 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). Every device in them is split into one device per finger and carries its own drawn capacitance, as the extraction will have it. A deck that differs from one already run only in its title line, which names the run, is not run again and takes that run's log. The script reports each sweep with its count of runs as it starts, and each run's name and time as it ends. It then prints the tables below, writes ``sizing.toml``, ``doc/sizing_tables.rst`` and ``doc/doubler_sizes.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
+
+The fresh run under ``taskset -c 0,1`` with ``JOBS=2`` took 5 min 26 s and 147 ngspice runs on the revision that brought in the searches and the run cache, against 13 min 13 s and 417 runs for the grid of every width on the revision before, measured one after the other on the same machine. Two more runs of the same revision there took 5 min 35 s and 5 min 57 s, because that machine's speed varies by up to 15% from one run to the next. The fresh run therefore misses the 300 s that the plan allows it (see Sizing run time in the design review).
+
+The script is ``design/doubler/sizing.py`` and the modules beside it, each of one concern, which import only those above them in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Concern
+   * - ``sizing_spec.py``
+     - the specification's operating point, targets and corners, the design margins and the ranges searched
+   * - ``sizing_circuits.py``
+     - the reference devices, the gates, the level shifter, the drive side and each block's devices
+   * - ``sizing_parts.py``
+     - the devices' lines in a deck, split into fingers, with each part's drawn capacitance and the wiring budgets
+   * - ``sizing_runs.py``
+     - the ngspice runs, the run cache, failed runs and the start state
+   * - ``sizing_decks.py``
+     - the decks of the device, threshold, level shifter, drive-side, delay cell and dead-time runs
+   * - ``sizing_models.py``
+     - the device data and the hand models: on-resistance, droop, ripple, losses and the prediction
+   * - ``sizing_pick.py``
+     - the picks: the worse corner, the golden-section search, and the best pump for one output switch
+   * - ``sizing_sweeps.py``
+     - the sweeps, each a set of runs and the figures read from them
+   * - ``sizing_writers.py``
+     - ``sizing.toml``, the tables of ``doc/sizing_tables.rst`` and those of ``doc/doubler_sizes.rst``
+   * - ``sizing.py``
+     - the order of the choices and the command
 
 Operating point and targets
 ---------------------------
@@ -68,15 +98,15 @@ A current drawn from VOUT costs 2 VDD times itself at the input, because the pum
 Level shifter and gate phases
 -----------------------------
 
-Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate. The buffer keeps the pair small, so little current flows while the pair fights its inputs. A 0.3/0.6 um sg13_hv NMOS from the output gate to VSS, driven by the gate phase itself, lets the block start from 0 V (see Start-up in the doubler's guide). The buffer's pull-up sits in the output switch's well (see Stress in the doubler's guide). It is part of every level shifter run below, so its load on the output gate is in the delays. For each output switch width the script tries nine sizes, from the least charge drawn at tt and ss_hot upwards, and keeps the first whose turn-on delay (gate phase up to the output gate at half VOUT) and turn-off delay (gate phase down to the output gate at VOUT less one threshold) are both within an eighth of the period less the 0.5 ns lead. Each size is run at ss_hot and ss_cold at VDD 1.08 and 1.32 V, each with VOUT at 2 VDD and at 2 VDD less 0.45 V, the distance of the VOUT row below 2 VDD at 1.2 V.
+Each level shifter is a cross-coupled pair of sg13_hv PMOS loads on VOUT with sg13_hv NMOS inputs, and an sg13_hv inverter on VOUT that drives the output gate. The buffer keeps the pair small, so little current flows while the pair fights its inputs. A 0.3/0.6 um sg13_hv NMOS from the output gate to VSS, driven by the gate phase itself, lets the block start from 0 V (see Start-up in the doubler's guide). The buffer's pull-up sits in the output switch's well (see Stress in the doubler's guide). It is part of every level shifter run below, so its load on the output gate is in the delays. For each output switch width the script has nine sizes, three cores with three buffers each, and keeps the one that draws the least charge at tt and ss_hot among those whose turn-on delay (gate phase up to the output gate at half VOUT) and turn-off delay (gate phase down to the output gate at VOUT less one threshold) are both within an eighth of the period less the 0.5 ns lead. Each size is held to the delays at ss_hot and ss_cold at VDD 1.08 and 1.32 V, each with VOUT at 2 VDD and at 2 VDD less 0.45 V, the distance of the VOUT row below 2 VDD at 1.2 V. Within one core a wider buffer draws more charge, as it did at every width of the sweep on a80c167, so the script runs for its charge only the narrowest buffer left in each core. A size runs first at VDD 1.08 V with VOUT at 2 VDD, where the shifter is slowest, and at the other six conditions only if it keeps the delays there.
 
 The clock driver makes two non-overlapping phases from CLK with two NOR gates. Two long-channel inverters in each feedback set the dead time between the bottom-plate phases, in which the plates share their charge (see Plate sharing). Each phase reaches its bottom-plate driver through a line of long-channel delay cells, and its gate phase is the NOR of the inverted phase and the inverted bottom plate. A gate phase therefore falls as soon as its phase falls, a line's delay before the plate. It rises only once the plate is seen high by an inverter with a weak pull-down, followed by as many pairs of short delay cells as the turn-on needs (none with the present sizes).
 
-The second cell of each dead-time loop (``DT1B``, ``DT2B``) times the gap with a 0.15/1.5 um NMOS. Its pull-up is a short 0.3/0.13 um PMOS, because that edge sets no time, and a PMOS capacitor of 1 um channel length from its output to VDD (``DT1E``, ``DT2E``) takes up the charge of the cell's channels as its input switches. Without it the output of the long-channel cell that came before was kicked 0.35 V past either rail, which the stress bench read as 1.72 V across the next inverter and as the cell's PMOS drain forward-biased over VDD (see Stress in the doubler's guide). The script runs the phases alone, with the block's loads on them and the devices as the schematic has them, at every corner of the table at VDD 1.32 V, for capacitors of 0.3 to 2 um width, and keeps the narrowest that holds each cell's output within 0.1 V of the rails and the phases at least 0.7 ns apart at every corner. The gap is the one that the plates' sharing was sized in before the change (0.73 ns at ff -40 C and VDD 1.32 V), and 0.5 um would keep the kick but shorten the gap to 0.65 ns. ``[cp_doubler.dead_cell]`` in ``sizing.toml`` holds the choice, and the table ``Dead-time cell`` in ``doc/sizing_tables.rst`` every width tried. A test holds the deck's figure for the cell that came before to the stress bench's (0.35 against 0.40 V at tt and VDD 1.32 V).
+The second cell of each dead-time loop (``DT1B``, ``DT2B``) times the gap with a 0.15/1.5 um NMOS. Its pull-up is a short 0.3/0.13 um PMOS, because that edge sets no time, and a PMOS capacitor of 1 um channel length from its output to VDD (``DT1E``, ``DT2E``) takes up the charge of the cell's channels as its input switches. Without it the output of the long-channel cell that came before was kicked 0.35 V past either rail, which the stress bench read as 1.72 V across the next inverter and as the cell's PMOS drain forward-biased over VDD (see Stress in the doubler's guide). The script runs the phases alone, with the block's loads on them and the devices as the schematic has them, at every corner of the table at VDD 1.32 V, for capacitors of 0.3 to 2 um width, and keeps the narrowest that holds each cell's output within 0.1 V of the rails and the phases at least 0.7 ns apart at every corner. Each width runs first at ff -40 C, where the gap is shortest, and at the other corners only if it keeps the gap and the kick there. The gap is the one that the plates' sharing was sized in before the change (0.73 ns at ff -40 C and VDD 1.32 V), and 0.5 um would keep the kick but shorten the gap to 0.65 ns. ``[cp_doubler.dead_cell]`` in ``sizing.toml`` holds the choice, and the table ``Dead-time cell`` in ``doc/sizing_tables.rst`` every width tried, with the corners that a width missing at ff -40 C never ran marked as not run. A test holds the deck's figure for the cell that came before to the stress bench's (0.35 against 0.40 V at tt and VDD 1.32 V).
 
 The first cell of each delay line has 0.75 um channels, as it takes the phase's fast edge. With 0.5 um it passed that edge on fast enough to kick the second cell's output 0.32 V over VDD at ss -40 C and VDD 1.32 V, forward-biasing that cell's PMOS drain past the 0.3 V row; with 0.75 um the kick is 0.27 V. With 1 um it was 0.23 V, but the second cell then read 2.843 ns in the primitives' ``inverter_delay`` bench at ss 125 C, over the row's 2.841 ns, and through the line the phase's two edges drew 0.25 to 0.3 ns further apart than with 0.5 um, which the plates' sharing lost.
 
-The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers), then takes cells away again while that still holds, and puts cells back until the drive side as the schematic has it, without the drawn capacitance and so with a faster line, keeps the 0.5 ns lead at the sizing corners too, because signoff holds the schematic to the lead rows until the layout exists. Cells go in after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires at every condition that the sharing switch and a driver never conduct within 0.05 ns of each other (see Plate sharing). The same runs time both edges of the delay cell ``DL1_02`` and of the phase NOR ``NO1`` into their loads, and ``[cp_doubler.gate_delays]`` keeps the least and greatest of each over the conditions. The primitives' delay rows took their windows from these figures on the revision that added the rows, before the runs held the gates' drawn capacitance, and keep them.
+The delay line is set from the longer of the two level shifter delays plus the 0.5 ns lead, at each corner and supply of the shifter's runs. The drive side as the schematic has it, without the drawn capacitance and so with a faster line, must keep the 0.5 ns lead at the sizing corners too, because signoff holds the schematic to the lead rows until the layout exists. Its runs are few and short, so the script first finds the least count of cells before the plates with which it does, from the count that the sharing switch was chosen with. The script then runs the whole drive side at every corner of the table and at the shifter's conditions, with every net between the parts carrying its wiring budget, from that count up, and adds cells before the plates until every turn-off lead is at least 0.8 ns (the 0.5 ns of the lead row and 0.3 ns kept for the extraction's split fingers). It then takes cells away again while that still holds, never below the schematic's count. At the nominal supply the lead conditions hold VOUT at the sizing corners' own figures, so their runs at tt and ss_hot are the final drive-side runs of the chosen sizes. Cells go in after the plate's rise until no output switch starts to turn on before its plate has risen to 80% of VDD. By then the plate has lifted its pump node to about the VOUT that the sizing aims at. It also requires at every condition that the sharing switch and a driver never conduct within 0.05 ns of each other (see Plate sharing). The same runs time both edges of the delay cell ``DL1_02`` and of the phase NOR ``NO1`` into their loads, and ``[cp_doubler.gate_delays]`` keeps the least and greatest of each over the conditions. The primitives' delay rows took their windows from these figures on the revision that added the rows, before the runs held the gates' drawn capacitance, and keep them.
 
 Drawn parts
 -----------
@@ -85,7 +115,7 @@ The device, level shifter, delay cell and drive-side runs see the devices as the
 
 The gates' capacitance adds about 5.8 uW to the clock driver's loss at tt (13.72 against 7.96 uW as the schematic has it), because every gate's input line runs across its row past both rails, and with the wider PMOS it makes the delay cell 57 to 63% slower in its line (1.63 to 3.74 ns over the lead conditions, against 1.04 to 2.29 ns), where every node carries the capacitance of two gates. The split fingers and the parts' capacitance also make the level shifters slower: the worst turn-off delay over the shifter's conditions rises from 3.42 to 4.25 ns for a 40 um output switch, and is 4.04 ns for the chosen 20 um switch. The level shifter rows hold the schematic at VDD 1.08 V with VOUT at the sizing's value, where the chosen sizes meet them (see the doubler's guide).
 
-The delay cell's PMOS is chosen before anything else. The script sweeps the cell's input at every corner of the table for PMOS widths from 0.3 to 0.6 um at 2 um, and keeps the narrowest whose threshold lies at least 20 mV inside the primitives' ``inverter_threshold`` row (0.48 to 0.72 V) at every corner, for the mismatch of the cell's single pair. The 0.3 um PMOS reads 0.480 V at ff 125 C, and the 0.4 um PMOS that the script picks reads 0.506 V at ff -40 C, its lowest. The table ``Delay cell threshold`` in ``doc/sizing_tables.rst`` gives every width at every corner, and ``[cp_doubler.delay_cell]`` in ``sizing.toml`` the choice.
+The delay cell's PMOS is chosen before anything else. The script sweeps the cell's input at every corner of the table for PMOS widths from 0.3 to 0.6 um at 2 um, tried from the narrowest, and keeps the first whose threshold lies at least 20 mV inside the primitives' ``inverter_threshold`` row (0.48 to 0.72 V) at every corner, for the mismatch of the cell's single pair. The 0.3 um PMOS reads 0.480 V at ff 125 C, and the 0.4 um PMOS that the script picks reads 0.506 V at ff -40 C, its lowest. The table ``Delay cell threshold`` in ``doc/sizing_tables.rst`` gives every width tried at every corner, and ``[cp_doubler.delay_cell]`` in ``sizing.toml`` the choice.
 
 Wiring budget
 -------------
@@ -161,7 +191,7 @@ Both delay lines sit in ``plate_share`` in the spine. D1 and D2 then carry the p
 Start state
 -----------
 
-Every drive-side run starts from the state the block is in just before a clock edge in steady state, which every point of every sweep reaches. The clock is low, so the first phase, its delay line and its bottom plate are high, its gate phase is high and its output switch conducts. The script finds each gate's level by following the logic from the low clock, gives every gate node and the level shifters' nodes that level as a ``.nodeset``, and holds the pump nodes, wells and VOUT at their values with ``.ic`` for the operating point (the high node at VOUT, the low one at VDD). The transient then starts from that operating point. Two runs stopped the sizing before this: ``drive_w30_ss_hot``, which under ``uic`` failed its first time step ("timestep too small" at the initial timepoint), and ``lead_f3_r0_ss_cold_1.32V_2.190V``, whose operating point failed once ``uic`` was taken out. Both decks are kept in ``tests/cases/sizing/``, and ``tests/test_sizing.py`` runs each as it was, where it still fails, and the same run from the start state, where it gives every figure. A run that still fails stops the sizing with its name.
+Every drive-side run starts from the state the block is in just before a clock edge in steady state, which every point of every sweep reaches. The clock is low, so the first phase, its delay line and its bottom plate are high, its gate phase is high and its output switch conducts. The script finds each gate's level by following the logic from the low clock, gives every gate node and the level shifters' nodes that level as a ``.nodeset``, and holds the pump nodes, wells and VOUT at their values with ``.ic`` for the operating point (the high node at VOUT, the low one at VDD). The transient then starts from that operating point. Two runs stopped the sizing before this: ``drive_w30_ss_hot``, which under ``uic`` failed its first time step ("timestep too small" at the initial timepoint), and ``lead_f3_r0_ss_cold_1.32V_2.190V``, whose operating point failed once ``uic`` was taken out. Both decks are kept in ``tests/cases/sizing/``, and ``tests/test_sizing_runs.py`` runs each as it was, where it still fails, and the same run from the start state, where it gives every figure. A run that still fails stops the sizing with its name.
 
 Supply range
 ------------
@@ -171,7 +201,9 @@ The benches precharge VOUT near where it settles, and at VDD 1.08 V that is abou
 Choices
 -------
 
-The output switch is swept from 5 to 40 um in steps of 5 um, always with ten fingers, so that a tenfold cut of its finger count keeps the finger width. For each width the script picks the charge switch (20 to 160 um, ten fingers), the flying capacitors (2 x 2 square units of 40 to 75 um) and the output capacitor (the smallest array that meets the ripple target) that give the highest efficiency at the worse corner while VOUT and ripple keep their margins and the units of all three arrays stay within 0.05 mm2. In the sweep every width has a bottom-plate driver of 20/40 um. The width with the highest efficiency at the worse corner is chosen. Its bottom-plate driver is then chosen from 5/10 to 20/40 um in the same way, among drivers whose plate time constant is at most a tenth of the half period, each with the drive-side runs of its own timing.
+The output switch runs from 5 to 40 um in steps of 5 um, always with ten fingers, so that a tenfold cut of its finger count keeps the finger width. For each width the script picks the charge switch (20 to 160 um, ten fingers), the flying capacitors (2 x 2 square units of 40 to 75 um) and the output capacitor (the smallest array that meets the ripple target) that give the highest efficiency at the worse corner while VOUT and ripple keep their margins and the units of all three arrays stay within 0.05 mm2. In the sweep every width has a bottom-plate driver of 20/40 um. The width with the highest efficiency at the worse corner is chosen. Its bottom-plate driver is then chosen from 5/10 to 20/40 um in the same way, among drivers whose plate time constant is at most a tenth of the half period, each with the drive-side runs of its own timing.
+
+The efficiency at the worse corner rises to one best and falls again over each of these widths, so the script finds the best by a golden-section search over the grid, which runs only the widths that it needs. A width that misses the VOUT or ripple target scores below every other, and such widths lie at the narrow end. Of two equal scores the narrower width wins, as on the grid. On the revision that brought in the searches they ran the output switch at 15, 20 and 25 um, the driver at 5/10, 10/20 and 15/30 um and the sharing switch at 2 x 4, 2 x 8 and 2 x 16 um, and ``sizing.toml`` came out byte for byte as the grid of every width had written it, with 20 um, 10/20 um and 2 x 8 um.
 
 With the measured plates a larger flying capacitor gains about as much in droop as its plates and its larger output capacitor cost, so efficiency is flat over the choices near the pick. On the stand-in, charge switches of 50 to 80 um and flying units of 52.5 to 62.5 um read between 67.76 and 68.00% at ss_hot, the worst corner of each (see Attempt 2 in Efficiency study).
 
@@ -186,15 +218,15 @@ Plate sharing
 
 Before a plate falls and the other rises, both bottom-plate drivers let go and a switch joins B1 and B2, so each plate, and the pump node that it carries, moves towards half VDD on the other's charge; then the drivers take each plate the rest of the way. Each driver's output devices are driven apart: the pull-up from its own phase's enable through an even count of stages, the pull-down from the other phase's enable through an odd count, one more than the pull-up's, so the pull-down is the last to let go. ``plate_share`` holds both delay lines, a small inverter and a 1/2 um inverter after each, which give the delayed phase r and its enable U, and the sharing switch: two sg13_lv NMOS in series between the plates. One is gated by the NOR of both delayed phases, so a phase that rises opens the switch one NOR's delay after its enable starts, a chain's delay before its driver takes a plate. The other is gated by the NOR of both pull-downs' gates, so the switch closes only once they have let go. The output and charge switches are off through the sharing, because the gate phase falls a delay line ahead of the plate.
 
-The sharing's saving enters the models through one share: the level that the rising plate has reached, as a share of VDD, where the sharing ends, read in each drive-side run. The plates' and the pump nodes' losses are counted at one less that share, and the drive-side runs hold the flying capacitors' plate parasitics (the measured values times 1.5) on B and N, so the chains' loss is taken with the same share. With the plates joined to exactly half VDD this gives back C VDD^2 f / 2 of each plate's C VDD^2 f, which ``tests/test_sizing.py`` holds to a drive-side run with 200 fF on each bottom plate. The loss tables give the saving on a row of its own, ``saved_by_sharing_uw`` in ``sizing.toml``.
+The sharing's saving enters the models through one share: the level that the rising plate has reached, as a share of VDD, where the sharing ends, read in each drive-side run. The plates' and the pump nodes' losses are counted at one less that share, and the drive-side runs hold the flying capacitors' plate parasitics (the measured values times 1.5) on B and N, so the chains' loss is taken with the same share. With the plates joined to exactly half VDD this gives back C VDD^2 f / 2 of each plate's C VDD^2 f, which ``tests/test_sizing_decks.py`` holds to a drive-side run with 200 fF on each bottom plate. The loss tables give the saving on a row of its own, ``saved_by_sharing_uw`` in ``sizing.toml``.
 
-The switch's width is swept from 2 to 16 um for each of its two NMOS, on the chosen driver and delay line, and the highest efficiency at the worse of tt and ss_hot is taken among the widths that keep at least 0.05 ns between the switch and a conducting driver (each gate at half VDD) and bring the plates within 10% of VDD of each other as the sharing ends, at both sizing corners. A narrower switch leaves the plates apart, a wider one costs gate charge. The delay line is then set as above, and every lead condition must keep the 0.05 ns; how near the plates come there is reported in the table of the drive timing, and at ss -40 C and VDD 1.08 V the plates end 26 to 27% of VDD apart, which costs only saving. ``[cp_doubler.sharing]`` in ``sizing.toml`` holds the switch, the least sharing time and dead time over the lead conditions and the share at each sizing corner.
+The switch's width is searched from 2 to 16 um for each of its two NMOS in the same way, on the chosen driver and delay line, and the highest efficiency at the worse of tt and ss_hot is taken among the widths that keep at least 0.05 ns between the switch and a conducting driver (each gate at half VDD) and bring the plates within 10% of VDD of each other as the sharing ends, at both sizing corners. A narrower switch leaves the plates apart, a wider one costs gate charge. The delay line is then set as above, and every lead condition must keep the 0.05 ns; how near the plates come there is reported in the table of the drive timing, and at ss -40 C and VDD 1.08 V the plates end 26 to 27% of VDD apart, which costs only saving. ``[cp_doubler.sharing]`` in ``sizing.toml`` holds the switch, the least sharing time and dead time over the lead conditions and the share at each sizing corner.
 
 A plate that stops near half VDD may cross it more than once. The drive-side runs therefore start each plate phase where the plate reaches 80% of VDD, and the pump bench's lead (``design/doubler/nest.py``) takes a phase only where the plate reaches that level, from its last rise through half VDD before it.
 
 Results
 -------
 
-The tables below were written by the run of ``make sizing`` that wrote ``design/doubler/sizing.toml``. A fresh run reproduces both files exactly, which ``tests/test_sizing.py`` checks.
+The tables below were written by the run of ``make sizing`` that wrote ``design/doubler/sizing.toml``. A fresh run reproduces the three files exactly, which ``tests/test_sizing.py`` checks. The sweep tables hold the widths that the searches ran.
 
 .. include:: sizing_tables.rst

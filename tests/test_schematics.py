@@ -50,7 +50,6 @@ def test_committed_schematics_are_those_of_the_sizing():
     table = schematics.read_sizing()
     for name, text in schematics.drawn(table).items():
         assert (XSCHEM / name).read_text() == text, f"{name} differs: run make schematics"
-    assert schematics.SIZES_DOC.read_text() == schematics.size_tables(table)
 
 
 def test_probe_nets_are_named_in_both_blocks():

@@ -110,3 +110,56 @@ def test_the_same_run_goes_through_from_the_start_state(spec, case):
     print(f"{case}: lead {drive.lead * 1e9:.2f} ns, conduction {drive.conduct * 1e9:.2f} ns")
     # figures to judge the choice by; a lead too short is the sweep's to mend with more delay cells
     assert drive.conduct > 0 and drive.onset > 0 and abs(drive.lead) < spec.period / 2
+
+
+# the run cache
+
+def resistor_deck(title, ohms=1000):
+    return "\n".join([f"* {title}", "V1 a 0 1", f"R1 a 0 {ohms}", ".control", "set num_threads=1", "op",
+                      "let current = -i(V1)", "print current", ".endc", ".end", ""])
+
+
+def test_the_same_deck_under_two_titles_runs_once():
+    runner = sizing_runs.Runner(1, say=print)
+    try:
+        first, second = runner.run([("test_cache_first", resistor_deck("first"), ["current"]),
+                                    ("test_cache_second", resistor_deck("second"), ["current"])], "cache")
+        again = runner.run([("test_cache_third", resistor_deck("third"), ["current"])], "cache again")
+    finally:
+        runner.close()
+    assert runner.count == 1
+    assert first == second == again[0] == {"current": pytest.approx(1e-3)}
+    assert not (sizing_runs.RUNS / "test_cache_second").exists()
+
+
+def test_decks_one_character_apart_run_twice():
+    runner = sizing_runs.Runner(2, say=print)
+    try:
+        found = runner.run([("test_cache_1k", resistor_deck("one"), ["current"]),
+                            ("test_cache_2k", resistor_deck("one", 2000), ["current"])], "cache")
+    finally:
+        runner.close()
+    assert runner.count == 2
+    assert [values["current"] for values in found] == [pytest.approx(1e-3), pytest.approx(0.5e-3)]
+
+
+def test_one_name_for_two_decks_is_refused():
+    runner = sizing_runs.Runner(1, say=print)
+    try:
+        runner.run([("test_cache_name", resistor_deck("one"), ["current"])], "cache")
+        with pytest.raises(sizing_spec.SizingError, match="both named test_cache_name"):
+            runner.run([("test_cache_name", resistor_deck("one", 2000), ["current"])], "cache")
+    finally:
+        runner.close()
+
+
+def test_a_missing_figure_of_a_deck_run_before_is_missing_again():
+    runner = sizing_runs.Runner(1, say=print)
+    try:
+        found = runner.run([("test_cache_none", resistor_deck("one"), ["voltage"]),
+                            ("test_cache_none_again", resistor_deck("two"), ["voltage"])], "cache", tolerant=True)
+        with pytest.raises(sizing_spec.MissingValue, match="test_cache_none_again printed no voltage"):
+            runner.run([("test_cache_none_again", resistor_deck("two"), ["voltage"])], "cache")
+    finally:
+        runner.close()
+    assert found == [None, None] and runner.count == 1

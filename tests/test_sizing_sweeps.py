@@ -12,7 +12,7 @@ class FakeSizer(sizing_sweeps.Sizer):
         super().__init__(spec, 1, say=print)
         self.thresholds = thresholds
 
-    def run(self, jobs):
+    def run(self, jobs, what, tolerant=False):
         found = []
         for tag, _, _ in jobs:
             width, name = tag.removeprefix("cell_threshold_p").split("_", 1)
@@ -44,7 +44,8 @@ def test_delay_cell_pmos_is_the_narrowest_inside_the_window(spec, low, high, cho
         given["w0_3"] = high
     p, found = FakeSizer(spec, thresholds(spec, **given)).delay_pmos()
     assert p == ("lv_pmos", chosen, 2.0, 1)
-    assert sorted(found) == list(sizing_spec.DELAY_P_WIDTHS)
+    # tried from the narrowest, and no further than the choice
+    assert sorted(found) == [width for width in sizing_spec.DELAY_P_WIDTHS if width <= chosen]
 
 
 def test_no_delay_cell_inside_the_window_fails(spec):
@@ -57,13 +58,15 @@ def test_no_delay_cell_inside_the_window_fails(spec):
 
 # the dead-time cell's load
 
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+
 class DeadSizer(sizing_sweeps.Sizer):
     """A sizer whose dead-time runs return given figures, {width: {corner: (first kick, second kick, gap)}}."""
     def __init__(self, spec, found):
         super().__init__(spec, 1, say=print)
         self.found = found
 
-    def run(self, jobs):
+    def run(self, jobs, what, tolerant=False):
         values = []
         for tag, _, _ in jobs:
             width, name = tag.removeprefix("dead_w").split("_", 1)
@@ -108,10 +111,18 @@ def test_dead_load_keeps_the_phases_apart(spec, gap, chosen):
 def test_no_dead_load_within_the_kick_fails(spec):
     found = dead(spec)
     for width in found:
-        found[width]["ff_cold"] = (0.15, 0.05, 1e-9)
-    found[sizing_spec.DEAD_LOAD_WIDTHS[-1]]["tt"] = (0.12, 0.05, 0.8e-9)
-    with pytest.raises(sizing_spec.SizingError, match=r"no dead-time load up to 2 um .* 0.150 V at ff_cold and 0.800 ns at tt"):
+        found[width]["tt"] = (0.15, 0.05, 1e-9)
+    found[sizing_spec.DEAD_LOAD_WIDTHS[-1]]["ss_cold"] = (0.12, 0.05, 0.8e-9)
+    with pytest.raises(sizing_spec.SizingError,
+                       match=r"no dead-time load up to 2 um .* 0.150 V at tt and 0.800 ns at ss_cold"):
         DeadSizer(spec, found).dead_load()
+
+
+@pytest.mark.parametrize("name, runs", [("ff_cold", ["ff_cold"]), ("ss_cold", list(CORNERS))])
+def test_a_load_that_misses_at_the_fast_cold_corner_is_run_nowhere_else(spec, name, runs):
+    width, tried = DeadSizer(spec, dead(spec, 0.3, name, sizing_spec.KICK + 1e-3)).dead_load()
+    assert width == 0.5
+    assert list(tried[0.3]) == runs and list(tried[0.5]) == list(CORNERS)
 
 
 def test_committed_dead_time_load_keeps_the_kick(committed):
@@ -123,3 +134,65 @@ def test_committed_dead_time_load_keeps_the_kick(committed):
     assert all(gap >= sizing_spec.GAP * 1e9 for gap in dead["gap_ns"].values())
     names = {device["name"]: device for device in committed["cp_doubler"]["device"]}
     assert names["DT1E"]["w_um"] == names["DT2E"]["w_um"] == dead["load_w_um"]
+
+
+# the level shifter of each output switch width
+
+class ShifterSizer(sizing_sweeps.Sizer):
+    """A sizer whose level shifter runs return given figures: the charge of each candidate index, and a delay
+    of 2 ns at every condition but for the given {(index, condition tag): ns}, where None prints nothing. Its
+    output switch's threshold is 0.6 V everywhere."""
+    def __init__(self, spec, charges, delays=None):
+        super().__init__(spec, 1, say=print)
+        self.vout_guess = {"tt": 2.2, "ss_hot": 2.15}
+        self.charges, self.delays, self.tags = charges, delays or {}, []
+
+    def run(self, jobs, what, tolerant=False):
+        found = []
+        for tag, _, names in jobs:
+            if names == ["vth"]:
+                found.append({"vth": 0.6})
+                continue
+            self.tags.append(tag)
+            index, where = tag.removeprefix("shifter_w20_c").split("_", 1)
+            if names == ["q_vout"]:
+                found.append({"q_vout": -self.charges[int(index)] / 2})
+                continue
+            delay = self.delays.get((int(index), where), 2.0)
+            found.append(None if delay is None else {"ton_ns": delay / 2, "toff_ns": delay})
+        return found
+
+
+CHARGES = [4.1, 4.6, 5.8, 4.2, 4.5, 5.4, 5.1, 5.5, 6.3]  # of a80c167 at 20 um, in 1e-13 C
+
+
+def test_level_shifter_is_the_least_charge_that_meets_the_bound(spec):
+    sizer = ShifterSizer(spec, CHARGES, {(0, "ss_hot_1.08V_2.160V"): 8.3})
+    shifter, worst_on, worst_off, each = sizer.size_shifters([20])[20]
+    assert shifter == sizing_sweeps.shifters(20)[3]
+    assert (worst_on, worst_off) == (pytest.approx(1e-9), pytest.approx(2e-9)) and len(each) == 4
+    # charge runs only at each core's narrowest buffer left, and the refused candidate nowhere else
+    charged = sorted({tag.split("_")[2] for tag in sizer.tags if "V_" not in tag})
+    assert charged == ["c0", "c1", "c3", "c6"]
+    assert len([tag for tag in sizer.tags if tag.startswith("shifter_w20_c0_") and "V_" in tag]) == 2
+
+
+@pytest.mark.parametrize("first, second", [(4.1, 4.2), (4.2, 4.1)])
+def test_level_shifter_of_two_cores_in_both_orders(spec, first, second):
+    charges = list(CHARGES)
+    charges[0], charges[3] = first, second
+    shifter = ShifterSizer(spec, charges).size_shifters([20])[20][0]
+    assert shifter == sizing_sweeps.shifters(20)[0 if first < second else 3]
+
+
+@pytest.mark.parametrize("margin, chosen", [(1e-3, 3), (0.0, 0), (-1e-3, 0)])
+def test_level_shifter_just_past_the_delay_bound_is_refused(spec, margin, chosen):
+    sizer = ShifterSizer(spec, CHARGES)
+    sizer.delays = {(0, "ss_cold_1.32V_2.640V"): sizer.delay_bound * 1e9 + margin}
+    assert sizer.size_shifters([20])[20][0] == sizing_sweeps.shifters(20)[chosen]
+
+
+def test_level_shifter_that_never_switches_is_refused_and_none_left_fails(spec):
+    delays = {(index, "ss_cold_1.08V_2.160V"): None for index in range(9)}
+    with pytest.raises(sizing_spec.SizingError, match="no level shifter meets the 5.75 ns delay bound for a 20 um"):
+        ShifterSizer(spec, CHARGES, delays).size_shifters([20])

@@ -8,10 +8,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+from sizing_spec import SIZING, SIZING_CORNERS
+from sizing_writers import PREDICTIONS
+
 ROOT = Path(__file__).resolve().parents[2]
-SIZING = ROOT / "design" / "doubler" / "sizing.toml"
 OUT = ROOT / "build" / "compare"
-CORNERS = ("tt", "ss_hot")
+CORNERS = SIZING_CORNERS
+LABELS = dict(PREDICTIONS)  # {plates: the label of the sizing's prediction with them}
 
 # figure: (row of the pump bench, window, 'relative' to the simulated figure or 'points' apart)
 WINDOWS = {"droop": ("vout_avg", 0.10, "relative"), "ripple": ("ripple", 0.25, "relative"),
@@ -54,7 +57,7 @@ def read_values(path, corners=CORNERS):
     return found
 
 
-def read_sizing(path=SIZING, corners=CORNERS, label="predicted_without_plates"):
+def read_sizing(path=SIZING, corners=CORNERS, label=LABELS["none"]):
     """(VDD, {corner: prediction}) of the sizing file: as the schematic has the block, or under another label."""
     path = Path(path)
     if not path.is_file():
@@ -160,7 +163,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         vdd, bare = read_sizing(options.sizing)
-        _, measured = read_sizing(options.sizing, label="predicted")
+        _, measured = read_sizing(options.sizing, label=LABELS["measured"])
         schematic_rows = compare(read_values(options.values or simulate(options.out)), vdd, bare)
         standin_rows = compare(read_standin(options.standin or standin(options.out / "standin")), vdd, measured,
                                STANDIN_WINDOWS)

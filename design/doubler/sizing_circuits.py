@@ -191,6 +191,10 @@ class Timing:
     share_w: float = 4.0  # um, each of the two NMOS in series that join the bottom plates
     dead_load_w: float = 0.0  # um, the PMOS capacitor on each dead-time cell's output; none at 0
 
+    @property
+    def tag(self):
+        return f"f{self.fall}_r{self.rise}"
+
     def later_fall(self):
         return dataclasses.replace(self, fall=self.fall + 1)
 

@@ -71,25 +71,17 @@ def device_names():
 
 
 def threshold_deck(corner_, vout, tag):
-    lines = [f"* output switch threshold {tag}", header(corner_).rstrip()] + threshold_lines(vout)
-    lines += [".control", "set num_threads=1"] + threshold_control(vout) + [".endc", ".end", ""]
+    """A deck that prints the output switch's threshold at one VOUT, as |Vgs| at 100 nA per square."""
+    lines = [f"* output switch threshold {tag}", header(corner_).rstrip(),
+             f"Vth_s th_s 0 {vout:g}", f"Vth_d th_d 0 {vout - DROP:g}", f"Vth_g th_g 0 {vout:g}",
+             device("TH", "hv_pmos", 1.0, 0.5, 1, "th_d", "th_g", "th_s", "th_s")]
+    lines += [".control", "set num_threads=1", f"dc Vth_g 0 {vout:g} 0.002", "let th_id = abs(i(Vth_d))",
+              "meas dc th_vg when th_id=2e-7", f"let vth = {vout:g} - th_vg", "print vth", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def threshold_lines(vout):
-    """A deck's lines that print the output switch's threshold at one VOUT, as |Vgs| at 100 nA per square."""
-    return [
-        f"Vth_s th_s 0 {vout:g}", f"Vth_d th_d 0 {vout - DROP:g}", f"Vth_g th_g 0 {vout:g}",
-        device("TH", "hv_pmos", 1.0, 0.5, 1, "th_d", "th_g", "th_s", "th_s"),
-    ]
-
-
-def threshold_control(vout):
-    return [f"dc Vth_g 0 {vout:g} 0.002", "let th_id = abs(i(Vth_d))", "meas dc th_vg when th_id=2e-7",
-            f"let vth = {vout:g} - th_vg", "print vth"]
-
-
-def shifter_deck(shifter, output_width, corner_, vdd, vout, tag, period, parts=None):
+def shifter_deck(shifter, output_width, corner_, vdd, vout, tag, period, off_level, parts=None):
+    """One level shifter driving its output switch, with the gate taken as off at off_level."""
     lines = [f"* level shifter {tag}", header(corner_, vdd).rstrip(), f".param vout={vout:g}",
              "Vout vout 0 {vout}", "Vls vout vls 0",
              f"Vp p1 0 pulse(0 {{vdd}} {ns(START)} {ns(EDGE)} {ns(EDGE)} {ns(period / 2 - EDGE)} {ns(period)})",
@@ -97,18 +89,15 @@ def shifter_deck(shifter, output_width, corner_, vdd, vout, tag, period, parts=N
     switch = ("MP", "hv_pmos", output_width, 0.5, OUTPUT_FINGERS, "vout", "gm", "vout", "vout")
     lines += device_lines(shifter.devices(1) + [switch], parts)
     lines += ["Vgate g1 gm 0", f"CwG g1 0 {WIRING['G']:.6g}"]
-    lines += threshold_lines(vout)
-    lines += [".control", "set num_threads=1"]
-    lines += threshold_control(vout) + [f"let off_level = {vout:g} - vth", 'set off_level = "$&off_level"']
-    lines += [
-        f"tran 10p {ns(START + 2 * period)}",
-        f"meas tran p_on when v(p1)={vdd / 2:g} rise=2",
-        f"meas tran g_on when v(g1)={vout / 2:g} fall=2",
-        f"meas tran p_off when v(p1)={vdd / 2:g} fall=2",
-        "meas tran g_off when v(g1)=$off_level rise=2",
-        "let ton_ns = (g_on - p_on) * 1e9", "let toff_ns = (g_off - p_off) * 1e9", "print ton_ns toff_ns",
-        f"meas tran q_vout integ i(Vls) from={ns(START + period)} to={ns(START + 2 * period)}",
-        ".endc", ".end", ""]
+    lines += [".control", "set num_threads=1", f'set off_level = "{off_level:.6g}"',
+              f"tran 10p {ns(START + 2 * period)}",
+              f"meas tran p_on when v(p1)={vdd / 2:g} rise=2",
+              f"meas tran g_on when v(g1)={vout / 2:g} fall=2",
+              f"meas tran p_off when v(p1)={vdd / 2:g} fall=2",
+              "meas tran g_off when v(g1)=$off_level rise=2",
+              "let ton_ns = (g_on - p_on) * 1e9", "let toff_ns = (g_off - p_off) * 1e9", "print ton_ns toff_ns",
+              f"meas tran q_vout integ i(Vls) from={ns(START + period)} to={ns(START + 2 * period)}",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -6,6 +6,8 @@ from sizing_models import Array, Pump, on_resistance, predict
 from sizing_spec import (ARRAYS_MAX, CHARGE_WIDTHS, GAP, KICK, LATCH_WIDTHS, OUTPUT_ARRAYS, PLATE_TAU_SHARE,
                          RIPPLE_SHARE, SIZING_CORNERS, UNIT_SIDES, VOUT_MARGIN, SizingError, corner)
 
+GOLDEN = (3 - 5 ** 0.5) / 2  # share of a bracket between its end and the nearer inner point
+
 
 def worse(values, sense="min"):
     """Name of the worse entry of {name: value}: the least for 'min', the greatest for 'max'.
@@ -21,13 +23,43 @@ def worse(values, sense="min"):
 
 
 def best_width(scores):
-    """Width of the highest score in {width: score}, None for a width that misses a target.
+    """Width of the highest score in {width: score}, None for a width that misses a target, and None
+    where every width does.
 
     A tie goes to the narrower switch."""
     usable = {width: score for width, score in scores.items() if score is not None}
     if not usable:
-        raise SizingError("no width of the sweep meets the VOUT and ripple targets")
+        return None
     return max(sorted(usable), key=lambda width: usable[width])
+
+
+def golden(points, scores_of):
+    """(best point, {point: score} of the points tried) of a golden-section search for the highest score
+    over points in ascending order, with the points themselves as its resolution.
+
+    The score must rise to its best and then fall. scores_of takes a list of up to three points and
+    gives {point: score}, where None misses a target; misses count below every score and must lie at
+    the low end. Of equal scores the lower point wins, as on a grid. The best is None where every point
+    tried misses."""
+    found = {}
+
+    def tried(indices):
+        wanted = [points[index] for index in indices if points[index] not in found]
+        if wanted:
+            found.update(scores_of(wanted))
+        return [found[points[index]] for index in indices]
+
+    low, high = 0, len(points) - 1
+    while high - low > 2:
+        step = round((high - low) * GOLDEN)
+        left, right = low + step, max(high - step, low + step + 1)
+        at_left, at_right = tried([left, right])
+        if at_left is None and at_right is None or at_right is not None and (at_left is None or at_right > at_left):
+            low = left
+        else:
+            high = right
+    bracket = points[low:high + 1]
+    return best_width(dict(zip(bracket, tried(range(low, high + 1))))), found
 
 
 def narrowest_load(found, kick=KICK, gap=GAP):

@@ -6,6 +6,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 from sizing_circuits import driver_instances, gate_instances
@@ -14,8 +16,8 @@ from sizing_spec import ROOT, MissingValue, SizingError
 RUNS = ROOT / "build" / "sizing"
 
 
-def ngspice(tag, deck, names):
-    """Run one deck in its own folder under build/sizing and return {name: value} of what it prints."""
+def simulate(tag, deck):
+    """Run one deck in its own folder under build/sizing: (log, exit code)."""
     folder = RUNS / tag
     if folder.exists():
         shutil.rmtree(folder)
@@ -35,7 +37,13 @@ def ngspice(tag, deck, names):
         raise SizingError(f"ngspice run {tag} did not finish") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    return parse(tag, log, names, done.returncode)
+    return log, done.returncode
+
+
+def ngspice(tag, deck, names):
+    """Run one deck and return {name: value} of what it prints."""
+    log, code = simulate(tag, deck)
+    return parse(tag, log, names, code)
 
 
 def parse(tag, log, names, code=0):
@@ -64,21 +72,65 @@ def parse(tag, log, names, code=0):
     return values
 
 
-def run_all(jobs, workers):
-    """Run (tag, deck, names) jobs side by side, one thread each; results in the jobs' order."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: ngspice(*job), jobs))
+def body(deck):
+    """A deck without its title line, which names the run and nothing else."""
+    return deck.partition("\n")[2]
 
 
-def run_all_tolerant(jobs, workers):
-    """As run_all, with None for a run that never printed a figure."""
-    def one(job):
-        try:
-            return ngspice(*job)
-        except MissingValue:
-            return None
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, jobs))
+class Runner:
+    """ngspice runs side by side, one thread each. A deck that differs from one run before only in its
+    title is not run again, and takes that run's log."""
+
+    def __init__(self, workers, say=print):
+        self.say = say
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
+        self.lock = threading.Lock()
+        self.logs = {}  # deck body: future of (log, exit code)
+        self.tags = {}  # tag: deck body, so no two decks share a run folder
+        self.count = 0  # ngspice runs made
+        self.start = time.monotonic()
+
+    def close(self):
+        self.pool.shutdown(cancel_futures=True)
+
+    def submit(self, tag, deck):
+        """Future of (log, exit code) of a deck, run now or before."""
+        key = body(deck)
+        with self.lock:
+            if self.tags.setdefault(tag, key) != key:
+                raise SizingError(f"two decks of the sizing are both named {tag}")
+            if key not in self.logs:
+                self.count += 1
+                self.logs[key] = self.pool.submit(self.timed, tag, deck)
+            return self.logs[key]
+
+    def timed(self, tag, deck):
+        start = time.monotonic()
+        found = simulate(tag, deck)
+        end = time.monotonic()
+        self.say(f"  {tag} {end - start:.1f} s, at {end - self.start:.0f} s")
+        return found
+
+    def run(self, jobs, what, tolerant=False):
+        """{name: value} of each (tag, deck, names) job in the jobs' order; with tolerant, None for a run
+        that never printed a figure, as when an edge never comes."""
+        if not jobs:
+            return []
+        keys = [body(deck) for _, deck, _ in jobs]
+        with self.lock:
+            before = sum(key in self.logs or key in keys[:index] for index, key in enumerate(keys))
+        self.say(f"{what}: {len(jobs)} runs" + (f", {before} of them decks run before" if before else ""))
+        futures = [self.submit(tag, deck) for tag, deck, _ in jobs]
+        found = []
+        for (tag, _, names), future in zip(jobs, futures):
+            log, code = future.result()
+            try:
+                found.append(parse(tag, log, names, code))
+            except MissingValue:
+                if not tolerant:
+                    raise
+                found.append(None)
+        return found
 
 
 # the state before the first clock edge

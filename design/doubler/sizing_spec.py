@@ -16,6 +16,7 @@ PRIMITIVE_LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 PRIMITIVE_ROWS = ROOT / "signoff" / "primitives.toml"
 SIZING = ROOT / "design" / "doubler" / "sizing.toml"
 TABLES = ROOT / "doc" / "sizing_tables.rst"
+SIZES = ROOT / "doc" / "doubler_sizes.rst"
 
 SIZING_CORNERS = ("tt", "ss_hot")
 SHIFTER_CORNERS = ("ss_hot", "ss_cold")

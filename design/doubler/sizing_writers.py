@@ -44,7 +44,18 @@ def write_toml(result):
                   f"well_switch_w_um = {{pump = {number(WELL_PUMP[1])}, out = {number(WELL_OUT[1])}}}",
                   f"well_capacitor_um2 = {number(WELL_CAP_SIDE ** 2)}",
                   f"flying_capacitor_um2 = {number(pump.fly.area)}", f"output_capacitor_um2 = {number(pump.out.area)}"]
-    lines += ["", "[cp_doubler.timing]",
+    lines += timing_lines(result) + cell_lines(result) + prediction_lines(result)
+    for block, pump in (("cp_doubler", result.pump), ("cp_latch_doubler", result.latch)):
+        for entry in block_devices(pump, result.timing, result.shifter):
+            lines += ["", f"[[{block}.device]]"]
+            for key, value in entry.items():
+                lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {number(value, 6)}")
+    return "\n".join(lines) + "\n"
+
+
+def timing_lines(result):
+    """The delay line's and the plate sharing's tables of sizing.toml."""
+    lines = ["", "[cp_doubler.timing]",
               f"nest_ns = {number(result.nest * 1e9, 3)}", f"delay_cells = {result.timing.fall}",
               f"sense_delay_cells = {result.timing.rise}",
               f"turnoff_lead_min_ns = {number(LEAD * 1e9)}",
@@ -61,8 +72,14 @@ def write_toml(result):
               f"plates_apart_limit_pct = {number(SHARE_GAP * 100)}",
               "reuse_pct = {" + ", ".join(f"{name} = {number(drive.reuse * 100)}"
                                          for name, drive in result.drive.items()) + "}"]
+    return lines
+
+
+def cell_lines(result):
+    """The delay and dead-time cells', the wiring budget's, the gate delays' and the supply's tables of sizing.toml."""
+    spec = result.spec
     chosen = result.timing.delay_p[1]
-    lines += ["", "# the delay cell's PMOS, the narrowest that keeps the cell's threshold within the window at every corner",
+    lines = ["", "# the delay cell's PMOS, the narrowest that keeps the cell's threshold within the window at every corner",
               "[cp_doubler.delay_cell]", f"pmos_w_um = {number(chosen)}",
               f"threshold_window_v = [{number(spec.threshold[0] + THRESHOLD_MARGIN)}, "
               f"{number(spec.threshold[1] - THRESHOLD_MARGIN)}]",
@@ -88,22 +105,23 @@ def write_toml(result):
     lines += ["", "# mean VOUT at tt at each supply, which the benches' precharge follows", "[cp_doubler.supply]",
               f"vdd_v = [{', '.join(number(vdd) for vdd in supplies)}]",
               f"vout_avg_v = [{', '.join(number(result.supplies[vdd].vout_avg) for vdd in supplies)}]"]
+    return lines
+
+
+def prediction_lines(result):
+    """The predictions' tables of sizing.toml, of both blocks with each set of plates at each sizing corner."""
+    lines = []
     for block in ("cp_doubler", "cp_latch_doubler"):
         for plates, label in PREDICTIONS:
             for name, prediction in result.predictions[(block, plates)].items():
                 lines += ["", f"[{block}.{label}.{name}]"]
                 lines += [f"{key} = {number(value)}" for key, value in figures(prediction).items()]
-                lines += [f"met = {{{', '.join(f'{key} = {str(met).lower()}' for key, met in verdicts(prediction, spec).items())}}}"]
+                lines += [f"met = {{{', '.join(f'{key} = {str(met).lower()}' for key, met in verdicts(prediction, result.spec).items())}}}"]
                 lines += [f"saved_by_sharing_uw = {number(prediction.saved * 1e6)}"]
                 lines += ["[" + f"{block}.{label}.{name}.losses_uw]"]
                 lines += [f"{key.replace(' ', '_').replace('-', '_')} = {number(value * 1e6)}"
                           for key, value in prediction.losses.items()]
-    for block, pump in (("cp_doubler", result.pump), ("cp_latch_doubler", result.latch)):
-        for entry in block_devices(pump, result.timing, result.shifter):
-            lines += ["", f"[[{block}.device]]"]
-            for key, value in entry.items():
-                lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {number(value, 6)}")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def table(headers, rows):
@@ -177,7 +195,8 @@ def reports(result):
     threshold_headers = ["delay cell PMOS (um)"] + [f"{name} (V)" for name in corners]
     text += ["delay cell threshold", table(threshold_headers, threshold_rows), ""]
     rst += [rst_table("Delay cell threshold", threshold_headers, threshold_rows), ""]
-    dead_rows = [[f"{width:g}"] + [f"{result.dead[width][name][0]:.3f}" for name in corners]
+    dead_rows = [[f"{width:g}"] + [f"{result.dead[width][name][0]:.3f}" if name in result.dead[width] else "not run"
+                                   for name in corners]
                  + [f"{min(gap for _, gap in result.dead[width].values()) * 1e9:.2f}"] for width in sorted(result.dead)]
     dead_headers = ["dead-time load (um)"] + [f"kick {name} (V)" for name in corners] + ["least gap (ns)"]
     text += [f"dead-time cell at VDD {result.spec.vdd_high:g} V", table(dead_headers, dead_rows), ""]
@@ -190,3 +209,21 @@ def reports(result):
     text += ["drive timing of the chosen sizes", table(lead_headers, leads), ""]
     rst += [rst_table("Drive timing of the chosen sizes", lead_headers, leads), ""]
     return "\n".join(text), "\n".join(rst)
+
+
+def size_tables(table):
+    """reStructuredText tables of each block's devices by part, from the text of sizing.toml as read back."""
+    lines = [".. Generated by design/doubler/sizing.py (make sizing); never edit.", ""]
+    for block in ("cp_doubler", "cp_latch_doubler"):
+        lines += [f".. list-table:: {block}", "   :header-rows: 1", "",
+                  "   * - part", "     - device", "     - kind", "     - size (um)"]
+        for device in table[block]["device"]:
+            if device["kind"] == "cap_cmim":
+                size = f"{device['rows']} x {device['columns']} units of {device['unit_w_um']:g} x {device['unit_l_um']:g}"
+            else:
+                size = f"{device['w_um']:g} / {device['l_um']:g}, {device['fingers']} finger" + \
+                       ("s" if device["fingers"] > 1 else "")
+            lines += [f"   * - {device['part']}", f"     - {device['name']}", f"     - {device['kind']}",
+                      f"     - {size}"]
+        lines.append("")
+    return "\n".join(lines)

@@ -12,7 +12,6 @@ from rampcell import output
 
 HERE = Path(__file__).resolve().parent
 SIZING = HERE.parent / "sizing.toml"
-SIZES_DOC = HERE.parents[2] / "doc" / "doubler_sizes.rst"
 PROBES = HERE.parent / "probes.txt"
 BLOCKS = ("cp_doubler", "cp_latch_doubler")
 PORTS = ("VDD", "VSS", "CLK", "VOUT")
@@ -545,31 +544,12 @@ def drawn(table):
     return found
 
 
-def size_tables(table):
-    """reStructuredText tables of each block's devices by part, as the schematics draw them."""
-    lines = [f".. {MARK}", ""]
-    for block in BLOCKS:
-        lines += [f".. list-table:: {block}", "   :header-rows: 1", "",
-                  "   * - part", "     - device", "     - kind", "     - size (um)"]
-        for device in table[block]["device"]:
-            if device["kind"] == "cap_cmim":
-                size = f"{device['rows']} x {device['columns']} units of {device['unit_w_um']:g} x {device['unit_l_um']:g}"
-            else:
-                size = f"{device['w_um']:g} / {device['l_um']:g}, {device['fingers']} finger" + \
-                       ("s" if device["fingers"] > 1 else "")
-            lines += [f"   * - {device['part']}", f"     - {device['name']}", f"     - {device['kind']}",
-                      f"     - {size}"]
-        lines.append("")
-    return "\n".join(lines)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the doubler schematics, or write one block's sizes.")
     parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing file to read")
     commands = parser.add_subparsers(dest="command", required=True)
     draw = commands.add_parser("draw", help="write every schematic and symbol")
     draw.add_argument("--out", type=output.folder, default=HERE, help="folder of the schematics")
-    draw.add_argument("--tables", type=Path, default=SIZES_DOC, help="reStructuredText size tables to write")
     size = commands.add_parser("sizes", help="write the Tcl sizes of one block")
     size.add_argument("block", choices=BLOCKS)
     size.add_argument("out", type=Path, help="Tcl file to write")
@@ -620,8 +600,7 @@ def main(argv=None):
     if options.command == "draw":
         for name, text in files.items():
             output.write_text(options.out / name, text)
-        output.write_text(options.tables, size_tables(table))
-        print(f"wrote {len(files)} files in {options.out} and {options.tables}")
+        print(f"wrote {len(files)} files in {options.out}")
     else:
         output.write_text(options.out, text)
         print(f"wrote {options.out}")

@@ -30,7 +30,7 @@ The build needs these tools on the machine:
 | `rampcell/` | the library, its kit access and the ring check (`rampcell/check/`) |
 | `cells/` | the script that draws the test cells, and their SPICE schematics |
 | `benches/` | the scripts that write the primitives' bench decks, the doubler's xschem testbenches (`xschem/`) and their measurement files |
-| `design/doubler/` | the doubler's sizing script, the `sizing.toml` that it writes, the probe list, the xschem schematics (`xschem/`) and the layout script of its parts |
+| `design/doubler/` | the doubler's sizing script and its modules (`sizing_*.py`), the `sizing.toml` that it writes, the probe list, the xschem schematics (`xschem/`) and the layout script of its parts |
 | `signoff/` | sign-off configurations, the locked limits files and the pending list |
 | `tests/` | pytest tests, with the scripts that draw their layouts in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the user guide of the primitives and the doubler, the doubler's sizing, the efficiency study and the design review table |
@@ -54,7 +54,7 @@ The limits files in `signoff/` are copies of the locked specification. `make loc
 | `make switch-parasitics` | writes `design/doubler/switch_parasitics.toml`, the switch test cells' drawn capacitance per finger and width, from the same extraction |
 | `make plates` | writes `design/doubler/plate_parasitics.toml`, the capacitor array's worst-corner plate parasitics from the last primitives run, which the sizing takes times 1.5 |
 | `make schematics` | draws the doublers' schematics again from `sizing.toml`, where a count of cells, stages or units changed |
-| `make sizing` | sizes both doublers with ngspice and rewrites `design/doubler/sizing.toml` and `doc/sizing_tables.rst` (`JOBS=N` runs N simulations side by side) |
+| `make sizing` | sizes both doublers with ngspice and rewrites `design/doubler/sizing.toml`, `doc/sizing_tables.rst` and `doc/doubler_sizes.rst` (`JOBS=N` runs N simulations side by side) |
 | `make bench` | times the generators and counts their shapes; gates nothing |
 | `make budget` | prints the CPU time of one run of each doubler bench at ss_hot, on the schematic and with every finger a device of its own; gates nothing |
 | `make clean` | removes `build/` |
