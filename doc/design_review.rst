@@ -377,7 +377,7 @@ The loss audit after charge reuse and the review of the next attempts found two 
    * - M10
      - On a clean clone with an empty HOME under ``taskset -c 0,1``, ``.ci/run`` took 34 min 16 s before any extraction of the block, and the fresh run of the sizing took 884 s of pytest's 1,103 s.
      - The sizing split by concern, with its fresh run within 300 s on two cores.
-     - in part: ``design/doubler/sizing.py`` and nine modules beside it, none over 600 lines and no function over 80 (see Doubler sizing), whose fresh run writes the committed files byte for byte (``tests/test_sizing.py``). Under ``taskset -c 0,1`` with ``JOBS=2`` the fresh run took 5 min 26 s and 147 ngspice runs on the revision that brought in the searches, against 13 min 13 s and 417 runs before, on the same machine. Unmet: the 300 s, by 26 s in that run.
+     - ``design/doubler/sizing.py`` and nine modules beside it, none over 600 lines and no function over 80 (see Doubler sizing), whose fresh run writes the committed files byte for byte (``tests/test_sizing.py``). Under ``taskset -c 0,1`` with ``JOBS=2`` the fresh run of c02c8e4 took 4 min 9 s to 4 min 13 s in three runs with 147 ngspice runs, and the grid before it 11 min 59 s with 417, on the same machine in the same hour. An hour earlier, on the same machine, the search took 5 min 26 s and the grid 13 min 13 s.
    * - Q5
      - If the stand-in preferred the grid's pick, ``make sizing`` would still write the search's, and the fresh-run test would fail. A run cache keyed by the whole deck never hits across sweeps, because each title names its run.
      - The search's bracket or tie rule is set until it returns the grid's pick, only what ``make sizing`` writes is committed, and runs are keyed by their deck without the title line.

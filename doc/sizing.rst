@@ -9,7 +9,7 @@ Run it with::
 
 It runs about 150 short ngspice runs, one thread each and as many side by side as the machine has cores (``make sizing JOBS=2`` to share them). Every device in them is split into one device per finger and carries its own drawn capacitance, as the extraction will have it. A deck that differs from one already run only in its title line, which names the run, is not run again and takes that run's log. The script reports each sweep with its count of runs as it starts, and each run's name and time as it ends. It then prints the tables below, writes ``sizing.toml``, ``doc/sizing_tables.rst`` and ``doc/doubler_sizes.rst``, and exits with 1 and one line naming the fault when an input is missing or garbled, a run fails, or a size is one that ``switch`` or ``cap_array`` would refuse. The earlier files are then left as they were. Each run keeps its deck and log in ``build/sizing/``.
 
-The fresh run under ``taskset -c 0,1`` with ``JOBS=2`` took 5 min 26 s and 147 ngspice runs on the revision that brought in the searches and the run cache, against 13 min 13 s and 417 runs for the grid of every width on the revision before, measured one after the other on the same machine. Two more runs of the same revision there took 5 min 35 s and 5 min 57 s, because that machine's speed varies by up to 15% from one run to the next. The fresh run therefore misses the 300 s that the plan allows it (see Sizing run time in the design review).
+The fresh run of c02c8e4, which brought in the searches and the run cache, makes 147 ngspice runs, and the grid of every width before it made 417. Under ``taskset -c 0,1`` with ``JOBS=2``, one run after the other on the same machine, the grid took 11 min 59 s and the search 4 min 11 s, and two more runs of the search took 4 min 9 s and 4 min 13 s. The same machine is not steady, though. An hour earlier the grid took 13 min 13 s and the search 5 min 26 s, over the 300 s that the plan allows it (see Sizing run time in the design review).
 
 The script is ``design/doubler/sizing.py`` and the modules beside it, each of one concern, which import only those above them in the table.
 
@@ -203,7 +203,7 @@ Choices
 
 The output switch runs from 5 to 40 um in steps of 5 um, always with ten fingers, so that a tenfold cut of its finger count keeps the finger width. For each width the script picks the charge switch (20 to 160 um, ten fingers), the flying capacitors (2 x 2 square units of 40 to 75 um) and the output capacitor (the smallest array that meets the ripple target) that give the highest efficiency at the worse corner while VOUT and ripple keep their margins and the units of all three arrays stay within 0.05 mm2. In the sweep every width has a bottom-plate driver of 20/40 um. The width with the highest efficiency at the worse corner is chosen. Its bottom-plate driver is then chosen from 5/10 to 20/40 um in the same way, among drivers whose plate time constant is at most a tenth of the half period, each with the drive-side runs of its own timing.
 
-The efficiency at the worse corner rises to one best and falls again over each of these widths, so the script finds the best by a golden-section search over the grid, which runs only the widths that it needs. A width that misses the VOUT or ripple target scores below every other, and such widths lie at the narrow end. Of two equal scores the narrower width wins, as on the grid. On the revision that brought in the searches they ran the output switch at 15, 20 and 25 um, the driver at 5/10, 10/20 and 15/30 um and the sharing switch at 2 x 4, 2 x 8 and 2 x 16 um, and ``sizing.toml`` came out byte for byte as the grid of every width had written it, with 20 um, 10/20 um and 2 x 8 um.
+The efficiency at the worse corner rises to one best and falls again over each of these widths, so the script finds the best by a golden-section search over the grid, which runs only the widths that it needs. A width that misses the VOUT or ripple target scores below every other, and such widths lie at the narrow end. Of two equal scores the narrower width wins, as on the grid. On c02c8e4 the searches ran the output switch at 15, 20 and 25 um, the driver at 5/10, 10/20 and 15/30 um and the sharing switch at 2 x 4, 2 x 8 and 2 x 16 um, and ``sizing.toml`` came out byte for byte as the grid of every width had written it, with 20 um, 10/20 um and 2 x 8 um.
 
 With the measured plates a larger flying capacitor gains about as much in droop as its plates and its larger output capacitor cost, so efficiency is flat over the choices near the pick. On the stand-in, charge switches of 50 to 80 um and flying units of 52.5 to 62.5 um read between 67.76 and 68.00% at ss_hot, the worst corner of each (see Attempt 2 in Efficiency study).
 
