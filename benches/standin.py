@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "design" / "doubler"))
 import pump_post  # noqa: E402
 import sizing_parts  # noqa: E402
+import sizing_runs  # noqa: E402
 import split_fingers  # noqa: E402
 from sizing_spec import SizingError  # noqa: E402
 
@@ -385,22 +386,11 @@ def inlined(text):
 
 
 def figures(log, folder):
-    """{figure: value} of what a run printed."""
-    faults = [line.strip() for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if faults:
-        raise StandinError(f"{folder}: {faults[0]}")
-    found = {}
-    for name in FIGURES:
-        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
-        if not values:
-            raise StandinError(f"{folder}: the run printed no {name}")
-        try:
-            found[name] = float(values[-1])
-        except ValueError:
-            raise StandinError(f"{folder}: {name} = {values[-1]!r} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise StandinError(f"{folder}: {name} is {found[name]}")
-    return found
+    """{figure: value} of what a run printed; a fault, a missing or a garbled figure fails."""
+    try:
+        return sizing_runs.parse(str(folder), log, FIGURES)
+    except SizingError as error:
+        raise StandinError(str(error)) from None
 
 
 def run(corner, deck_text, folder):

@@ -6,18 +6,24 @@ import sizing_spec
 import sizing_sweeps
 
 
-class FakeSizer(sizing_sweeps.Sizer):
-    """A sizer whose threshold runs return given values, {width: {corner: V}}."""
-    def __init__(self, spec, thresholds):
+class Given(sizing_sweeps.Sizer):
+    """A sizer whose runs return given figures in place of ngspice's, one run at a time by its tag."""
+    def __init__(self, spec):
         super().__init__(spec, 1, say=print)
-        self.thresholds = thresholds
 
     def run(self, jobs, what, tolerant=False):
-        found = []
-        for tag, _, _ in jobs:
-            width, name = tag.removeprefix("cell_threshold_p").split("_", 1)
-            found.append({"threshold_v": self.thresholds[float(width)][name]})
-        return found
+        return [self.figures(tag, names) for tag, _, names in jobs]
+
+
+class FakeSizer(Given):
+    """A sizer whose threshold runs return given values, {width: {corner: V}}."""
+    def __init__(self, spec, thresholds):
+        super().__init__(spec)
+        self.thresholds = thresholds
+
+    def figures(self, tag, names):
+        width, name = tag.removeprefix("cell_threshold_p").split("_", 1)
+        return {"threshold_v": self.thresholds[float(width)][name]}
 
 
 def thresholds(spec, **given):
@@ -60,19 +66,16 @@ def test_no_delay_cell_inside_the_window_fails(spec):
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 
-class DeadSizer(sizing_sweeps.Sizer):
+class DeadSizer(Given):
     """A sizer whose dead-time runs return given figures, {width: {corner: (first kick, second kick, gap)}}."""
     def __init__(self, spec, found):
-        super().__init__(spec, 1, say=print)
+        super().__init__(spec)
         self.found = found
 
-    def run(self, jobs, what, tolerant=False):
-        values = []
-        for tag, _, _ in jobs:
-            width, name = tag.removeprefix("dead_w").split("_", 1)
-            first, second, gap = self.found[float(width)][name]
-            values.append({"kick1_v": first, "kick2_v": second, "gap1_ns": gap * 1e9, "gap2_ns": gap * 1e9 + 0.1})
-        return values
+    def figures(self, tag, names):
+        width, name = tag.removeprefix("dead_w").split("_", 1)
+        first, second, gap = self.found[float(width)][name]
+        return {"kick1_v": first, "kick2_v": second, "gap1_ns": gap * 1e9, "gap2_ns": gap * 1e9 + 0.1}
 
 
 def dead(spec, width=None, name=None, value=None, second=False, gap=None):
@@ -138,29 +141,24 @@ def test_committed_dead_time_load_keeps_the_kick(committed):
 
 # the level shifter of each output switch width
 
-class ShifterSizer(sizing_sweeps.Sizer):
+class ShifterSizer(Given):
     """A sizer whose level shifter runs return given figures: the charge of each candidate index, and a delay
     of 2 ns at every condition but for the given {(index, condition tag): ns}, where None prints nothing. Its
     output switch's threshold is 0.6 V everywhere."""
     def __init__(self, spec, charges, delays=None):
-        super().__init__(spec, 1, say=print)
+        super().__init__(spec)
         self.vout_guess = {"tt": 2.2, "ss_hot": 2.15}
         self.charges, self.delays, self.tags = charges, delays or {}, []
 
-    def run(self, jobs, what, tolerant=False):
-        found = []
-        for tag, _, names in jobs:
-            if names == ["vth"]:
-                found.append({"vth": 0.6})
-                continue
-            self.tags.append(tag)
-            index, where = tag.removeprefix("shifter_w20_c").split("_", 1)
-            if names == ["q_vout"]:
-                found.append({"q_vout": -self.charges[int(index)] / 2})
-                continue
-            delay = self.delays.get((int(index), where), 2.0)
-            found.append(None if delay is None else {"ton_ns": delay / 2, "toff_ns": delay})
-        return found
+    def figures(self, tag, names):
+        if names == ["vth"]:
+            return {"vth": 0.6}
+        self.tags.append(tag)
+        index, where = tag.removeprefix("shifter_w20_c").split("_", 1)
+        if names == ["q_vout"]:
+            return {"q_vout": -self.charges[int(index)] / 2}
+        delay = self.delays.get((int(index), where), 2.0)
+        return None if delay is None else {"ton_ns": delay / 2, "toff_ns": delay}
 
 
 CHARGES = [4.1, 4.6, 5.8, 4.2, 4.5, 5.4, 5.1, 5.5, 6.3]  # of a80c167 at 20 um, in 1e-13 C

@@ -189,19 +189,26 @@ def schematic_drives(sizer, choice, timing):
     return (bare, latch_bare), [] if all(value.usable for value in latch_bare.values()) else ["cp_latch_doubler"]
 
 
+def schematic_up(sizer, choice, timing):
+    """(the first timing from this one up with which the schematic's drive side keeps its timing, the drives of
+    both blocks as the schematic has them there)."""
+    for attempt in range(MORE_CELLS + 1):
+        drives, missed = schematic_drives(sizer, choice, timing)
+        if not missed:
+            return timing, drives
+        if attempt == MORE_CELLS:
+            raise SizingError(f"{missed[0]}: the schematic's drive side misses its timing at a sizing corner "
+                              f"with {timing.fall} delay cells")
+        sizer.say(f"{timing.fall} delay cells leave the schematic's drive side short of its timing at a sizing "
+                  f"corner")
+        timing = timing.later_fall()
+
+
 def schematic_floor(sizer, choice):
     """The least delay cells before the plates, searched from the choice's own, with which the schematic's
     drive side keeps its timing. It costs far less to find than the lead conditions, which then need not
     be run below it."""
-    timing = choice.timing
-    for attempt in range(MORE_CELLS + 1):
-        _, missed = schematic_drives(sizer, choice, timing)
-        if not missed:
-            break
-        if attempt == MORE_CELLS:
-            raise SizingError(f"{missed[0]}: the schematic's drive side misses its timing at a sizing corner "
-                              f"with {timing.fall} delay cells")
-        timing = timing.later_fall()
+    timing, _ = schematic_up(sizer, choice, choice.timing)
     if timing.fall > choice.timing.fall:
         return timing.fall
     while timing.fall > 0:
@@ -260,18 +267,10 @@ def settle_line(sizer, choice, floor):
 
 def keep_schematic(sizer, choice, leads, delays):
     """(Choice, leads, gate delays, drives of both blocks as the schematic has them) with cells put back
-    until the schematic's drive side keeps its timing with the settled line too."""
-    timing = choice.timing
-    for attempt in range(MORE_CELLS + 1):
-        drives, missed = schematic_drives(sizer, choice, timing)
-        if not missed:
-            break
-        if attempt == MORE_CELLS:
-            raise SizingError(f"{missed[0]}: the schematic's drive side misses its timing at a sizing corner "
-                              f"with {timing.fall} delay cells")
-        sizer.say(f"{timing.fall} delay cells leave the schematic's drive side short of its timing at a sizing "
-                  f"corner")
-        timing = timing.later_fall()
+    until the schematic's drive side keeps its timing with the settled line too, as where the lead
+    conditions added cells after the plate's rise."""
+    timing, drives = schematic_up(sizer, choice, choice.timing)
+    if timing != choice.timing:
         leads, _, _, delays, _ = judge(sizer, choice, timing)
     return dataclasses.replace(choice, timing=timing), leads, delays, drives
 
