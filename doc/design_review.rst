@@ -307,7 +307,7 @@ The schematic of the revision that added the load step and stress benches was me
 Stress on the schematic
 -----------------------
 
-The same review flattened the stress runs apart from the probe writer, which gave the bench's figures and found two more faults. The rows below also follow the two stress rows that the schematic had not met.
+The same review flattened the stress runs apart from the probe writer, which gave the bench's figures and found two more faults. A later run of the block through a power-down found one more. The rows below also follow the two stress rows that the schematic had not met.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +333,10 @@ The same review flattened the stress runs apart from the probe writer, which gav
      - At the first plate edges of the start from 0 V a pump node rose by VDD before its well switch lifted the well: 0.50 V at ss -40 C and VDD 1.32 V, during the supply's ramp.
      - A capacitor from each well to VDD and a wider switch from the pump node; three attempts are recorded under Stress in the doubler's guide.
      - unmet: at most 0.456 V at ff 125 C and VDD 1.32 V in ``signoff run signoff/doubler.toml`` on the revision that mended the stress rows, at the plate's rise after the first sharings of the start; in ``signoff/pending`` with its attempts
+   * - power-down
+     - VDD returning fast while VOUT is still charged fails ``stress_hv`` (see Stress in the doubler's guide).
+     - A least return time for VDD, in Ports of the doubler's guide.
+     - no bench, since the stress bench starts only from 0 V
 
 Review of the layout and repair issues
 --------------------------------------

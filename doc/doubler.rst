@@ -16,7 +16,7 @@ Ports
      - Meaning
    * - VDD
      - supply
-     - 1.2 V core supply, 1.08 to 1.32 V
+     - 1.2 V core supply, 1.08 to 1.32 V; after a power-down with VOUT still charged, VDD must take at least 1 us to return
    * - VSS
      - supply
      - ground and substrate
@@ -254,6 +254,8 @@ The stress bench holds every terminal pair of every device to its row. The table
      - 0.40 V
      - 0.46 V
      - a pump node ahead of its well (``MWA``) at the second and third plate edges of the start from 0 V
+
+A faster return with VOUT still charged and no load fails ``stress_hv`` at VDD 1.32 V. A return in 10 ns does at tt and at both slow corners, and so does one in 50 ns after a 100 ns power-down at ss -40 C. The cause is that a level shifter which VOUT still supplies keeps its output switch on while VDD is off, so the first rise of that plate lifts the pump node by VDD above VOUT.
 
 .. list-table:: ``well_forward_v`` on the schematic (V), the well switch ``MWA`` at every corner
    :header-rows: 1
